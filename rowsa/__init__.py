@@ -1,0 +1,3 @@
+"""Rowsa, the Retina-On-Wafer Sizing Assistant."""
+
+__version__ = "0.1.0"

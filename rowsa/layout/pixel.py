@@ -1,0 +1,572 @@
+"""Magic layout of the retina pixel.
+
+The photodetector sits on top: eight 3.40 um PNP emitters in two rows, each under its own
+pnp marker, inside one plain n-well ringed by an N tap that connects to nothing but the
+BASE pin. The nfets sit below in two rows, the matched NV, NH1 and NH2 on top with their
+sources on the left, and the follower NSF with the select switch NSEL below them.
+Horizontal nets run in met1 and vertical nets in met2, and every met2 track runs through a
+gap between emitter columns, so nothing covers an emitter but its own contact strip.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+from .canvas import Canvas, LayoutError, snap
+
+# kit rules and drawing choices, um
+RULES = {
+    "pitch": 20.0,
+    "contact": 0.17,
+    "contact_to_gate": 0.07,
+    "diff_past_contact": 0.06,
+    "gate_endcap": 0.13,
+    "mv_diff_space": 0.30,
+    "mv_tap_space": 0.37,
+    "hvi_grow": 0.185,
+    "hvi_space": 0.70,
+    "mv_to_lv_nwell": 0.825,
+    "nwell_space": 1.27,
+    "nwell_enclose_tap": 0.18,
+    "diff_tap_space": 0.27,
+    "tap_width": 0.15,
+    "tap_contacted": 0.41,
+    "tap_enclose_contact": 0.12,
+    "emitter": 3.40,
+    "emitter_gap": 1.10,
+    "emitter_columns": 4,
+    "li_width": 0.17,
+    "li_space": 0.17,
+    "li_enclose_contact": 0.08,
+    "poly_space": 0.21,
+    "poly_pad": 0.33,
+    "m1_signal": 0.30,
+    "m1_power": 0.40,
+    "m1_space": 0.14,
+    "line_space": 0.30,
+    "via": 0.26,
+    "m2_track": 0.26,
+    "m2_power": 0.40,
+    "m2_space": 0.28,
+    "m2_space_min": 0.14,
+    "corridor_margin": 0.15,
+    "edge_to_mv": 0.55,
+    "row_a_finger": 2.0,
+    "row_b_finger": 1.0,
+    "row_b_finger_min": 0.75,
+}
+
+# layers checked for shorts between nets before anything is written
+CONDUCTORS = ("li", "m1", "m2", "poly")
+
+TRANSISTOR = "mvnfet"
+DIFF = "mvndiff"
+DIFF_CONTACT = "mvndc"
+
+PORTS = ("NODE", "WEST", "NORTH", "SEL", "OUT", "VGV", "VGH", "AVDD", "AGND", "BASE")
+PORT_USE = {"AVDD": "power", "AGND": "ground"}
+
+
+@dataclass
+class Region:
+    net: str
+    x1: float
+    x2: float
+    y1: float
+    y2: float
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+
+@dataclass
+class Gate:
+    device: str
+    x1: float
+    x2: float
+    y1: float
+    y2: float
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+
+@dataclass
+class Strip:
+    regions: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+    @property
+    def x1(self):
+        return self.regions[0].x1
+
+    @property
+    def x2(self):
+        return self.regions[-1].x2
+
+
+class Pixel:
+    """One drawing of the pixel from a checked design."""
+
+    def __init__(self, design, rules=RULES):
+        self.design = design
+        self.rules = rules
+        self.canvas = Canvas("pixel")
+        self.nets = []
+        self.tracks = {}
+
+    # shapes
+
+    def shape(self, layer, x1, y1, x2, y2, net=None):
+        box = self.canvas.rect(layer, x1, y1, x2, y2)
+        kind = {"locali": "li", "metal1": "m1", "metal2": "m2", "poly": "poly"}.get(layer)
+        if kind and net:
+            self.nets.append((kind, net, box))
+        return box
+
+    def mcon(self, x, y, net):
+        x, y = snap(x), snap(y)
+        half = self.rules["contact"] / 2
+        self.shape("locali", x - half, y - half, x + half, y + half, net)
+        self.shape("mcon", x - half, y - half, x + half, y + half)
+
+    def via(self, x, y, net):
+        x, y = snap(x), snap(y)
+        half = self.rules["via"] / 2
+        self.shape("metal1", x - half - 0.03, y - half, x + half + 0.03, y + half, net)
+        self.shape("metal2", x - half, y - half - 0.03, x + half, y + half + 0.03, net)
+        self.shape("via1", x - half, y - half, x + half, y + half)
+
+    # devices
+
+    def fingers(self, name, finger_max, finger_min=0.42):
+        """Finger widths of a device folded so that no finger is wider than finger_max, where finger_min allows."""
+        device = self.design.device(name)
+        count = max(1, math.ceil(device.w / finger_max - 1e-9))
+        while count > 1 and device.w / count < finger_min - 1e-9:
+            count -= 1
+        units = round(device.w / 0.005)
+        base, extra = divmod(units, count)
+        widths = [0.005 * (base + (1 if index < extra else 0)) for index in range(count)]
+        if min(widths) < 0.42 - 1e-9:
+            raise LayoutError(f"{self.design.path}: device.{name}.w: {device.w} um folds into fingers under 0.42 um")
+        return [snap(width) for width in widths], device.l
+
+    def strip(self, x, y, parts, height_of):
+        """Draw diffusion and gates left to right from parts: nets, device names and None for a break."""
+        strip = Strip()
+        used = {}
+        segment = []
+        cursor = x
+        for part in list(parts) + [None]:
+            if part is not None:
+                segment.append(part)
+                continue
+            if segment:
+                piece = self.segment(cursor, y, segment, height_of, used)
+                strip.regions += piece.regions
+                strip.gates += piece.gates
+                cursor = piece.x2 + self.rules["mv_diff_space"]
+            segment = []
+        return strip
+
+    def segment(self, x, y, parts, height_of, used):
+        rules = self.rules
+        end = rules["contact_to_gate"] + rules["contact"] + rules["diff_past_contact"]
+        middle = 2 * rules["contact_to_gate"] + rules["contact"]
+        strip = Strip()
+        cursor = x
+        for index, part in enumerate(parts):
+            if index % 2 == 0:
+                net, extra = part
+                width = (end if index in (0, len(parts) - 1) else middle) + extra
+                strip.regions.append(Region(net, cursor, cursor + width, y, y))
+                cursor += width
+            else:
+                device = part
+                heights, length = height_of[device]
+                height = heights[used.get(device, 0)]
+                used[device] = used.get(device, 0) + 1
+                strip.gates.append(Gate(device, cursor, cursor + length, y, y + height))
+                cursor += length
+
+        for index, region in enumerate(strip.regions):
+            neighbours = [strip.gates[i] for i in (index - 1, index) if 0 <= i < len(strip.gates)]
+            region.y2 = y + min(gate.y2 - gate.y1 for gate in neighbours)
+        for gate, left, right in zip(strip.gates, strip.regions, strip.regions[1:]):
+            self.shape(DIFF, left.x1, gate.y1, right.x2, gate.y2)
+        for gate in strip.gates:
+            self.shape("poly", gate.x1, gate.y1 - rules["gate_endcap"], gate.x2, gate.y2 + rules["gate_endcap"],
+                       f"gate:{gate.device}")
+        for index, region in enumerate(strip.regions):
+            left = region.x1 + rules["diff_past_contact"]
+            if index == len(strip.regions) - 1:
+                left = region.x2 - rules["diff_past_contact"] - rules["contact"]
+            elif index > 0:
+                left = region.cx - rules["contact"] / 2
+            region.x1c = snap(left)
+            left = region.x1c
+            top = region.y2 - rules["diff_past_contact"]
+            bottom = region.y1 + rules["diff_past_contact"]
+            self.shape(DIFF_CONTACT, left, bottom, left + rules["contact"], top)
+            self.shape("locali", left, bottom - rules["li_enclose_contact"], left + rules["contact"],
+                       top + rules["li_enclose_contact"], region.net)
+        return strip
+
+    def contact_x(self, region):
+        return region.x1c + self.rules["contact"] / 2
+
+    def li_to_line(self, region, y_line):
+        x = self.contact_x(region)
+        half = self.rules["contact"] / 2
+        low, high = sorted((region.y1, y_line))
+        self.shape("locali", x - half, low - half if y_line < region.y1 else region.y1, x + half,
+                   high + half if y_line > region.y2 else region.y2, region.net)
+        self.mcon(x, y_line, region.net)
+
+    def gate_to_line(self, gate, y_line, net):
+        rules = self.rules
+        pad = rules["poly_pad"] / 2
+        if y_line > gate.y2:
+            self.shape("poly", gate.x1, gate.y2, gate.x2, y_line + pad, net)
+        else:
+            self.shape("poly", gate.x1, y_line - pad, gate.x2, gate.y1, net)
+        self.shape("poly", gate.x1, y_line - pad, gate.x2, y_line + pad, net)
+        half = rules["contact"] / 2
+        y_line = snap(y_line)
+        cx = snap(gate.cx)
+        self.shape("pc", cx - half, y_line - half, cx + half, y_line + half)
+        li_half = half + rules["li_enclose_contact"]
+        self.shape("locali", cx - li_half, y_line - half, cx + li_half, y_line + half, net)
+        self.shape("mcon", cx - half, y_line - half, cx + half, y_line + half)
+
+    def bus(self, regions, y, net):
+        """Join regions of one net by an mcon on each and a met1 bar at y."""
+        xs = [snap(self.contact_x(region)) for region in regions]
+        y = snap(y)
+        half = self.rules["m1_signal"] / 2
+        for x in xs:
+            self.shape("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.shape("metal1", min(xs) - half, y - half, max(xs) + half, y + half, net)
+
+    # floorplan
+
+    @staticmethod
+    def device_parts(name, source, drain, count, end=None):
+        """Alternating nets and fingers of one device; with end given, an even count starts there too."""
+        if end is not None and count % 2 == 0:
+            source, drain = (end, drain if end == source else source)
+        parts = [(source, 0.0)]
+        for index in range(count):
+            parts += [name, (drain if index % 2 == 0 else source, 0.0)]
+        return parts
+
+    @staticmethod
+    def chain(first, second):
+        """Join two devices' parts, sharing the diffusion where the nets meet and breaking it where not."""
+        if first[-1][0] == second[0][0]:
+            return first + second[1:]
+        return first + [None] + second
+
+    def corridors(self, width):
+        rules = self.rules
+        margin = rules["corridor_margin"]
+        open_from = 0.0
+        spans = []
+        for left, right in self.emitter_columns:
+            spans.append((open_from, left - margin))
+            open_from = right + margin
+        spans.append((open_from, width))
+        return spans
+
+    def free_track(self, x_min, width, taken, span_width):
+        """Least track centre at or after x_min that fits a corridor and clears every placed track."""
+        rules = self.rules
+        half = width / 2
+        candidates = [x_min] + [x + w / 2 + rules["m2_space"] + half for x, w in taken.values()]
+        candidates += [left + half for left, _ in self.corridors(span_width)]
+        for x in sorted(set(snap(c) for c in candidates if c >= x_min - 1e-9)):
+            inside = any(left - 1e-9 <= x - half and x + half <= right + 1e-9 for left, right in self.corridors(span_width))
+            clear = all(abs(x - other) >= half + w / 2 + rules["m2_space"] - 1e-9 for other, w in taken.values())
+            if inside and clear:
+                return x
+        raise LayoutError(f"{self.design.path}: no room for a met2 track at or right of x = {x_min:.3f} um")
+
+    def draw(self):
+        rules = self.rules
+        design = self.design
+        path = design.path
+        signal = rules["m1_signal"]
+        power = rules["m1_power"]
+        edge = rules["edge_to_mv"]
+
+        # emitter columns
+        columns = rules["emitter_columns"]
+        emitter = rules["emitter"]
+        gap = rules["emitter_gap"]
+        ring_side = rules["nwell_enclose_tap"] + rules["tap_width"] + rules["diff_tap_space"]
+        block_width = columns * emitter + (columns - 1) * gap + 2 * ring_side
+        nwell_x = (rules["pitch"] - block_width) / 2
+        if nwell_x < rules["nwell_space"] / 2:
+            raise LayoutError(f"{path}: detector: {columns} emitter columns do not fit the {rules['pitch']} um pitch")
+        first = nwell_x + ring_side
+        self.emitter_columns = [(first + i * (emitter + gap), first + i * (emitter + gap) + emitter)
+                                for i in range(columns)]
+
+        # horizontal lines, bottom up
+        count_b = {name: self.fingers(name, rules["row_b_finger"], rules["row_b_finger_min"]) for name in ("nsf", "nsel")}
+        count_a = {name: self.fingers(name, rules["row_a_finger"]) for name in ("nv", "nh1", "nh2")}
+        tap = (edge, edge + rules["tap_contacted"] + 0.01)
+        row_b = snap(tap[1] + rules["mv_tap_space"] + 0.06)
+        height_b = max(max(heights) for heights, _ in count_b.values())
+        y_sel = snap(row_b + height_b + rules["gate_endcap"] + 0.37)
+        y_avdd = snap(y_sel + signal / 2 + rules["line_space"] + power / 2)
+        y_node = snap(y_avdd + power / 2 + rules["line_space"] + signal / 2)
+        row_a = snap(y_node + 0.8)
+        height_a = max(max(heights) for heights, _ in count_a.values())
+        y_bus_a = snap(row_a + height_a / 2)
+        y_bus_b = snap(row_b + height_b / 2)
+        y_vgh = snap(row_a + height_a + rules["gate_endcap"] + 0.47)
+        y_vgv = snap(y_vgh + signal + rules["line_space"] - 0.1)
+        nwell_y = snap(max(row_a + height_a + rules["hvi_grow"] + rules["hvi_space"],
+                           y_vgv + rules["poly_pad"] / 2 + 0.3))
+
+        # matched row: NH1 and NH2 share the node diffusion, NV stands apart
+        row_a_parts = self.chain(self.device_parts("nh1", "WEST", "NODE", len(count_a["nh1"][0])),
+                                 self.device_parts("nh2", "NODE", "NORTH", len(count_a["nh2"][0])))
+        nv_parts = self.device_parts("nv", "NODE", "AVDD", len(count_a["nv"][0]))
+        start_a = edge + 0.05
+        probe = Canvas("probe")
+        saved, self.canvas = self.canvas, probe
+        saved_nets, self.nets = self.nets, []
+        trial = self.strip(start_a, row_a, row_a_parts, count_a)
+        self.canvas, self.nets = saved, saved_nets
+
+        north_regions = [r for r in trial.regions if r.net == "NORTH"]
+        north_x = self.contact_x(north_regions[-1])
+        taken = {"AGND": (0.34, rules["m2_power"])}
+        track_north = self.free_track(north_x, rules["m2_track"], taken, 1e9)
+        shift = snap(track_north - north_x)
+        if shift > 0:
+            first_north = row_a_parts.index("nh2") - 1
+            net, _ = row_a_parts[first_north]
+            row_a_parts[first_north] = (net, shift)
+        taken["NORTH"] = (track_north, rules["m2_track"])
+
+        strip_a = self.strip(start_a, row_a, row_a_parts, count_a)
+        strip_nv = self.strip(strip_a.x2 + 0.6, row_a, nv_parts, count_a)
+
+        # follower and select: NSEL's output diffusion sits under the OUT track
+        row_b_parts = self.chain(self.device_parts("nsf", "AVDD", "OUTBUF", len(count_b["nsf"][0]), end="OUTBUF"),
+                                 self.device_parts("nsel", "OUTBUF", "OUT", len(count_b["nsel"][0])))
+        probe = Canvas("probe")
+        saved, self.canvas = self.canvas, probe
+        saved_nets, self.nets = self.nets, []
+        trial = self.strip(0.0, row_b, row_b_parts, count_b)
+        self.canvas, self.nets = saved, saved_nets
+        out_offset = self.contact_x([r for r in trial.regions if r.net == "OUT"][-1])
+        track_out = self.free_track(edge + 0.05 + out_offset, rules["m2_track"], taken, 1e9)
+        taken["OUT"] = (track_out, rules["m2_track"])
+        strip_b = self.strip(track_out - out_offset, row_b, row_b_parts, count_b)
+
+        # cell size
+        width = max(rules["pitch"], snap(strip_nv.x2 + edge + 0.3), snap(strip_b.x2 + edge + 0.3))
+        rows = math.ceil(design.emitters / columns)
+        row_pitch = emitter + gap
+        first_row = nwell_y + ring_side
+        # an unpaired top row faces a gap of its own under the tap ring
+        top_tap = first_row + rows * emitter + (rows - 1 + rows % 2) * gap + rules["diff_tap_space"]
+        nwell_top = top_tap + rules["tap_contacted"] + rules["nwell_enclose_tap"]
+        height = max(rules["pitch"], snap(nwell_top + rules["hvi_space"] - rules["hvi_grow"] + edge - 0.2))
+        self.canvas.width = width
+        self.canvas.height = height
+        if nwell_x + block_width > width - rules["nwell_space"] / 2:
+            raise LayoutError(f"{path}: detector: the n-well does not fit the cell")
+
+        taken["AVDD"] = (width - 0.34, rules["m2_power"])
+        track_vgv = self.free_track(0.0, rules["m2_track"], taken, width)
+        taken["VGV"] = (track_vgv, rules["m2_track"])
+        track_vgh = self.free_track(0.0, rules["m2_track"], taken, width)
+        taken["VGH"] = (track_vgh, rules["m2_track"])
+        west_region = strip_a.regions[0]
+        node_start = snap(self.contact_x(west_region) + signal / 2 + rules["line_space"])
+        track_link = self.free_track(max(node_start + 0.3, self.emitter_columns[0][1]), rules["m2_track"], taken, width)
+        if track_link > self.emitter_columns[-1][0]:
+            raise LayoutError(f"{path}: no met2 track left for the emitter node")
+        taken["LINK"] = (track_link, rules["m2_track"])
+        self.tracks = dict(taken)
+
+        # substrate tap and AGND rail
+        self.shape("mvpsubdiff", edge, tap[0], width - edge, tap[1])
+        contact_y = (tap[0] + tap[1]) / 2
+        self.shape("mvpsc", edge + 0.2, contact_y - 0.085, width - edge - 0.2, contact_y + 0.085)
+        self.shape("locali", edge + 0.12, contact_y - 0.085, width - edge - 0.12, contact_y + 0.085, "AGND")
+        self.shape("mcon", edge + 0.2, contact_y - 0.085, width - edge - 0.2, contact_y + 0.085)
+        rail = self.shape("metal1", 0, tap[0], width, tap[1], "AGND")
+        self.canvas.label("AGND", "metal1", rail, PORTS.index("AGND") + 1, "ground")
+
+        # horizontal lines
+        lines = {}
+        for net, y, thick in (("SEL", y_sel, signal), ("AVDD", y_avdd, power),
+                              ("VGH", y_vgh, signal), ("VGV", y_vgv, signal)):
+            lines[net] = self.shape("metal1", 0, y - thick / 2, width, y + thick / 2, net)
+        west_end = snap(self.contact_x(west_region) + signal / 2)
+        lines["WEST"] = self.shape("metal1", 0, y_node - signal / 2, west_end, y_node + signal / 2, "WEST")
+        lines["NODE"] = self.shape("metal1", node_start, y_node - signal / 2, width, y_node + signal / 2, "NODE")
+        for net in ("SEL", "AVDD", "VGH", "VGV", "WEST", "NODE"):
+            self.canvas.label(net, "metal1", lines[net], PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
+
+        # matched row wiring
+        self.li_to_line(west_region, y_node)
+        wests = [r for r in strip_a.regions if r.net == "WEST"]
+        if len(wests) > 1:
+            self.bus(wests, y_bus_a, "WEST")
+        for region in strip_a.regions + strip_nv.regions:
+            if region.net == "NODE":
+                self.li_to_line(region, y_node)
+            elif region.net == "AVDD":
+                self.li_to_line(region, y_avdd)
+        norths = [r for r in strip_a.regions if r.net == "NORTH"]
+        self.bus(norths, y_bus_a, "NORTH")
+        self.via(track_north, y_bus_a, "NORTH")
+        for gate in strip_a.gates:
+            self.gate_to_line(gate, y_vgh, "VGH")
+        for gate in strip_nv.gates:
+            self.gate_to_line(gate, y_vgv, "VGV")
+
+        # follower row wiring
+        for region in strip_b.regions:
+            if region.net == "AVDD":
+                self.li_to_line(region, y_avdd)
+        buffers = [r for r in strip_b.regions if r.net == "OUTBUF"]
+        outs = [r for r in strip_b.regions if r.net == "OUT"]
+        y_out = y_buffer = y_bus_b
+        if len(buffers) > 1 and buffers[-1].x1 > outs[0].x1:
+            # the OUTBUF bar passes over an OUT contact, so the two bars take separate heights
+            finger = min(count_b["nsel"][0])
+            y_buffer = snap(row_b + 0.15)
+            y_out = snap(row_b + finger - 0.15)
+            if y_out - y_buffer < signal + rules["m1_space"] - 1e-9:
+                raise LayoutError(f"{path}: device.nsel.w: {finger} um fingers leave no room for two met1 bars")
+        if len(buffers) > 1:
+            self.bus(buffers, y_buffer, "OUTBUF")
+        self.bus(outs, y_out, "OUT")
+        self.via(track_out, y_out, "OUT")
+        for gate in strip_b.gates:
+            if gate.device == "nsf":
+                self.gate_to_line(gate, y_node, "NODE")
+            else:
+                self.gate_to_line(gate, y_sel, "SEL")
+
+        # vertical tracks
+        vertical = {}
+        for net in ("AGND", "AVDD", "VGV", "VGH", "OUT"):
+            x, w = taken[net]
+            vertical[net] = self.shape("metal2", x - w / 2, 0, x + w / 2, height, net)
+        self.via(taken["AGND"][0], (tap[0] + tap[1]) / 2, "AGND")
+        self.via(taken["AVDD"][0], y_avdd, "AVDD")
+        self.via(track_vgv, y_vgv, "VGV")
+        self.via(track_vgh, y_vgh, "VGH")
+        half = rules["m2_track"] / 2
+        vertical["NODE"] = self.shape("metal2", track_north - half, 0, track_north + half, y_node + 0.16, "NODE")
+        self.via(track_north, y_node, "NODE")
+        vertical["NORTH"] = self.shape("metal2", track_north - half, y_bus_a - 0.16, track_north + half, height, "NORTH")
+        for net in ("AGND", "AVDD", "VGV", "VGH", "OUT", "NODE", "NORTH"):
+            self.canvas.label(net, "metal2", vertical[net], PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
+
+        # detector
+        self.detector(nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node)
+        self.check_nets()
+        return self.canvas
+
+    def detector(self, nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node):
+        rules = self.rules
+        emitter = rules["emitter"]
+        enclose = rules["nwell_enclose_tap"]
+        tap_width = rules["tap_width"]
+        left, right = nwell_x, nwell_x + block_width
+        self.shape("nwell", left, nwell_y, right, nwell_top)
+
+        # base tap ring, contacted along the top only
+        ring = (left + enclose, nwell_y + enclose, right - enclose, nwell_top - enclose)
+        self.shape("nsubdiff", ring[0], ring[1], ring[2], ring[1] + tap_width)
+        self.shape("nsubdiff", ring[0], ring[1], ring[0] + tap_width, ring[3])
+        self.shape("nsubdiff", ring[2] - tap_width, ring[1], ring[2], ring[3])
+        top = self.shape("nsubdiff", ring[0], ring[3] - rules["tap_contacted"], ring[2], ring[3])
+        contact_y = top.cy
+        self.shape("nsc", ring[0] + 0.3, contact_y - 0.085, ring[2] - 0.3, contact_y + 0.085)
+        self.shape("locali", ring[0] + 0.22, contact_y - 0.085, ring[2] - 0.22, contact_y + 0.085, "BASE")
+        base_x = (left + right) / 2
+        self.shape("mcon", base_x - 0.085, contact_y - 0.085, base_x + 0.085, contact_y + 0.085)
+        pad = self.shape("metal1", base_x - 0.2, contact_y - 0.145, base_x + 0.2, contact_y + 0.145, "BASE")
+        self.canvas.label("BASE", "metal1", pad, PORTS.index("BASE") + 1)
+
+        # emitters, each under its own marker, contacted on the edge that faces the middle gap
+        count = self.design.emitters
+        placed = 0
+        strips = []
+        for row in range(rows):
+            y1 = first_row + row * row_pitch
+            y2 = y1 + emitter
+            for x1, x2 in self.emitter_columns:
+                if placed == count:
+                    break
+                placed += 1
+                self.shape("nbase", x1, y1, x2, y2)
+                self.shape("pdiff", x1, y1, x2, y2)
+                cx = (x1 + x2) / 2
+                faces_up = row % 2 == 0
+                if faces_up:
+                    c1, c2 = y2 - rules["diff_past_contact"] - rules["contact"], y2 - rules["diff_past_contact"]
+                else:
+                    c1, c2 = y1 + rules["diff_past_contact"], y1 + rules["diff_past_contact"] + rules["contact"]
+                self.shape("pdc", cx - 0.425, c1, cx + 0.425, c2)
+                strips.append((cx, c1, c2, row))
+
+        # emitter contacts join on li in each gap between row pairs, then reach the node track
+        gaps = {}
+        for cx, c1, c2, row in strips:
+            pair = row // 2
+            gap_low = first_row + (2 * pair) * row_pitch + emitter
+            gap_y = gap_low + rules["emitter_gap"] / 2
+            gaps.setdefault(pair, (gap_y, []))[1].append(cx)
+            low, high = (c1, gap_y + 0.085) if row % 2 == 0 else (gap_y - 0.085, c2)
+            self.shape("locali", cx - 0.505, low, cx + 0.505, high, "NODE")
+        link_y = []
+        for pair, (gap_y, xs) in sorted(gaps.items()):
+            reach = sorted(xs + [track_link])
+            self.shape("locali", reach[0] - 0.3, gap_y - 0.085, reach[-1] + 0.3, gap_y + 0.085, "NODE")
+            self.mcon(track_link, gap_y, "NODE")
+            self.via(track_link, gap_y, "NODE")
+            link_y.append(gap_y)
+        half = rules["m2_track"] / 2
+        self.shape("metal2", track_link - half, y_node - 0.16, track_link + half, max(link_y) + 0.16, "NODE")
+        self.via(track_link, y_node, "NODE")
+
+    def check_nets(self):
+        """Refuse a drawing in which two nets touch or crowd on one layer."""
+        space = {"li": self.rules["li_space"], "m1": self.rules["m1_space"], "m2": self.rules["m2_space_min"],
+                 "poly": self.rules["poly_space"]}
+        shapes = [(kind, net.split(":")[0] if not net.startswith("gate:") else net, box) for kind, net, box in self.nets]
+        for index, (kind, net, box) in enumerate(shapes):
+            for other_kind, other_net, other in shapes[index + 1:]:
+                if kind != other_kind or net == other_net:
+                    continue
+                if net.startswith("gate:") or other_net.startswith("gate:"):
+                    continue
+                gap = space[kind] - 1e-6
+                if (box.x1 < other.x2 + gap and other.x1 < box.x2 + gap
+                        and box.y1 < other.y2 + gap and other.y1 < box.y2 + gap):
+                    raise LayoutError(
+                        f"{self.design.path}: sizes leave {net} and {other_net} too close on {kind} near "
+                        f"({box.cx:.2f}, {box.cy:.2f}) um"
+                    )
+
+
+def pixel_canvas(design):
+    return Pixel(design).draw()
+
+
+def pixel_tcl(design, build="build"):
+    return pixel_canvas(design).tcl(build=build, kit=design.kit)

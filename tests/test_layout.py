@@ -1,0 +1,191 @@
+import dataclasses
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rowsa.cli import main
+from rowsa.design import Device, load_pixel
+from rowsa.layout.canvas import LayoutError
+from rowsa.layout.pixel import PORTS, RULES, Pixel
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "pixel.toml"
+ENDCAP = RULES["gate_endcap"]
+
+
+def resized(**sizes):
+    design = load_pixel(DESIGN)
+    devices = dict(design.devices)
+    for name, (w, l) in sizes.items():
+        devices[name] = Device(name, w, l)
+    return dataclasses.replace(design, devices=devices)
+
+
+def drawing(design):
+    pixel = Pixel(design)
+    canvas = pixel.draw()
+    return pixel, canvas
+
+
+def gate_widths(pixel, device):
+    return sorted(round(box.y2 - box.y1 - 2 * ENDCAP, 3) for kind, net, box in pixel.nets
+                  if kind == "poly" and net == f"gate:{device}")
+
+
+def boxes(canvas, layer):
+    return [box for name, box in canvas.shapes if name == layer]
+
+
+def overlap(a, b):
+    return a.x1 < b.x2 and b.x1 < a.x2 and a.y1 < b.y2 and b.y1 < a.y2
+
+
+# starting sizes
+
+def test_pitch():
+    _, canvas = drawing(load_pixel(DESIGN))
+    assert (canvas.width, canvas.height) == (20.0, 20.0)
+
+
+def test_emitters_one_marker_each():
+    _, canvas = drawing(load_pixel(DESIGN))
+    markers = boxes(canvas, "nbase")
+    assert len(markers) == 8
+    assert all((round(m.x2 - m.x1, 3), round(m.y2 - m.y1, 3)) == (3.4, 3.4) for m in markers)
+    for index, marker in enumerate(markers):
+        for other in markers[index + 1:]:
+            gap = max(other.x1 - marker.x2, marker.x1 - other.x2, other.y1 - marker.y2, marker.y1 - other.y2)
+            assert gap >= 0.8
+
+
+def test_one_well_holds_every_emitter():
+    _, canvas = drawing(load_pixel(DESIGN))
+    wells = boxes(canvas, "nwell")
+    assert len(wells) == 1
+    well = wells[0]
+    assert all(well.x1 < m.x1 and m.x2 < well.x2 and well.y1 < m.y1 and m.y2 < well.y2
+               for m in boxes(canvas, "nbase"))
+
+
+def test_nothing_over_an_emitter_but_its_contact_strip():
+    pixel, canvas = drawing(load_pixel(DESIGN))
+    for marker in boxes(canvas, "nbase"):
+        covering = [(kind, net, box) for kind, net, box in pixel.nets if overlap(box, marker)]
+        assert covering, "the emitter has no contact strip"
+        for kind, net, box in covering:
+            assert (kind, net) == ("li", "NODE")
+            assert box.x2 - box.x1 <= 1.01 + 1e-9
+        for layer in ("poly", "pc", "mcon", "metal1", "via1", "metal2"):
+            assert not [box for box in boxes(canvas, layer) if overlap(box, marker)], layer
+
+
+def test_every_port_labelled_on_metal():
+    _, canvas = drawing(load_pixel(DESIGN))
+    labelled = {label.text for label in canvas.labels}
+    assert labelled == set(PORTS)
+    assert all(label.layer in ("metal1", "metal2") for label in canvas.labels)
+    assert {label.port for label in canvas.labels if label.text == "NODE"} == {PORTS.index("NODE") + 1}
+
+
+def test_matched_devices_share_orientation_and_length():
+    pixel, _ = drawing(load_pixel(DESIGN))
+    gates = [box for kind, net, box in pixel.nets if kind == "poly" and net in ("gate:nv", "gate:nh1", "gate:nh2")]
+    assert len(gates) == 3
+    assert len({round(box.x2 - box.x1, 3) for box in gates}) == 1
+    assert len({round(box.y1, 3) for box in gates}) == 1
+
+
+# folding
+
+@pytest.mark.parametrize("device, w, widths", [
+    ("nh1", 20.0, [2.0] * 10),
+    ("nh2", 5.0, [1.665, 1.665, 1.67]),
+    ("nv", 4.0, [2.0, 2.0]),
+    ("nsel", 3.0, [1.0, 1.0, 1.0]),
+    ("nsf", 1.005, [1.005]),
+    ("nsel", 1.2, [1.2]),
+])
+def test_folded_width_adds_up(device, w, widths):
+    length = 4.0 if device in ("nv", "nh1", "nh2") else 0.5
+    pixel, _ = drawing(resized(**{device: (w, length)}))
+    assert gate_widths(pixel, device) == widths
+    assert sum(widths) == pytest.approx(w)
+
+
+@pytest.mark.parametrize("sizes", [
+    {"nsf": (2.0, 0.5), "nsel": (2.0, 0.5)},
+    {"nsf": (0.42, 0.5), "nsel": (3.0, 0.5)},
+    {"nh1": (4.0, 4.0), "nh2": (6.0, 4.0)},
+    {name: (0.42, 0.5) for name in ("nv", "nh1", "nh2", "nsf", "nsel")},
+    {name: (100.0, 20.0) for name in ("nv", "nh1", "nh2", "nsf", "nsel")},
+], ids=["row_b_two_fingers", "narrow_follower", "row_a_even_odd", "all_least", "all_greatest"])
+def test_any_allowed_size_is_drawn(sizes):
+    design = resized(**sizes)
+    pixel, canvas = drawing(design)
+    for name, (w, _) in sizes.items():
+        assert sum(gate_widths(pixel, name)) == pytest.approx(w)
+    assert canvas.width >= 20.0
+
+
+@pytest.mark.parametrize("emitters", [1, 3, 5, 12, 16])
+def test_any_emitter_count_is_drawn(emitters):
+    design = dataclasses.replace(load_pixel(DESIGN), emitters=emitters)
+    _, canvas = drawing(design)
+    assert len(boxes(canvas, "nbase")) == emitters
+
+
+def test_wide_device_grows_the_cell():
+    _, canvas = drawing(resized(nh1=(20.0, 4.0)))
+    assert canvas.width > 20.0
+
+
+# refusals
+
+def test_detector_wider_than_pitch_is_refused():
+    rules = dict(RULES, pitch=15.0)
+    with pytest.raises(LayoutError, match="emitter columns do not fit"):
+        Pixel(load_pixel(DESIGN), rules=rules).draw()
+
+
+def test_crowded_nets_are_refused():
+    rules = dict(RULES, line_space=0.0)
+    with pytest.raises(LayoutError, match="too close"):
+        Pixel(load_pixel(DESIGN), rules=rules).draw()
+
+
+def test_refusal_leaves_no_output(tmp_path, capsys, monkeypatch):
+    import rowsa.layout.pixel as writer
+
+    monkeypatch.setitem(writer.RULES, "pitch", 15.0)
+    output = tmp_path / "pixel.tcl"
+    assert main(["layout", "pixel", "--design", str(DESIGN), "-o", str(output)]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "detector" in error[0]
+    assert not output.exists()
+
+
+# Magic
+
+def test_tcl_loads_the_kit_itself():
+    pixel, canvas = drawing(load_pixel(DESIGN))
+    lines = canvas.tcl(build="build").splitlines()
+    assert lines[0].startswith("# generated by rowsa layout pixel")
+    assert any(line.startswith("source ") and line.endswith("libs.tech/magic/sky130A.magicrc") for line in lines)
+    assert lines[-1].startswith("quit")
+
+
+def test_magic_writes_mag_and_gds(tmp_path):
+    magic = shutil.which("magic")
+    assert magic, "magic is not on PATH"
+    tcl = subprocess.run([sys.executable, "-m", "rowsa.cli", "layout", "pixel", "--design", str(DESIGN),
+                          "--build", "out"], cwd=ROOT, capture_output=True, text=True, check=True,
+                         env=dict(os.environ, PYTHONPATH=str(ROOT))).stdout
+    result = subprocess.run([magic, "-dnull", "-noconsole"], input=tcl, cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert (tmp_path / "out" / "mag" / "pixel.mag").stat().st_size > 0
+    assert (tmp_path / "out" / "gds" / "pixel.gds").stat().st_size > 0

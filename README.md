@@ -1,0 +1,36 @@
+# Rowsa
+
+Rowsa (Retina-On-Wafer Sizing Assistant) sizes a local-contrast silicon-retina pixel on SKY130 3.3 V devices, draws it in Magic and hands the result to `signoff`. The pixel is a floating-base vertical PNP feeding a log node through NV, two diffusive couplings to its neighbours (NH1, NH2), and an APS follower with row select (NSF, NSEL). Every size and bias is in `design/pixel.toml`; the netlists, decks and layout are built from it.
+
+## On a fresh machine
+
+```
+make
+make test
+```
+
+`make` installs the `rowsa` package into `.venv`, renders the netlists and benches, draws the layout and runs `signoff run` on every configuration in `signoff/`. `make test` runs the tests.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic 8.3, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/pixel.toml` runs DRC, LVS, RC extraction and our benches on the extracted netlist at every locked corner, and plants the faults listed in the configuration. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the list of what is not met or not built yet.
+
+Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installed from PyPI, so none has a stand-in.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `rowsa netlist pixel` | renders `cells/pixel.spice` from its template |
+| `rowsa bench logslope` | renders `benches/logslope.sp` |
+| `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
+
+A design file that can't be read, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written.
+
+## Layout
+
+The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 sharing the node diffusion, then NV, all with the same orientation and source side) and the follower row (NSF and NSEL). Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit.
+
+## Results
+
+The figures of each run are in `build/signoff/pixel/report.json`. Open items and their measured figures are in `signoff/pending`, and the design review table is in `doc/design_review.rst`.
