@@ -122,7 +122,12 @@ def test_folded_width_adds_up(device, w, widths):
     {"nh1": (4.0, 4.0), "nh2": (6.0, 4.0)},
     {name: (0.42, 0.5) for name in ("nv", "nh1", "nh2", "nsf", "nsel")},
     {name: (100.0, 20.0) for name in ("nv", "nh1", "nh2", "nsf", "nsel")},
-], ids=["row_b_two_fingers", "narrow_follower", "row_a_even_odd", "all_least", "all_greatest"])
+    {"nh1": (3.0, 20.0), "nh2": (4.99, 4.0), "nsel": (2.5, 0.5), "nv": (2.0, 0.5)},
+    {name: (10.0, 0.5) for name in ("nv", "nh1", "nh2", "nsf", "nsel")},
+    {name: (37.3, 13.7) for name in ("nv", "nh1", "nh2", "nsf", "nsel")},
+    {"nsf": (0.42, 20.0), "nsel": (100.0, 0.5), "nv": (0.42, 0.5), "nh1": (0.5, 0.5), "nh2": (0.45, 0.5)},
+], ids=["row_b_two_fingers", "narrow_follower", "row_a_even_odd", "all_least", "all_greatest",
+        "unequal_fingers", "short_gates", "odd_sizes", "wide_select"])
 def test_any_allowed_size_is_drawn(sizes):
     design = resized(**sizes)
     pixel, canvas = drawing(design)

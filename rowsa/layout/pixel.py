@@ -42,6 +42,7 @@ RULES = {
     "m1_signal": 0.30,
     "m1_power": 0.40,
     "m1_space": 0.14,
+    "mcon_space": 0.19,
     "line_space": 0.30,
     "via": 0.26,
     "m2_track": 0.26,
@@ -159,7 +160,7 @@ class Pixel:
         used = {}
         segment = []
         cursor = x
-        for part in list(parts) + [None]:
+        for part in self.split_unequal(parts, height_of) + [None]:
             if part is not None:
                 segment.append(part)
                 continue
@@ -170,6 +171,31 @@ class Pixel:
                 cursor = piece.x2 + self.rules["mv_diff_space"]
             segment = []
         return strip
+
+    @staticmethod
+    def split_unequal(parts, height_of):
+        """Break the diffusion between neighbouring fingers of unequal width, so that no gate edge has a jog."""
+        count = {}
+        heights = []
+        for part in parts:
+            if isinstance(part, str):
+                widths, _ = height_of[part]
+                heights.append(widths[count.get(part, 0)])
+                count[part] = count.get(part, 0) + 1
+        result = []
+        gate = 0
+        last = None
+        for index, part in enumerate(parts):
+            if part is None:
+                last = None
+            elif isinstance(part, str):
+                if last is not None and abs(heights[gate] - last) > 1e-9:
+                    shared = result.pop()
+                    result += [(shared[0], 0.0), None, shared]
+                last = heights[gate]
+                gate += 1
+            result.append(part)
+        return result
 
     def segment(self, x, y, parts, height_of, used):
         rules = self.rules
@@ -217,15 +243,17 @@ class Pixel:
     def contact_x(self, region):
         return region.x1c + self.rules["contact"] / 2
 
-    def li_to_line(self, region, y_line):
+    def li_to_line(self, region, y_line, contact=True):
         x = self.contact_x(region)
         half = self.rules["contact"] / 2
         low, high = sorted((region.y1, y_line))
         self.shape("locali", x - half, low - half if y_line < region.y1 else region.y1, x + half,
                    high + half if y_line > region.y2 else region.y2, region.net)
-        self.mcon(x, y_line, region.net)
+        if contact:
+            self.mcon(x, y_line, region.net)
+        return snap(x)
 
-    def gate_to_line(self, gate, y_line, net):
+    def gate_to_line(self, gate, y_line, net, contact=True):
         rules = self.rules
         pad = rules["poly_pad"] / 2
         if y_line > gate.y2:
@@ -239,16 +267,37 @@ class Pixel:
         self.shape("pc", cx - half, y_line - half, cx + half, y_line + half)
         li_half = half + rules["li_enclose_contact"]
         self.shape("locali", cx - li_half, y_line - half, cx + li_half, y_line + half, net)
-        self.shape("mcon", cx - half, y_line - half, cx + half, y_line + half)
+        if contact:
+            self.shape("mcon", cx - half, y_line - half, cx + half, y_line + half)
+        return cx
 
-    def bus(self, regions, y, net):
-        """Join regions of one net by an mcon on each and a met1 bar at y."""
+    def li_bar(self, xs, y, net):
+        """Join contact points on one line with an li bar, and drop mcons where they would crowd."""
+        rules = self.rules
+        half = rules["contact"] / 2
+        reach = half + rules["li_enclose_contact"]
+        xs = sorted(xs)
+        self.shape("locali", xs[0] - reach, y - half, xs[-1] + reach, y + half, net)
+        placed = []
+        for x in xs:
+            if not placed or x - placed[-1] >= rules["contact"] + rules["mcon_space"] - 1e-9:
+                placed.append(x)
+                self.mcon(x, y, net)
+
+    @staticmethod
+    def bus_y(regions):
+        """Middle of the lowest of the regions, where a bar reaches every contact."""
+        return snap(regions[0].y1 + min(region.y2 - region.y1 for region in regions) / 2)
+
+    def bus(self, regions, y, net, reach=None):
+        """Join regions of one net by an mcon on each and a met1 bar at y, out to x = reach if given."""
         xs = [snap(self.contact_x(region)) for region in regions]
         y = snap(y)
         half = self.rules["m1_signal"] / 2
         for x in xs:
             self.shape("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.shape("metal1", min(xs) - half, y - half, max(xs) + half, y + half, net)
+        ends = xs + ([snap(reach)] if reach is not None else [])
+        self.shape("metal1", min(ends) - half, y - half, max(ends) + half, y + half, net)
 
     # floorplan
 
@@ -325,8 +374,6 @@ class Pixel:
         y_node = snap(y_avdd + power / 2 + rules["line_space"] + signal / 2)
         row_a = snap(y_node + 0.8)
         height_a = max(max(heights) for heights, _ in count_a.values())
-        y_bus_a = snap(row_a + height_a / 2)
-        y_bus_b = snap(row_b + height_b / 2)
         y_vgh = snap(row_a + height_a + rules["gate_endcap"] + 0.47)
         y_vgv = snap(y_vgh + signal + rules["line_space"] - 0.1)
         nwell_y = snap(max(row_a + height_a + rules["hvi_grow"] + rules["hvi_space"],
@@ -366,7 +413,12 @@ class Pixel:
         trial = self.strip(0.0, row_b, row_b_parts, count_b)
         self.canvas, self.nets = saved, saved_nets
         out_offset = self.contact_x([r for r in trial.regions if r.net == "OUT"][-1])
-        track_out = self.free_track(edge + 0.05 + out_offset, rules["m2_track"], taken, 1e9)
+        west_region = strip_a.regions[0]
+        node_start = snap(self.contact_x(west_region) + signal / 2 + rules["line_space"])
+        # NSF's gates land on the NODE line, which starts right of the WEST contact
+        first_gate = min(gate.cx for gate in trial.gates if gate.device == "nsf")
+        start_b = max(edge + 0.05, node_start + rules["contact"] / 2 + 0.06 - first_gate)
+        track_out = self.free_track(start_b + out_offset, rules["m2_track"], taken, 1e9)
         taken["OUT"] = (track_out, rules["m2_track"])
         strip_b = self.strip(track_out - out_offset, row_b, row_b_parts, count_b)
 
@@ -374,7 +426,7 @@ class Pixel:
         width = max(rules["pitch"], snap(strip_nv.x2 + edge + 0.3), snap(strip_b.x2 + edge + 0.3))
         rows = math.ceil(design.emitters / columns)
         row_pitch = emitter + gap
-        first_row = nwell_y + ring_side
+        first_row = nwell_y + rules["nwell_enclose_tap"] + rules["tap_contacted"] + rules["diff_tap_space"]
         # an unpaired top row faces a gap of its own under the tap ring
         top_tap = first_row + rows * emitter + (rows - 1 + rows % 2) * gap + rules["diff_tap_space"]
         nwell_top = top_tap + rules["tap_contacted"] + rules["nwell_enclose_tap"]
@@ -389,8 +441,6 @@ class Pixel:
         taken["VGV"] = (track_vgv, rules["m2_track"])
         track_vgh = self.free_track(0.0, rules["m2_track"], taken, width)
         taken["VGH"] = (track_vgh, rules["m2_track"])
-        west_region = strip_a.regions[0]
-        node_start = snap(self.contact_x(west_region) + signal / 2 + rules["line_space"])
         track_link = self.free_track(max(node_start + 0.3, self.emitter_columns[0][1]), rules["m2_track"], taken, width)
         if track_link > self.emitter_columns[-1][0]:
             raise LayoutError(f"{path}: no met2 track left for the emitter node")
@@ -419,17 +469,22 @@ class Pixel:
 
         # matched row wiring
         self.li_to_line(west_region, y_node)
+        node_points = []
         wests = [r for r in strip_a.regions if r.net == "WEST"]
         if len(wests) > 1:
-            self.bus(wests, y_bus_a, "WEST")
+            self.bus(wests, self.bus_y(wests), "WEST")
         for region in strip_a.regions + strip_nv.regions:
             if region.net == "NODE":
-                self.li_to_line(region, y_node)
-            elif region.net == "AVDD":
-                self.li_to_line(region, y_avdd)
+                node_points.append(self.li_to_line(region, y_node, contact=False))
+        # NV's drains reach the AVDD track in met1, so no li crosses the NODE line where NSF's gates land
+        drains = [r for r in strip_nv.regions if r.net == "AVDD"]
+        y_drain = self.bus_y(drains)
+        self.bus(drains, y_drain, "AVDD", reach=taken["AVDD"][0])
+        self.via(taken["AVDD"][0], y_drain, "AVDD")
         norths = [r for r in strip_a.regions if r.net == "NORTH"]
-        self.bus(norths, y_bus_a, "NORTH")
-        self.via(track_north, y_bus_a, "NORTH")
+        y_north = self.bus_y(norths)
+        self.bus(norths, y_north, "NORTH")
+        self.via(track_north, y_north, "NORTH")
         for gate in strip_a.gates:
             self.gate_to_line(gate, y_vgh, "VGH")
         for gate in strip_nv.gates:
@@ -441,7 +496,7 @@ class Pixel:
                 self.li_to_line(region, y_avdd)
         buffers = [r for r in strip_b.regions if r.net == "OUTBUF"]
         outs = [r for r in strip_b.regions if r.net == "OUT"]
-        y_out = y_buffer = y_bus_b
+        y_out, y_buffer = self.bus_y(outs), self.bus_y(buffers)
         if len(buffers) > 1 and buffers[-1].x1 > outs[0].x1:
             # the OUTBUF bar passes over an OUT contact, so the two bars take separate heights
             finger = min(count_b["nsel"][0])
@@ -455,9 +510,11 @@ class Pixel:
         self.via(track_out, y_out, "OUT")
         for gate in strip_b.gates:
             if gate.device == "nsf":
-                self.gate_to_line(gate, y_node, "NODE")
+                node_points.append(self.gate_to_line(gate, y_node, "NODE", contact=False))
             else:
                 self.gate_to_line(gate, y_sel, "SEL")
+
+        self.li_bar(node_points, y_node, "NODE")
 
         # vertical tracks
         vertical = {}
@@ -471,7 +528,7 @@ class Pixel:
         half = rules["m2_track"] / 2
         vertical["NODE"] = self.shape("metal2", track_north - half, 0, track_north + half, y_node + 0.16, "NODE")
         self.via(track_north, y_node, "NODE")
-        vertical["NORTH"] = self.shape("metal2", track_north - half, y_bus_a - 0.16, track_north + half, height, "NORTH")
+        vertical["NORTH"] = self.shape("metal2", track_north - half, y_north - 0.16, track_north + half, height, "NORTH")
         for net in ("AGND", "AVDD", "VGV", "VGH", "OUT", "NODE", "NORTH"):
             self.canvas.label(net, "metal2", vertical[net], PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
 
@@ -488,15 +545,16 @@ class Pixel:
         left, right = nwell_x, nwell_x + block_width
         self.shape("nwell", left, nwell_y, right, nwell_top)
 
-        # base tap ring, contacted along the top only
+        # base tap ring, contacted along the top and bottom so that every emitter has a tap within 15 um
         ring = (left + enclose, nwell_y + enclose, right - enclose, nwell_top - enclose)
-        self.shape("nsubdiff", ring[0], ring[1], ring[2], ring[1] + tap_width)
         self.shape("nsubdiff", ring[0], ring[1], ring[0] + tap_width, ring[3])
         self.shape("nsubdiff", ring[2] - tap_width, ring[1], ring[2], ring[3])
+        bottom = self.shape("nsubdiff", ring[0], ring[1], ring[2], ring[1] + rules["tap_contacted"])
         top = self.shape("nsubdiff", ring[0], ring[3] - rules["tap_contacted"], ring[2], ring[3])
+        for side in (bottom, top):
+            self.shape("nsc", ring[0] + 0.3, side.cy - 0.085, ring[2] - 0.3, side.cy + 0.085)
+            self.shape("locali", ring[0] + 0.22, side.cy - 0.085, ring[2] - 0.22, side.cy + 0.085, "BASE")
         contact_y = top.cy
-        self.shape("nsc", ring[0] + 0.3, contact_y - 0.085, ring[2] - 0.3, contact_y + 0.085)
-        self.shape("locali", ring[0] + 0.22, contact_y - 0.085, ring[2] - 0.22, contact_y + 0.085, "BASE")
         base_x = (left + right) / 2
         self.shape("mcon", base_x - 0.085, contact_y - 0.085, base_x + 0.085, contact_y + 0.085)
         pad = self.shape("metal1", base_x - 0.2, contact_y - 0.145, base_x + 0.2, contact_y + 0.145, "BASE")
