@@ -11,9 +11,9 @@ SHELL := bash
 DESIGN := design/pixel.toml
 SOURCES := $(wildcard rowsa/*.py rowsa/layout/*.py rowsa/templates/*) $(DESIGN)
 
-.PHONY: all install netlists benches views layout signoff test clean
+.PHONY: all install netlists benches fresh layout signoff test clean
 
-all: install netlists benches views layout signoff
+all: install netlists benches fresh layout signoff
 
 install: $(VENV)/.installed
 
@@ -30,10 +30,10 @@ benches: install
 	$(ROWSA) bench logslope -o benches/logslope.sp
 
 # fresh copies for the rebuilt check
-views: install
-	mkdir -p build/views
-	$(ROWSA) netlist pixel -o build/views/pixel.spice
-	$(ROWSA) bench logslope -o build/views/logslope.sp
+fresh: install
+	mkdir -p build/fresh
+	$(ROWSA) netlist pixel -o build/fresh/pixel.spice
+	$(ROWSA) bench logslope -o build/fresh/logslope.sp
 
 layout: install
 	mkdir -p build/layout
@@ -41,8 +41,11 @@ layout: install
 	$(ROWSA) layout pixel | $(MAGIC) > build/layout/pixel.magic.log 2>&1
 	test -s build/mag/pixel.mag && test -s build/gds/pixel.gds
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs whole, and any that fails fails the target
 signoff:
-	signoff run signoff/pixel.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q

@@ -68,8 +68,7 @@ PORT_USE = {"AVDD": "power", "AGND": "ground"}
 
 
 @dataclass
-class Region:
-    net: str
+class Span:
     x1: float
     x2: float
     y1: float
@@ -81,16 +80,13 @@ class Region:
 
 
 @dataclass
-class Gate:
-    device: str
-    x1: float
-    x2: float
-    y1: float
-    y2: float
+class Region(Span):
+    net: str = field(kw_only=True)
 
-    @property
-    def cx(self):
-        return (self.x1 + self.x2) / 2
+
+@dataclass
+class Gate(Span):
+    device: str = field(kw_only=True)
 
 
 @dataclass
@@ -207,14 +203,14 @@ class Pixel:
             if index % 2 == 0:
                 net, extra = part
                 width = (end if index in (0, len(parts) - 1) else middle) + extra
-                strip.regions.append(Region(net, cursor, cursor + width, y, y))
+                strip.regions.append(Region(cursor, cursor + width, y, y, net=net))
                 cursor += width
             else:
                 device = part
                 heights, length = height_of[device]
                 height = heights[used.get(device, 0)]
                 used[device] = used.get(device, 0) + 1
-                strip.gates.append(Gate(device, cursor, cursor + length, y, y + height))
+                strip.gates.append(Gate(cursor, cursor + length, y, y + height, device=device))
                 cursor += length
 
         for index, region in enumerate(strip.regions):
