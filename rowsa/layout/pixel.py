@@ -193,6 +193,15 @@ class Pixel:
             result.append(part)
         return result
 
+    def trial_strip(self, x, y, parts, height_of):
+        """Place a strip on a scratch canvas, to read its positions before drawing it."""
+        saved = self.canvas, self.nets
+        self.canvas, self.nets = Canvas("probe"), []
+        try:
+            return self.strip(x, y, parts, height_of)
+        finally:
+            self.canvas, self.nets = saved
+
     def segment(self, x, y, parts, height_of, used):
         rules = self.rules
         end = rules["contact_to_gate"] + rules["contact"] + rules["diff_past_contact"]
@@ -380,11 +389,7 @@ class Pixel:
                                  self.device_parts("nh2", "NODE", "NORTH", len(count_a["nh2"][0])))
         nv_parts = self.device_parts("nv", "NODE", "AVDD", len(count_a["nv"][0]))
         start_a = edge + 0.05
-        probe = Canvas("probe")
-        saved, self.canvas = self.canvas, probe
-        saved_nets, self.nets = self.nets, []
-        trial = self.strip(start_a, row_a, row_a_parts, count_a)
-        self.canvas, self.nets = saved, saved_nets
+        trial = self.trial_strip(start_a, row_a, row_a_parts, count_a)
 
         north_regions = [r for r in trial.regions if r.net == "NORTH"]
         north_x = self.contact_x(north_regions[-1])
@@ -403,11 +408,7 @@ class Pixel:
         # follower and select: NSEL's output diffusion sits under the OUT track
         row_b_parts = self.chain(self.device_parts("nsf", "AVDD", "OUTBUF", len(count_b["nsf"][0]), end="OUTBUF"),
                                  self.device_parts("nsel", "OUTBUF", "OUT", len(count_b["nsel"][0])))
-        probe = Canvas("probe")
-        saved, self.canvas = self.canvas, probe
-        saved_nets, self.nets = self.nets, []
-        trial = self.strip(0.0, row_b, row_b_parts, count_b)
-        self.canvas, self.nets = saved, saved_nets
+        trial = self.trial_strip(0.0, row_b, row_b_parts, count_b)
         out_offset = self.contact_x([r for r in trial.regions if r.net == "OUT"][-1])
         west_region = strip_a.regions[0]
         node_start = snap(self.contact_x(west_region) + signal / 2 + rules["line_space"])
