@@ -8,9 +8,6 @@ MAGIC := magic -dnull -noconsole
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-DESIGN := design/pixel.toml
-SOURCES := $(wildcard rowsa/*.py rowsa/layout/*.py rowsa/templates/*) $(DESIGN)
-
 .PHONY: all install netlists benches fresh layout signoff test clean
 
 all: install netlists benches fresh layout signoff

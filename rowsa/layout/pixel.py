@@ -181,7 +181,7 @@ class Pixel:
         result = []
         gate = 0
         last = None
-        for index, part in enumerate(parts):
+        for part in parts:
             if part is None:
                 last = None
             elif isinstance(part, str):

@@ -4,8 +4,6 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +12,13 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rowsa.design import load_pixel  # noqa: E402
+from rowsa.netlist import pixel_netlist  # noqa: E402
+from rowsa.spice import run as spice_run  # noqa: E402
+
+RUNS = ROOT / "build" / "runs"
 RESULT = re.compile(r"^(\w+) = (\S+)$")
 DECKS = ["beta", "column", "kick", "network"]
 TRACES = ["s1p", "b1p", "s10n", "b10n"]
@@ -21,7 +26,7 @@ EDGE = 1e-6
 
 
 def folder(deck, corner):
-    return ROOT / "build" / "runs" / f"review2-{deck}-{corner}"
+    return RUNS / f"review2-{deck}-{corner}"
 
 
 def results(path):
@@ -91,11 +96,7 @@ def run(deck, corner):
 
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (where / "kit.spice").write_text(f".lib {kit} {corner}\n")
-    pixel = subprocess.run(
-        [str(ROOT / ".venv/bin/rowsa"), "netlist", "pixel", "-o", "-"],
-        cwd=ROOT, check=True, capture_output=True, text=True,
-    ).stdout
-    (where / "pixel.spice").write_text(pixel)
+    (where / "pixel.spice").write_text(pixel_netlist(load_pixel(ROOT / "design" / "pixel.toml")))
 
     # base drive for 1 pA and 10 nA of emitter current, from this corner's beta probe
     if deck != "beta":
@@ -103,14 +104,10 @@ def run(deck, corner):
         (where / "drive.spice").write_text(
             f".param ib1p = {beta['ib_1p']} ib10n = {beta['ib_10n']}\n")
 
-    shutil.copy(HERE / f"{deck}.sp", where)
-    shutil.copy(HERE / "row.spice", where)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(where / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=where, env=env,
-                       stdout=log, stderr=subprocess.STDOUT, check=True)
+    (where / "row.spice").write_text((HERE / "row.spice").read_text())
+    spice_run(where.name, (HERE / f"{deck}.sp").read_text(), [], runs=RUNS)
 
-    found = results(where / "ngspice.log")
+    found = results(where / "stdout.log")
     if deck in ("kick", "network"):
         found.update(settling(where))
     (where / "results.txt").write_text(
@@ -135,7 +132,7 @@ def main():
     if args.reuse:
         for deck in args.decks:
             where = folder(deck, args.corner)
-            found = results(where / "ngspice.log")
+            found = results(where / "stdout.log")
             if deck in ("kick", "network"):
                 found.update(settling(where))
             report(deck, args.corner, found)
