@@ -22,6 +22,9 @@ class DesignError(RowsaError):
 KITS = ("sky130A",)
 PIXEL_DEVICES = ("nv", "nh1", "nh2", "nsf", "nsel")
 
+# the pixel's ports in their order, for the netlist, the layout labels and the benches
+PIXEL_PORTS = ("NODE", "WEST", "NORTH", "SEL", "OUT", "VGV", "VGH", "AVDD", "AGND", "BASE")
+
 # thick-oxide nfet limits of the kit, um
 NFET_MIN_W = 0.42
 NFET_MIN_L = 0.5

@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 from rowsa.cli import main
-from rowsa.design import Device, load_pixel
+from rowsa.design import PIXEL_PORTS, Device, load_pixel
 from rowsa.layout.canvas import LayoutError
-from rowsa.layout.pixel import PORTS, RULES, Pixel
+from rowsa.layout.pixel import RULES, Pixel
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "pixel.toml"
@@ -86,9 +86,9 @@ def test_nothing_over_an_emitter_but_its_contact_strip():
 def test_every_port_labelled_on_metal():
     _, canvas = drawing(load_pixel(DESIGN))
     labelled = {label.text for label in canvas.labels}
-    assert labelled == set(PORTS)
+    assert labelled == set(PIXEL_PORTS)
     assert all(label.layer in ("metal1", "metal2") for label in canvas.labels)
-    assert {label.port for label in canvas.labels if label.text == "NODE"} == {PORTS.index("NODE") + 1}
+    assert {label.port for label in canvas.labels if label.text == "NODE"} == {PIXEL_PORTS.index("NODE") + 1}
 
 
 def test_matched_devices_share_orientation_and_length():

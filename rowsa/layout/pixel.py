@@ -11,6 +11,7 @@ gap between emitter columns, so nothing covers an emitter but its own contact st
 import math
 from dataclasses import dataclass, field
 
+from ..design import PIXEL_PORTS
 from .canvas import Canvas, LayoutError, snap
 
 # kit rules and drawing choices, um
@@ -63,7 +64,6 @@ TRANSISTOR = "mvnfet"
 DIFF = "mvndiff"
 DIFF_CONTACT = "mvndc"
 
-PORTS = ("NODE", "WEST", "NORTH", "SEL", "OUT", "VGV", "VGH", "AVDD", "AGND", "BASE")
 PORT_USE = {"AVDD": "power", "AGND": "ground"}
 
 
@@ -451,7 +451,7 @@ class Pixel:
         self.shape("locali", edge + 0.12, contact_y - 0.085, width - edge - 0.12, contact_y + 0.085, "AGND")
         self.shape("mcon", edge + 0.2, contact_y - 0.085, width - edge - 0.2, contact_y + 0.085)
         rail = self.shape("metal1", 0, tap[0], width, tap[1], "AGND")
-        self.canvas.label("AGND", "metal1", rail, PORTS.index("AGND") + 1, "ground")
+        self.canvas.label("AGND", "metal1", rail, PIXEL_PORTS.index("AGND") + 1, "ground")
 
         # horizontal lines
         lines = {}
@@ -462,7 +462,7 @@ class Pixel:
         lines["WEST"] = self.shape("metal1", 0, y_node - signal / 2, west_end, y_node + signal / 2, "WEST")
         lines["NODE"] = self.shape("metal1", node_start, y_node - signal / 2, width, y_node + signal / 2, "NODE")
         for net in ("SEL", "AVDD", "VGH", "VGV", "WEST", "NODE"):
-            self.canvas.label(net, "metal1", lines[net], PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
+            self.canvas.label(net, "metal1", lines[net], PIXEL_PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
 
         # matched row wiring
         self.li_to_line(west_region, y_node)
@@ -527,7 +527,7 @@ class Pixel:
         self.via(track_north, y_node, "NODE")
         vertical["NORTH"] = self.shape("metal2", track_north - half, y_north - 0.16, track_north + half, height, "NORTH")
         for net in ("AGND", "AVDD", "VGV", "VGH", "OUT", "NODE", "NORTH"):
-            self.canvas.label(net, "metal2", vertical[net], PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
+            self.canvas.label(net, "metal2", vertical[net], PIXEL_PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
 
         # detector
         self.detector(nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node)
@@ -555,7 +555,7 @@ class Pixel:
         base_x = (left + right) / 2
         self.shape("mcon", base_x - 0.085, contact_y - 0.085, base_x + 0.085, contact_y + 0.085)
         pad = self.shape("metal1", base_x - 0.2, contact_y - 0.145, base_x + 0.2, contact_y + 0.145, "BASE")
-        self.canvas.label("BASE", "metal1", pad, PORTS.index("BASE") + 1)
+        self.canvas.label("BASE", "metal1", pad, PIXEL_PORTS.index("BASE") + 1)
 
         # emitters, each under its own marker, contacted on the edge that faces the middle gap
         count = self.design.emitters
