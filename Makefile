@@ -8,9 +8,10 @@ MAGIC := magic -dnull -noconsole
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all install netlists benches fresh layout signoff test clean
+.PHONY: all install committed fresh layout signoff test clean
 
-all: install netlists benches fresh layout signoff
+# plain make leaves the committed netlists and decks alone, so the rebuilt check can catch a stale one
+all: install fresh layout signoff
 
 install: $(VENV)/.installed
 
@@ -19,11 +20,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# committed netlists and decks
-netlists: install
+# rewrite the committed netlists and decks after a change to design/ or the templates
+committed: install
 	$(ROWSA) netlist pixel -o cells/pixel.spice
-
-benches: install
 	$(ROWSA) bench logslope -o benches/logslope.sp
 
 # fresh copies for the rebuilt check
@@ -41,8 +40,8 @@ layout: install
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs whole, and any that fails fails the target
-signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: fresh layout
+	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: install
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q

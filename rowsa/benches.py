@@ -12,7 +12,6 @@ BENCHES = {
         "slope_min_mv",
         "slope_max_mv",
         "dark_pa",
-        "assignment_mv",
     ),
 }
 

@@ -13,8 +13,10 @@ class RowsaError(Exception):
 
 
 class DesignError(RowsaError):
+    """A fault in a design file, at a dotted key or, with key None, in the file as a whole."""
+
     def __init__(self, path, key, message):
-        super().__init__(f"{path}: {key}: {message}")
+        super().__init__(f"{path}: {key}: {message}" if key else f"{path}: {message}")
         self.path = path
         self.key = key
 
@@ -24,6 +26,15 @@ PIXEL_DEVICES = ("nv", "nh1", "nh2", "nsf", "nsel")
 
 # the pixel's ports in their order, for the netlist, the layout labels and the benches
 PIXEL_PORTS = ("NODE", "WEST", "NORTH", "SEL", "OUT", "VGV", "VGH", "AVDD", "AGND", "BASE")
+
+# every key a pixel design file may hold; a nested dict is a table
+PIXEL_KEYS = {
+    "kit": None,
+    "supply": {"avdd": None},
+    "bias": {"vgv": None, "vgh": None},
+    "device": {name: {"w": None, "l": None} for name in PIXEL_DEVICES},
+    "detector": {"emitters": None},
+}
 
 # thick-oxide nfet limits of the kit, um
 NFET_MIN_W = 0.42
@@ -59,9 +70,9 @@ def pdk_root():
 
 
 def _key_at(text, line):
-    """Dotted key written on a line of a TOML file, or '-' where none can be read."""
+    """Dotted key written on a line of a TOML file, or None where none can be read."""
     table = ""
-    key = "-"
+    key = None
     for number, raw in enumerate(text.splitlines(), 1):
         stripped = raw.split("#", 1)[0].strip()
         header = re.match(r"^\[+\s*([\w.\-]+)\s*\]+$", stripped)
@@ -82,15 +93,27 @@ def _load(path):
         with open(path, "rb") as handle:
             data = handle.read()
     except FileNotFoundError:
-        raise DesignError(path, "-", "no such file") from None
+        raise DesignError(path, None, "no such file") from None
     try:
         return tomllib.loads(data.decode("utf-8"))
     except UnicodeDecodeError:
-        raise DesignError(path, "-", "not UTF-8 text") from None
+        raise DesignError(path, None, "not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
         line = re.search(r"line (\d+)", str(error))
-        key = _key_at(data.decode("utf-8"), int(line.group(1))) if line else "-"
+        key = _key_at(data.decode("utf-8"), int(line.group(1))) if line else None
         raise DesignError(path, key, f"not valid TOML ({error})") from None
+
+
+def _check_keys(table, known, path, prefix=""):
+    """Refuse a key the tool does not read, so a misspelt size is never silently dropped."""
+    for key, value in table.items():
+        dotted = f"{prefix}{key}"
+        if key not in known:
+            raise DesignError(path, dotted, "unknown key")
+        if isinstance(known[key], dict):
+            if not isinstance(value, dict):
+                raise DesignError(path, dotted, f"expected a table, got {value!r}")
+            _check_keys(value, known[key], path, f"{dotted}.")
 
 
 def _get(table, path, key):
@@ -129,6 +152,7 @@ def check_kit(path, kit):
 def load_pixel(path="design/pixel.toml"):
     path = str(path)
     table = _load(path)
+    _check_keys(table, PIXEL_KEYS, path)
     kit = check_kit(path, _get(table, path, "kit"))
     avdd = _number(table, path, "supply.avdd", 1.0, 5.5)
     vgv = _number(table, path, "bias.vgv", 0.0, avdd)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from rowsa.benches import BENCHES, render_bench
-from rowsa.design import load_pixel
+from rowsa.design import PIXEL_PORTS, load_pixel
 from rowsa.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +20,14 @@ def pixel():
 def test_gmin(pixel, name):
     deck = render_bench(name, pixel)
     assert re.search(r"^\.options\b.*\bgmin=1e-15\b", deck, re.MULTILINE | re.IGNORECASE)
+
+
+@pytest.mark.parametrize("name", sorted(BENCHES))
+def test_deck_prints_its_figures(pixel, name):
+    printed = re.findall(r"^echo (\w+) = (.*)$", render_bench(name, pixel), re.MULTILINE)
+    assert sorted(figure for figure, _ in printed) == sorted(BENCHES[name])
+    # a figure is measured, never a number typed into the deck
+    assert [figure for figure, value in printed if re.fullmatch(r"[-+.\deE]+", value.strip())] == []
 
 
 @pytest.mark.parametrize("name", sorted(BENCHES))
@@ -42,7 +50,9 @@ def test_logslope_arithmetic(pixel, tmp_path, case):
     slopes, dark = SLOPES[case]
     title, rest = render_bench("logslope", pixel).split("\n", 1)
     settings = " ".join(f"s{index}={slope}" for index, slope in enumerate(slopes, 1))
-    deck = f"{title}\n.param vdd=3.3 {settings} dark={dark}p\n.include {STANDIN}\n{rest}"
+    standin = tmp_path / "standin.spice"
+    standin.write_text(f".subckt pixel {' '.join(PIXEL_PORTS)}\n{STANDIN.read_text()}.ends pixel\n")
+    deck = f"{title}\n.param vdd=3.3 {settings} dark={dark}p\n.include {standin}\n{rest}"
 
     values = run(f"logslope_{case}", deck, BENCHES["logslope"], runs=tmp_path)
 
@@ -53,4 +63,3 @@ def test_logslope_arithmetic(pixel, tmp_path, case):
     assert values["slope_max_mv"] == pytest.approx(70.1, abs=0.02)
     assert values["slope_min_mv"] < 50 < 70 < values["slope_max_mv"]
     assert values["dark_pa"] == pytest.approx(dark, rel=1e-4)
-    assert values["assignment_mv"] == 75

@@ -56,3 +56,11 @@ def test_unreadable_figure_raises(tmp_path, text):
 def test_timeout_raises(tmp_path):
     with pytest.raises(RowsaError, match="still running"):
         run("hung", deck("while 1", "end", "echo a = 1"), ["a"], runs=tmp_path, timeout=2)
+
+
+def test_gmin_reaches_the_junctions(tmp_path):
+    # a reverse-biased diode conducts only its saturation current and gmin times the bias
+    text = deck("echo leak = $&i(v1)").replace("V1 a 0 1.5", "V1 a 0 -2").replace(
+        "R1 a 0 1k", "D1 a 0 tiny\n.model tiny d is=1e-18")
+    values = run("gmin", text, ["leak"], runs=tmp_path)
+    assert 1e-15 < abs(values["leak"]) < 3e-15

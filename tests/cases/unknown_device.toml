@@ -1,0 +1,38 @@
+# case: a device the pixel does not have
+kit = "sky130A"
+
+[supply]
+avdd = 3.3
+
+[bias]
+vgv = 3.0
+vgh = 3.0
+
+# thick-oxide nfets, sizes in um
+[device.nv]
+w = 2.0
+l = 4.0
+
+[device.nh1]
+w = 2.0
+l = 4.0
+
+[device.nh2]
+w = 2.0
+l = 4.0
+
+[device.nsf]
+w = 1.0
+l = 0.5
+
+[device.nx]
+w = 1.0
+l = 0.5
+
+[device.nsel]
+w = 1.0
+l = 0.5
+
+# vertical PNP emitters of 3.40 x 3.40 um in one floating n-well
+[detector]
+emitters = 8

@@ -1,6 +1,6 @@
 # Rowsa
 
-Rowsa (Retina-On-Wafer Sizing Assistant) sizes a local-contrast silicon-retina pixel on SKY130 3.3 V devices, draws it in Magic and hands the result to `signoff`. The pixel is a floating-base vertical PNP feeding a log node through NV, two diffusive couplings to its neighbours (NH1, NH2), and an APS follower with row select (NSF, NSEL). Every size and bias is in `design/pixel.toml`; the netlists, decks and layout are built from it.
+Rowsa (Retina-On-Wafer Sizing Assistant) sizes a local-contrast silicon-retina pixel on SKY130 3.3 V devices, draws it in Magic and hands the result to `signoff`. The pixel is a floating-base vertical PNP feeding a log node through NV, two diffusive couplings to its neighbours (NH1, NH2), and an APS follower with row select (NSF, NSEL). Every size and bias is in `design/pixel.toml`, and the netlists, decks and layout are built from it.
 
 ## On a fresh machine
 
@@ -9,15 +9,30 @@ make
 make test
 ```
 
-`make` installs the `rowsa` package into `.venv`, renders the netlists and benches, draws the layout and runs `signoff run` on every configuration in `signoff/`. `make test` runs the tests.
+`make` installs the `rowsa` package into `.venv`, renders fresh netlists and benches, draws the layout and runs `signoff run` on every configuration in `signoff/`. `make test` runs the tests. The lock check of `signoff run` compares `signoff/*.limits.toml` and `signoff/pending` with the specification's lock in `../shared/lock`, so the project expects a copy of the shared folder beside its own folder. Without it the lock check is not applicable and nothing is compared.
+
+`make` writes only under `.venv/` and `build/`:
+
+| Path | Written by | Holds |
+|---|---|---|
+| `.venv/` | `make install` | the package, installed in editable mode, and pytest |
+| `build/fresh/` | `make fresh` | netlists and decks rendered from `design/`, compared with the committed ones by the rebuilt check |
+| `build/mag/`, `build/gds/` | `make layout` | the pixel's .mag and GDS, drawn by Magic from the Tcl of `rowsa layout pixel` |
+| `build/layout/` | `make layout` | Magic's log |
+| `build/signoff/` | `make signoff` | each configuration's report.json, spec table and tool logs |
+| `build/runs/` | `rowsa` and the studies | one folder for each ngspice run |
+
+The committed netlists and decks (`cells/`, `benches/`) are rewritten only by `make committed`, after a change to `design/` or the templates. A stale committed file therefore fails the rebuilt check in `signoff run`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic 8.3, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/pixel.toml` runs DRC, LVS, RC extraction and our benches on the extracted netlist at every locked corner, and plants the faults listed in the configuration. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the list of what is not met or not built yet.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic 8.3, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/pixel.toml` runs DRC, LVS, RC extraction and our benches on the extracted netlist at every locked corner, and plants the faults listed in the configuration. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the list of what is not met or not built yet.
 
 Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installed from PyPI, so none has a stand-in.
 
 ## Commands
+
+`make` installs the `rowsa` command into `.venv/bin`, which is not on the PATH. Put it there for the shell with `source .venv/bin/activate`, or call it as `.venv/bin/rowsa`.
 
 | Command | Does |
 |---|---|
@@ -25,7 +40,7 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa bench logslope` | renders `benches/logslope.sp` |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
 
-A design file that can't be read, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written.
+Each command takes `--design FILE` (default `design/pixel.toml`) and `-o FILE` (`-` for standard output). A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written stops it the same way, with exit status 2.
 
 ## Layout
 
@@ -33,4 +48,4 @@ The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in o
 
 ## Results
 
-The figures of each run are in `build/signoff/pixel/report.json`. Open items and their measured figures are in `signoff/pending`, and the design review table is in `doc/design_review.rst`.
+The figures of each run are in `build/signoff/pixel/report.json`. Open items and their measured figures are in `signoff/pending`, the pixel's figures are in `doc/pixel.rst`, and the design review table is in `doc/design_review.rst`.
