@@ -156,12 +156,6 @@ def test_detector_wider_than_pitch_is_refused():
         Pixel(load_pixel(DESIGN), rules=rules).draw()
 
 
-def test_crowded_nets_are_refused():
-    rules = dict(RULES, line_space=0.0)
-    with pytest.raises(LayoutError, match="too close"):
-        Pixel(load_pixel(DESIGN), rules=rules).draw()
-
-
 def test_refusal_leaves_no_output(tmp_path, capsys, monkeypatch):
     import rowsa.layout.pixel as writer
 

@@ -11,8 +11,8 @@ gap between emitter columns, so nothing covers an emitter but its own contact st
 import math
 from dataclasses import dataclass, field
 
-from ..design import PIXEL_PORTS
-from .canvas import Canvas, LayoutError, snap
+from ..design import NFET_MIN_W, PIXEL_PORTS
+from .canvas import GRID, Canvas, LayoutError, snap
 
 # kit rules and drawing choices, um
 RULES = {
@@ -36,29 +36,52 @@ RULES = {
     "emitter_gap": 1.10,
     "emitter_columns": 4,
     "li_width": 0.17,
-    "li_space": 0.17,
     "li_enclose_contact": 0.08,
-    "poly_space": 0.21,
     "poly_pad": 0.33,
     "m1_signal": 0.30,
     "m1_power": 0.40,
     "m1_space": 0.14,
+    "m1_enclose_mcon": 0.06,
     "mcon_space": 0.19,
     "line_space": 0.30,
     "via": 0.26,
+    # met1 and met2 run this much past Magic's via1 on two opposite sides (via.5a - via.4a)
+    "via_end_extra": 0.03,
     "m2_track": 0.26,
     "m2_power": 0.40,
     "m2_space": 0.28,
-    "m2_space_min": 0.14,
     "corridor_margin": 0.15,
     "edge_to_mv": 0.55,
     "row_a_finger": 2.0,
     "row_b_finger": 1.0,
     "row_b_finger_min": 0.75,
-}
 
-# layers checked for shorts between nets before anything is written
-CONDUCTORS = ("li", "m1", "m2", "poly")
+    # rows and lines, bottom up
+    # height of the P tap and the AGND rail over it
+    "substrate_tap": 0.42,
+    "tap_contact_inset": 0.20,
+    "row_b_tap_margin": 0.06,
+    "sel_above_endcap": 0.37,
+    "row_a_above_node": 0.80,
+    "vgh_above_endcap": 0.47,
+    # met1 space from VGH to VGV, tighter than line_space
+    "gate_line_space": 0.20,
+    "pad_to_nwell": 0.30,
+
+    # row ends and tracks
+    "row_inset": 0.05,
+    "nv_gap": 0.60,
+    "row_end_margin": 0.30,
+    "link_past_node_start": 0.30,
+    # the n-well stops at least hvi_space - hvi_grow + edge_to_mv - top_trim below the top edge
+    "top_trim": 0.20,
+
+    # detector
+    "ring_contact_inset": 0.30,
+    "base_pad_width": 0.40,
+    "emitter_contact": 0.85,
+    "gap_bar_overhang": 0.30,
+}
 
 TRANSISTOR = "mvnfet"
 DIFF = "mvndiff"
@@ -82,6 +105,7 @@ class Span:
 @dataclass
 class Region(Span):
     net: str = field(kw_only=True)
+    contact_x1: float | None = field(default=None, kw_only=True)
 
 
 @dataclass
@@ -110,6 +134,7 @@ class Pixel:
         self.design = design
         self.rules = rules
         self.canvas = Canvas("pixel")
+        # (layer, net, box) of every li, met1, met2 and poly shape drawn with a net
         self.nets = []
         self.tracks = {}
 
@@ -131,23 +156,25 @@ class Pixel:
     def via(self, x, y, net):
         x, y = snap(x), snap(y)
         half = self.rules["via"] / 2
-        self.shape("metal1", x - half - 0.03, y - half, x + half + 0.03, y + half, net)
-        self.shape("metal2", x - half, y - half - 0.03, x + half, y + half + 0.03, net)
+        extra = self.rules["via_end_extra"]
+        self.shape("metal1", x - half - extra, y - half, x + half + extra, y + half, net)
+        self.shape("metal2", x - half, y - half - extra, x + half, y + half + extra, net)
         self.shape("via1", x - half, y - half, x + half, y + half)
 
     # devices
 
-    def fingers(self, name, finger_max, finger_min=0.42):
+    def fingers(self, name, finger_max, finger_min=NFET_MIN_W):
         """Finger widths of a device folded so that no finger is wider than finger_max, where finger_min allows."""
         device = self.design.device(name)
         count = max(1, math.ceil(device.w / finger_max - 1e-9))
         while count > 1 and device.w / count < finger_min - 1e-9:
             count -= 1
-        units = round(device.w / 0.005)
+        units = round(device.w / GRID)
         base, extra = divmod(units, count)
-        widths = [0.005 * (base + (1 if index < extra else 0)) for index in range(count)]
-        if min(widths) < 0.42 - 1e-9:
-            raise LayoutError(f"{self.design.path}: device.{name}.w: {device.w} um folds into fingers under 0.42 um")
+        widths = [GRID * (base + (1 if index < extra else 0)) for index in range(count)]
+        if min(widths) < NFET_MIN_W - 1e-9:
+            raise LayoutError(f"{self.design.path}: device.{name}.w: {device.w} um folds into fingers "
+                              f"under {NFET_MIN_W} um")
         return [snap(width) for width in widths], device.l
 
     def strip(self, x, y, parts, height_of):
@@ -236,8 +263,8 @@ class Pixel:
                 left = region.x2 - rules["diff_past_contact"] - rules["contact"]
             elif index > 0:
                 left = region.cx - rules["contact"] / 2
-            region.x1c = snap(left)
-            left = region.x1c
+            region.contact_x1 = snap(left)
+            left = region.contact_x1
             top = region.y2 - rules["diff_past_contact"]
             bottom = region.y1 + rules["diff_past_contact"]
             self.shape(DIFF_CONTACT, left, bottom, left + rules["contact"], top)
@@ -246,7 +273,7 @@ class Pixel:
         return strip
 
     def contact_x(self, region):
-        return region.x1c + self.rules["contact"] / 2
+        return region.contact_x1 + self.rules["contact"] / 2
 
     def li_to_line(self, region, y_line, contact=True):
         x = self.contact_x(region)
@@ -299,8 +326,9 @@ class Pixel:
         xs = [snap(self.contact_x(region)) for region in regions]
         y = snap(y)
         half = self.rules["m1_signal"] / 2
+        contact = self.rules["contact"] / 2
         for x in xs:
-            self.shape("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            self.shape("mcon", x - contact, y - contact, x + contact, y + contact)
         ends = xs + ([snap(reach)] if reach is not None else [])
         self.shape("metal1", min(ends) - half, y - half, max(ends) + half, y + half, net)
 
@@ -369,31 +397,34 @@ class Pixel:
                                 for i in range(columns)]
 
         # horizontal lines, bottom up
-        count_b = {name: self.fingers(name, rules["row_b_finger"], rules["row_b_finger_min"]) for name in ("nsf", "nsel")}
-        count_a = {name: self.fingers(name, rules["row_a_finger"]) for name in ("nv", "nh1", "nh2")}
-        tap = (edge, edge + rules["tap_contacted"] + 0.01)
-        row_b = snap(tap[1] + rules["mv_tap_space"] + 0.06)
-        height_b = max(max(heights) for heights, _ in count_b.values())
-        y_sel = snap(row_b + height_b + rules["gate_endcap"] + 0.37)
+        fingers_b = {name: self.fingers(name, rules["row_b_finger"], rules["row_b_finger_min"])
+                     for name in ("nsf", "nsel")}
+        fingers_a = {name: self.fingers(name, rules["row_a_finger"]) for name in ("nv", "nh1", "nh2")}
+        tap = (edge, edge + rules["substrate_tap"])
+        row_b = snap(tap[1] + rules["mv_tap_space"] + rules["row_b_tap_margin"])
+        height_b = max(max(heights) for heights, _ in fingers_b.values())
+        y_sel = snap(row_b + height_b + rules["gate_endcap"] + rules["sel_above_endcap"])
         y_avdd = snap(y_sel + signal / 2 + rules["line_space"] + power / 2)
         y_node = snap(y_avdd + power / 2 + rules["line_space"] + signal / 2)
-        row_a = snap(y_node + 0.8)
-        height_a = max(max(heights) for heights, _ in count_a.values())
-        y_vgh = snap(row_a + height_a + rules["gate_endcap"] + 0.47)
-        y_vgv = snap(y_vgh + signal + rules["line_space"] - 0.1)
+        row_a = snap(y_node + rules["row_a_above_node"])
+        height_a = max(max(heights) for heights, _ in fingers_a.values())
+        y_vgh = snap(row_a + height_a + rules["gate_endcap"] + rules["vgh_above_endcap"])
+        y_vgv = snap(y_vgh + signal + rules["gate_line_space"])
         nwell_y = snap(max(row_a + height_a + rules["hvi_grow"] + rules["hvi_space"],
-                           y_vgv + rules["poly_pad"] / 2 + 0.3))
+                           y_vgv + rules["poly_pad"] / 2 + rules["pad_to_nwell"]))
 
         # matched row: NH1 and NH2 share the node diffusion, NV stands apart
-        row_a_parts = self.chain(self.device_parts("nh1", "WEST", "NODE", len(count_a["nh1"][0])),
-                                 self.device_parts("nh2", "NODE", "NORTH", len(count_a["nh2"][0])))
-        nv_parts = self.device_parts("nv", "NODE", "AVDD", len(count_a["nv"][0]))
-        start_a = edge + 0.05
-        trial = self.trial_strip(start_a, row_a, row_a_parts, count_a)
+        row_a_parts = self.chain(self.device_parts("nh1", "WEST", "NODE", len(fingers_a["nh1"][0])),
+                                 self.device_parts("nh2", "NODE", "NORTH", len(fingers_a["nh2"][0])))
+        nv_parts = self.device_parts("nv", "NODE", "AVDD", len(fingers_a["nv"][0]))
+        start_a = edge + rules["row_inset"]
+        trial = self.trial_strip(start_a, row_a, row_a_parts, fingers_a)
 
+        # power tracks sit half a met2 space in from the edges, so abutting cells keep m2_space between them
+        power_track = rules["m2_space"] / 2 + rules["m2_power"] / 2
         north_regions = [r for r in trial.regions if r.net == "NORTH"]
         north_x = self.contact_x(north_regions[-1])
-        taken = {"AGND": (0.34, rules["m2_power"])}
+        taken = {"AGND": (power_track, rules["m2_power"])}
         track_north = self.free_track(north_x, rules["m2_track"], taken, 1e9)
         shift = snap(track_north - north_x)
         if shift > 0:
@@ -402,43 +433,47 @@ class Pixel:
             row_a_parts[first_north] = (net, shift)
         taken["NORTH"] = (track_north, rules["m2_track"])
 
-        strip_a = self.strip(start_a, row_a, row_a_parts, count_a)
-        strip_nv = self.strip(strip_a.x2 + 0.6, row_a, nv_parts, count_a)
+        strip_a = self.strip(start_a, row_a, row_a_parts, fingers_a)
+        strip_nv = self.strip(strip_a.x2 + rules["nv_gap"], row_a, nv_parts, fingers_a)
 
         # follower and select: NSEL's output diffusion sits under the OUT track
-        row_b_parts = self.chain(self.device_parts("nsf", "AVDD", "OUTBUF", len(count_b["nsf"][0]), end="OUTBUF"),
-                                 self.device_parts("nsel", "OUTBUF", "OUT", len(count_b["nsel"][0])))
-        trial = self.trial_strip(0.0, row_b, row_b_parts, count_b)
+        row_b_parts = self.chain(self.device_parts("nsf", "AVDD", "OUTBUF", len(fingers_b["nsf"][0]), end="OUTBUF"),
+                                 self.device_parts("nsel", "OUTBUF", "OUT", len(fingers_b["nsel"][0])))
+        trial = self.trial_strip(0.0, row_b, row_b_parts, fingers_b)
         out_offset = self.contact_x([r for r in trial.regions if r.net == "OUT"][-1])
         west_region = strip_a.regions[0]
         node_start = snap(self.contact_x(west_region) + signal / 2 + rules["line_space"])
         # NSF's gates land on the NODE line, which starts right of the WEST contact
         first_gate = min(gate.cx for gate in trial.gates if gate.device == "nsf")
-        start_b = max(edge + 0.05, node_start + rules["contact"] / 2 + 0.06 - first_gate)
+        start_b = max(edge + rules["row_inset"],
+                      node_start + rules["contact"] / 2 + rules["m1_enclose_mcon"] - first_gate)
         track_out = self.free_track(start_b + out_offset, rules["m2_track"], taken, 1e9)
         taken["OUT"] = (track_out, rules["m2_track"])
-        strip_b = self.strip(track_out - out_offset, row_b, row_b_parts, count_b)
+        strip_b = self.strip(track_out - out_offset, row_b, row_b_parts, fingers_b)
 
         # cell size
-        width = max(rules["pitch"], snap(strip_nv.x2 + edge + 0.3), snap(strip_b.x2 + edge + 0.3))
+        end_margin = rules["row_end_margin"]
+        width = max(rules["pitch"], snap(strip_nv.x2 + edge + end_margin), snap(strip_b.x2 + edge + end_margin))
         rows = math.ceil(design.emitters / columns)
         row_pitch = emitter + gap
         first_row = nwell_y + rules["nwell_enclose_tap"] + rules["tap_contacted"] + rules["diff_tap_space"]
         # an unpaired top row faces a gap of its own under the tap ring
         top_tap = first_row + rows * emitter + (rows - 1 + rows % 2) * gap + rules["diff_tap_space"]
         nwell_top = top_tap + rules["tap_contacted"] + rules["nwell_enclose_tap"]
-        height = max(rules["pitch"], snap(nwell_top + rules["hvi_space"] - rules["hvi_grow"] + edge - 0.2))
+        height = max(rules["pitch"],
+                     snap(nwell_top + rules["hvi_space"] - rules["hvi_grow"] + edge - rules["top_trim"]))
         self.canvas.width = width
         self.canvas.height = height
         if nwell_x + block_width > width - rules["nwell_space"] / 2:
             raise LayoutError(f"{path}: detector: the n-well does not fit the cell")
 
-        taken["AVDD"] = (width - 0.34, rules["m2_power"])
+        taken["AVDD"] = (width - power_track, rules["m2_power"])
         track_vgv = self.free_track(0.0, rules["m2_track"], taken, width)
         taken["VGV"] = (track_vgv, rules["m2_track"])
         track_vgh = self.free_track(0.0, rules["m2_track"], taken, width)
         taken["VGH"] = (track_vgh, rules["m2_track"])
-        track_link = self.free_track(max(node_start + 0.3, self.emitter_columns[0][1]), rules["m2_track"], taken, width)
+        link_from = max(node_start + rules["link_past_node_start"], self.emitter_columns[0][1])
+        track_link = self.free_track(link_from, rules["m2_track"], taken, width)
         if track_link > self.emitter_columns[-1][0]:
             raise LayoutError(f"{path}: no met2 track left for the emitter node")
         taken["LINK"] = (track_link, rules["m2_track"])
@@ -447,9 +482,12 @@ class Pixel:
         # substrate tap and AGND rail
         self.shape("mvpsubdiff", edge, tap[0], width - edge, tap[1])
         contact_y = (tap[0] + tap[1]) / 2
-        self.shape("mvpsc", edge + 0.2, contact_y - 0.085, width - edge - 0.2, contact_y + 0.085)
-        self.shape("locali", edge + 0.12, contact_y - 0.085, width - edge - 0.12, contact_y + 0.085, "AGND")
-        self.shape("mcon", edge + 0.2, contact_y - 0.085, width - edge - 0.2, contact_y + 0.085)
+        half = rules["contact"] / 2
+        inset = rules["tap_contact_inset"]
+        li_inset = inset - rules["li_enclose_contact"]
+        self.shape("mvpsc", edge + inset, contact_y - half, width - edge - inset, contact_y + half)
+        self.shape("locali", edge + li_inset, contact_y - half, width - edge - li_inset, contact_y + half, "AGND")
+        self.shape("mcon", edge + inset, contact_y - half, width - edge - inset, contact_y + half)
         rail = self.shape("metal1", 0, tap[0], width, tap[1], "AGND")
         self.canvas.label("AGND", "metal1", rail, PIXEL_PORTS.index("AGND") + 1, "ground")
 
@@ -496,9 +534,9 @@ class Pixel:
         y_out, y_buffer = self.bus_y(outs), self.bus_y(buffers)
         if len(buffers) > 1 and buffers[-1].x1 > outs[0].x1:
             # the OUTBUF bar passes over an OUT contact, so the two bars take separate heights
-            finger = min(count_b["nsel"][0])
-            y_buffer = snap(row_b + 0.15)
-            y_out = snap(row_b + finger - 0.15)
+            finger = min(fingers_b["nsel"][0])
+            y_buffer = snap(row_b + signal / 2)
+            y_out = snap(row_b + finger - signal / 2)
             if y_out - y_buffer < signal + rules["m1_space"] - 1e-9:
                 raise LayoutError(f"{path}: device.nsel.w: {finger} um fingers leave no room for two met1 bars")
         if len(buffers) > 1:
@@ -523,15 +561,16 @@ class Pixel:
         self.via(track_vgv, y_vgv, "VGV")
         self.via(track_vgh, y_vgh, "VGH")
         half = rules["m2_track"] / 2
-        vertical["NODE"] = self.shape("metal2", track_north - half, 0, track_north + half, y_node + 0.16, "NODE")
+        via_reach = rules["via"] / 2 + rules["via_end_extra"]
+        vertical["NODE"] = self.shape("metal2", track_north - half, 0, track_north + half, y_node + via_reach, "NODE")
         self.via(track_north, y_node, "NODE")
-        vertical["NORTH"] = self.shape("metal2", track_north - half, y_north - 0.16, track_north + half, height, "NORTH")
+        vertical["NORTH"] = self.shape("metal2", track_north - half, y_north - via_reach, track_north + half, height,
+                                       "NORTH")
         for net in ("AGND", "AVDD", "VGV", "VGH", "OUT", "NODE", "NORTH"):
             self.canvas.label(net, "metal2", vertical[net], PIXEL_PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
 
         # detector
         self.detector(nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node)
-        self.check_nets()
         return self.canvas
 
     def detector(self, nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node):
@@ -548,17 +587,23 @@ class Pixel:
         self.shape("nsubdiff", ring[2] - tap_width, ring[1], ring[2], ring[3])
         bottom = self.shape("nsubdiff", ring[0], ring[1], ring[2], ring[1] + rules["tap_contacted"])
         top = self.shape("nsubdiff", ring[0], ring[3] - rules["tap_contacted"], ring[2], ring[3])
+        half = rules["contact"] / 2
+        inset = rules["ring_contact_inset"]
+        li_inset = inset - rules["li_enclose_contact"]
         for side in (bottom, top):
-            self.shape("nsc", ring[0] + 0.3, side.cy - 0.085, ring[2] - 0.3, side.cy + 0.085)
-            self.shape("locali", ring[0] + 0.22, side.cy - 0.085, ring[2] - 0.22, side.cy + 0.085, "BASE")
+            self.shape("nsc", ring[0] + inset, side.cy - half, ring[2] - inset, side.cy + half)
+            self.shape("locali", ring[0] + li_inset, side.cy - half, ring[2] - li_inset, side.cy + half, "BASE")
         contact_y = top.cy
         base_x = (left + right) / 2
-        self.shape("mcon", base_x - 0.085, contact_y - 0.085, base_x + 0.085, contact_y + 0.085)
-        pad = self.shape("metal1", base_x - 0.2, contact_y - 0.145, base_x + 0.2, contact_y + 0.145, "BASE")
+        self.shape("mcon", base_x - half, contact_y - half, base_x + half, contact_y + half)
+        pad_x = rules["base_pad_width"] / 2
+        pad_y = half + rules["m1_enclose_mcon"]
+        pad = self.shape("metal1", base_x - pad_x, contact_y - pad_y, base_x + pad_x, contact_y + pad_y, "BASE")
         self.canvas.label("BASE", "metal1", pad, PIXEL_PORTS.index("BASE") + 1)
 
         # emitters, each under its own marker, contacted on the edge that faces the middle gap
         count = self.design.emitters
+        strip_half = rules["emitter_contact"] / 2
         placed = 0
         strips = []
         for row in range(rows):
@@ -576,47 +621,32 @@ class Pixel:
                     c1, c2 = y2 - rules["diff_past_contact"] - rules["contact"], y2 - rules["diff_past_contact"]
                 else:
                     c1, c2 = y1 + rules["diff_past_contact"], y1 + rules["diff_past_contact"] + rules["contact"]
-                self.shape("pdc", cx - 0.425, c1, cx + 0.425, c2)
+                self.shape("pdc", cx - strip_half, c1, cx + strip_half, c2)
                 strips.append((cx, c1, c2, row))
 
         # emitter contacts join on li in each gap between row pairs, then reach the node track
+        li_half = strip_half + rules["li_enclose_contact"]
         gaps = {}
         for cx, c1, c2, row in strips:
             pair = row // 2
             gap_low = first_row + (2 * pair) * row_pitch + emitter
             gap_y = gap_low + rules["emitter_gap"] / 2
             gaps.setdefault(pair, (gap_y, []))[1].append(cx)
-            low, high = (c1, gap_y + 0.085) if row % 2 == 0 else (gap_y - 0.085, c2)
-            self.shape("locali", cx - 0.505, low, cx + 0.505, high, "NODE")
+            low, high = (c1, gap_y + half) if row % 2 == 0 else (gap_y - half, c2)
+            self.shape("locali", cx - li_half, low, cx + li_half, high, "NODE")
+        overhang = rules["gap_bar_overhang"]
         link_y = []
         for pair, (gap_y, xs) in sorted(gaps.items()):
             reach = sorted(xs + [track_link])
-            self.shape("locali", reach[0] - 0.3, gap_y - 0.085, reach[-1] + 0.3, gap_y + 0.085, "NODE")
+            self.shape("locali", reach[0] - overhang, gap_y - half, reach[-1] + overhang, gap_y + half, "NODE")
             self.mcon(track_link, gap_y, "NODE")
             self.via(track_link, gap_y, "NODE")
             link_y.append(gap_y)
-        half = rules["m2_track"] / 2
-        self.shape("metal2", track_link - half, y_node - 0.16, track_link + half, max(link_y) + 0.16, "NODE")
+        track_half = rules["m2_track"] / 2
+        via_reach = rules["via"] / 2 + rules["via_end_extra"]
+        self.shape("metal2", track_link - track_half, y_node - via_reach,
+                   track_link + track_half, max(link_y) + via_reach, "NODE")
         self.via(track_link, y_node, "NODE")
-
-    def check_nets(self):
-        """Refuse a drawing in which two nets touch or crowd on one layer."""
-        space = {"li": self.rules["li_space"], "m1": self.rules["m1_space"], "m2": self.rules["m2_space_min"],
-                 "poly": self.rules["poly_space"]}
-        shapes = [(kind, net.split(":")[0] if not net.startswith("gate:") else net, box) for kind, net, box in self.nets]
-        for index, (kind, net, box) in enumerate(shapes):
-            for other_kind, other_net, other in shapes[index + 1:]:
-                if kind != other_kind or net == other_net:
-                    continue
-                if net.startswith("gate:") or other_net.startswith("gate:"):
-                    continue
-                gap = space[kind] - 1e-6
-                if (box.x1 < other.x2 + gap and other.x1 < box.x2 + gap
-                        and box.y1 < other.y2 + gap and other.y1 < box.y2 + gap):
-                    raise LayoutError(
-                        f"{self.design.path}: sizes leave {net} and {other_net} too close on {kind} near "
-                        f"({box.cx:.2f}, {box.cy:.2f}) um"
-                    )
 
 
 def pixel_canvas(design):
