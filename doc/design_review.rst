@@ -28,9 +28,13 @@ First review
      - ``[spice] options = "gmin=1e-15"`` in the pixel configuration and in
        every run of ``rowsa``. Every decade is held to both slope rows, and
        the log slope bench prints ``dark_pa``.
-     - ``tests/test_netlist.py`` and ``tests/test_benches.py`` fail if a
-       rendered deck lacks ``gmin=1e-15``. ``signoff run signoff/pixel.toml``
-       measures both slope rows after extraction at tt, ss and ff.
+     - ``tests/test_benches.py::test_gmin`` fails if a rendered bench deck
+       lacks ``gmin=1e-15``, ``test_configuration_sets_gmin`` in the same
+       file fails if the pixel configuration does, and
+       ``tests/test_spice.py::test_gmin_reaches_the_junctions`` fails if a
+       run of ``rowsa`` leaves ngspice's default gmin on a junction.
+       ``signoff run signoff/pixel.toml`` measures both slope rows after
+       extraction at tt, ss and ff.
        ``log_slope_min`` passes (least decade 77.34 mV, at ff, in the whole
        run of 2026-12-24). ``log_slope_max`` misses at 92.41 mV (ss) and stays
        pending as
@@ -45,9 +49,12 @@ First review
        apart, in one shared n-well with a contacted base tap ring tied only
        to the BASE pin.
      - LVS in ``signoff run``, which extracts from the GDS and compares
-       device counts. The planted faults check the flow itself. The opened
-       NH2 north contact must fail ``lvs`` and the cut well spacing must fail
-       ``drc``.
+       device counts. ``tests/test_layout.py::test_emitters_one_marker_each``
+       fails if the drawing has fewer markers than emitters or two markers
+       closer than 0.8 um, and ``test_one_well_holds_every_emitter`` fails
+       if the emitters do not share one n-well. The planted faults check the
+       flow itself. The opened NH2 north contact must fail ``lvs`` and the
+       cut well spacing must fail ``drc``.
    * - Selecting a dim pixel kicks its own node
      - After a long rest OUTBUF floats to about 1.8 V. On selection it pulls
        the node down through NSF's gate, and at 1 pA the output 2 us later is

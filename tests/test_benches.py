@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -63,3 +64,8 @@ def test_logslope_arithmetic(pixel, tmp_path, case):
     assert values["slope_max_mv"] == pytest.approx(70.1, abs=0.02)
     assert values["slope_min_mv"] < 50 < 70 < values["slope_max_mv"]
     assert values["dark_pa"] == pytest.approx(dark, rel=1e-4)
+
+
+def test_configuration_sets_gmin():
+    configuration = tomllib.loads((ROOT / "signoff" / "pixel.toml").read_text())
+    assert re.search(r"\bgmin=1e-15\b", configuration["spice"]["options"])

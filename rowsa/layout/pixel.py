@@ -25,17 +25,14 @@ RULES = {
     "mv_tap_space": 0.37,
     "hvi_grow": 0.185,
     "hvi_space": 0.70,
-    "mv_to_lv_nwell": 0.825,
     "nwell_space": 1.27,
     "nwell_enclose_tap": 0.18,
     "diff_tap_space": 0.27,
     "tap_width": 0.15,
     "tap_contacted": 0.41,
-    "tap_enclose_contact": 0.12,
     "emitter": 3.40,
     "emitter_gap": 1.10,
     "emitter_columns": 4,
-    "li_width": 0.17,
     "li_enclose_contact": 0.08,
     "poly_pad": 0.33,
     "m1_signal": 0.30,
@@ -83,7 +80,9 @@ RULES = {
     "gap_bar_overhang": 0.30,
 }
 
-TRANSISTOR = "mvnfet"
+# comparisons of lengths on the 5 nm grid
+TOLERANCE = 1e-9
+
 DIFF = "mvndiff"
 DIFF_CONTACT = "mvndc"
 
@@ -136,7 +135,6 @@ class Pixel:
         self.canvas = Canvas("pixel")
         # (layer, net, box) of every li, met1, met2 and poly shape drawn with a net
         self.nets = []
-        self.tracks = {}
 
     # shapes
 
@@ -166,13 +164,13 @@ class Pixel:
     def fingers(self, name, finger_max, finger_min=NFET_MIN_W):
         """Finger widths of a device folded so that no finger is wider than finger_max, where finger_min allows."""
         device = self.design.device(name)
-        count = max(1, math.ceil(device.w / finger_max - 1e-9))
-        while count > 1 and device.w / count < finger_min - 1e-9:
+        count = max(1, math.ceil(device.w / finger_max - TOLERANCE))
+        while count > 1 and device.w / count < finger_min - TOLERANCE:
             count -= 1
         units = round(device.w / GRID)
         base, extra = divmod(units, count)
         widths = [GRID * (base + (1 if index < extra else 0)) for index in range(count)]
-        if min(widths) < NFET_MIN_W - 1e-9:
+        if min(widths) < NFET_MIN_W - TOLERANCE:
             raise LayoutError(f"{self.design.path}: device.{name}.w: {device.w} um folds into fingers "
                               f"under {NFET_MIN_W} um")
         return [snap(width) for width in widths], device.l
@@ -212,7 +210,7 @@ class Pixel:
             if part is None:
                 last = None
             elif isinstance(part, str):
-                if last is not None and abs(heights[gate] - last) > 1e-9:
+                if last is not None and abs(heights[gate] - last) > TOLERANCE:
                     shared = result.pop()
                     result += [(shared[0], 0.0), None, shared]
                 last = heights[gate]
@@ -312,7 +310,7 @@ class Pixel:
         self.shape("locali", xs[0] - reach, y - half, xs[-1] + reach, y + half, net)
         placed = []
         for x in xs:
-            if not placed or x - placed[-1] >= rules["contact"] + rules["mcon_space"] - 1e-9:
+            if not placed or x - placed[-1] >= rules["contact"] + rules["mcon_space"] - TOLERANCE:
                 placed.append(x)
                 self.mcon(x, y, net)
 
@@ -368,9 +366,10 @@ class Pixel:
         half = width / 2
         candidates = [x_min] + [x + w / 2 + rules["m2_space"] + half for x, w in taken.values()]
         candidates += [left + half for left, _ in self.corridors(span_width)]
-        for x in sorted(set(snap(c) for c in candidates if c >= x_min - 1e-9)):
-            inside = any(left - 1e-9 <= x - half and x + half <= right + 1e-9 for left, right in self.corridors(span_width))
-            clear = all(abs(x - other) >= half + w / 2 + rules["m2_space"] - 1e-9 for other, w in taken.values())
+        for x in sorted(set(snap(c) for c in candidates if c >= x_min - TOLERANCE)):
+            inside = any(left - TOLERANCE <= x - half and x + half <= right + TOLERANCE
+                         for left, right in self.corridors(span_width))
+            clear = all(abs(x - other) >= half + w / 2 + rules["m2_space"] - TOLERANCE for other, w in taken.values())
             if inside and clear:
                 return x
         raise LayoutError(f"{self.design.path}: no room for a met2 track at or right of x = {x_min:.3f} um")
@@ -425,7 +424,7 @@ class Pixel:
         north_regions = [r for r in trial.regions if r.net == "NORTH"]
         north_x = self.contact_x(north_regions[-1])
         taken = {"AGND": (power_track, rules["m2_power"])}
-        track_north = self.free_track(north_x, rules["m2_track"], taken, 1e9)
+        track_north = self.free_track(north_x, rules["m2_track"], taken, math.inf)
         shift = snap(track_north - north_x)
         if shift > 0:
             first_north = row_a_parts.index("nh2") - 1
@@ -447,7 +446,7 @@ class Pixel:
         first_gate = min(gate.cx for gate in trial.gates if gate.device == "nsf")
         start_b = max(edge + rules["row_inset"],
                       node_start + rules["contact"] / 2 + rules["m1_enclose_mcon"] - first_gate)
-        track_out = self.free_track(start_b + out_offset, rules["m2_track"], taken, 1e9)
+        track_out = self.free_track(start_b + out_offset, rules["m2_track"], taken, math.inf)
         taken["OUT"] = (track_out, rules["m2_track"])
         strip_b = self.strip(track_out - out_offset, row_b, row_b_parts, fingers_b)
 
@@ -477,7 +476,6 @@ class Pixel:
         if track_link > self.emitter_columns[-1][0]:
             raise LayoutError(f"{path}: no met2 track left for the emitter node")
         taken["LINK"] = (track_link, rules["m2_track"])
-        self.tracks = dict(taken)
 
         # substrate tap and AGND rail
         self.shape("mvpsubdiff", edge, tap[0], width - edge, tap[1])
@@ -537,7 +535,7 @@ class Pixel:
             finger = min(fingers_b["nsel"][0])
             y_buffer = snap(row_b + signal / 2)
             y_out = snap(row_b + finger - signal / 2)
-            if y_out - y_buffer < signal + rules["m1_space"] - 1e-9:
+            if y_out - y_buffer < signal + rules["m1_space"] - TOLERANCE:
                 raise LayoutError(f"{path}: device.nsel.w: {finger} um fingers leave no room for two met1 bars")
         if len(buffers) > 1:
             self.bus(buffers, y_buffer, "OUTBUF")
