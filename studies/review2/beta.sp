@@ -1,12 +1,14 @@
 * review2 schematic probe: detector beta and the base drive for a given emitter current
 .include kit.spice
 .include pixel.spice
+.include design.spice
+.include detector.spice
 .options gmin=1e-15 noinit
 
 * supplies and column
-Vdd avdd 0 3.3
-Vgv vgv 0 3.0
-Vsel sel 0 3.3
+Vdd avdd 0 {avdd}
+Vgv vgv 0 {vgv}
+Vsel sel 0 {avdd}
 Icol1 out1 0 2u
 Icol2 out2 0 2u
 
@@ -14,17 +16,10 @@ Icol2 out2 0 2u
 Isink ns 0 1p
 Xsink ns ns ns sel out1 vgv vgv avdd 0 bs pixel
 
-* eight emitters with the emitter held at the reference node
+* bare detector with the emitter held at the reference node
 Vem em 0 2.2
 Ibase b 0 0
-XQ1 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ2 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ3 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ4 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ5 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ6 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ7 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQ8 0 b em sky130_fd_pr__pnp_05v5_W3p40L3p40
+Xdet 0 b em detector
 
 * base-lit pixel
 Ilit bl 0 0

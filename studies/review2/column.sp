@@ -2,13 +2,17 @@
 .include kit.spice
 .include pixel.spice
 .include drive.spice
+.include design.spice
 .options gmin=1e-15 noinit
 
 * supplies and row selects
-Vdd avdd 0 3.3
-Vgv vgv 0 3.0
+Vdd avdd 0 {avdd}
+Vgv vgv 0 {vgv}
 Vsela sela 0 dc 0 pwl(0 0)
 Vselb selb 0 dc 0 pwl(0 0)
+
+* A .param is out of reach in .control, so the select level is copied into a vector.
+.csparam select_high = {avdd}
 
 * column s, light as a sink on the node
 Isa sa 0 1p
@@ -30,11 +34,11 @@ Iob ob 0 2u
 set num_threads=1
 
 * final values, one row selected (plots op1 and op2)
-alter vsela dc = 3.3
+alter vsela dc = select_high
 alter vselb dc = 0
 op
 alter vsela dc = 0
-alter vselb dc = 3.3
+alter vselb dc = select_high
 op
 echo out_1p_sink = $&op1.v(os)
 echo out_1p_base = $&op1.v(ob)
@@ -42,8 +46,8 @@ echo out_10n_sink = $&op2.v(os)
 echo out_10n_base = $&op2.v(ob)
 
 * 1 pA row after a long rest
-alter @vsela[pwl] = [ 0 0 1u 0 1.01u 3.3 ]
-alter @vselb[pwl] = [ 0 3.3 1u 3.3 1.01u 0 ]
+alter @vsela[pwl] = [ 0 0 1u 0 1.01u $&select_high ]
+alter @vselb[pwl] = [ 0 $&select_high 1u $&select_high 1.01u 0 ]
 tran 1n 3u 0 5n
 let last = length(time) - 1
 let es = (v(os)[last] - op1.v(os)) * 1e3
@@ -56,8 +60,8 @@ echo node_mv_1p_rested_sink = $&ks
 echo node_mv_1p_rested_base = $&kb
 
 * 10 nA row after a long rest
-alter @vsela[pwl] = [ 0 3.3 1u 3.3 1.01u 0 ]
-alter @vselb[pwl] = [ 0 0 1u 0 1.01u 3.3 ]
+alter @vsela[pwl] = [ 0 $&select_high 1u $&select_high 1.01u 0 ]
+alter @vselb[pwl] = [ 0 0 1u 0 1.01u $&select_high ]
 tran 1n 3u 0 5n
 let last = length(time) - 1
 let es = (v(os)[last] - op2.v(os)) * 1e3
@@ -70,8 +74,8 @@ echo node_mv_10n_rested_sink = $&ks
 echo node_mv_10n_rested_base = $&kb
 
 * 1 pA row back after 3 us on the 10 nA row
-alter @vsela[pwl] = [ 0 3.3 1u 3.3 1.01u 0 4u 0 4.01u 3.3 ]
-alter @vselb[pwl] = [ 0 0 1u 0 1.01u 3.3 4u 3.3 4.01u 0 ]
+alter @vsela[pwl] = [ 0 $&select_high 1u $&select_high 1.01u 0 4u 0 4.01u $&select_high ]
+alter @vselb[pwl] = [ 0 0 1u 0 1.01u $&select_high 4u $&select_high 4.01u 0 ]
 tran 1n 6u 0 5n
 let last = length(time) - 1
 let es = (v(os)[last] - op1.v(os)) * 1e3

@@ -2,15 +2,16 @@
 .include kit.spice
 .include pixel.spice
 .include drive.spice
+.include design.spice
 .include row.spice
 .options gmin=1e-15 noinit
 
 * supplies, and the row select rises at 1 us after a long rest on the second row
-Vdd avdd 0 3.3
-Vgv vgv 0 3.0
-Vgh vgh 0 3.0
-Vsel sel 0 dc 3.3 pwl(0 0 1u 0 1.01u 3.3)
-Vrest rest 0 dc 0 pwl(0 3.3 1u 3.3 1.01u 0)
+Vdd avdd 0 {avdd}
+Vgv vgv 0 {vgv}
+Vgh vgh 0 {vgh}
+Vsel sel 0 dc {avdd} pwl(0 0 1u 0 1.01u {avdd})
+Vrest rest 0 dc 0 pwl(0 {avdd} 1u {avdd} 1.01u 0)
 
 * uniform light at 1 pA and 10 nA, each driven both ways
 Xs1p s1p qs1p os1p sel rest vgv vgh avdd sinkrow light=1p

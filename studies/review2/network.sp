@@ -2,15 +2,16 @@
 .include kit.spice
 .include pixel.spice
 .include drive.spice
+.include design.spice
 .include row.spice
 .options gmin=1e-15 noinit
 
 * supplies, first row held selected, VGH stepped by 122 mV at 1 us (Gh = Gv to Gh = 0.1 Gv)
 .param dvgh = 0.122
-Vdd avdd 0 3.3
-Vgv vgv 0 3.0
-Vgh vgh 0 dc {3.0 - dvgh} pwl(0 3.0 1u 3.0 1.01u {3.0 - dvgh})
-Vsel sel 0 3.3
+Vdd avdd 0 {avdd}
+Vgv vgv 0 {vgv}
+Vgh vgh 0 dc {vgh - dvgh} pwl(0 {vgh} 1u {vgh} 1.01u {vgh - dvgh})
+Vsel sel 0 {avdd}
 Vrest rest 0 0
 
 * uniform light at 1 pA and 10 nA, each driven both ways

@@ -16,9 +16,11 @@ sys.path.insert(0, str(ROOT))
 
 from rowsa.design import load_pixel  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
+from rowsa.render import number  # noqa: E402
 from rowsa.spice import run as spice_run  # noqa: E402
 
 RUNS = ROOT / "build" / "runs"
+DESIGN = ROOT / "design" / "pixel.toml"
 RESULT = re.compile(r"^(\w+) = (\S+)$")
 DECKS = ["beta", "column", "kick", "network"]
 TRACES = ["s1p", "b1p", "s10n", "b10n"]
@@ -90,13 +92,31 @@ def settling(where):
     return found
 
 
+def design(pixel):
+    return (f"* supply and biases from {DESIGN.relative_to(ROOT)}\n"
+            f".param avdd = {number(pixel.avdd)} vgv = {number(pixel.vgv)} vgh = {number(pixel.vgh)}\n")
+
+
+def detector(pixel, netlist):
+    # the emitter lines of the rendered pixel, so that the probe holds the pixel's own devices
+    emitters = [line for line in netlist.splitlines() if line.startswith("XQ")]
+    if len(emitters) != pixel.emitters:
+        raise SystemExit(f"pixel netlist holds {len(emitters)} emitters, design file asks for {pixel.emitters}")
+    return (f"* the {pixel.emitters} emitters of the pixel in one floating base\n"
+            ".subckt detector AGND BASE NODE\n" + "\n".join(emitters) + "\n.ends detector\n")
+
+
 def run(deck, corner):
     where = folder(deck, corner)
     where.mkdir(parents=True, exist_ok=True)
 
+    pixel = load_pixel(DESIGN)
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     (where / "kit.spice").write_text(f".lib {kit} {corner}\n")
-    (where / "pixel.spice").write_text(pixel_netlist(load_pixel(ROOT / "design" / "pixel.toml")))
+    netlist = pixel_netlist(pixel)
+    (where / "pixel.spice").write_text(netlist)
+    (where / "design.spice").write_text(design(pixel))
+    (where / "detector.spice").write_text(detector(pixel, netlist))
 
     # base drive for 1 pA and 10 nA of emitter current, from this corner's beta probe
     if deck != "beta":

@@ -1,15 +1,25 @@
 # Second review probes
 
-These are short schematic runs that check the three cases of the issue "Cases from a second review of the plan" on the real pixel netlist (`rowsa netlist pixel`, biases from the design file: AVDD 3.3 V, VGV 3.0 V, VGH 3.0 V). Every deck uses the kit's combined library with `gmin=1e-15`, one thread, and no random elements. Each column carries 1 pF and an ideal 2 uA sink. This is a study load, not the kit nfet mirror the column bench will use.
+These are short schematic runs that check the three cases of the issue "Cases from a second review of the plan" on the real pixel netlist (`rowsa netlist pixel`), with the supply and biases read from `design/pixel.toml` (AVDD 3.3 V, VGV 3.0 V, VGH 3.0 V) and passed to every deck through the `design.spice` include that `run.py` writes beside it. The select levels are AVDD, and the emitters of `beta.sp` follow `detector.emitters`. Every deck uses the kit's combined library with `gmin=1e-15`, one thread, and no random elements. Each column carries 1 pF and an ideal 2 uA sink. This is a study load, not the kit nfet mirror the column bench will use.
 
 Light is applied in two ways. A "sink" pixel has an ideal current source from NODE to AGND, as in the log slope bench. A "base" pixel has the current drawn from BASE to AGND instead, sized from the measured beta so that the emitters carry exactly 1 pA or 10 nA. The second way is closer to the real detector, because the photocurrent is collected at the base-collector junction and the phototransistor actually conducts.
 
 ```
 .venv/bin/python studies/review2/run.py              # tt, about 40 s
 .venv/bin/python studies/review2/run.py --corner ss
+.venv/bin/python studies/review2/run.py column --corner ff
 ```
 
-Each deck runs in its own folder `build/runs/review2-<deck>-<corner>`, and its figures are written to `results.txt` there. The `--reuse` option recomputes the figures from the stored waveforms.
+Each deck runs in its own folder `build/runs/review2-<deck>-<corner>`, and its figures are written to `results.txt` there. The `--reuse` option recomputes the figures from the stored waveforms. A single deck at a new corner runs `beta.sp` there first, because the other decks take their base drive from it.
+
+| Include | Written from |
+|---|---|
+| `kit.spice` | the kit's combined library at the corner |
+| `pixel.spice` | `rowsa.netlist.pixel_netlist` of the design file |
+| `design.spice` | `.param avdd vgv vgh` from `supply.avdd`, `bias.vgv` and `bias.vgh` |
+| `detector.spice` | the emitter lines of the rendered pixel, as a `detector` subcircuit for `beta.sp` |
+| `drive.spice` | the base drives `ib1p` and `ib10n` from `beta.sp` at the same corner |
+| `row.spice` | a copy of `row.spice` here |
 
 | Deck | What it runs |
 |---|---|
@@ -24,10 +34,22 @@ The second row in `kick.sp` matters. Without a selected row, the 2 uA sinks pull
 
 | Emitter current | beta (tt) | beta (ss) | Base drive (tt) |
 |---|---|---|---|
-| 1 pA | 0.237 | 0.237 | 0.809 pA |
+| 1 pA | 0.236 | 0.238 | 0.809 pA |
 | 10 nA | 7.35 | 8.19 | 1.198 nA |
 
-These figures come from `run.py beta` at tt and ss. At 1 pA the beta is below 1, so most of the emitter current is the base drive itself. The floating-base emitter carries 27 fA (tt) with no drive. The base-driven node sits 0.76 mV above the sink-driven one at 1 pA, because the sink pixel's NV also carries that dark current.
+These figures come from `run.py beta` at tt and ss. At 1 pA the beta is below 1, so most of the emitter current is the base drive itself. The floating-base emitter carries 27 fA with no drive (`beta.sp` tt). The base-driven node sits 0.71 mV above the sink-driven one at 1 pA (`beta.sp` tt), because the sink pixel's NV also carries that dark current.
+
+## Column output
+
+With its row selected, the column output of each pixel in `column.sp` sits at the following operating points (`out_1p_sink` to `out_10n_base`).
+
+| Run | Folder | 1 pA sink | 1 pA base | 10 nA sink | 10 nA base |
+|---|---|---|---|---|---|
+| `run.py column` (tt) | `review2-column-tt` | 1.049 V | 1.050 V | 0.758 V | 0.758 V |
+| `run.py column --corner ss` | `review2-column-ss` | 0.968 V | 0.968 V | 0.678 V | 0.678 V |
+| `run.py column --corner ff` | `review2-column-ff` | 1.133 V | 1.133 V | 0.839 V | 0.839 V |
+
+Over the three corners the output spans 0.678 to 1.133 V. This is the range of 0.68 to 1.13 V given in "The retina pixel", section "Sizes and biases", to two decimals. The base drive lifts the 1 pA output by less than 1 mV, and at 10 nA the two ways of applying light give the same output.
 
 ## Case 1: base drive and the floating base
 
@@ -35,19 +57,21 @@ We stepped the node twice: by the select kick (`kick.sp`) and by the VGH step of
 
 | Run | Light | Node tau | Base tau | OUT 2 us after | OUT residue | OUT within 0.3 mV after |
 |---|---|---|---|---|---|---|
-| `network.sp` tt | 1 pA sink | 1.27 ms | none | -16.72 mV | -0.40 mV | 5.4 ms |
-| `network.sp` tt | 1 pA base | 1.18 ms | 10.5 ms | -16.09 mV | -0.46 mV | 6.4 ms |
+| `network.sp` tt | 1 pA sink | 1.26 ms | none | -16.69 mV | -0.39 mV | 5.4 ms |
+| `network.sp` tt | 1 pA base | 1.18 ms | 11.5 ms | -16.11 mV | -0.48 mV | 6.6 ms |
 | `network.sp` tt | 10 nA sink | 0.35 us | none | -0.15 mV | 0.00 mV | 1.7 us |
 | `network.sp` tt | 10 nA base | 0.30 us | 8.8 us | -0.45 mV | -0.31 mV | 5.4 us |
-| `network.sp` ss | 1 pA base | 1.26 ms | 10.5 ms | -14.71 mV | -0.48 mV | 6.4 ms |
-| `kick.sp` tt | 1 pA sink | 1.53 ms | none | -6.76 mV | -0.26 mV | 4.8 ms |
-| `kick.sp` tt | 1 pA base | 1.40 ms | 9.0 ms | -6.58 mV | -0.28 mV | 4.8 ms |
-| `kick.sp` tt | 10 nA base | 0.31 us | 8.9 us | -0.06 mV | -0.04 mV | 0.7 us |
-| `kick.sp` ss | 1 pA base | 1.49 ms | 11.4 ms | -6.02 mV | -0.31 mV | 5.0 ms |
+| `network.sp` ss | 1 pA base | 1.25 ms | 10.4 ms | -14.71 mV | -0.48 mV | 6.3 ms |
+| `network.sp` ss | 10 nA base | 0.29 us | 11.1 us | -0.39 mV | -0.29 mV | 4.5 us |
+| `kick.sp` tt | 1 pA sink | 1.54 ms | none | -6.76 mV | -0.28 mV | 4.9 ms |
+| `kick.sp` tt | 1 pA base | 1.40 ms | 9.2 ms | -6.58 mV | -0.28 mV | 4.8 ms |
+| `kick.sp` tt | 10 nA base | 0.31 us | 8.8 us | -0.06 mV | -0.04 mV | 0.7 us |
+| `kick.sp` ss | 1 pA base | 1.49 ms | 11.4 ms | -6.02 mV | -0.30 mV | 5.0 ms |
+| `kick.sp` ss | 10 nA base | 0.31 us | 11.2 us | -0.05 mV | -0.03 mV | 0.7 us |
 
-The node tau is fitted over 0.3 to 2 ms (1 pA) or 0.2 to 1 us (10 nA) after the step. The base tau is fitted over 10 to 30 ms or 10 to 40 us. A sink pixel has no base tau because its base is driven only by leakage and is still 0.07 mV from its operating point at the end of the 40 ms run (tt).
+The node tau is fitted over 0.3 to 2 ms (1 pA) or 0.2 to 1 us (10 nA) after the step. The base tau is fitted over 10 to 30 ms or 10 to 40 us. A sink pixel has no base tau because its base is driven only by leakage and is still 0.07 mV from its operating point at the end of the 40 ms run (`network.sp` tt).
 
-**The case holds.** With the sink on the node, the floating base takes no part in the response. With base drive, a second mode appears, with a time constant of about 9 to 11 ms at 1 pA and 9 to 11 us at 10 nA. Its amplitude at the node is small, a few percent of the step. The main decay is slightly faster with base drive (1.18 against 1.27 ms), so 5 ms is still about four main time constants. After the 122 mV VGH step, the 5 ms wait leaves 0.46 mV at OUT with base drive against 0.40 mV with the sink. Reaching 0.3 mV takes 6.4 ms against 5.4 ms. The slow mode matters more at 10 nA, where 0.3 mV takes 5.4 us against 1.7 us.
+**The case holds.** With the sink on the node, the floating base takes no part in the response. With base drive, a second mode appears, with a time constant of about 9 to 12 ms at 1 pA and 9 to 11 us at 10 nA (the table above, both decks at tt and ss). Its amplitude at the node is small, a few percent of the step. The main decay is slightly faster with base drive (1.18 against 1.26 ms in `network.sp` tt), so 5 ms is still about four main time constants. After the 122 mV VGH step, the 5 ms wait leaves 0.48 mV at OUT with base drive against 0.39 mV with the sink (`network.sp` tt). Reaching 0.3 mV takes 6.6 ms against 5.4 ms. The slow mode matters more at 10 nA, where 0.3 mV takes 5.4 us against 1.7 us (`network.sp` tt).
 
 ## Case 2: settle bench memory
 
@@ -55,28 +79,28 @@ The node tau is fitted over 0.3 to 2 ms (1 pA) or 0.2 to 1 us (10 nA) after the 
 
 | Run | Light | (a) after 3 us away | (b) after a long rest |
 |---|---|---|---|
-| `column.sp` tt | sink | -0.009 mV | -6.76 mV |
-| `column.sp` tt | base | -0.010 mV | -6.58 mV |
-| `column.sp` ss | sink | -0.008 mV | -6.20 mV |
-| `column.sp` ss | base | -0.009 mV | -6.05 mV |
+| `column.sp` tt | sink | -0.009 mV | -6.75 mV |
+| `column.sp` tt | base | -0.010 mV | -6.60 mV |
+| `column.sp` ss | sink | -0.008 mV | -6.22 mV |
+| `column.sp` ss | base | -0.009 mV | -6.01 mV |
 
-The 10 nA pixel after a long rest reads -0.03 mV (sink) and -0.06 mV (base) at tt.
+The 10 nA pixel after a long rest reads -0.03 mV (sink) and -0.06 mV (base) in `column.sp` tt.
 
 **The case holds.** Three microseconds away from the row is too short for OUTBUF to float up, so order (a) shows no kick and passes the 1 mV `settle` limit. Order (b) shows the full kick and fails it. A settle bench that starts from the measured row's own selected operating point therefore hides the kick described in the plan's section on column readout.
 
 ## Case 3: select kick as contrast
 
-This uses `kick.sp` at uniform 1 pA. The first sample is OUT 2 us after SEL rises, and the second is the operating point with the row kept selected (the transient agrees with it within 0.015 mV at the end of the 40 ms run).
+This uses `kick.sp` at uniform 1 pA. The first sample is OUT 2 us after SEL rises, and the second is the operating point with the row kept selected (the transient agrees with it within 0.01 mV at the end of the 40 ms run in `kick.sp` at tt and ss).
 
 | Run | Light | Sample 1 minus settled | After 5 ms selected | Within 1 mV after |
 |---|---|---|---|---|
-| `kick.sp` tt | 1 pA sink | -6.76 mV | -0.26 mV | 2.9 ms |
+| `kick.sp` tt | 1 pA sink | -6.76 mV | -0.28 mV | 2.9 ms |
 | `kick.sp` tt | 1 pA base | -6.58 mV | -0.28 mV | 2.7 ms |
 | `kick.sp` ss | 1 pA sink | -6.19 mV | -0.32 mV | 3.0 ms |
-| `kick.sp` ss | 1 pA base | -6.02 mV | -0.31 mV | 2.7 ms |
+| `kick.sp` ss | 1 pA base | -6.02 mV | -0.30 mV | 2.7 ms |
 | `kick.sp` tt | 10 nA base | -0.06 mV | -0.04 mV | 0.4 us |
 
-**The case holds.** If SEL rises 2 us before the first sample, the two samples of a uniform 1 pA row differ by 6.0 to 6.8 mV with no contrast at all. This is more than twice the 3 mV limit, and it adds to whatever the VGH step leaves.
+**The case holds.** If SEL rises 2 us before the first sample, the two samples of a uniform 1 pA row differ by 6.0 to 6.8 mV with no contrast at all (`kick.sp` at tt and ss). This is more than twice the 3 mV limit, and it adds to whatever the VGH step leaves.
 
 ## Rules for the benches
 
@@ -84,4 +108,8 @@ The settle bench starts every measured selection from an operating point with th
 
 In the two-sample readout bench and in the readout itself, SEL rises before the settling wait ahead of sample 1 and stays high until sample 2 is held. At 1 pA that wait is 5 ms, which leaves -0.28 mV of kick (`kick.sp` tt, base). The bench draws its light from the base, because the sink hides the slow base mode.
 
-The VGH wait stays 5 ms at 1 pA. The base-driven runs leave 0.46 mV (tt) and 0.48 mV (ss) at OUT after it, well inside the 3 mV bound. If the readout needs a residue below 0.3 mV, the wait is 6.4 ms. The plan's figure of 5 us at 1 nA was not checked here. At 10 nA the base mode alone needs 5.4 us for 0.3 mV, so the scaling of the wait with light should be taken from base-driven runs rather than from the node tau.
+The VGH wait stays 5 ms at 1 pA. The base-driven runs of `network.sp` leave 0.48 mV at OUT after it at both tt and ss, well inside the 3 mV bound. If the readout needs a residue below 0.3 mV, the wait is 6.6 ms (`network.sp` tt). The plan's figure of 5 us at 1 nA was not checked here. At 10 nA the base mode alone needs 5.4 us for 0.3 mV (`network.sp` tt), so the scaling of the wait with light should be taken from base-driven runs rather than from the node tau.
+
+## Solver resolution
+
+The 1 pA figures sit close to what the solver resolves. ngspice reads `{vgv}` and `{vgh}` as 3.0000000000000004 where a typed 3.0 gives exactly 3. At tt this one-ulp change, carried into the other decks through the base drive of `beta.sp`, is the whole difference between the figures above and those of the earlier decks with typed biases. It moves the base tau of `network.sp` tt from 10.5 to 11.5 ms, its 0.3 mV time from 6.4 to 6.6 ms, and the node offset of `beta.sp` tt from 0.76 to 0.71 mV. A difference of this size between two runs is not a change in the circuit.
