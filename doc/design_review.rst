@@ -120,9 +120,9 @@ column load there is 1 pF with an ideal 2 uA sink.
      - What it changes
    * - An ideal sink on the node keeps the phototransistor nearly off and
        hides the slow floating base.
-     - With the light drawn from the base instead, a second mode of 10.5 ms
-       appears at 1 pA (8.8 us at 10 nA). After a 122 mV VGH step the 5 ms
-       wait leaves 0.46 mV at OUT, against 0.40 mV with the sink
+     - With the light drawn from the base instead, a second mode of about
+       11 ms appears at 1 pA (8.8 us at 10 nA). After a 122 mV VGH step the
+       5 ms wait leaves 0.47 mV at OUT, against 0.39 mV with the sink
        (``network.sp``, tt). The detector's beta is 0.24 at 1 pA and 7.3 at
        10 nA (``beta.sp``, tt).
      - The VGH wait stays 5 ms at 1 pA. The two-sample readout bench draws

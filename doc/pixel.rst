@@ -26,9 +26,11 @@ QPD        pnp W3p40L3p40  eight       emitter NODE, base BASE, collector AGND
 =========  ==============  ==========  =====================================
 
 VGV and VGH are both 3.0 V at AVDD = 3.3 V. With a 2 uA column bias, VGV = 3.0 V
-keeps the column output between 0.68 and 1.13 V over tt, ss and ff from 1 pA
-to 10 nA (schematic probe, ideal 2 uA sink), inside the sense amplifier's 0.4 to
-1.4 V input range.
+keeps the column output between 0.678 V (10 nA, ss) and 1.133 V (1 pA, ff),
+inside the sense amplifier's 0.4 to 1.4 V input range. These are operating
+points of the schematic pixel with an ideal 2 uA sink, from ``run.py column``
+at tt, ss and ff in the report "Second review probes", section "Column output".
+The settle bench will measure the same range after extraction.
 
 Ports
 -----
@@ -57,7 +59,8 @@ Layout
 ------
 
 The cell is 20 x 20 um, and the detector fills its top half (the n-well spans
-y = 8.6 to 18.2 um). It holds two rows of four 3.40 um emitters, 1.1 um apart,
+y = 8.565 to 18.185 um in the drawing that ``rowsa layout pixel`` makes from
+``design/pixel.toml``). It holds two rows of four 3.40 um emitters, 1.1 um apart,
 each under its own ``pnp`` marker, in one n-well ringed by an N tap that is
 contacted along its top and bottom edges. Each emitter is contacted by one li
 strip on the edge that faces the gap between the two rows, and the strips join
@@ -77,9 +80,11 @@ then report.
 Results
 -------
 
-The figures below come from the whole ``signoff run signoff/pixel.toml`` of
-2026-12-24 (SIGNOFF OPEN), on the netlist extracted with RC parasitics. DRC,
-LVS, extraction and both planted layout faults pass.
+The figures below come from ``signoff run signoff/pixel.toml``, run whole by
+``make signoff`` on 2026-12-24 after the repairs from the review of the pixel
+(SIGNOFF OPEN), on the netlist extracted with RC parasitics. DRC, LVS,
+extraction and both planted layout faults pass. The per-decade figures are the
+bench's printed lines in ``build/signoff/pixel/spec/logslope/CORNER/run.log``.
 
 =====================  ======  ======  ======  ===========
 Figure                 tt      ss      ff      Limit
@@ -97,5 +102,7 @@ Every decade meets the 50 mV floor, and the three upper decades miss the
 1.54 there. That row stays open on the pending list until its three attempts
 are recorded. The dark current is the supply current with no photocurrent,
 NV's current plus NSF's drain leakage, and it stays below a tenth of the lowest
-sink. The assignment's 75 mV per decade (4 decades in 300 mV) is printed by the
-bench for comparison only.
+sink. For comparison, the assignment ("Neuromorphic Integrated Bioelectronics,
+Homework 2", problem 2) describes four decades of photocurrent in 300 mV, or
+75 mV per decade. That is a figure of the reference document, not of any bench,
+and ``rowsa size pixel`` will print it beside its own prediction.

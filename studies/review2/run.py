@@ -2,7 +2,6 @@
 """Runs the review2 probes on the rendered pixel and prints their figures."""
 
 import argparse
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rowsa.design import load_pixel  # noqa: E402
+from rowsa.design import load_pixel, pdk_root  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
 from rowsa.render import number  # noqa: E402
 from rowsa.spice import run as spice_run  # noqa: E402
@@ -111,7 +110,7 @@ def run(deck, corner):
     where.mkdir(parents=True, exist_ok=True)
 
     pixel = load_pixel(DESIGN)
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    kit = pdk_root() / pixel.kit / "libs.tech" / "combined" / "sky130.lib.spice"
     (where / "kit.spice").write_text(f".lib {kit} {corner}\n")
     netlist = pixel_netlist(pixel)
     (where / "pixel.spice").write_text(netlist)
