@@ -36,9 +36,9 @@ First review
        ``signoff run signoff/pixel.toml`` measures both slope rows after
        extraction at tt, ss and ff.
        ``log_slope_min`` passes (least decade 77.34 mV, at ff, in the whole
-       run of 2026-12-24). ``log_slope_max`` misses at 92.41 mV (ss) and stays
-       pending as
-       ``pixel:spec:log_slope_max`` until its three attempts are recorded.
+       ``make signoff`` run of 2026-12-24). ``log_slope_max`` misses at
+       92.41 mV (ss) and stays pending as ``pixel:spec:log_slope_max`` until
+       its three attempts are recorded.
    * - Eight emitters under one PNP marker extract as one transistor
      - One marker over eight emitters extracts as one
        ``pnp_05v5_W3p40L3p40``, so LVS fails on the device count and every
