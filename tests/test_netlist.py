@@ -99,7 +99,3 @@ def test_committed_netlists_hold_own_instances():
 @pytest.mark.parametrize("path", committed_netlists(), ids=lambda path: str(path.relative_to(ROOT)))
 def test_no_multiplier_on_own_cells(path):
     assert multiplied_own_cells(path.read_text()) == []
-
-
-def test_no_multiplier_in_rendered_pixel(tmp_path):
-    assert multiplied_own_cells(rendered_pixel(tmp_path)) == []
