@@ -77,6 +77,29 @@ between them so that no gate edge has a jog. A design file that asks for
 devices too large for 20 um gets a wider or taller cell, which the pitch rows
 then report.
 
+The fill factor can be read from the drawing without Magic.
+``geometry(design, pitch_um)`` in ``rowsa/layout/pixel.py`` draws the cell at
+the given pitch, takes each P diffusion under a ``pnp`` marker, and subtracts
+the union of every shape drawn over it (contacts, li, mcon, vias, metals and
+poly). The fill is the exposed area over the area of the cell as drawn, which
+is more than the pitch squared when the devices do not fit. At the sizes in
+``design/pixel.toml``:
+
+=====================  ===========  ===========
+Figure                 20 um pitch  24 um pitch
+=====================  ===========  ===========
+Cell (um)              20 x 20      24 x 24
+Emitters               8            8
+Drawn emitter (um2)    92.48        92.48
+Exposed emitter (um2)  90.62        90.62
+Fill factor            22.66%       15.73%
+=====================  ===========  ===========
+
+Only the li strip over the contact covers an emitter, 1.01 um wide and
+reaching 0.23 um in from the edge, so each emitter keeps 11.33 of its
+11.56 um2. The writer refuses a pitch under 19.37 um, where the four emitter
+columns no longer fit, and its error gives both figures.
+
 Results
 -------
 

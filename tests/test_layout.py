@@ -9,8 +9,8 @@ import pytest
 
 from rowsa.cli import main
 from rowsa.design import PIXEL_PORTS, Device, load_pixel
-from rowsa.layout.canvas import LayoutError
-from rowsa.layout.pixel import RULES, Pixel
+from rowsa.layout.canvas import Box, LayoutError
+from rowsa.layout.pixel import RULES, Pixel, covered_area, geometry
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "pixel.toml"
@@ -165,6 +165,41 @@ def test_refusal_leaves_no_output(tmp_path, capsys, monkeypatch):
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "detector" in error[0]
     assert not output.exists()
+
+
+# fill factor
+
+def test_exposed_emitter_by_hand():
+    # The li over each contact strip is 0.85 + 2 * 0.08 = 1.01 um wide and reaches from the
+    # emitter edge to 0.06 + 0.17 = 0.23 um inside it, and covers the pdc strip whole.
+    # 3.40 * 3.40 - 1.01 * 0.23 = 11.56 - 0.2323 = 11.3277 um2 per emitter, 90.6216 um2 for
+    # eight, and 90.6216 / 400 = 22.66% of the 20 um cell.
+    cell = geometry(load_pixel(DESIGN), pitch_um=20)
+    assert (cell.width_um, cell.height_um, cell.emitters) == (20.0, 20.0, 8)
+    assert cell.exposed_each_um2 == pytest.approx([11.3277] * 8, abs=0.01)
+    assert cell.emitter_um2 == pytest.approx(92.48)
+    assert cell.exposed_um2 == pytest.approx(90.6216, abs=0.01)
+    assert cell.fill_pct == pytest.approx(22.655, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reverse"])
+def test_overlapping_covers_count_once(order):
+    # union inside the square: 6 + 2 - 1 of overlap + 1 of the clipped corner box
+    square = Box(0, 0, 4, 4)
+    covers = [Box(0, 0, 2, 3), Box(1, 1, 3, 2), Box(3, 3, 5, 5)]
+    assert covered_area(square, covers[::order]) == pytest.approx(8.0)
+
+
+def test_unreachable_pitch_is_named():
+    with pytest.raises(LayoutError, match=r"emitter columns do not fit the 15\.0 um pitch"):
+        geometry(load_pixel(DESIGN), pitch_um=15)
+
+
+def test_wider_pitch_lowers_fill():
+    design = load_pixel(DESIGN)
+    wide = geometry(design, pitch_um=24)
+    assert (wide.width_um, wide.height_um) == (24.0, 24.0)
+    assert wide.fill_pct < geometry(design, pitch_um=20).fill_pct
 
 
 # Magic
