@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all install committed fresh layout signoff test clean
+.PHONY: all install committed netlists fresh layout signoff test clean
 
 # plain make leaves the committed netlists and decks alone, so the rebuilt check can catch a stale one
 all: install fresh layout signoff
@@ -20,16 +20,24 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# rewrite the committed netlists and decks after a change to design/ or the templates
+# rewrite the committed fit, netlists and decks after a change to design/ or the templates
 committed: install
+	$(ROWSA) fit --corners tt ss ff -o design/fit.toml
+	$(MAKE) netlists
+
+# netlists and decks alone, which is what a fault in design/pixel.toml rebuilds
+netlists: install
 	$(ROWSA) netlist pixel -o cells/pixel.spice
 	$(ROWSA) bench logslope -o benches/logslope.sp
+	$(ROWSA) bench ladder -o benches/ladder.sp
 
 # fresh copies for the rebuilt check
 fresh: install
 	mkdir -p build/fresh
+	$(ROWSA) fit --corners tt ss ff -o build/fresh/fit.toml
 	$(ROWSA) netlist pixel -o build/fresh/pixel.spice
 	$(ROWSA) bench logslope -o build/fresh/logslope.sp
+	$(ROWSA) bench ladder -o build/fresh/ladder.sp
 
 layout: install
 	mkdir -p build/layout

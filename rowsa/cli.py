@@ -38,7 +38,48 @@ def bench(args):
     if args.name not in BENCHES:
         raise RowsaError(f"bench {args.name!r} is not known (known: {', '.join(sorted(BENCHES))})")
     pixel = load_pixel(args.design)
-    _emit(render_bench(args.name, pixel), args.output or f"benches/{args.name}.sp")
+    fit = None
+    if args.name == "ladder":
+        from .fit import load_fit
+
+        fit = load_fit(args.fit, pixel)
+    _emit(render_bench(args.name, pixel, fit), args.output or f"benches/{args.name}.sp")
+
+
+def fit(args):
+    from .fit import fit as fit_corners, fit_text
+
+    pixel = load_pixel(args.design)
+    corners = fit_corners(pixel, tuple(dict.fromkeys(args.corners)))
+    command = "rowsa fit --corners " + " ".join(corners)
+    _emit(fit_text(pixel, corners, command), args.output or "design/fit.toml")
+
+
+def size(args):
+    from .fit import load_fit
+    from .pixel import size_pixel, table, write_biases
+
+    pixel = load_pixel(args.design)
+    fit = load_fit(args.fit, pixel)
+    sizing, shape, stored = size_pixel(pixel, fit, args.lambda_nodes, args.pitch_um)
+    sys.stdout.write(table(pixel, fit, args.lambda_nodes, sizing, shape, stored))
+    if args.write:
+        write_biases(args.design, stored)
+        print(f"wrote {args.design}", file=sys.stderr)
+
+
+def ladder(args):
+    from .benches import SIZED_CORNER
+    from .fit import load_fit
+    from .ladder import LadderError, ladder_table
+
+    pixel = load_pixel(args.design)
+    fit = load_fit(args.fit, pixel)
+    text, misses = ladder_table(pixel, fit, args.nodes, args.ratio, tuple(dict.fromkeys(args.corners)),
+                                SIZED_CORNER, netlist=args.netlist)
+    sys.stdout.write(text)
+    if misses:
+        raise LadderError(f"the numpy solve misses the closed form by more than 0.5% ({'; '.join(misses)})")
 
 
 def parser():
@@ -58,9 +99,34 @@ def parser():
     command.add_argument("-o", "--output", help="file to write (default standard output)")
     command.set_defaults(run=layout)
 
+    command = commands.add_parser("fit", help="fit NV's subthreshold law at each corner")
+    command.add_argument("--corners", nargs="+", choices=("tt", "ss", "ff"), default=["tt", "ss", "ff"])
+    command.add_argument("--design", default="design/pixel.toml")
+    command.add_argument("-o", "--output", help="file to write, - for standard output (default design/fit.toml)")
+    command.set_defaults(run=fit)
+
+    command = commands.add_parser("size", help="biases, sizes and predicted figures from the fit")
+    command.add_argument("cell", choices=CELLS)
+    command.add_argument("--lambda-nodes", type=float, default=1.0, help="space constant to bias for, in nodes")
+    command.add_argument("--pitch-um", type=float, default=20.0)
+    command.add_argument("--design", default="design/pixel.toml")
+    command.add_argument("--fit", default="design/fit.toml")
+    command.add_argument("--write", action="store_true", help="store VGV and the two VGH values in the design file")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("ladder", help="the ladder four ways: closed form, sqrt, numpy and ngspice")
+    command.add_argument("--nodes", type=int, default=16)
+    command.add_argument("--ratio", type=float, nargs="+", default=[1.0, 0.1], help="Gh/Gv values")
+    command.add_argument("--corners", nargs="+", choices=("tt", "ss", "ff"), default=["tt"])
+    command.add_argument("--netlist", help="pixel netlist to use, such as an extracted one (default the schematic)")
+    command.add_argument("--design", default="design/pixel.toml")
+    command.add_argument("--fit", default="design/fit.toml")
+    command.set_defaults(run=ladder)
+
     command = commands.add_parser("bench", help="render a testbench deck")
     command.add_argument("name")
     command.add_argument("--design", default="design/pixel.toml")
+    command.add_argument("--fit", default="design/fit.toml", help="device fit, for the predictions a deck prints")
     command.add_argument("-o", "--output", help="file to write, - for standard output (default benches/NAME.sp)")
     command.set_defaults(run=bench)
     return top

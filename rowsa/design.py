@@ -31,7 +31,7 @@ PIXEL_PORTS = ("NODE", "WEST", "NORTH", "SEL", "OUT", "VGV", "VGH", "AVDD", "AGN
 PIXEL_KEYS = {
     "kit": None,
     "supply": {"avdd": None},
-    "bias": {"vgv": None, "vgh": None},
+    "bias": {"vgv": None, "vgh_r1": None, "vgh_r0p1": None},
     "device": {name: {"w": None, "l": None} for name in PIXEL_DEVICES},
     "detector": {"emitters": None},
 }
@@ -57,7 +57,8 @@ class Pixel:
     kit: str
     avdd: float
     vgv: float
-    vgh: float
+    vgh_r1: float
+    vgh_r0p1: float
     devices: dict
     emitters: int
 
@@ -156,7 +157,8 @@ def load_pixel(path="design/pixel.toml"):
     kit = check_kit(path, _get(table, path, "kit"))
     avdd = _number(table, path, "supply.avdd", 1.0, 5.5)
     vgv = _number(table, path, "bias.vgv", 0.0, avdd)
-    vgh = _number(table, path, "bias.vgh", 0.0, avdd)
+    vgh_r1 = _number(table, path, "bias.vgh_r1", 0.0, avdd)
+    vgh_r0p1 = _number(table, path, "bias.vgh_r0p1", 0.0, avdd)
 
     devices = {}
     for name in PIXEL_DEVICES:
@@ -168,4 +170,4 @@ def load_pixel(path="design/pixel.toml"):
     if isinstance(emitters, bool) or not isinstance(emitters, int) or not 1 <= emitters <= 16:
         raise DesignError(path, "detector.emitters", f"expected a whole number from 1 to 16, got {emitters!r}")
 
-    return Pixel(path, kit, avdd, vgv, vgh, devices, emitters)
+    return Pixel(path, kit, avdd, vgv, vgh_r1, vgh_r0p1, devices, emitters)

@@ -6,11 +6,11 @@ from rowsa.cli import main
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-COMMANDS = [["netlist", "pixel"], ["bench", "logslope"], ["layout", "pixel"]]
+COMMANDS = [["netlist", "pixel"], ["bench", "logslope"], ["bench", "ladder"], ["layout", "pixel"], ["fit"]]
 
 # each case and a piece of text its error line must carry besides the file name
 FAULTS = [
-    ("garbled.toml", "line 13"),
+    ("garbled.toml", "line 14"),
     ("garbled.toml", "device.nv.w: "),
     ("missing_nv_w.toml", "device.nv.w: "),
     ("nokit.toml", "kit: "),

@@ -93,7 +93,7 @@ def settling(where):
 
 def design(pixel):
     return (f"* supply and biases from {DESIGN.relative_to(ROOT)}\n"
-            f".param avdd = {number(pixel.avdd)} vgv = {number(pixel.vgv)} vgh = {number(pixel.vgh)}\n")
+            f".param avdd = {number(pixel.avdd)} vgv = {number(pixel.vgv)} vgh = {number(pixel.vgh_r1)}\n")
 
 
 def detector(pixel, netlist):

@@ -6,7 +6,8 @@ avdd = 3.3
 
 [bias]
 vgv = 3.0
-vgh = 3.0
+vgh_r1 = 3.0
+vgh_r0p1 = 2.8874
 
 # thick-oxide nfets, sizes in um
 [device.nv]

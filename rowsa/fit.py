@@ -1,0 +1,304 @@
+"""Per-corner fit of NV's subthreshold law, the basis of every prediction of the tool."""
+
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .design import DesignError, RowsaError, pdk_root
+from .render import number, render
+from .spice import RUNS, run
+
+CORNERS = ("tt", "ss", "ff")
+TEMP_C = 27.0
+UT = 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
+
+# NV's current at VGV during the ladder bench, and the gate window of the kappa fit around it
+BACKGROUND_A = 100e-12
+WINDOW_A = (BACKGROUND_A / 10, BACKGROUND_A * 10)
+
+# the four decades of the log slope rows
+DECADES = ((1e-12, 1e-11), (1e-11, 1e-10), (1e-10, 1e-9), (1e-9, 1e-8))
+
+STEP_V = 0.005
+SOURCE_START_V = 1.0
+GATE_BELOW_V = 0.4
+GATE_STOP_V = 5.0
+
+# largest misfit of ln(I) over the kappa window, and of the source voltage within one decade
+RESIDUAL_MAX = 0.05
+SOURCE_RESIDUAL_MAX_V = 0.002
+
+# Weak inversion holds up to this fraction of the specific current. The specific current is
+# where gm UT / (kappa ID) has fallen to 2 / (1 + sqrt(5)), its value at an inversion
+# coefficient of 1 in the EKV interpolation.
+WEAK_FRACTION = 0.1
+SPECIFIC_DROP = 2 / (1 + math.sqrt(5))
+
+
+class FitError(RowsaError):
+    pass
+
+
+@dataclass(frozen=True)
+class CornerFit:
+    corner: str
+    source_v: float
+    kappa: float
+    i0_a: float
+    residual: float
+    window_v: tuple
+    specific_a: float
+    n_s: tuple
+    slope_mv: tuple
+
+    def conductance(self, w_over_l, gate_v):
+        """G = I0 (W/L) exp(kappa Vg / UT): the drain current at the fit's source voltage."""
+        return self.i0_a * w_over_l * math.exp(self.kappa * gate_v / UT)
+
+
+@dataclass(frozen=True)
+class Fit:
+    path: str
+    w: float
+    l: float
+    avdd: float
+    vgv: float
+    corners: dict
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise FitError(f"{self.path}: no fit for corner {name} (fitted: {', '.join(self.corners)}); "
+                           f"run rowsa fit --corners {name}")
+        return self.corners[name]
+
+
+# analysis of the sweeps
+
+def read_sweep(path):
+    """Sweep voltage and drain current from an ngspice wrdata file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (FileNotFoundError, UnicodeDecodeError) as error:
+        raise FitError(f"{path}: cannot read the sweep ({error.__class__.__name__})") from None
+    rows = []
+    for number_, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path}:{number_}: not a sweep point: {line.strip()!r}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path}:{number_}: not a sweep point: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise FitError(f"{path}: holds {len(rows)} sweep points")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def _log_crossing(voltage, current, target, what):
+    """Voltage where a monotonic current crosses target, interpolated in log(current)."""
+    if np.any(current <= 0):
+        raise FitError(f"{what}: the current is not positive at every point")
+    if not current.min() <= target <= current.max():
+        raise FitError(f"{what}: the sweep does not reach {number(target)} A "
+                       f"(it spans {current.min():.3g} to {current.max():.3g} A)")
+
+    # only the points near the target need to be monotonic; the leakage floor is flat
+    near = (current >= target / 3) & (current <= target * 3)
+    log = np.log(current[near])
+    steps = np.diff(log)
+    if len(log) < 2 or not (np.all(steps > 0) or np.all(steps < 0)):
+        raise FitError(f"{what}: the current is not monotonic near {number(target)} A")
+    order = np.argsort(log)
+    return float(np.interp(math.log(target), log[order], voltage[near][order]))
+
+
+def fit_source(voltage, current, what="source sweep"):
+    """Source slope factor n_s and log slope of each decade, from a source sweep at fixed gate."""
+    n_s = []
+    slopes = []
+    for low, high in DECADES:
+        start = _log_crossing(voltage, current, low, what)
+        stop = _log_crossing(voltage, current, high, what)
+        inside = (current >= low) & (current <= high)
+        if inside.sum() < 3:
+            raise FitError(f"{what}: fewer than 3 points between {number(low)} and {number(high)} A")
+        slope, intercept = np.polyfit(np.log(current[inside]), voltage[inside], 1)
+        misfit = np.abs(voltage[inside] - (slope * np.log(current[inside]) + intercept)).max()
+        if misfit > SOURCE_RESIDUAL_MAX_V:
+            raise FitError(f"{what}: the decade {number(low)} to {number(high)} A is not logarithmic "
+                           f"(misfit {misfit * 1e3:.2f} mV, limit {SOURCE_RESIDUAL_MAX_V * 1e3:g} mV)")
+        n_s.append(-slope / UT)
+        slopes.append((start - stop) * 1e3)
+    return tuple(n_s), tuple(slopes)
+
+
+def fit_gate(voltage, current, w_over_l, what="gate sweep"):
+    """kappa and I0 over the gate window, and the specific current above it."""
+    low = _log_crossing(voltage, current, WINDOW_A[0], what)
+    high = _log_crossing(voltage, current, WINDOW_A[1], what)
+    inside = (current >= WINDOW_A[0]) & (current <= WINDOW_A[1])
+    if inside.sum() < 5:
+        raise FitError(f"{what}: fewer than 5 points between {number(WINDOW_A[0])} and {number(WINDOW_A[1])} A")
+    log = np.log(current)
+    slope, intercept = np.polyfit(voltage[inside], log[inside], 1)
+    kappa = slope * UT
+    if not 0.1 < kappa < 1.0:
+        raise FitError(f"{what}: kappa {kappa:.4f} is outside 0.1 to 1")
+    residual = float(np.abs(log[inside] - (slope * voltage[inside] + intercept)).max())
+    if residual > RESIDUAL_MAX:
+        raise FitError(f"{what}: ln(I) misses the fitted line by {residual:.4f} "
+                       f"between {number(WINDOW_A[0])} and {number(WINDOW_A[1])} A (limit {RESIDUAL_MAX})")
+
+    # specific current: first point above the window where the local kappa has dropped
+    local = np.gradient(log, voltage) * UT
+    above = np.where((voltage > high) & (local < SPECIFIC_DROP * kappa))[0]
+    if not len(above):
+        raise FitError(f"{what}: never leaves weak inversion up to {voltage.max():.3f} V, "
+                       "so the specific current can't be found")
+    index = above[0]
+    share = (local[index - 1] - SPECIFIC_DROP * kappa) / (local[index - 1] - local[index])
+    specific = float(math.exp(log[index - 1] + share * (log[index] - log[index - 1])))
+    if WINDOW_A[1] > WEAK_FRACTION * specific:
+        raise FitError(f"{what}: the fit window reaches {number(WINDOW_A[1])} A, above {WEAK_FRACTION} of the "
+                       f"specific current ({specific:.3g} A), so it leaves weak inversion")
+
+    i0 = math.exp(intercept) / w_over_l
+    return kappa, i0, residual, (low, high), specific
+
+
+# ngspice runs
+
+def library(kit):
+    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise FitError(f"{path}: the kit's combined model library is missing")
+    return path
+
+
+def deck(pixel, corner):
+    return render("fit.sp.j2", pixel=pixel, nv=pixel.device("nv"), corner=corner, library=library(pixel.kit),
+                  temp=TEMP_C, background=BACKGROUND_A, step=STEP_V, source_start=SOURCE_START_V,
+                  source_stop=pixel.vgv, gate_start=pixel.vgv - GATE_BELOW_V, gate_stop=GATE_STOP_V)
+
+
+def fit_corner(pixel, corner, runs=RUNS):
+    name = f"fit-{corner}"
+    values = run(name, deck(pixel, corner), ("source_v",), runs=runs)
+    folder = Path(runs) / name
+    nv = pixel.device("nv")
+    where = f"{folder}: corner {corner}"
+    n_s, slopes = fit_source(*read_sweep(folder / "source.txt"), what=f"{where}: source sweep")
+    kappa, i0, residual, window, specific = fit_gate(*read_sweep(folder / "gate.txt"), nv.w / nv.l,
+                                                     what=f"{where}: gate sweep")
+    return CornerFit(corner, values["source_v"], kappa, i0, residual, window, specific, n_s, slopes)
+
+
+def fit(pixel, corners=CORNERS, runs=RUNS):
+    """Every corner, or an error for the first one that fails; nothing is kept from a partial fit."""
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futures = {corner: pool.submit(fit_corner, pixel, corner, runs) for corner in corners}
+    return {corner: future.result() for corner, future in futures.items()}
+
+
+# fit.toml
+
+def fit_text(pixel, corners, command):
+    nv = pixel.device("nv")
+    lines = [
+        f"# generated by {command} from {pixel.path}; rerun it after a change to NV, VGV or the supply",
+        "# G = I0 (W/L) exp(kappa Vg / UT) is NV's drain current with its source at source_v",
+        "",
+        "[device]",
+        f"w = {number(nv.w)}",
+        f"l = {number(nv.l)}",
+        f"avdd = {number(pixel.avdd)}",
+        f"vgv = {number(pixel.vgv)}",
+        f"temp_c = {number(TEMP_C)}",
+        f"ut_v = {UT:.6g}",
+        f"background_a = {number(BACKGROUND_A)}",
+        f"window_a = [{number(WINDOW_A[0])}, {number(WINDOW_A[1])}]",
+    ]
+    for name, corner in corners.items():
+        lines += [
+            "",
+            f"[corner.{name}]",
+            f"source_v = {corner.source_v:.6g}",
+            f"kappa = {corner.kappa:.6g}",
+            f"i0_a = {corner.i0_a:.6g}",
+            f"residual = {corner.residual:.4g}",
+            f"window_v = [{corner.window_v[0]:.6g}, {corner.window_v[1]:.6g}]",
+            f"specific_a = {corner.specific_a:.4g}",
+            "n_s = [" + ", ".join(f"{value:.4f}" for value in corner.n_s) + "]",
+            "slope_mv = [" + ", ".join(f"{value:.2f}" for value in corner.slope_mv) + "]",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def _value(table, path, key, kind=float, length=None):
+    node = table
+    for part in key.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise DesignError(path, key, "missing; run rowsa fit")
+        node = node[part]
+    if length is not None:
+        if not isinstance(node, list) or len(node) != length:
+            raise DesignError(path, key, f"expected a list of {length} numbers, got {node!r}")
+        return tuple(_number(path, key, value) for value in node)
+    return _number(path, key, node)
+
+
+def _number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(path, key, f"expected a number, got {value!r}")
+    return float(value)
+
+
+def load_fit(path="design/fit.toml", pixel=None):
+    """The stored fit, refused when it was made for another NV, VGV or supply than the design's."""
+    path = str(path)
+    try:
+        table = tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise DesignError(path, None, "no such file; run rowsa fit") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(path, None, f"not a fit file ({error})") from None
+
+    device = {key: _value(table, path, f"device.{key}") for key in ("w", "l", "avdd", "vgv")}
+    corners = {}
+    for name in table.get("corner", {}):
+        if name not in CORNERS:
+            raise DesignError(path, f"corner.{name}", f"not a corner of the specification ({', '.join(CORNERS)})")
+        key = f"corner.{name}"
+        corners[name] = CornerFit(
+            name,
+            _value(table, path, f"{key}.source_v"),
+            _value(table, path, f"{key}.kappa"),
+            _value(table, path, f"{key}.i0_a"),
+            _value(table, path, f"{key}.residual"),
+            _value(table, path, f"{key}.window_v", length=2),
+            _value(table, path, f"{key}.specific_a"),
+            _value(table, path, f"{key}.n_s", length=len(DECADES)),
+            _value(table, path, f"{key}.slope_mv", length=len(DECADES)),
+        )
+        if not 0.1 < corners[name].kappa < 1.0:
+            raise DesignError(path, f"{key}.kappa", f"{corners[name].kappa} is outside 0.1 to 1")
+    if not corners:
+        raise DesignError(path, "corner", "no corner is fitted; run rowsa fit")
+
+    if pixel is not None:
+        nv = pixel.device("nv")
+        design = {"w": nv.w, "l": nv.l, "avdd": pixel.avdd, "vgv": pixel.vgv}
+        stale = [key for key in design if not math.isclose(design[key], device[key], abs_tol=1e-9)]
+        if stale:
+            key = stale[0]
+            raise DesignError(path, f"device.{key}", f"fitted at {number(device[key])}, but {pixel.path} holds "
+                              f"{number(design[key])}; run rowsa fit")
+    return Fit(path, device["w"], device["l"], device["avdd"], device["vgv"], corners)

@@ -1,0 +1,232 @@
+"""Space constant of the diffusive ladder: closed form, NumPy solve and the transistor ladder."""
+
+import math
+
+import numpy as np
+
+from .design import RowsaError
+from .fit import UT
+
+# the two ratios Gh/Gv of the specification, by the figure names of the ladder bench
+RATIOS = {"r1": 1.0, "r0p1": 0.1}
+
+# photocurrents of the ladder bench
+BACKGROUND_A = 100e-12
+IMPULSE_A = 1e-9
+
+# the numpy solve must meet the closed form this closely at the centre of the ladder
+AGREEMENT = 0.005
+
+
+class LadderError(RowsaError):
+    pass
+
+
+def _check_ratio(ratio):
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not math.isfinite(ratio) or ratio <= 0:
+        raise LadderError(f"Gh/Gv must be a positive number, got {ratio!r}")
+
+
+def decay(ratio):
+    """r of the infinite ladder, from r + 1/r = 2 + Gv/Gh."""
+    _check_ratio(ratio)
+    b = 2 + 1 / ratio
+    return (b - math.sqrt(b * b - 4)) / 2
+
+
+def closed_form(ratio):
+    return -1 / math.log(decay(ratio))
+
+
+def continuum(ratio):
+    """The assignment's approximation lambda/L = sqrt(Gh/Gv), for comparison only."""
+    _check_ratio(ratio)
+    return math.sqrt(ratio)
+
+
+def ratio_for(space_constant):
+    """Gh/Gv that gives a space constant in nodes on the infinite ladder."""
+    if isinstance(space_constant, bool) or not isinstance(space_constant, (int, float)) \
+            or not math.isfinite(space_constant) or space_constant <= 0:
+        raise LadderError(f"lambda/L must be a positive number of nodes, got {space_constant!r}")
+    r = math.exp(-1 / space_constant)
+    return 1 / (r + 1 / r - 2)
+
+
+def centre(nodes):
+    """Node (counted from 1) that carries the impulse."""
+    return nodes // 2
+
+
+def solve(nodes, ratio, impulse=None):
+    """Rise of each node's NV current for a unit impulse, on the linear ladder with open ends.
+
+    In weak inversion each node's NV current is Gv x and the current through NH1 between two
+    nodes is Gh (x_west - x_node), with x = exp(-V / (n_s UT)), so the ladder is linear in x.
+    Gv is 1 here and only Gh/Gv matters.
+    """
+    _check_ratio(ratio)
+    if nodes < 5:
+        raise LadderError(f"a ladder of {nodes} nodes is too short to read a decay either side of its centre")
+    impulse = centre(nodes) if impulse is None else impulse
+    gh = ratio
+    matrix = np.zeros((nodes, nodes))
+    for index in range(nodes):
+        matrix[index, index] = 1.0
+        for neighbour in (index - 1, index + 1):
+            if 0 <= neighbour < nodes:
+                matrix[index, index] += gh
+                matrix[index, neighbour] -= gh
+    drive = np.zeros(nodes)
+    drive[impulse - 1] = 1.0
+    return np.linalg.solve(matrix, drive)
+
+
+def side_decays(rises, middle, span=2):
+    """Mean ratio of neighbouring rises on each side of the impulse at node middle (from 1)."""
+    rises = [float(value) for value in rises]
+    first, last = middle - span, middle + span
+    if first < 1 or last > len(rises):
+        raise LadderError(f"nodes {first} to {last} are needed around node {middle}, "
+                          f"but the ladder has {len(rises)}")
+    used = rises[first - 1:last]
+    if not all(math.isfinite(value) and value > 0 for value in used):
+        raise LadderError(f"the rises at nodes {first} to {last} are not all positive: {used}")
+    index = middle - 1
+    right = [rises[index + step + 1] / rises[index + step] for step in range(span)]
+    left = [rises[index - step - 1] / rises[index - step] for step in range(span)]
+    for side, ratios in (("east", right), ("west", left)):
+        if not all(0 < value < 1 for value in ratios):
+            raise LadderError(f"the rises do not decay {side} of node {middle}: ratios {ratios}")
+    return sum(left) / span, sum(right) / span
+
+
+def space_constant(rises, middle, span=2):
+    """lambda/L = -1/ln of the mean neighbour ratio over both sides, as the ladder bench takes it."""
+    left, right = side_decays(rises, middle, span)
+    return -1 / math.log((left + right) / 2)
+
+
+def numpy_constant(nodes, ratio):
+    return space_constant(solve(nodes, ratio), centre(nodes))
+
+
+def agrees(nodes, ratio):
+    """The numpy solve and the closed form, and whether they meet within AGREEMENT."""
+    solved = numpy_constant(nodes, ratio)
+    closed = closed_form(ratio)
+    return solved, closed, abs(solved / closed - 1) <= AGREEMENT
+
+
+# from the fit and the stored biases
+
+def conductance_ratio(pixel, corner_fit, vgh, coupling="nh1"):
+    """Gh/Gv from the fit: the W/L ratio times exp(kappa (VGH - VGV) / UT)."""
+    nv = pixel.device("nv")
+    nh = pixel.device(coupling)
+    return (nh.w / nh.l) / (nv.w / nv.l) * math.exp(corner_fit.kappa * (vgh - pixel.vgv) / UT)
+
+
+def bias_for(pixel, corner_fit, ratio, coupling="nh1"):
+    """VGH - VGV for a ratio Gh/Gv, from the fit and the design's W/L."""
+    _check_ratio(ratio)
+    nv = pixel.device("nv")
+    nh = pixel.device(coupling)
+    return UT / corner_fit.kappa * math.log(ratio * (nv.w / nv.l) / (nh.w / nh.l))
+
+
+def predictions(pixel, corner_fit):
+    """Predicted lambda/L of the ladder bench at each stored bias."""
+    biases = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
+    return {name: closed_form(conductance_ratio(pixel, corner_fit, vgh)) for name, vgh in biases.items()}
+
+
+# the transistor ladder
+
+def _case_name(ratio, index):
+    for name, value in RATIOS.items():
+        if math.isclose(ratio, value, rel_tol=1e-9):
+            return name
+    return f"c{index}"
+
+
+def ladder_cases(pixel, fit, ratios, sized_corner):
+    """One case a ratio, at the stored VGH for the specification's ratios and from the fit otherwise."""
+    stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
+    cases = []
+    for index, ratio in enumerate(ratios):
+        _check_ratio(ratio)
+        name = _case_name(ratio, index)
+        if name in stored:
+            vgh, source = stored[name], "stored"
+        else:
+            vgh, source = pixel.vgv + bias_for(pixel, fit.corner(sized_corner), ratio), f"fit at {sized_corner}"
+        cases.append({"name": name, "label": f"Gh/Gv {ratio:g}", "ratio": ratio, "vgh": round(vgh, 4),
+                      "source": source})
+    return cases
+
+
+def ladder_header(pixel, corner, netlist):
+    from .fit import TEMP_C, library
+
+    return "\n".join([
+        f'.lib "{library(pixel.kit)}" {corner}',
+        f".temp {TEMP_C:g}",
+        f".param vdd = {pixel.avdd:g}",
+        f'.include "{netlist}"',
+    ])
+
+
+def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
+    """lambda/L of each case from the ladder deck in ngspice at one corner."""
+    from pathlib import Path
+
+    from .benches import ladder_deck
+    from .netlist import pixel_netlist
+    from .spice import RUNS, run
+
+    runs = Path(runs or RUNS)
+    name = f"ladder-{corner}"
+    folder = runs / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlist is None:
+        netlist = folder / "pixel.spice"
+        netlist.write_text(pixel_netlist(pixel))
+    elif not Path(netlist).is_file():
+        raise LadderError(f"{netlist}: no such netlist")
+    deck = ladder_deck(pixel, cases, nodes=nodes, header=ladder_header(pixel, corner, Path(netlist).resolve()),
+                       generator="rowsa ladder")
+    values = run(name, deck, [f"lambda_{case['name']}" for case in cases], runs=runs)
+    return {case["name"]: values[f"lambda_{case['name']}"] for case in cases}
+
+
+def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None):
+    """The four ways side by side, and whether every numpy solve meets its closed form."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    cases = ladder_cases(pixel, fit, ratios, sized_corner)
+    fits = {corner: fit.corner(corner) for corner in corners}
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futures = {corner: pool.submit(transistor_ladder, pixel, cases, corner, nodes, netlist, runs)
+                   for corner in corners}
+    measured = {corner: future.result() for corner, future in futures.items()}
+
+    source = netlist or f"the schematic pixel of {pixel.path}"
+    lines = [
+        f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, {source}, fit {fit.path}",
+        "",
+        "| Gh/Gv | corner | VGH (V) | Gh/Gv from the fit | closed form | sqrt(Gh/Gv) | numpy | ngspice |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    misses = []
+    for case in cases:
+        for corner in corners:
+            ratio = conductance_ratio(pixel, fits[corner], case["vgh"])
+            solved, closed, close = agrees(nodes, ratio)
+            if not close:
+                misses.append(f"Gh/Gv {case['ratio']:g} at {corner}: numpy {solved:.4f} against "
+                              f"closed form {closed:.4f}")
+            lines.append(f"| {case['ratio']:g} | {corner} | {case['vgh']:.4f} {case['source']} | {ratio:.4f} | "
+                         f"{closed:.4f} | {continuum(ratio):.4f} | {solved:.4f} | "
+                         f"{measured[corner][case['name']]:.4f} |")
+    return "\n".join(lines) + "\n", misses

@@ -1,0 +1,171 @@
+"""rowsa size pixel: biases, sizes and predicted figures of the pixel from the device fit."""
+
+import math
+import re
+from dataclasses import dataclass
+
+from .benches import SIZED_CORNER
+from .design import RowsaError, load_pixel
+from .fit import BACKGROUND_A, UT, WINDOW_A
+from .ladder import RATIOS, bias_for, closed_form, conductance_ratio, continuum, ratio_for
+from .render import write_atomic
+
+# the top of the log slope rows, and the weak-inversion bound NV must keep there at ss
+TOP_CURRENT_A = 10e-9
+WEAK_FRACTION = 0.1
+WEAK_CORNER = "ss"
+
+# the assignment's 4 decades in 300 mV, printed beside the prediction only
+ASSIGNMENT_SLOPE_MV = 75.0
+
+DECADE_NAMES = ("1 to 10 pA", "10 to 100 pA", "100 pA to 1 nA", "1 to 10 nA")
+
+
+class SizeError(RowsaError):
+    pass
+
+
+@dataclass(frozen=True)
+class CornerSizing:
+    corner: str
+    kappa: float
+    requested_mv: float
+    ratio_mv: dict
+    stored_lambda: dict
+    stored_ratio: dict
+    top_share: float
+    least_nv_w_over_l: float
+    slope_mv: tuple
+
+
+def _gate_factor_in_window(pixel, corner, delta_v, what):
+    """The fitted law is used only across the decade either side of the background it was fitted at."""
+    factor = math.exp(corner.kappa * delta_v / UT)
+    low, high = WINDOW_A[0] / BACKGROUND_A, WINDOW_A[1] / BACKGROUND_A
+    if not low * (1 - 1e-9) <= factor <= high * (1 + 1e-9):
+        raise SizeError(f"{what} needs VGH - VGV = {delta_v * 1e3:.1f} mV at {corner.corner}, which moves NH's "
+                        f"current per square by {factor:.3g} times, outside {low:g} to {high:g} (the fit covers "
+                        f"{WINDOW_A[0]:.3g} to {WINDOW_A[1]:.3g} A about NV's {BACKGROUND_A:.3g} A)")
+    vgh = pixel.vgv + delta_v
+    if not 0 <= vgh <= pixel.avdd:
+        raise SizeError(f"{what} needs VGH = {vgh:.4f} V at {corner.corner}, outside 0 to AVDD ({pixel.avdd} V)")
+
+
+def size_corner(pixel, corner, space_constant):
+    requested = ratio_for(space_constant)
+    requested_v = bias_for(pixel, corner, requested)
+    _gate_factor_in_window(pixel, corner, requested_v, f"lambda/L {space_constant:g}")
+    ratio_v = {}
+    for name, ratio in RATIOS.items():
+        ratio_v[name] = bias_for(pixel, corner, ratio)
+        _gate_factor_in_window(pixel, corner, ratio_v[name], f"Gh/Gv {ratio:g}")
+
+    stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
+    stored_ratio = {name: conductance_ratio(pixel, corner, vgh) for name, vgh in stored.items()}
+    stored_lambda = {name: closed_form(ratio) for name, ratio in stored_ratio.items()}
+
+    nv = pixel.device("nv")
+    per_square = corner.specific_a / (nv.w / nv.l)
+    top_share = TOP_CURRENT_A / corner.specific_a
+    least = TOP_CURRENT_A / (WEAK_FRACTION * per_square)
+    return CornerSizing(corner.corner, corner.kappa, requested_v * 1e3, {k: v * 1e3 for k, v in ratio_v.items()},
+                        stored_lambda, stored_ratio, top_share, least, corner.slope_mv)
+
+
+def size_pixel(pixel, fit, space_constant, pitch_um, corners=None):
+    from .layout.pixel import geometry
+
+    corners = corners or tuple(fit.corners)
+    sizing = {name: size_corner(pixel, fit.corner(name), space_constant) for name in corners}
+
+    weak = sizing.get(WEAK_CORNER) or size_corner(pixel, fit.corner(WEAK_CORNER), space_constant)
+    if weak.top_share > WEAK_FRACTION:
+        nv = pixel.device("nv")
+        raise SizeError(f"NV at {nv.w:g}/{nv.l:g} um carries {TOP_CURRENT_A:.3g} A at {weak.top_share:.3f} of its "
+                        f"specific current at {WEAK_CORNER}, above the weak-inversion limit of {WEAK_FRACTION} "
+                        f"(W/L must be at least {weak.least_nv_w_over_l:.3g})")
+
+    shape = geometry(pixel, pitch_um)
+    if shape.width_um > pitch_um + 1e-9 or shape.height_um > pitch_um + 1e-9:
+        raise SizeError(f"the devices need a {shape.width_um:g} x {shape.height_um:g} um cell, "
+                        f"over the {pitch_um:g} um pitch")
+
+    sized = fit.corner(SIZED_CORNER)
+    stored = {
+        "vgv": pixel.vgv,
+        "vgh_r1": round(pixel.vgv + bias_for(pixel, sized, RATIOS["r1"]), 4),
+        "vgh_r0p1": round(pixel.vgv + bias_for(pixel, sized, RATIOS["r0p1"]), 4),
+    }
+    return sizing, shape, stored
+
+
+def table(pixel, fit, space_constant, sizing, shape, stored):
+    corners = list(sizing)
+
+    def row(label, values):
+        return f"| {label} | " + " | ".join(values) + " |"
+
+    def each(form):
+        return [form(sizing[name]) for name in corners]
+
+    lines = [
+        f"rowsa size pixel: {pixel.path} with {fit.path}, lambda/L {space_constant:g} nodes, "
+        f"{shape.pitch_um:g} um pitch",
+        "",
+        row("", corners),
+        "|---|" + "---|" * len(corners),
+        row("kappa", each(lambda s: f"{s.kappa:.4f}")),
+        row(f"VGH - VGV for lambda/L {space_constant:g} (mV)", each(lambda s: f"{s.requested_mv:.1f}")),
+        row("VGH - VGV at Gh = Gv (mV)", each(lambda s: f"{s.ratio_mv['r1']:.1f}")),
+        row("VGH - VGV at Gh = 0.1 Gv (mV)", each(lambda s: f"{s.ratio_mv['r0p1']:.1f}")),
+        row("lambda/L at the stored VGH for Gh = Gv", each(lambda s: f"{s.stored_lambda['r1']:.4f}")),
+        row("lambda/L at the stored VGH for Gh = 0.1 Gv", each(lambda s: f"{s.stored_lambda['r0p1']:.4f}")),
+        row("sqrt(Gh/Gv) at the same biases (assignment)",
+            each(lambda s: f"{continuum(s.stored_ratio['r1']):.4f}, {continuum(s.stored_ratio['r0p1']):.4f}")),
+        row(f"NV at {TOP_CURRENT_A:.0e} A, share of the specific current", each(lambda s: f"{s.top_share:.4f}")),
+        row("least NV W/L for a share of 0.1", each(lambda s: f"{s.least_nv_w_over_l:.3f}")),
+    ]
+    for index, name in enumerate(DECADE_NAMES):
+        lines.append(row(f"log slope {name} (mV/decade)", each(lambda s: f"{s.slope_mv[index]:.1f}")))
+    lines.append(row("log slope, assignment (4 decades in 300 mV)", [f"{ASSIGNMENT_SLOPE_MV:.1f}"] * len(corners)))
+
+    sizes = ", ".join(f"{name.upper()} {pixel.device(name).w:g}/{pixel.device(name).l:g}"
+                      for name in ("nv", "nh1", "nh2", "nsf", "nsel"))
+    lines += [
+        "",
+        f"devices (W/L um): {sizes}",
+        f"cell: {shape.width_um:g} x {shape.height_um:g} um, {shape.emitters} emitters, "
+        f"{shape.exposed_um2:.2f} of {shape.emitter_um2:.2f} um2 exposed, fill {shape.fill_pct:.2f}%",
+        f"stored biases (sized at {SIZED_CORNER}): VGV {stored['vgv']:.4f} V, VGH {stored['vgh_r1']:.4f} V "
+        f"at Gh = Gv, {stored['vgh_r0p1']:.4f} V at Gh = 0.1 Gv",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_biases(path, stored):
+    """Put the biases into the [bias] table of the design file and leave every other line as it is."""
+    text = open(path, encoding="utf-8").read()
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "[bias]")
+    except StopIteration:
+        raise SizeError(f"{path}: has no [bias] table to write into") from None
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lstrip().startswith("[")),
+               len(lines))
+    # comments and blank lines just above the next header belong to that table
+    tail = end
+    while tail > start + 1 and (not lines[tail - 1].strip() or lines[tail - 1].lstrip().startswith("#")):
+        tail -= 1
+
+    def key(line):
+        match = re.match(r"\s*(\w+)\s*=", line)
+        return match.group(1) if match else None
+
+    body = [line for line in lines[start + 1:tail] if key(line) not in stored]
+    written = [f"{name} = {value:.4f}" for name, value in stored.items()]
+    following = lines[tail:end]
+    if end < len(lines) and (not following or following[0].strip()):
+        following = [""] + following
+    lines[start + 1:end] = body + written + following
+    write_atomic(path, "\n".join(lines) + "\n")
+    load_pixel(path)
