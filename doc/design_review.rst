@@ -38,7 +38,14 @@ First review
        ``log_slope_min`` passes (least decade 77.34 mV, at ff, in the whole
        ``make signoff`` run of 2026-12-24). ``log_slope_max`` misses at
        92.41 mV (ss) and stays pending as ``pixel:spec:log_slope_max`` until
-       its three attempts are recorded.
+       its three attempts are recorded. The device fit and the ladder run
+       with the same gmin: ``tests/test_benches.py::test_gmin`` covers the
+       ladder bench, ``test_fit_deck_sets_gmin`` in the same file covers the
+       deck of ``rowsa fit``, and ``rowsa ladder`` renders the ladder bench's
+       own deck. The fit's source sweep predicts 78.7, 89.9, 92.1 and
+       91.6 mV per decade at tt from one nfet at NV's size, within 1.4 mV of
+       the extracted pixel, so the compression of the lowest decade is the
+       device's and not a leak.
    * - Eight emitters under one PNP marker extract as one transistor
      - One marker over eight emitters extracts as one
        ``pnp_05v5_W3p40L3p40``, so LVS fails on the device count and every
@@ -85,9 +92,15 @@ First review
      - VGH - VGV is written once by ``rowsa size pixel --write`` into the
        design file, and benches only read it. The fault's build redraws and
        re-extracts without a new bias.
-     - The NH1 fault must fail ``spec:lambda_ratio_1``. This belongs to the
-       ladder part and stays pending as ``release1:fault:nh1_width`` and
-       ``pixel:spec:lambda_ratio_1``.
+     - The ``nh1_width`` fault in ``signoff/pixel.toml`` patches
+       ``design/pixel.toml`` to a 20 um NH1 and rebuilds with ``make netlists
+       layout``, which keeps the stored VGH. In the whole ``make signoff``
+       run of 2026-12-24 it was caught by ``spec:lambda_ratio_1`` at 3.40
+       nodes (limit 0.7793 to 1.2988), against 1.066 for the design.
+       ``tests/test_size.py::test_bench_keeps_stored_vgh_for_a_wider_nh1``
+       fails if the rendered ladder bench moves VGH when NH1 is widened,
+       and ``test_stored_biases_match_the_fit`` fails if the stored VGH
+       values no longer follow ``design/fit.toml``.
    * - Fast and hot compresses the lowest decades through the floating base
      - At ff and 85 C the base-collector leakage, multiplied by the floating
        base, leaves 5.5 and 35 mV in the two lowest decades.

@@ -25,12 +25,21 @@ NSEL       nfet_g5v0d10v5  1 / 0.5     OUTBUF, SEL, OUT
 QPD        pnp W3p40L3p40  eight       emitter NODE, base BASE, collector AGND
 =========  ==============  ==========  =====================================
 
-VGV and VGH are both 3.0 V at AVDD = 3.3 V. With a 2 uA column bias, VGV = 3.0 V
-keeps the column output between 0.678 V (10 nA, ss) and 1.133 V (1 pA, ff),
-inside the sense amplifier's 0.4 to 1.4 V input range. These are operating
-points of the schematic pixel with an ideal 2 uA sink, from ``run.py column``
-at tt, ss and ff in the report "Second review probes", section "Column output".
-The settle bench will measure the same range after extraction.
+VGV is 3.0 V at AVDD = 3.3 V. With a 2 uA column bias it keeps the column
+output between 0.678 V (10 nA, ss) and 1.133 V (1 pA, ff), inside the sense
+amplifier's 0.4 to 1.4 V input range. These are operating points of the
+schematic pixel with an ideal 2 uA sink, from ``run.py column`` at tt, ss and
+ff in the report "Second review probes", section "Column output", made with
+VGH at VGV. The settle bench will measure the same range after extraction.
+
+VGH has two stored values, one for each space constant of the specification:
+3.0000 V for Gh = Gv and 2.8873 V for Gh = 0.1 Gv. ``rowsa size pixel --write``
+works them out once from the fit at tt and writes them into the design file
+(``bias.vgh_r1`` and ``bias.vgh_r0p1``). Benches only read them. A bench that
+derived VGH from the sizes would bias a ten times wider NH1 back to Gh = Gv,
+and the planted NH1 fault would pass. The log slope bench ties both
+neighbours to the pixel's own node, so its VGH (the Gh = Gv value) carries no
+current.
 
 Ports
 -----
@@ -100,6 +109,131 @@ reaching 0.23 um in from the edge, so each emitter keeps 11.33 of its
 11.56 um2. The writer refuses a pitch under 19.37 um, where the four emitter
 columns no longer fit, and its error gives both figures.
 
+Space constant
+--------------
+
+NV, NH1 and NH2 run in weak inversion with the same W/L, so each has the
+conductance G = I0 (W/L) exp(kappa Vg / UT) at a given source voltage, and
+Gh/Gv is set by VGH - VGV alone. On the discrete ladder each node's response
+falls by r per node, with r + 1/r = 2 + Gv/Gh, so lambda/L = -1/ln r. That is
+1.0390 nodes at Gh = Gv and 0.4036 nodes at Gh = 0.1 Gv. The assignment's
+continuum figure, lambda/L = sqrt(Gh/Gv) (problem 1a), gives 1 and 0.316, and
+the tool prints it beside its own for comparison only.
+
+The fit
+~~~~~~~
+
+``rowsa fit`` sweeps one nfet_g5v0d10v5 at NV's 2/4 um in ngspice at each
+corner, with its drain at AVDD and its bulk at AGND. A source sweep at
+VGV = 3.0 V gives the source slope factor n_s of each decade and the source
+voltage at which NV carries the ladder's 100 pA background. A gate sweep at
+that source gives kappa and I0 by a straight-line fit of ln(I) over 10 pA to
+1 nA, which is the decade either side of the operating point. The VGH for
+Gh = 0.1 Gv lies inside it. The same sweep, run up to 5 V, gives the
+specific current as the current at which the local kappa has fallen to
+2/(1 + sqrt 5) of the fitted one. That is its value at an inversion
+coefficient of 1 in the EKV interpolation. The fit stops with one line, and
+writes nothing, if ln(I) misses its line by more than 0.05 in the window, if
+the window reaches above 0.1 of the specific current, if a decade's source
+voltage misses a straight line by more than 2 mV, or if a sweep does not
+reach the currents it needs.
+
+The committed ``design/fit.toml`` holds these figures (``make committed``):
+
+======  ==========  ======  ========  ===========  ============================
+Corner  Source (V)  kappa   Misfit    Specific     n_s, 1 pA to 10 nA by decade
+======  ==========  ======  ========  ===========  ============================
+tt      1.9468      0.5287  0.025     556 nA       1.319, 1.512, 1.549, 1.538
+ss      1.9259      0.5280  0.025     540 nA       1.327, 1.512, 1.548, 1.538
+ff      1.9676      0.5293  0.026     572 nA       1.322, 1.512, 1.548, 1.539
+======  ==========  ======  ========  ===========  ============================
+
+kappa barely moves with the corner, because the corners shift the threshold
+and the gate sweep is made at each corner's own operating point. Note that
+kappa and n_s are not reciprocal on these models: the local kappa rises to
+0.70 at 1 pA, and n_s doubles below threshold as the plan describes.
+
+Sizing
+~~~~~~
+
+``rowsa size pixel --lambda-nodes 1.0 --pitch-um 20`` prints, for each fitted
+corner:
+
+==========================================  ======  ======  ======
+Figure                                      tt      ss      ff
+==========================================  ======  ======  ======
+VGH - VGV for lambda/L = 1.0 (mV)           -4.0    -4.0    -4.0
+VGH - VGV at Gh = Gv (mV)                   0.0     0.0     0.0
+VGH - VGV at Gh = 0.1 Gv (mV)               -112.7  -112.8  -112.5
+lambda/L at the stored VGH, Gh = Gv         1.0390  1.0390  1.0390
+lambda/L at the stored VGH, Gh = 0.1 Gv     0.4034  0.4038  0.4031
+NV at 10 nA, share of its specific current  0.0180  0.0185  0.0175
+Log slope, 1 to 10 pA (mV/decade)           78.7    78.7    78.7
+Log slope, 10 to 100 pA                     89.9    90.0    89.9
+Log slope, 100 pA to 1 nA                   92.1    92.1    92.0
+Log slope, 1 to 10 nA                       91.6    91.5    91.6
+==========================================  ======  ======  ======
+
+The cell is 20 x 20 um with 90.62 um2 of exposed emitter (fill 22.66%). NV
+stays well inside weak inversion at 10 nA, where the plan asks for at most
+0.1 of the specific current at ss. Any W/L down to 0.093 would do. The
+predicted slopes are within 1.4 mV of the log slope bench after extraction
+(see Results), so a single device at NV's size predicts the pixel's slope,
+and the detector and the follower's gate add almost nothing.
+``rowsa size pixel`` refuses a space constant that needs the gate factor
+exp(kappa (VGH - VGV) / UT) outside 0.1 to 10, where the fit does not reach,
+and a pitch at which the devices do not fit, naming the limit in each case.
+
+The ladder
+~~~~~~~~~~
+
+The ladder bench, ``benches/ladder.sp``, holds 16 pixels in a row. WEST of
+each is on the node of the one before, NORTH is on the pixel's own node, and
+the first pixel's WEST is its own node, so both ends are open. Each pixel's
+AVDD has its own source, whose current is exactly that pixel's NV current.
+Every node sinks a uniform 100 pA, and a DC sweep adds 0 and then 1 nA at
+node 8. The difference of the two AVDD currents is the rise of each node.
+lambda/L is -1/ln of the mean ratio of neighbouring rises over nodes 8 to 10
+and 8 to 6, taken once at each stored VGH. The deck prints ``lambda_r1`` and
+``lambda_r0p1`` for the rows ``lambda_ratio_1`` and ``lambda_ratio_0p1``, and
+the tool's predictions on a line beside them.
+
+``rowsa ladder --nodes 16 --ratio 1 0.1`` puts the same deck beside the closed
+form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear 16-node
+ladder with the same open ends. It exits non-zero if the NumPy solve and the
+closed form differ by more than 0.5% at the centre, which happens above
+Gh/Gv = 5 on 16 nodes, where the decay still reaches the ends. At tt it took
+6.7 s of wall time on this machine, most of it loading the kit's model
+library.
+
+The measured figures come from ``signoff run signoff/pixel.toml`` (run whole by
+``make signoff`` on 2026-12-24, with this bench added), on the netlist
+extracted with RC parasitics. The NumPy figures are from ``rowsa ladder
+--corners tt ss ff``.
+
+=========================  ======  ======  ======  ===============
+Figure                     tt      ss      ff      Limit
+=========================  ======  ======  ======  ===============
+Gh = Gv, predicted         1.0390  1.0390  1.0390
+Gh = Gv, NumPy, 16 nodes   1.0391  1.0391  1.0391
+Gh = Gv, extracted         1.0661  1.0665  1.0658  0.7793 to 1.2988
+Gh = 0.1 Gv, predicted     0.4034  0.4038  0.4031
+Gh = 0.1 Gv, NumPy         0.4034  0.4038  0.4031
+Gh = 0.1 Gv, extracted     0.4085  0.4090  0.4080  0.3026 to 0.5044
+=========================  ======  ======  ======  ===============
+
+Both rows hold at every corner, 2.6% and 1.3% above the prediction. The
+schematic pixel gives the same figures to within 0.0003 (``rowsa ladder
+--corners tt ss ff``). The planted NH1 fault
+draws NH1 ten times wider and keeps the stored VGH. It reads 3.40 nodes at
+Gh = Gv (3.401 to 3.406 over the corners), outside the row, so
+``spec:lambda_ratio_1`` catches it. The closed form at Gh = 10 Gv is
+3.175 nodes. The layout writer folds the wider NH1 into ten 2 um fingers and
+the cell grows to 1098.8 um2. DRC and LVS still pass on the faulty copy
+(``signoff run signoff/pixel.toml --only drc,lvs`` on a clone with the patch
+applied and ``make netlists layout`` run), so the row, not LVS, is what
+catches the fault.
+
 Results
 -------
 
@@ -128,4 +262,4 @@ NV's current plus NSF's drain leakage, and it stays below a tenth of the lowest
 sink. For comparison, the assignment ("Neuromorphic Integrated Bioelectronics,
 Homework 2", problem 2) describes four decades of photocurrent in 300 mV, or
 75 mV per decade. That is a figure of the reference document, not of any bench,
-and ``rowsa size pixel`` will print it beside its own prediction.
+and ``rowsa size pixel`` prints it beside its own prediction.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import DesignError, RowsaError, pdk_root
+from .design import DesignError, RowsaError, _get, _number, pdk_root
 from .render import number, render
 from .spice import RUNS, run
 
@@ -242,23 +242,15 @@ def fit_text(pixel, corners, command):
     return "\n".join(lines) + "\n"
 
 
-def _value(table, path, key, kind=float, length=None):
-    node = table
-    for part in key.split("."):
-        if not isinstance(node, dict) or part not in node:
-            raise DesignError(path, key, "missing; run rowsa fit")
-        node = node[part]
-    if length is not None:
-        if not isinstance(node, list) or len(node) != length:
-            raise DesignError(path, key, f"expected a list of {length} numbers, got {node!r}")
-        return tuple(_number(path, key, value) for value in node)
-    return _number(path, key, node)
-
-
-def _number(path, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise DesignError(path, key, f"expected a number, got {value!r}")
-    return float(value)
+def _value(table, path, key, length=None):
+    if length is None:
+        return _number(table, path, key, -math.inf, math.inf)
+    values = _get(table, path, key)
+    if not isinstance(values, list) or len(values) != length or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+            for value in values):
+        raise DesignError(path, key, f"expected a list of {length} numbers, got {values!r}")
+    return tuple(float(value) for value in values)
 
 
 def load_fit(path="design/fit.toml", pixel=None):

@@ -5,13 +5,12 @@ import math
 import numpy as np
 
 from .design import RowsaError
-from .fit import UT
+from .fit import BACKGROUND_A, UT
 
 # the two ratios Gh/Gv of the specification, by the figure names of the ladder bench
 RATIOS = {"r1": 1.0, "r0p1": 0.1}
 
-# photocurrents of the ladder bench
-BACKGROUND_A = 100e-12
+# the impulse of the ladder bench, on the fit's uniform background
 IMPULSE_A = 1e-9
 
 # the numpy solve must meet the closed form this closely at the centre of the ladder
@@ -161,7 +160,7 @@ def ladder_cases(pixel, fit, ratios, sized_corner):
             vgh, source = stored[name], "stored"
         else:
             vgh, source = pixel.vgv + bias_for(pixel, fit.corner(sized_corner), ratio), f"fit at {sized_corner}"
-        cases.append({"name": name, "label": f"Gh/Gv {ratio:g}", "ratio": ratio, "vgh": round(vgh, 4),
+        cases.append({"name": name, "label": f"Gh/Gv = {ratio:g}", "ratio": ratio, "vgh": round(vgh, 4),
                       "source": source})
     return cases
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .benches import SIZED_CORNER
 from .design import RowsaError, load_pixel
 from .fit import BACKGROUND_A, UT, WINDOW_A
-from .ladder import RATIOS, bias_for, closed_form, conductance_ratio, continuum, ratio_for
+from .ladder import RATIOS, bias_for, conductance_ratio, continuum, predictions, ratio_for
 from .render import write_atomic
 
 # the top of the log slope rows, and the weak-inversion bound NV must keep there at ss
@@ -62,7 +62,7 @@ def size_corner(pixel, corner, space_constant):
 
     stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
     stored_ratio = {name: conductance_ratio(pixel, corner, vgh) for name, vgh in stored.items()}
-    stored_lambda = {name: closed_form(ratio) for name, ratio in stored_ratio.items()}
+    stored_lambda = predictions(pixel, corner)
 
     nv = pixel.device("nv")
     per_square = corner.specific_a / (nv.w / nv.l)

@@ -74,3 +74,10 @@ def test_logslope_arithmetic(pixel, tmp_path, case):
 def test_configuration_sets_gmin():
     configuration = tomllib.loads((ROOT / "signoff" / "pixel.toml").read_text())
     assert re.search(r"\bgmin=1e-15\b", configuration["spice"]["options"])
+
+
+def test_fit_deck_sets_gmin(pixel):
+    from rowsa.fit import deck
+
+    text = deck(pixel, "tt")
+    assert re.search(r"^\.options\b.*\bgmin=1e-15\b", text, re.MULTILINE | re.IGNORECASE)

@@ -1,0 +1,182 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import rowsa.ladder
+from rowsa.benches import BENCHES, render_bench
+from rowsa.cli import main
+from rowsa.design import PIXEL_PORTS, load_pixel
+from rowsa.fit import load_fit
+from rowsa.ladder import (AGREEMENT, LadderError, agrees, closed_form, numpy_constant, predictions, ratio_for,
+                          side_decays, solve, space_constant)
+from rowsa.spice import run
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "tests" / "cases" / "standin_ladder_pixel.spice"
+LIMITS = tomllib.loads((ROOT / "signoff" / "pixel.limits.toml").read_text())
+ROWS = {row["name"]: row for row in LIMITS["spec"]}
+
+
+@pytest.fixture(scope="module")
+def pixel():
+    return load_pixel(ROOT / "design" / "pixel.toml")
+
+
+@pytest.fixture(scope="module")
+def fit(pixel):
+    return load_fit(ROOT / "design" / "fit.toml", pixel)
+
+
+# closed form and numpy solve
+
+def test_closed_form_by_hand():
+    # r + 1/r = 3 gives r = (3 - sqrt 5) / 2, and r + 1/r = 12 gives r = 6 - sqrt 35
+    assert closed_form(1.0) == pytest.approx(-1 / math.log((3 - math.sqrt(5)) / 2), rel=1e-12)
+    assert closed_form(0.1) == pytest.approx(-1 / math.log(6 - math.sqrt(35)), rel=1e-12)
+    # the specification gives 1.0390 and 0.4035, the second cut at four digits from 0.40357
+    assert closed_form(1.0) == pytest.approx(1.0390, abs=5e-5)
+    assert closed_form(0.1) == pytest.approx(0.4035, abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 0.1])
+def test_numpy_meets_closed_form(ratio):
+    solved, closed, close = agrees(16, ratio)
+    assert close
+    assert solved == pytest.approx(closed, rel=AGREEMENT)
+
+
+@pytest.mark.parametrize("row, bound, step", [
+    ("lambda_ratio_1", "min", -0.01), ("lambda_ratio_1", "max", 0.01),
+    ("lambda_ratio_0p1", "min", -0.01), ("lambda_ratio_0p1", "max", 0.01),
+])
+def test_numpy_just_past_each_limit(row, bound, step):
+    target = ROWS[row][bound] * (1 + step)
+    solved, closed, close = agrees(16, ratio_for(target))
+    assert close
+    assert closed == pytest.approx(target, rel=1e-9)
+    assert not ROWS[row]["min"] <= solved <= ROWS[row]["max"]
+
+
+def test_short_ladder_misses_closed_form():
+    # a space constant of 3.18 nodes still reaches the ends of 16 nodes
+    solved, closed, close = agrees(16, 10.0)
+    assert not close
+    assert solved > closed
+
+
+def test_ratio_for_inverts_closed_form():
+    for space in (0.4035, 1.0, 2.5):
+        assert closed_form(ratio_for(space)) == pytest.approx(space, rel=1e-12)
+
+
+def test_solve_peaks_at_the_impulse():
+    rises = solve(16, 1.0)
+    assert int(rises.argmax()) + 1 == 8
+    assert all(value > 0 for value in rises)
+
+
+# lambda from the rises
+
+def geometric(left, right, nodes=16, middle=8):
+    return [(left ** (middle - node) if node < middle else right ** (node - middle)) for node in range(1, nodes + 1)]
+
+
+def test_geometric_rises():
+    assert space_constant(geometric(0.4, 0.4), 8) == pytest.approx(-1 / math.log(0.4), rel=1e-12)
+
+
+@pytest.mark.parametrize("left, right", [(0.3, 0.5), (0.5, 0.3)])
+def test_unequal_sides_in_both_orders(left, right):
+    rises = geometric(left, right)
+    assert side_decays(rises, 8) == pytest.approx((left, right), rel=1e-12)
+    assert space_constant(rises, 8) == pytest.approx(-1 / math.log(0.4), rel=1e-12)
+
+
+def test_reversed_ladder_swaps_sides():
+    rises = geometric(0.3, 0.5, nodes=15)
+    assert side_decays(rises[::-1], 8) == pytest.approx((0.5, 0.3), rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["grows east", "negative", "zero", "nan"])
+def test_broken_rises_refused(case):
+    rises = geometric(0.4, 0.4)
+    if case == "grows east":
+        rises[9] = rises[8] * 1.5
+    elif case == "negative":
+        rises[5] = -rises[5]
+    elif case == "zero":
+        rises[6] = 0.0
+    else:
+        rises[7] = math.nan
+    with pytest.raises(LadderError):
+        space_constant(rises, 8)
+
+
+def test_impulse_too_near_an_end():
+    with pytest.raises(LadderError, match="nodes 0 to 4"):
+        space_constant(geometric(0.4, 0.4, middle=2), 2)
+
+
+# predictions at the stored biases
+
+def test_predictions_at_stored_biases(pixel, fit):
+    predicted = predictions(pixel, fit.corner("tt"))
+    assert predicted["r1"] == pytest.approx(ROWS["lambda_ratio_1"]["min"] / 0.75, rel=2e-3)
+    assert predicted["r0p1"] == pytest.approx(ROWS["lambda_ratio_0p1"]["min"] / 0.75, rel=2e-3)
+
+
+# the bench deck's arithmetic on a linear stand-in
+
+def test_bench_arithmetic_on_linear_standin(pixel, fit, tmp_path):
+    vslope = 0.05
+    title, rest = render_bench("ladder", pixel, fit).split("\n", 1)
+    standin = tmp_path / "standin.spice"
+    standin.write_text(f".subckt pixel {' '.join(PIXEL_PORTS)}\n{STANDIN.read_text()}.ends pixel\n")
+    deck = f"{title}\n.param vdd=3.3 gv=1n vslope={vslope}\n.include {standin}\n{rest}"
+
+    values = run("ladder_standin", deck, BENCHES["ladder"], runs=tmp_path)
+
+    expected = {
+        "lambda_r1": numpy_constant(16, math.exp((pixel.vgh_r1 - pixel.vgv) / vslope)),
+        "lambda_r0p1": numpy_constant(16, math.exp((pixel.vgh_r0p1 - pixel.vgv) / vslope)),
+    }
+    assert values == pytest.approx(expected, rel=1e-4)
+
+
+# rowsa ladder
+
+def fixed_ladder(value):
+    def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
+        return {case["name"]: value for case in cases}
+    return transistor_ladder
+
+
+def test_ladder_command_table(monkeypatch, capsys):
+    monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(1.05))
+    assert main(["ladder", "--nodes", "16", "--ratio", "1", "0.1"]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| 1 |")
+            or line.startswith("| 0.1 |")]
+    assert len(rows) == 2
+    assert "| 1.0390 | 1.0000 | 1.0391 | 1.0500 |" in rows[0]
+    assert "stored" in rows[0] and "stored" in rows[1]
+
+
+def test_ladder_command_fails_where_numpy_misses(monkeypatch, capsys):
+    monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(3.0))
+    assert main(["ladder", "--ratio", "9"]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "0.5%" in error[0]
+
+
+def test_ladder_command_refuses_a_bad_ratio(monkeypatch, capsys):
+    monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(1.0))
+    assert main(["ladder", "--ratio", "-1"]) == 2
+    assert "positive" in capsys.readouterr().err
+
+
+def test_transistor_ladder_in_ngspice(pixel, fit, tmp_path):
+    cases = rowsa.ladder.ladder_cases(pixel, fit, [1.0], "tt")
+    measured = rowsa.ladder.transistor_ladder(pixel, cases, "tt", 16, runs=tmp_path)
+    assert measured["r1"] == pytest.approx(closed_form(1.0), rel=0.05)

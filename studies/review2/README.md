@@ -16,7 +16,7 @@ Each deck runs in its own folder `build/runs/review2-<deck>-<corner>`, and its f
 |---|---|
 | `kit.spice` | the kit's combined library at the corner |
 | `pixel.spice` | `rowsa.netlist.pixel_netlist` of the design file |
-| `design.spice` | `.param avdd vgv vgh` from `supply.avdd`, `bias.vgv` and `bias.vgh` |
+| `design.spice` | `.param avdd vgv vgh` from `supply.avdd`, `bias.vgv` and `bias.vgh_r1` (the Gh = Gv bias) |
 | `detector.spice` | the emitter lines of the rendered pixel, as a `detector` subcircuit for `beta.sp` |
 | `drive.spice` | the base drives `ib1p` and `ib10n` from `beta.sp` at the same corner |
 | `row.spice` | a copy of `row.spice` here |
