@@ -1,0 +1,13 @@
+# case: corner is a number instead of a table of corners
+corner = 0.528665
+
+[device]
+w = 2
+l = 4
+avdd = 3.3
+vgv = 3
+temp_c = 27
+ut_v = 0.0258649
+background_a = 1e-10
+window_a = [1e-11, 1e-09]
+

@@ -1,0 +1,13 @@
+# case: the device table alone, with no corner fitted
+# G = I0 (W/L) exp(kappa Vg / UT) is NV's drain current with its source at source_v
+
+[device]
+w = 2
+l = 4
+avdd = 3.3
+vgv = 3
+temp_c = 27
+ut_v = 0.0258649
+background_a = 1e-10
+window_a = [1e-11, 1e-09]
+
