@@ -97,9 +97,9 @@ First review
        layout``, which keeps the stored VGH. In the whole ``make signoff``
        run of 2026-12-24 it was caught by ``spec:lambda_ratio_1`` at 3.40
        nodes (limit 0.7793 to 1.2988), against 1.066 for the design.
-       ``tests/test_size.py::test_bench_keeps_stored_vgh_for_a_wider_nh1``
+       ``tests/test_size.py::test_wide_nh1_moves_the_bias_but_not_the_bench``
        fails if the rendered ladder bench moves VGH when NH1 is widened,
-       and ``test_stored_biases_match_the_fit`` fails if the stored VGH
+       and ``test_committed_biases_current`` fails if the stored VGH
        values no longer follow ``design/fit.toml``.
    * - Fast and hot compresses the lowest decades through the floating base
      - At ff and 85 C the base-collector leakage, multiplied by the floating

@@ -55,10 +55,6 @@ class CornerFit:
     n_s: tuple
     slope_mv: tuple
 
-    def conductance(self, w_over_l, gate_v):
-        """G = I0 (W/L) exp(kappa Vg / UT): the drain current at the fit's source voltage."""
-        return self.i0_a * w_over_l * math.exp(self.kappa * gate_v / UT)
-
 
 @dataclass(frozen=True)
 class Fit:
@@ -264,8 +260,11 @@ def load_fit(path="design/fit.toml", pixel=None):
         raise DesignError(path, None, f"not a fit file ({error})") from None
 
     device = {key: _value(table, path, f"device.{key}") for key in ("w", "l", "avdd", "vgv")}
+    fitted = table.get("corner", {})
+    if not isinstance(fitted, dict) or not all(isinstance(entry, dict) for entry in fitted.values()):
+        raise DesignError(path, "corner", f"expected a table of corners, got {fitted!r}")
     corners = {}
-    for name in table.get("corner", {}):
+    for name in fitted:
         if name not in CORNERS:
             raise DesignError(path, f"corner.{name}", f"not a corner of the specification ({', '.join(CORNERS)})")
         key = f"corner.{name}"

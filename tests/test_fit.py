@@ -174,8 +174,6 @@ def test_load_fit_refused(case, text):
     assert text in str(error.value)
 
 
-@pytest.mark.xfail(strict=True, reason="load_fit iterates a non-table corner value, so corner = 0.53 "
-                                       "raises TypeError instead of a DesignError naming the file")
 def test_load_fit_corner_not_table():
     with pytest.raises(RowsaError, match=re.escape(f"{CASES / 'corner_number_fit.toml'}: corner")):
         load_fit(CASES / "corner_number_fit.toml")
