@@ -151,7 +151,8 @@ ff      1.9676      0.5293  0.026     572 nA       1.322, 1.512, 1.548, 1.539
 The gate sweep itself falls one decade, from 100 pA to 10 pA, in 111.1 mV at
 tt (111.3 mV at ss and 110.9 mV at ff, from ``window_v`` in the fit). That is
 1.5 mV less than the fitted line gives, because the local kappa rises towards
-lower currents, and it sets Gh/Gv at the stored bias 3% below 0.1 (0.097 at tt).
+lower currents. The stored bias therefore sets Gh/Gv 3% below 0.1 on the
+sweep itself (0.097 at tt).
 
 kappa barely moves with the corner, because the corners shift the threshold
 and the gate sweep is made at each corner's own operating point. Note that
