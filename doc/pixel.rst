@@ -207,10 +207,10 @@ the tool's predictions on a line beside them.
 ``rowsa ladder --nodes 16 --ratio 1 0.1`` puts the same deck beside the closed
 form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear 16-node
 ladder with the same open ends. It exits non-zero if the NumPy solve and the
-closed form differ by more than 0.5% at the centre, which happens above
-Gh/Gv = 5 on 16 nodes, where the decay still reaches the ends. At tt it took
-6.7 s of wall time on this machine, most of it loading the kit's model
-library.
+closed form differ by more than 0.5% at the centre, which happens on 16
+nodes above Gh/Gv = 4.99 (lambda/L = 2.25), where the decay still reaches the
+ends. At tt it takes 5.3 s of wall time on this machine (two runs under
+``/usr/bin/time``), most of it spent loading the kit's model library.
 
 The measured figures come from ``signoff run signoff/pixel.toml`` (run whole by
 ``make signoff`` on 2026-12-24, with this bench added), on the netlist
