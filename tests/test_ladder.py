@@ -66,6 +66,13 @@ def test_short_ladder_misses_closed_form():
     assert solved > closed
 
 
+@pytest.mark.parametrize("ratio, close", [(4.9, True), (5.1, False)])
+def test_agreement_limit(ratio, close):
+    solved, closed, agreed = agrees(16, ratio)
+    assert agreed is close
+    assert (abs(solved / closed - 1) <= AGREEMENT) is close
+
+
 def test_ratio_for_inverts_closed_form():
     for space in (0.4035, 1.0, 2.5):
         assert closed_form(ratio_for(space)) == pytest.approx(space, rel=1e-12)
