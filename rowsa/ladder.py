@@ -26,6 +26,11 @@ def _check_ratio(ratio):
         raise LadderError(f"Gh/Gv must be a positive number, got {ratio!r}")
 
 
+def _check_nodes(nodes):
+    if nodes < 6:
+        raise LadderError(f"a ladder of {nodes} nodes is too short to read a decay either side of its centre")
+
+
 def decay(ratio):
     """r of the infinite ladder, from r + 1/r = 2 + Gv/Gh."""
     _check_ratio(ratio)
@@ -65,8 +70,7 @@ def solve(nodes, ratio, impulse=None):
     Gv is 1 here and only Gh/Gv matters.
     """
     _check_ratio(ratio)
-    if nodes < 5:
-        raise LadderError(f"a ladder of {nodes} nodes is too short to read a decay either side of its centre")
+    _check_nodes(nodes)
     impulse = centre(nodes) if impulse is None else impulse
     gh = ratio
     matrix = np.zeros((nodes, nodes))
@@ -203,6 +207,7 @@ def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None,
     """The four ways side by side, and whether every numpy solve meets its closed form."""
     from concurrent.futures import ThreadPoolExecutor
 
+    _check_nodes(nodes)
     cases = ladder_cases(pixel, fit, ratios, sized_corner)
     fits = {corner: fit.corner(corner) for corner in corners}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:

@@ -183,6 +183,16 @@ def test_ladder_command_refuses_a_bad_ratio(monkeypatch, capsys):
     assert "positive" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("nodes, refused", [(5, True), (6, False)])
+def test_ladder_command_needs_six_nodes(monkeypatch, capsys, nodes, refused):
+    # six nodes can be read around their centre, though too few to meet the closed form
+    monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(1.0))
+    assert main(["ladder", "--nodes", str(nodes), "--ratio", "0.1"]) == 2
+    error = capsys.readouterr().err
+    assert ("too short" in error) is refused
+    assert ("0.5%" in error) is not refused
+
+
 def test_transistor_ladder_in_ngspice(pixel, fit, tmp_path):
     cases = rowsa.ladder.ladder_cases(pixel, fit, [1.0], "tt")
     measured = rowsa.ladder.transistor_ladder(pixel, cases, "tt", 16, runs=tmp_path)
