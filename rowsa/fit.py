@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .design import DesignError, RowsaError, _get, _number, pdk_root
+from .design import DesignError, RowsaError, _get, _number
 from .render import number, render
-from .spice import RUNS, run
+from .spice import RUNS, library, run
 
 CORNERS = ("tt", "ss", "ff")
 TEMP_C = 27.0
@@ -171,13 +171,6 @@ def fit_gate(voltage, current, w_over_l, what="gate sweep"):
 
 
 # ngspice runs
-
-def library(kit):
-    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise FitError(f"{path}: the kit's combined model library is missing")
-    return path
-
 
 def deck(pixel, corner):
     return render("fit.sp.j2", pixel=pixel, nv=pixel.device("nv"), corner=corner, library=library(pixel.kit),

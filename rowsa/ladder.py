@@ -1,11 +1,16 @@
 """Space constant of the diffusive ladder: closed form, NumPy solve and the transistor ladder."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
+from .benches import ladder_deck
 from .design import RowsaError
-from .fit import BACKGROUND_A, UT
+from .fit import BACKGROUND_A, TEMP_C, UT
+from .netlist import pixel_netlist
+from .spice import RUNS, library, run
 
 # the two ratios Gh/Gv of the specification, by the figure names of the ladder bench
 RATIOS = {"r1": 1.0, "r0p1": 0.1}
@@ -170,8 +175,6 @@ def ladder_cases(pixel, fit, ratios, sized_corner):
 
 
 def ladder_header(pixel, corner, netlist):
-    from .fit import TEMP_C, library
-
     return "\n".join([
         f'.lib "{library(pixel.kit)}" {corner}',
         f".temp {TEMP_C:g}",
@@ -182,12 +185,6 @@ def ladder_header(pixel, corner, netlist):
 
 def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
     """lambda/L of each case from the ladder deck in ngspice at one corner."""
-    from pathlib import Path
-
-    from .benches import ladder_deck
-    from .netlist import pixel_netlist
-    from .spice import RUNS, run
-
     runs = Path(runs or RUNS)
     name = f"ladder-{corner}"
     folder = runs / name
@@ -205,8 +202,6 @@ def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
 
 def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None):
     """The four ways side by side, and whether every numpy solve meets its closed form."""
-    from concurrent.futures import ThreadPoolExecutor
-
     _check_nodes(nodes)
     cases = ladder_cases(pixel, fit, ratios, sized_corner)
     fits = {corner: fit.corner(corner) for corner in corners}

@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .design import RowsaError
+from .design import RowsaError, pdk_root
 
 RUNS = Path("build/runs")
 SEED = 1
@@ -22,6 +22,14 @@ option gmin=1e-15
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 TROUBLE = re.compile(r"\berror\b|aborted|ignored", re.IGNORECASE)
+
+
+def library(kit):
+    """The kit's combined model library, which ngspice loads fastest."""
+    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise RowsaError(f"{path}: the kit's combined model library is missing")
+    return path
 
 
 def run(name, deck, figures, runs=RUNS, timeout=TIMEOUT_S):

@@ -13,10 +13,10 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rowsa.design import load_pixel, pdk_root  # noqa: E402
+from rowsa.design import load_pixel  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
 from rowsa.render import number  # noqa: E402
-from rowsa.spice import run as spice_run  # noqa: E402
+from rowsa.spice import library, run as spice_run  # noqa: E402
 
 RUNS = ROOT / "build" / "runs"
 DESIGN = ROOT / "design" / "pixel.toml"
@@ -110,7 +110,7 @@ def run(deck, corner):
     where.mkdir(parents=True, exist_ok=True)
 
     pixel = load_pixel(DESIGN)
-    kit = pdk_root() / pixel.kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    kit = library(pixel.kit)
     (where / "kit.spice").write_text(f".lib {kit} {corner}\n")
     netlist = pixel_netlist(pixel)
     (where / "pixel.spice").write_text(netlist)
