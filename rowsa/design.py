@@ -22,17 +22,18 @@ class DesignError(RowsaError):
 
 
 KITS = ("sky130A",)
-PIXEL_DEVICES = ("nv", "nh1", "nh2", "nsf", "nsel")
+PIXEL_DEVICES = ("nv", "nh1", "nh2", "nsf", "nsel", "nk")
 
 # the pixel's ports in their order, for the netlist, the layout labels and the benches
-PIXEL_PORTS = ("NODE", "WEST", "NORTH", "SEL", "OUT", "VGV", "VGH", "AVDD", "AGND", "BASE")
+PIXEL_PORTS = ("NODE", "WEST", "NORTH", "SEL", "OUT", "VGV", "VGH", "VKEEP", "AVDD", "AGND", "BASE")
 
 # every key a pixel design file may hold; a nested dict is a table
 PIXEL_KEYS = {
     "kit": None,
     "supply": {"avdd": None},
-    "bias": {"vgv": None, "vgh_r1": None, "vgh_r0p1": None},
+    "bias": {"vgv": None, "vgh_r1": None, "vgh_r0p1": None, "keeper_na": None},
     "device": {name: {"w": None, "l": None} for name in PIXEL_DEVICES},
+    "capacitor": {"w": None, "l": None},
     "detector": {"emitters": None},
 }
 
@@ -43,12 +44,28 @@ NFET_MAX_W = 100.0
 NFET_MAX_L = 20.0
 GRID_UM = 0.005
 
+# second MIM (cap_mim_m3_2) plate limits, um; a width and length of 0 leave it out
+MIM_MIN = 2.0
+MIM_MAX = 20.0
+# keeper current, nA
+KEEPER_MAX_NA = 1000.0
+
 
 @dataclass(frozen=True)
 class Device:
     name: str
     w: float
     l: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    w: float
+    l: float
+
+    @property
+    def drawn(self):
+        return self.w > 0
 
 
 @dataclass(frozen=True)
@@ -59,7 +76,9 @@ class Pixel:
     vgv: float
     vgh_r1: float
     vgh_r0p1: float
+    keeper_na: float
     devices: dict
+    capacitor: Capacitor
     emitters: int
 
     def device(self, name):
@@ -159,6 +178,7 @@ def load_pixel(path="design/pixel.toml"):
     vgv = _number(table, path, "bias.vgv", 0.0, avdd)
     vgh_r1 = _number(table, path, "bias.vgh_r1", 0.0, avdd)
     vgh_r0p1 = _number(table, path, "bias.vgh_r0p1", 0.0, avdd)
+    keeper_na = _number(table, path, "bias.keeper_na", 0.0, KEEPER_MAX_NA)
 
     devices = {}
     for name in PIXEL_DEVICES:
@@ -166,8 +186,19 @@ def load_pixel(path="design/pixel.toml"):
         l = _on_grid(path, f"device.{name}.l", _number(table, path, f"device.{name}.l", NFET_MIN_L, NFET_MAX_L))
         devices[name] = Device(name, w, l)
 
+    sides = []
+    for side in ("w", "l"):
+        key = f"capacitor.{side}"
+        value = _number(table, path, key, 0.0, MIM_MAX)
+        if value and value < MIM_MIN:
+            raise DesignError(path, key, f"{value} um is under the {MIM_MIN} um plate (0 leaves the capacitor out)")
+        sides.append(_on_grid(path, key, value))
+    if (sides[0] == 0) != (sides[1] == 0):
+        raise DesignError(path, "capacitor", "w and l must both be 0 or both be plates")
+    capacitor = Capacitor(*sides)
+
     emitters = _get(table, path, "detector.emitters")
     if isinstance(emitters, bool) or not isinstance(emitters, int) or not 1 <= emitters <= 16:
         raise DesignError(path, "detector.emitters", f"expected a whole number from 1 to 16, got {emitters!r}")
 
-    return Pixel(path, kit, avdd, vgv, vgh_r1, vgh_r0p1, devices, emitters)
+    return Pixel(path, kit, avdd, vgv, vgh_r1, vgh_r0p1, keeper_na, devices, capacitor, emitters)

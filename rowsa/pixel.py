@@ -161,11 +161,19 @@ def write_biases(path, stored):
         match = re.match(r"\s*(\w+)\s*=", line)
         return match.group(1) if match else None
 
-    body = [line for line in lines[start + 1:tail] if key(line) not in stored]
-    written = [f"{name} = {value:.4f}" for name, value in stored.items()]
+    # a stored key is rewritten on its own line, and a new one goes after the last of them
+    body = lines[start + 1:tail]
+    last = None
+    for index, line in enumerate(body):
+        if key(line) in stored:
+            body[index] = f"{key(line)} = {stored[key(line)]:.4f}"
+            last = index
+    missing = [f"{name} = {value:.4f}" for name, value in stored.items() if name not in map(key, body)]
+    at = len(body) if last is None else last + 1
+    body[at:at] = missing
     following = lines[tail:end]
     if end < len(lines) and (not following or following[0].strip()):
         following = [""] + following
-    lines[start + 1:end] = body + written + following
+    lines[start + 1:end] = body + following
     write_atomic(path, "\n".join(lines) + "\n")
     load_pixel(path)

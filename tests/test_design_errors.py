@@ -10,7 +10,7 @@ COMMANDS = [["netlist", "pixel"], ["bench", "logslope"], ["bench", "ladder"], ["
 
 # each case and a piece of text its error line must carry besides the file name
 FAULTS = [
-    ("garbled.toml", "line 14"),
+    ("garbled.toml", "line 15"),
     ("garbled.toml", "device.nv.w: "),
     ("missing_nv_w.toml", "device.nv.w: "),
     ("nokit.toml", "kit: "),

@@ -15,7 +15,7 @@ Icol2 out2 0 2u
 
 * reference pixel, light as a sink on the node
 Isink ns 0 1p
-Xsink ns ns ns sel out1 vgv vgh avdd 0 bs pixel
+Xsink ns ns ns sel out1 vgv vgh 0 avdd 0 bs pixel
 
 * bare detector with the emitter held at the reference node
 Vem em 0 2.2
@@ -24,7 +24,7 @@ Xdet 0 b em detector
 
 * base-lit pixel
 Ilit bl 0 0
-Xlit nl nl nl sel out2 vgv vgh avdd 0 bl pixel
+Xlit nl nl nl sel out2 vgv vgh 0 avdd 0 bl pixel
 
 .control
 set num_threads=1

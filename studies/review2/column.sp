@@ -18,16 +18,16 @@ Vselb selb 0 dc 0 pwl(0 0)
 * column s, light as a sink on the node
 Isa sa 0 1p
 Isb sb 0 10n
-Xsa sa sa sa sela os vgv vgh avdd 0 qsa pixel
-Xsb sb sb sb selb os vgv vgh avdd 0 qsb pixel
+Xsa sa sa sa sela os vgv vgh 0 avdd 0 qsa pixel
+Xsb sb sb sb selb os vgv vgh 0 avdd 0 qsb pixel
 Cos os 0 1p
 Ios os 0 2u
 
 * column b, light drawn from the floating base
 Iba qba 0 {ib1p}
 Ibb qbb 0 {ib10n}
-Xba ba ba ba sela ob vgv vgh avdd 0 qba pixel
-Xbb bb bb bb selb ob vgv vgh avdd 0 qbb pixel
+Xba ba ba ba sela ob vgv vgh 0 avdd 0 qba pixel
+Xbb bb bb bb selb ob vgv vgh 0 avdd 0 qbb pixel
 Cob ob 0 1p
 Iob ob 0 2u
 

@@ -1,11 +1,11 @@
 * two rows of five pixels on five columns, each column with the planned load
 
 .subckt line n1 n2 n3 n4 n5 b1 b2 b3 b4 b5 o1 o2 o3 o4 o5 sel vgv vgh avdd
-X1 n1 n1 n1 sel o1 vgv vgh avdd 0 b1 pixel
-X2 n2 n1 n2 sel o2 vgv vgh avdd 0 b2 pixel
-X3 n3 n2 n3 sel o3 vgv vgh avdd 0 b3 pixel
-X4 n4 n3 n4 sel o4 vgv vgh avdd 0 b4 pixel
-X5 n5 n4 n5 sel o5 vgv vgh avdd 0 b5 pixel
+X1 n1 n1 n1 sel o1 vgv vgh 0 avdd 0 b1 pixel
+X2 n2 n1 n2 sel o2 vgv vgh 0 avdd 0 b2 pixel
+X3 n3 n2 n3 sel o3 vgv vgh 0 avdd 0 b3 pixel
+X4 n4 n3 n4 sel o4 vgv vgh 0 avdd 0 b4 pixel
+X5 n5 n4 n5 sel o5 vgv vgh 0 avdd 0 b5 pixel
 .ends line
 
 * The second row holds the columns while the first is deselected. Without it
