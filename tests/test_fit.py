@@ -10,9 +10,12 @@ import pytest
 import rowsa.fit
 from rowsa.cli import main
 from rowsa.design import RowsaError, load_pixel
-from rowsa.fit import (RESIDUAL_MAX, WINDOW_A, CornerFit, FitError, fit_gate, fit_source, fit_text, load_fit,
-                       read_sweep)
+from rowsa.fit import (DETECTOR_IE_A, DETECTOR_TOLERANCE, RESIDUAL_MAX, WINDOW_A, CornerFit, FitError, deck,
+                       detector_gain, fit_gate, fit_source, fit_text, load_fit, read_sweep)
 from rowsa.ladder import bias_for
+from rowsa.netlist import pixel_netlist
+from rowsa.render import number
+from rowsa.spice import library, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -163,6 +166,15 @@ FIT_FAULTS = [
     ("no_corner_fit.toml", "corner: no corner is fitted"),
     ("stale_vgv_fit.toml", "device.vgv: fitted at 3.1"),
     ("stale_nv_fit.toml", "device.w: fitted at 4"),
+    ("stale_emitters_fit.toml", "device.emitters: fitted at 4"),
+    ("fractional_emitters_fit.toml", "device.emitters: expected a whole number of emitters, got 8.5"),
+    ("other_currents_fit.toml", "device.detector_ie_a: the gain is fitted at [1e-12, 1e-10, 1e-08]"),
+    ("no_detector_fit.toml", "corner.tt.detector_ib_a: missing"),
+    ("garbled_detector_fit.toml", "corner.tt.detector_beta: expected a list of 3 numbers"),
+    ("short_detector_fit.toml", "corner.tt.detector_ib_a: expected a list of 3 numbers"),
+    ("negative_gain_fit.toml", "corner.tt.detector_beta: -4.0075 is not positive"),
+    ("zero_base_fit.toml", "corner.tt.detector_ib_a: 0 is not positive"),
+    ("zero_voltage_fit.toml", "corner.tt.detector_v: 0 is not positive"),
 ]
 
 
@@ -179,13 +191,13 @@ def test_load_fit_corner_not_table():
         load_fit(CASES / "corner_number_fit.toml")
 
 
-@pytest.mark.parametrize("command", ["size", "bench"])
+@pytest.mark.parametrize("command", ["size", "ladder"])
 @pytest.mark.parametrize("case", [case for case, _ in FIT_FAULTS] + ["ss_only_fit.toml"])
 def test_bad_fit_stops_command(capsys, tmp_path, command, case):
     design = tmp_path / "pixel.toml"
     shutil.copy(DESIGN, design)
-    deck = tmp_path / "ladder.sp"
-    argv = {"size": ["size", "pixel", "--write"], "bench": ["bench", "ladder", "-o", str(deck)]}[command]
+    output = tmp_path / "bench.sp"
+    argv = ["size", "pixel", "--write"] if command == "size" else ["bench", command, "-o", str(output)]
 
     status = main([*argv, "--design", str(design), "--fit", str(CASES / case)])
     captured = capsys.readouterr()
@@ -194,7 +206,7 @@ def test_bad_fit_stops_command(capsys, tmp_path, command, case):
     assert len(lines) == 1
     assert lines[0].startswith(f"rowsa: error: {CASES / case}: ")
     assert captured.out == ""
-    assert not deck.exists()
+    assert not output.exists()
     assert design.read_text() == DESIGN.read_text()
 
 
@@ -202,7 +214,8 @@ def test_fit_text_round_trip(tmp_path):
     pixel = load_pixel(DESIGN)
     kappa, i0, residual, window, specific = fit_gate(*read_sweep(CASES / "tt_gate.txt"), W_OVER_L)
     n_s, slopes = fit_source(*read_sweep(CASES / "source_sweep.txt"))
-    corner = CornerFit("tt", 1.94676, kappa, i0, residual, window, specific, n_s, slopes)
+    detector = ((2.11532, 1.85465, 1.76315), (8.08962e-13, 1.99701e-10, 1.19796e-09), (0.23681, 4.0075, 7.3475))
+    corner = CornerFit("tt", 1.94676, kappa, i0, residual, window, specific, n_s, slopes, *detector)
 
     path = tmp_path / "fit.toml"
     path.write_text(fit_text(pixel, {"tt": corner}, "rowsa fit --corners tt"))
@@ -212,6 +225,7 @@ def test_fit_text_round_trip(tmp_path):
     assert (again.residual, again.specific_a) == pytest.approx((residual, specific), rel=1e-3)
     assert again.n_s == pytest.approx(n_s, abs=1e-4)
     assert again.slope_mv == pytest.approx(slopes, abs=0.01)
+    assert (again.detector_v, again.detector_ib_a, again.detector_beta) == detector
 
 
 def test_committed_fit_in_tool_format(monkeypatch):
@@ -219,3 +233,106 @@ def test_committed_fit_in_tool_format(monkeypatch):
     pixel = load_pixel("design/pixel.toml")
     fit = load_fit("design/fit.toml", pixel)
     assert fit_text(pixel, fit.corners, "rowsa fit --corners tt ss ff") == FIT.read_text()
+
+
+# the detector's gain
+
+def detector_figures(ratios=(1, 1, 1), gains=(0.24, 4.0, 7.3)):
+    """Deck figures for emitters that carry ratio times each target current at the given gains."""
+    values = {}
+    for index, (target, ratio, gain) in enumerate(zip(DETECTOR_IE_A, ratios, gains)):
+        values[f"detector_v_{index}"] = 2.1 - 0.1 * index
+        values[f"detector_ib_{index}"] = target / (1 + gain)
+        values[f"detector_ie_{index}"] = ratio * target
+    return values
+
+
+def test_detector_gain_from_figures():
+    voltages, drives, gains = detector_gain(detector_figures(ratios=(1.002, 0.999, 1.0)))
+    assert voltages == pytest.approx((2.1, 2.0, 1.9))
+    assert drives == pytest.approx([target / (1 + gain) for target, gain in zip(DETECTOR_IE_A, (0.24, 4.0, 7.3))])
+    assert gains == pytest.approx((1.002 * 1.24 - 1, 0.999 * 5.0 - 1, 7.3))
+
+
+@pytest.mark.parametrize("index", range(len(DETECTOR_IE_A)))
+@pytest.mark.parametrize("side", [-1, 1], ids=["low", "high"])
+def test_detector_search_tolerance(index, side):
+    inside = [1, 1, 1]
+    inside[index] = 1 + side * 0.99 * DETECTOR_TOLERANCE
+    detector_gain(detector_figures(ratios=inside))
+
+    outside = [1, 1, 1]
+    outside[index] = 1 + side * 1.01 * DETECTOR_TOLERANCE
+    with pytest.raises(FitError, match=f"not within 1% of {number(DETECTOR_IE_A[index])} A"):
+        detector_gain(detector_figures(ratios=outside))
+
+
+@pytest.mark.parametrize("change, text", [
+    ({"detector_ie_1": None}, "no detector_ie_1"),
+    ({"detector_ib_2": math.nan}, "not a number"),
+    ({"detector_ib_0": -8e-13}, "must both be positive"),
+    ({"detector_ib_1": 1.2e-9}, "the gain -0.1667 is not positive"),
+])
+def test_detector_figures_refused(change, text):
+    values = detector_figures()
+    for key, value in change.items():
+        if value is None:
+            del values[key]
+        else:
+            values[key] = value
+    with pytest.raises(FitError, match=re.escape(text)):
+        detector_gain(values)
+
+
+def test_fit_deck_repeats_the_emitters():
+    pixel = load_pixel(DESIGN)
+    text = deck(pixel, "tt")
+    emitters = re.findall(r"^XQ\d+ 0 base emitter sky130_fd_pr__pnp_05v5_W3p40L3p40$", text, re.MULTILINE)
+    assert len(emitters) == pixel.emitters == 8
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+
+
+@pytest.mark.parametrize("index", [1, 2], ids=["1n", "10n"])
+def test_stored_gain_against_the_pixel(tmp_path, index):
+    # A second calculation of the tt gain: the whole pixel, its node set by its own NV instead of a
+    # source, with the stored base current drawn from BASE. SEL is low and VKEEP at AGND, so AVDD
+    # carries NV's current, which is the emitter current. At 1 pA NSF's leakage of about 0.1 pA
+    # would be a tenth of it, so that point is left to the search.
+    pixel = load_pixel(DESIGN)
+    corner = load_fit(FIT, pixel).corner("tt")
+    netlist = tmp_path / "pixel.spice"
+    netlist.write_text(pixel_netlist(pixel))
+    base = corner.detector_ib_a[index]
+    text = "\n".join([
+        "* pixel at the stored base current",
+        f'.lib "{library(pixel.kit)}" tt',
+        ".temp 27",
+        ".options gmin=1e-15",
+        f'.include "{netlist}"',
+        f"Vavdd avdd 0 {number(pixel.avdd)}",
+        f"Vgv vgv 0 {number(pixel.vgv)}",
+        f"Vgh vgh 0 {number(pixel.vgh_r1)}",
+        "Vsel sel 0 0",
+        "xdut node node node sel out vgv vgh 0 avdd 0 base pixel",
+        f"Ilight base 0 {base!r}",
+        ".control",
+        "op",
+        "let emitter = -i(vavdd)",
+        "echo emitter_a = $&emitter",
+        "echo node_v = $&v(node)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    values = run("gain", text, ("emitter_a", "node_v"), runs=tmp_path)
+
+    assert values["emitter_a"] == pytest.approx(DETECTOR_IE_A[index], rel=0.01)
+    assert values["emitter_a"] / base - 1 == pytest.approx(corner.detector_beta[index], rel=0.02)
+    assert values["node_v"] == pytest.approx(corner.detector_v[index], abs=0.002)
+
+
+def test_gain_at_an_unfitted_current():
+    corner = load_fit(FIT).corner("tt")
+    assert corner.detector(1e-9) == (corner.detector_ib_a[1], corner.detector_beta[1])
+    with pytest.raises(FitError, match="not at 1e-10 A"):
+        corner.detector(1e-10)

@@ -6,8 +6,10 @@ w = 2
 l = 4
 avdd = 3.3
 vgv = 3
+emitters = 8
 temp_c = 27
 ut_v = 0.0258649
 background_a = 1e-10
 window_a = [1e-11, 1e-09]
+detector_ie_a = [1e-12, 1e-09, 1e-08]
 
