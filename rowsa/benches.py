@@ -15,12 +15,19 @@ BENCHES = {
         "dark_pa",
     ),
     "ladder": ("lambda_r1", "lambda_r0p1"),
+    "fpn": ("out_mv", "node_v", "emitter_na"),
 }
+
+# benches that read the fit
+FITTED = ("ladder", "fpn")
 
 # the corner whose fit sets the stored biases
 SIZED_CORNER = "tt"
 
 LADDER_NODES = 16
+
+# emitter current of the fixed-pattern bench at its iph of 1n
+FPN_EMITTER_A = 1e-9
 
 
 def ladder_deck(pixel, cases, nodes=LADDER_NODES, header=None, predicted=None, generator="rowsa bench ladder"):
@@ -45,9 +52,20 @@ def bench_ladder(pixel, fit):
     return ladder_deck(pixel, cases, predicted=predicted)
 
 
+def bench_fpn(pixel, fit):
+    """One selected pixel at the base current that gives 1 nA at the fitted gain."""
+    base, gain = fit.corner(SIZED_CORNER).detector(FPN_EMITTER_A)
+    return render("fpn.sp.j2", pixel=pixel, nk=pixel.device("nk"), fit=fit, corner=SIZED_CORNER, base=base,
+                  gain=gain)
+
+
 def render_bench(name, pixel, fit=None):
     if name == "ladder":
         if fit is None:
             raise RowsaError("the ladder bench prints the tool's predictions, so it needs the fit")
         return bench_ladder(pixel, fit)
+    if name == "fpn":
+        if fit is None:
+            raise RowsaError("the fpn bench draws its light at the fitted detector gain, so it needs the fit")
+        return bench_fpn(pixel, fit)
     return render(f"{name}.sp.j2", pixel=pixel)

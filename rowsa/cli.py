@@ -33,13 +33,13 @@ def layout(args):
 
 
 def bench(args):
-    from .benches import BENCHES, render_bench
+    from .benches import BENCHES, FITTED, render_bench
 
     if args.name not in BENCHES:
         raise RowsaError(f"bench {args.name!r} is not known (known: {', '.join(sorted(BENCHES))})")
     pixel = load_pixel(args.design)
     fit = None
-    if args.name == "ladder":
+    if args.name in FITTED:
         from .fit import load_fit
 
         fit = load_fit(args.fit, pixel)

@@ -191,7 +191,7 @@ def test_load_fit_corner_not_table():
         load_fit(CASES / "corner_number_fit.toml")
 
 
-@pytest.mark.parametrize("command", ["size", "ladder"])
+@pytest.mark.parametrize("command", ["size", "ladder", "fpn"])
 @pytest.mark.parametrize("case", [case for case, _ in FIT_FAULTS] + ["ss_only_fit.toml"])
 def test_bad_fit_stops_command(capsys, tmp_path, command, case):
     design = tmp_path / "pixel.toml"

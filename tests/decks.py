@@ -1,0 +1,51 @@
+"""Pixel instances of a SPICE deck, read against the pixel's port order."""
+
+from rowsa.design import PIXEL_PORTS
+
+
+class DeckError(Exception):
+    pass
+
+
+def cards(text):
+    """Netlist cards with continuation lines joined, leaving out comments and the .control block."""
+    result = []
+    control = False
+    for line in text.splitlines():
+        stripped = line.split("$", 1)[0].strip()
+        lowered = stripped.lower()
+        if lowered.startswith(".control"):
+            control = True
+        elif lowered.startswith(".endc"):
+            control = False
+        elif control or not stripped or stripped.startswith("*"):
+            continue
+        elif stripped.startswith("+") and result:
+            result[-1] += " " + stripped[1:]
+        else:
+            result.append(stripped)
+    return result
+
+
+def pixel_instances(text, where="deck"):
+    """Instance name to {port: net} for every X card of the pixel; a card with the wrong net count fails."""
+    found = {}
+    for card in cards(text):
+        words = card.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        if not nets or nets[-1].lower() != "pixel":
+            continue
+        nets = nets[:-1]
+        if len(nets) != len(PIXEL_PORTS):
+            raise DeckError(f"{where}: {words[0]} has {len(nets)} nets for the pixel's {len(PIXEL_PORTS)} ports")
+        found[words[0]] = dict(zip(PIXEL_PORTS, nets))
+    if not found:
+        raise DeckError(f"{where}: no instance of pixel")
+    return found
+
+
+def keepers_not_grounded(text, where="deck"):
+    """Pixel instances whose VKEEP is on any net but 0."""
+    return sorted(name for name, ports in pixel_instances(text, where).items() if ports["VKEEP"] != "0")

@@ -36,16 +36,17 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 
 | Command | Does |
 |---|---|
-| `rowsa fit --corners tt ss ff` | sweeps one nfet at NV's size in ngspice at each corner and writes kappa, I0, the specific current and the source slope factor of each decade to `design/fit.toml` |
+| `rowsa fit --corners tt ss ff` | sweeps one nfet at NV's size in ngspice at each corner and writes kappa, I0, the specific current and the source slope factor of each decade to `design/fit.toml`, with the base current and gain of the pixel's emitters at 1 pA, 1 nA and 10 nA |
 | `rowsa size pixel --lambda-nodes 1.0 --pitch-um 20` | prints VGH - VGV for that space constant and for Gh = Gv and Gh = 0.1 Gv, NV's share of its specific current at 10 nA, the predicted log slope of each decade, and the cell size and exposed emitter fill at that pitch, for each fitted corner |
 | `rowsa size pixel --write` | also stores VGV and the two VGH values in `design/pixel.toml` |
 | `rowsa ladder --nodes 16 --ratio 1 0.1` | the ladder four ways: closed form, the assignment's sqrt(Gh/Gv), a NumPy solve of the linear ladder and the transistor ladder in ngspice |
 | `rowsa netlist pixel` | renders `cells/pixel.spice` from its template |
 | `rowsa bench logslope` | renders `benches/logslope.sp` |
 | `rowsa bench ladder` | renders `benches/ladder.sp` with the tool's predictions from `design/fit.toml` |
+| `rowsa bench fpn` | renders `benches/fpn.sp`, whose light is the base current of the fitted tt gain at 1 nA |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
 
-Each command takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder` and `bench ladder` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV or supply. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2.
+Each command takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder` and `bench fpn` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2.
 
 The design flow is `rowsa fit`, then `rowsa size pixel --write`, then `make committed`, which rewrites `design/fit.toml`, the netlists and the decks. Benches read the stored biases and never work a bias out from the sizes, so a wider NH1 shows in the space constant instead of being biased away.
 
