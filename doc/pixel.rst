@@ -159,6 +159,31 @@ and the gate sweep is made at each corner's own operating point. Note that
 kappa and n_s are not reciprocal on these models: the local kappa rises to
 0.70 at 1 pA, and n_s doubles below threshold as the plan describes.
 
+The same deck measures the detector's gain. The pixel's eight emitters are
+repeated in it with their collectors on AGND and the base open, and a current
+source draws the light from the base. The emitters are held by a voltage
+source at the source voltage where NV carries the emitter current in the
+source sweep, because that is where the node sits in the pixel and the gain of
+the floating-base PNP depends on it. Twenty-four bisection steps on log10 of
+the base current find the base current at which the emitters carry 1 pA, 1 nA
+and 10 nA, and the gain is Ie / Ib - 1. The fit stops if the emitter current
+at the base current it found is more than 1% off its target. The gain grows
+thirtyfold over the range, so a bench that draws light from BASE must take its
+base current from this table and not from one assumed gain.
+
+======  ==========  ==========  ===========  ==================
+Corner  Gain, 1 pA  Gain, 1 nA  Gain, 10 nA  Base current, 1 nA
+======  ==========  ==========  ===========  ==================
+tt      0.237       4.007       7.347        199.7 pA
+ss      0.238       4.257       8.195        190.2 pA
+ff      0.235       3.773       6.618        209.5 pA
+======  ==========  ==========  ===========  ==================
+
+A second calculation holds the tt figures. The whole schematic pixel, with its
+node set by its own NV, carries 1.0001 nA and 10.000 nA from AVDD at the stored
+base currents, and its node is within 0.1 mV of the held voltage (the test of
+the stored gain against the pixel).
+
 Sizing
 ~~~~~~
 
@@ -239,6 +264,47 @@ the cell grows to 1098.8 um2. DRC and LVS still pass on the faulty copy
 (``signoff run signoff/pixel.toml --only drc,lvs`` on a clone with the patch
 applied and ``make netlists layout`` run), so the row, not LVS, is what
 catches the fault.
+
+Fixed-pattern noise
+-------------------
+
+The fixed-pattern bench, ``benches/fpn.sp``, holds one pixel with its row
+selected and its column on an ideal 2 uA sink, which is the column bias of the
+settle rows. WEST and NORTH are on the pixel's own node. VKEEP comes from a
+diode-connected replica of NK fed from AVDD with the design's keeper current.
+Uniform light is the same base photocurrent in every pixel, so every sample
+draws one fixed base current, the 199.7 pA of the tt gain at 1 nA in the fit.
+``signoff`` draws 40 seeded mismatch samples at tt and takes the sigma of
+``out_mv`` for the row ``fpn_sigma`` (a stretch row, at most 15 mV). The
+replica is sampled as well. An array shares one VKEEP, so its offset is common
+to every pixel, and in this bench it adds a small common part to each sample.
+
+The deck also prints ``node_v`` and ``emitter_na``, which no row reads. The
+emitter current is the AVDD current of a second operating point with the row
+deselected and the column sink and keeper off, where AVDD carries NV's current
+alone. NSF's gate draws no current, so the node is the same in both.
+
+The figures below come from ``signoff sim signoff/pixel.toml fpn --schematic
+--samples 40 -j 3`` on the schematic pixel at tt. The keeper-off column is the
+same command on a copy of the configuration whose deck was rendered from a
+copy of the design file with ``keeper_na = 0``. Each run takes about 5 s of
+wall time on three cores, and two runs of each gave the same 40 samples.
+
+=========================  ================  ================
+Figure                     Keeper at 100 nA  Keeper off
+=========================  ================  ================
+Column output, sigma (mV)  9.80              9.83
+Column output, mean (mV)   832.4             835.3
+Column output, range (mV)  814.9 to 858.5    817.5 to 861.2
+Node, sigma (mV)           2.82              2.82
+Emitter current (nA)       0.984 to 1.014    0.984 to 1.014
+=========================  ================  ================
+
+The row holds on the schematic with about a third in hand. The node moves only
+2.8 mV, so most of the sigma is the follower's threshold. The keeper adds 5% to
+NSF's current, which lowers the mean by 2.9 mV and leaves the sigma within
+0.03 mV. The extracted pixel has not been run through this bench yet, because
+the layout does not draw NK yet.
 
 Results
 -------
