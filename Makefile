@@ -30,6 +30,7 @@ netlists: install
 	$(ROWSA) netlist pixel -o cells/pixel.spice
 	$(ROWSA) bench logslope -o benches/logslope.sp
 	$(ROWSA) bench ladder -o benches/ladder.sp
+	$(ROWSA) bench settle -o benches/settle.sp
 
 # fresh copies for the rebuilt check
 fresh: install
@@ -38,6 +39,7 @@ fresh: install
 	$(ROWSA) netlist pixel -o build/fresh/pixel.spice
 	$(ROWSA) bench logslope -o build/fresh/logslope.sp
 	$(ROWSA) bench ladder -o build/fresh/ladder.sp
+	$(ROWSA) bench settle -o build/fresh/settle.sp
 
 layout: install
 	mkdir -p build/layout

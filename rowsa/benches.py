@@ -1,5 +1,6 @@
 """Testbench decks for the sign-off command."""
 
+from . import settle
 from .design import RowsaError
 from .render import render
 
@@ -15,12 +16,24 @@ BENCHES = {
         "dark_pa",
     ),
     "ladder": ("lambda_r1", "lambda_r0p1"),
+    "settle": ("beta_1p", "beta_10n", *settle.FIGURES),
+}
+
+# figures that a bench's post script prints, not its deck
+POSTED = {
+    "settle": settle.FIGURES,
 }
 
 # the corner whose fit sets the stored biases
 SIZED_CORNER = "tt"
 
 LADDER_NODES = 16
+
+# operating points of the base drive search, and its largest miss of the emitter current
+SEARCHES = 10
+SEARCH_TOLERANCE = 1e-3
+# log step under which the drive search keeps its last slope
+SECANT_STEP = 1e-2
 
 
 def ladder_deck(pixel, cases, nodes=LADDER_NODES, header=None, predicted=None, generator="rowsa bench ladder"):
@@ -45,9 +58,38 @@ def bench_ladder(pixel, fit):
     return ladder_deck(pixel, cases, predicted=predicted)
 
 
+def bench_settle(pixel):
+    """The settle deck, with the select edges and files that rowsa.settle reads."""
+    timing = {
+        "previous_fall": settle.PREVIOUS_FALL_S,
+        "measured_rise": settle.MEASURED_RISE_S,
+        "edge": settle.EDGE_S,
+        "step": settle.STEP_S,
+        "stop": settle.MEASURED_RISE_S + settle.EDGE_S + settle.WINDOW_S,
+    }
+    cases = []
+    for measured, previous in settle.CASES:
+        name = settle.case_name(measured, previous)
+        cases.append({
+            "name": name,
+            "label": f"{settle.SPOKEN[measured]} read after a {settle.SPOKEN[previous]} row",
+            "pixels": [
+                {"name": f"previous_{name}", "row": "previous", "level": previous, "target": settle.LEVELS[previous]},
+                {"name": f"measured_{name}", "row": "measured", "level": measured, "target": settle.LEVELS[measured]},
+            ],
+        })
+    pixels = [one for case in cases for one in case["pixels"]]
+    levels = [{"name": name} for name in settle.LEVELS]
+    return render("settle.sp.j2", pixel=pixel, nk=pixel.device("nk"), keeper_a=pixel.keeper_na * 1e-9,
+                  timing=timing, cases=cases, pixels=pixels, levels=levels, searches=SEARCHES,
+                  tolerance=SEARCH_TOLERANCE, secant_step=SECANT_STEP, waveforms=settle.WAVEFORMS, finals=settle.FINALS)
+
+
 def render_bench(name, pixel, fit=None):
     if name == "ladder":
         if fit is None:
             raise RowsaError("the ladder bench prints the tool's predictions, so it needs the fit")
         return bench_ladder(pixel, fit)
+    if name == "settle":
+        return bench_settle(pixel)
     return render(f"{name}.sp.j2", pixel=pixel)

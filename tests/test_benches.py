@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rowsa.benches import BENCHES, render_bench
+from rowsa.benches import BENCHES, POSTED, render_bench
 from rowsa.design import PIXEL_PORTS, load_pixel
 from rowsa.fit import load_fit
 from rowsa.spice import run
@@ -30,8 +30,9 @@ def test_gmin(pixel, name):
 
 @pytest.mark.parametrize("name", sorted(BENCHES))
 def test_deck_prints_its_figures(pixel, name):
-    printed = re.findall(r"^echo (\w+) = (.*)$", rendered(name, pixel), re.MULTILINE)
-    assert sorted(figure for figure, _ in printed) == sorted(BENCHES[name])
+    printed = re.findall(r"^\s*echo (\w+) = (.*)$", rendered(name, pixel), re.MULTILINE)
+    posted = POSTED.get(name, ())
+    assert sorted(figure for figure, _ in printed) == sorted(set(BENCHES[name]) - set(posted))
     # a figure is measured, never a number typed into the deck
     assert [figure for figure, value in printed if re.fullmatch(r"[-+.\deE]+", value.strip())] == []
 
