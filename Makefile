@@ -31,6 +31,7 @@ netlists: install
 	$(ROWSA) bench logslope -o benches/logslope.sp
 	$(ROWSA) bench ladder -o benches/ladder.sp
 	$(ROWSA) bench fpn -o benches/fpn.sp
+	$(ROWSA) bench settle -o benches/settle.sp
 
 # fresh copies for the rebuilt check
 fresh: install
@@ -40,6 +41,7 @@ fresh: install
 	$(ROWSA) bench logslope -o build/fresh/logslope.sp
 	$(ROWSA) bench ladder -o build/fresh/ladder.sp
 	$(ROWSA) bench fpn -o build/fresh/fpn.sp
+	$(ROWSA) bench settle -o build/fresh/settle.sp
 
 layout: install
 	mkdir -p build/layout
