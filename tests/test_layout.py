@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import shutil
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from rowsa.cli import main
-from rowsa.design import PIXEL_PORTS, Device, load_pixel
+from rowsa.design import PIXEL_PORTS, Capacitor, Device, load_pixel
 from rowsa.layout.canvas import Box, LayoutError
 from rowsa.layout.pixel import RULES, Pixel, covered_area, geometry
 
@@ -23,6 +24,10 @@ def resized(**sizes):
     for name, (w, l) in sizes.items():
         devices[name] = Device(name, w, l)
     return dataclasses.replace(design, devices=devices)
+
+
+def with_plate(w, l):
+    return dataclasses.replace(load_pixel(DESIGN), capacitor=Capacitor(w, l))
 
 
 def drawing(design):
@@ -71,15 +76,17 @@ def test_one_well_holds_every_emitter():
                for m in boxes(canvas, "nbase"))
 
 
-def test_nothing_over_an_emitter_but_its_contact_strip():
-    pixel, canvas = drawing(load_pixel(DESIGN))
+@pytest.mark.parametrize("plate", [(0.0, 0.0), (15.89, 9.215)], ids=["bare", "largest_plate"])
+def test_nothing_over_an_emitter_but_its_contact_strip(plate):
+    pixel, canvas = drawing(with_plate(*plate))
     for marker in boxes(canvas, "nbase"):
         covering = [(kind, net, box) for kind, net, box in pixel.nets if overlap(box, marker)]
         assert covering, "the emitter has no contact strip"
         for kind, net, box in covering:
             assert (kind, net) == ("li", "NODE")
             assert box.x2 - box.x1 <= 1.01 + 1e-9
-        for layer in ("poly", "pc", "mcon", "metal1", "via1", "metal2"):
+        for layer in ("poly", "pc", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
+                      "via4", "metal5", "mimcap2", "mim2cc"):
             assert not [box for box in boxes(canvas, layer) if overlap(box, marker)], layer
 
 
@@ -97,6 +104,183 @@ def test_matched_devices_share_orientation_and_length():
     assert len(gates) == 3
     assert len({round(box.x2 - box.x1, 3) for box in gates}) == 1
     assert len({round(box.y1, 3) for box in gates}) == 1
+
+
+def test_global_biases_cross_the_cell_both_ways():
+    _, canvas = drawing(load_pixel(DESIGN))
+    for net in ("VGV", "VGH", "VKEEP", "AVDD"):
+        ports = {label.layer: label for label in canvas.labels if label.text == net}
+        assert set(ports) == {"metal1", "metal2"}, net
+        line, track = ports["metal1"].box, ports["metal2"].box
+        assert (line.x1, line.x2) == (0.0, canvas.width)
+        assert (track.y1, track.y2) == (0.0, canvas.height)
+        assert {label.port for label in ports.values()} == {PIXEL_PORTS.index(net) + 1}
+
+
+def test_vkeep_track_between_third_and_fourth_emitter_columns():
+    pixel, canvas = drawing(load_pixel(DESIGN))
+    track = next(label.box for label in canvas.labels if label.text == "VKEEP" and label.layer == "metal2")
+    (_, third), (fourth, _) = pixel.emitter_columns[2:4]
+    assert third < track.x1 and track.x2 < fourth
+
+
+# follower row and SEL
+
+def row_b_gates(pixel):
+    return {device: [box for kind, net, box in pixel.nets if kind == "poly" and net == f"gate:{device}"]
+            for device in ("nsel", "nk", "nsf")}
+
+
+def test_keeper_stands_between_select_and_follower():
+    pixel, _ = drawing(load_pixel(DESIGN))
+    gates = row_b_gates(pixel)
+    assert [len(gates[device]) for device in ("nsel", "nk", "nsf")] == [1, 1, 1]
+    (nsel,), (nk,), (nsf,) = gates["nsel"], gates["nk"], gates["nsf"]
+    assert nsel.x2 < nk.x1 and nk.x2 < nsf.x1
+    assert nsel.y1 == nk.y1 == nsf.y1
+    assert round(nk.y2 - nk.y1 - 2 * ENDCAP, 3) == 0.42
+    assert round(nk.x2 - nk.x1, 3) == 4.0
+
+
+@pytest.mark.parametrize("sizes", [{}, {"nsf": (2.0, 0.5), "nsel": (2.0, 0.5), "nk": (2.0, 4.0)},
+                                   {"nsel": (3.0, 0.5)}, {"nk": (3.0, 0.5)}],
+                         ids=["start", "two_fingers_each", "three_select_fingers", "wide_keeper"])
+def test_no_select_gate_beside_a_follower_gate(sizes):
+    pixel, _ = drawing(resized(**sizes))
+    gates = sorted((box.x1, device) for device, found in row_b_gates(pixel).items() for box in found)
+    for (_, left), (_, right) in zip(gates, gates[1:]):
+        assert {left, right} != {"nsel", "nsf"}
+
+
+def sel_line(canvas):
+    return next(label.box for label in canvas.labels if label.text == "SEL")
+
+
+def test_sel_runs_under_the_follower_row_behind_an_agnd_guard():
+    pixel, canvas = drawing(load_pixel(DESIGN))
+    sel = sel_line(canvas)
+    row_bottom = min(box.y1 for found in row_b_gates(pixel).values() for box in found) + ENDCAP
+    guards = [box for kind, net, box in pixel.nets if kind == "m1" and net == "AGND"
+              and box.x1 == 0.0 and box.x2 == canvas.width and sel.y2 < box.y1]
+    assert len(guards) == 1
+    assert guards[0].y2 < row_bottom
+
+
+@pytest.mark.parametrize("plate", [(0.0, 0.0), (7.0, 7.0)], ids=["bare", "plate"])
+def test_node_crosses_sel_only_in_met3_over_agnd(plate):
+    pixel, canvas = drawing(with_plate(*plate))
+    sel = sel_line(canvas)
+    node = [(kind, box) for kind, net, box in pixel.nets if net in ("NODE", "gate:nsf") and overlap(box, sel)]
+    assert [kind for kind, _ in node] == ["m3"]
+    _, hop = node[0]
+    crossing = Box(hop.x1, sel.y1, hop.x2, sel.y2)
+    shields = [box for kind, net, box in pixel.nets if kind == "m2" and net == "AGND"
+               and box.x1 < hop.x1 and hop.x2 < box.x2 and box.y1 < sel.y1 and sel.y2 < box.y2]
+    assert shields, "no AGND met2 under the hop"
+    beside = [box for kind, net, box in pixel.nets if kind == "m3" and net == "AGND"
+              and box.y1 <= crossing.y1 and crossing.y2 <= box.y2]
+    assert len([box for box in beside if box.x2 < hop.x1]) == 1
+    assert len([box for box in beside if box.x1 > hop.x2]) == 1
+
+
+def test_node_south_port_reaches_the_edge_in_met2():
+    _, canvas = drawing(load_pixel(DESIGN))
+    ports = [label for label in canvas.labels if label.text == "NODE" and label.layer == "metal2"]
+    assert len(ports) == 1 and ports[0].box.y1 == 0.0
+
+
+def test_blocked_span_keeps_a_met2_space():
+    # tracks 0.26 um wide in the corridor from 5.10 to 5.90 um, 0.28 um from a blocked span on either side
+    pixel = Pixel(load_pixel(DESIGN))
+    pixel.draw()
+    track = RULES["m2_track"]
+    assert pixel.free_track(5.41, track, {}, math.inf, [(4.0, 5.0)]) == 5.41
+    assert pixel.free_track(5.41, track, {}, math.inf, [(4.0, 5.005)]) == 5.415
+    assert pixel.free_track(5.41, track, {}, math.inf, [(5.82, 6.0)]) == 5.41
+    assert pixel.free_track(5.41, track, {}, math.inf, [(5.815, 6.0)]) > 6.0
+
+
+def test_shield_over_a_power_track_is_refused():
+    rules = dict(RULES, shield_overhang=9.0)
+    with pytest.raises(LayoutError, match="AGND shield under the NODE hop .* meets the AGND track"):
+        Pixel(load_pixel(DESIGN), rules=rules).draw()
+
+
+# node capacitor
+
+WIDEST, TALLEST = 15.89, 9.215
+
+
+def test_no_plate_draws_no_mim():
+    _, canvas = drawing(load_pixel(DESIGN))
+    for layer in ("mimcap", "mimcc", "mimcap2", "mim2cc", "metal4", "metal5"):
+        assert not boxes(canvas, layer), layer
+
+
+@pytest.mark.parametrize("w, l", [(7.0, 5.0), (5.0, 7.0), (2.0, 2.0), (WIDEST, TALLEST)])
+def test_plate_is_drawn_w_across_and_l_up(w, l):
+    # Magic extracts the mimcap2 rectangle's x extent as w and its y extent as l.
+    _, canvas = drawing(with_plate(w, l))
+    (plate,) = boxes(canvas, "mimcap2")
+    assert (round(plate.x2 - plate.x1, 3), round(plate.y2 - plate.y1, 3)) == (w, l)
+    assert not boxes(canvas, "mimcap") and not boxes(canvas, "mimcc")
+
+
+@pytest.mark.parametrize("w, l, key", [(WIDEST + 0.005, 2.0, "capacitor.w"), (2.0, TALLEST + 0.005, "capacitor.l"),
+                                       (20.0, 20.0, "capacitor.w")])
+def test_plate_past_the_room_is_refused(w, l, key):
+    side = w if key == "capacitor.w" else l
+    with pytest.raises(LayoutError, match=rf"{key}: a {side} um plate does not fit") as refusal:
+        drawing(with_plate(w, l))
+    assert str(refusal.value).count("capacitor.") == 1
+
+
+def test_largest_plate_leaves_the_emitters_exposed():
+    cell = geometry(with_plate(WIDEST, TALLEST), pitch_um=20)
+    assert (cell.width_um, cell.height_um) == (20.0, 20.0)
+    assert cell.exposed_um2 == pytest.approx(90.6216, abs=0.01)
+
+
+@pytest.mark.parametrize("plate", [(2.0, 2.0), (7.0, 7.0), (WIDEST, TALLEST)])
+def test_plate_shapes_keep_half_their_space_from_the_edges(plate):
+    _, canvas = drawing(with_plate(*plate))
+    for layer, space in (("mimcap2", 0.84), ("metal4", 0.30), ("metal5", 1.60), ("metal3", 0.30)):
+        for box in boxes(canvas, layer):
+            assert min(box.x1, box.y1, canvas.width - box.x2, canvas.height - box.y2) >= space / 2 - 1e-9, layer
+
+
+def test_node_met4_stands_clear_of_the_plate():
+    pixel, canvas = drawing(with_plate(WIDEST, TALLEST))
+    (plate,) = boxes(canvas, "mimcap2")
+    islands = [box for kind, net, box in pixel.nets if kind == "m4" and net == "NODE"]
+    assert islands
+    for box in islands:
+        assert max(box.x1 - plate.x2, plate.x1 - box.x2, box.y1 - plate.y2, plate.y1 - box.y2) >= 1.34 - 1e-9
+    for box in boxes(canvas, "via3"):
+        assert max(box.x1 - plate.x2, plate.x1 - box.x2, box.y1 - plate.y2, plate.y1 - box.y2) >= 0.08 - 1e-9
+
+
+def test_plate_contact_inside_the_plate_under_met5():
+    _, canvas = drawing(with_plate(7.0, 7.0))
+    (plate,), (contact,) = boxes(canvas, "mimcap2"), boxes(canvas, "mim2cc")
+    assert plate.x1 < contact.x1 and contact.x2 < plate.x2 and plate.y1 < contact.y1 and contact.y2 < plate.y2
+    assert round(contact.x2 - contact.x1, 3) >= 1.18 and round(contact.y2 - contact.y1, 3) >= 1.18
+    assert any(m5.x1 <= contact.x1 - 0.12 and contact.x2 + 0.12 <= m5.x2 and m5.y1 <= contact.y1 - 0.12
+               and contact.y2 + 0.12 <= m5.y2 for m5 in boxes(canvas, "metal5"))
+
+
+def test_met5_outside_the_band_is_refused():
+    # a met5 8 um wide around the node contact reaches 0.715 um from the south edge
+    rules = dict(RULES, m5_width=8.0)
+    with pytest.raises(LayoutError, match="capacitor: the met5 .* leaves the band"):
+        Pixel(with_plate(7.0, 7.0), rules=rules).draw()
+
+
+def test_node_contact_on_a_track_is_refused():
+    # with met5 kept 4.97 um from the east edge the node contact lands on the VKEEP track at 14.23 um
+    rules = dict(RULES, m5_space=9.94)
+    with pytest.raises(LayoutError, match="node contact at x = 14.230 um meets the VKEEP track"):
+        Pixel(with_plate(7.0, 7.0), rules=rules).draw()
 
 
 # folding

@@ -3,9 +3,12 @@
 The photodetector sits on top: eight 3.40 um PNP emitters in two rows, each under its own
 pnp marker, inside one plain n-well ringed by an N tap that connects to nothing but the
 BASE pin. The nfets sit below in two rows, the matched NV, NH1 and NH2 on top with their
-sources on the left, and the follower NSF with the select switch NSEL below them.
-Horizontal nets run in met1 and vertical nets in met2, and every met2 track runs through a
-gap between emitter columns, so nothing covers an emitter but its own contact strip.
+sources on the left, and the select switch NSEL, the keeper NK and the follower NSF below
+them, over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical
+nets in met2, and every met2 track runs through a gap between emitter columns, so nothing
+covers an emitter but its own contact strip. NODE crosses SEL only in met3, over AGND
+met2 with AGND met3 on both sides. The node capacitor, when drawn, is the second MIM
+under the emitters, at most 15.89 x 9.215 um at the starting sizes.
 """
 
 import math
@@ -47,6 +50,20 @@ RULES = {
     "m2_track": 0.26,
     "m2_power": 0.40,
     "m2_space": 0.28,
+    # via2 to via4 as Magic draws them, each with its own enclosure in its size
+    "via2": 0.28,
+    "via2_m2_extra": 0.045,
+    "via2_m3_enclose": 0.025,
+    "via3": 0.32,
+    "via3_m3_extra": 0.03,
+    "via3_m4_enclose": 0.005,
+    "via4": 1.18,
+    "m5_enclose_via4": 0.12,
+    "m3_space": 0.30,
+    "m3_area": 0.24,
+    "m4_space": 0.30,
+    "m5_width": 1.60,
+    "m5_space": 1.60,
     "corridor_margin": 0.15,
     "edge_to_mv": 0.55,
     "row_a_finger": 2.0,
@@ -58,7 +75,11 @@ RULES = {
     "substrate_tap": 0.42,
     "tap_contact_inset": 0.20,
     "row_b_tap_margin": 0.06,
-    "sel_above_endcap": 0.37,
+    # SEL runs under the follower row, clear of the P tap by the poly contact's 0.235 um
+    "sel_above_tap": 0.32,
+    # AGND met1 between SEL and the follower row, wide enough for the mcons that tie it down
+    "guard_width": 0.23,
+    "keep_above_endcap": 0.17,
     "row_a_above_node": 0.80,
     "vgh_above_endcap": 0.47,
     # met1 space from VGH to VGV, tighter than line_space
@@ -72,6 +93,18 @@ RULES = {
     "link_past_node_start": 0.30,
     # the n-well stops at least hvi_space - hvi_grow + edge_to_mv - top_trim below the top edge
     "top_trim": 0.20,
+
+    # AGND met2 under NODE's met3 hop over SEL, past the AGND met3 beside the hop and past SEL's line
+    "shield_overhang": 0.10,
+    "shield_past_sel": 0.35,
+
+    # node capacitor, second MIM
+    "mim_space": 0.84,
+    "mim_m4_surround": 0.14,
+    "mim_contact": 1.18,
+    "mim_contact_inset": 0.01,
+    "mim_via3_space": 0.08,
+    "mim_unrelated_m4": 1.34,
 
     # detector
     "ring_contact_inset": 0.30,
@@ -137,14 +170,15 @@ class Pixel:
         self.design = design
         self.rules = rules
         self.canvas = Canvas("pixel")
-        # (layer, net, box) of every li, met1, met2 and poly shape drawn with a net
+        # (layer, net, box) of every li, metal and poly shape drawn with a net
         self.nets = []
 
     # shapes
 
     def shape(self, layer, x1, y1, x2, y2, net=None):
         box = self.canvas.rect(layer, x1, y1, x2, y2)
-        kind = {"locali": "li", "metal1": "m1", "metal2": "m2", "poly": "poly"}.get(layer)
+        kind = {"locali": "li", "metal1": "m1", "metal2": "m2", "metal3": "m3", "metal4": "m4", "metal5": "m5",
+                "poly": "poly"}.get(layer)
         if kind and net:
             self.nets.append((kind, net, box))
         return box
@@ -364,19 +398,35 @@ class Pixel:
         spans.append((open_from, width))
         return spans
 
-    def free_track(self, x_min, width, taken, span_width):
-        """Least track centre at or after x_min that fits a corridor and clears every placed track."""
+    def free_track(self, x_min, width, taken, span_width, blocked=()):
+        """Least track centre at or after x_min that fits a corridor and clears every placed track and blocked span."""
         rules = self.rules
         half = width / 2
-        candidates = [x_min] + [x + w / 2 + rules["m2_space"] + half for x, w in taken.values()]
+        space = rules["m2_space"]
+        candidates = [x_min] + [x + w / 2 + space + half for x, w in taken.values()]
+        candidates += [right + space + half for _, right in blocked]
         candidates += [left + half for left, _ in self.corridors(span_width)]
         for x in sorted(set(snap(c) for c in candidates if c >= x_min - TOLERANCE)):
             inside = any(left - TOLERANCE <= x - half and x + half <= right + TOLERANCE
                          for left, right in self.corridors(span_width))
-            clear = all(abs(x - other) >= half + w / 2 + rules["m2_space"] - TOLERANCE for other, w in taken.values())
-            if inside and clear:
+            clear = all(abs(x - other) >= half + w / 2 + space - TOLERANCE for other, w in taken.values())
+            free = all(x + half + space <= left + TOLERANCE or right + space <= x - half + TOLERANCE
+                       for left, right in blocked)
+            if inside and clear and free:
                 return x
         raise LayoutError(f"{self.design.path}: no room for a met2 track at or right of x = {x_min:.3f} um")
+
+    def guard_offset(self):
+        """Distance from NODE's met3 hop to each AGND met3 beside it, centre to centre."""
+        rules = self.rules
+        return snap(2 * (rules["via2"] / 2 + rules["via2_m3_enclose"]) + rules["m3_space"])
+
+    def shield_half(self):
+        """Half width of the AGND shield under NODE's hop, which also holds the via down to the rail."""
+        rules = self.rules
+        reach = rules["via2"] / 2 + rules["via2_m3_enclose"]
+        leg = rules["via2"] / 2 + rules["m2_space"] + rules["via"]
+        return snap(max(self.guard_offset() + reach + rules["shield_overhang"], leg))
 
     def draw(self):
         rules = self.rules
@@ -400,15 +450,20 @@ class Pixel:
         self.emitter_columns = [(first + i * (emitter + gap), first + i * (emitter + gap) + emitter)
                                 for i in range(columns)]
 
-        # horizontal lines, bottom up
+        # horizontal lines, bottom up; SEL runs under the follower row, so NSF's gate reaches NODE without crossing it
         fingers_b = {name: self.fingers(name, rules["row_b_finger"], rules["row_b_finger_min"])
-                     for name in ("nsf", "nsel")}
+                     for name in ("nsf", "nsel", "nk")}
         fingers_a = {name: self.fingers(name, rules["row_a_finger"]) for name in ("nv", "nh1", "nh2")}
         tap = (edge, edge + rules["substrate_tap"])
-        row_b = snap(tap[1] + rules["mv_tap_space"] + rules["row_b_tap_margin"])
+        y_sel = snap(tap[1] + rules["sel_above_tap"])
+        guard = rules["guard_width"]
+        y_guard = snap(y_sel + signal / 2 + rules["m1_space"] + guard / 2)
+        # the lowest met1 bar of the row may sit on the diffusion's bottom edge
+        row_b = snap(max(tap[1] + rules["mv_tap_space"] + rules["row_b_tap_margin"],
+                         y_guard + guard / 2 + rules["m1_space"]))
         height_b = max(max(heights) for heights, _ in fingers_b.values())
-        y_sel = snap(row_b + height_b + rules["gate_endcap"] + rules["sel_above_endcap"])
-        y_avdd = snap(y_sel + signal / 2 + rules["line_space"] + power / 2)
+        y_keep = snap(row_b + height_b + rules["gate_endcap"] + rules["keep_above_endcap"])
+        y_avdd = snap(y_keep + signal / 2 + rules["line_space"] + power / 2)
         y_node = snap(y_avdd + power / 2 + rules["line_space"] + signal / 2)
         row_a = snap(y_node + rules["row_a_above_node"])
         height_a = max(max(heights) for heights, _ in fingers_a.values())
@@ -436,22 +491,26 @@ class Pixel:
             net, _ = row_a_parts[first_north]
             row_a_parts[first_north] = (net, shift)
         taken["NORTH"] = (track_north, rules["m2_track"])
+        shield = self.shield_half()
+        blocked = [(track_north - shield, track_north + shield)]
 
         strip_a = self.strip(start_a, row_a, row_a_parts, fingers_a)
         strip_nv = self.strip(strip_a.x2 + rules["nv_gap"], row_a, nv_parts, fingers_a)
 
-        # follower and select: NSEL's output diffusion sits under the OUT track
-        row_b_parts = self.chain(self.device_parts("nsf", "AVDD", "OUTBUF", len(fingers_b["nsf"][0]), end="OUTBUF"),
-                                 self.device_parts("nsel", "OUTBUF", "OUT", len(fingers_b["nsel"][0])))
+        # follower row: select, keeper, follower, so that NK's gate stands between those of NSEL and NSF
+        row_b_parts = self.chain(
+            self.chain(self.device_parts("nsel", "OUT", "OUTBUF", len(fingers_b["nsel"][0]), end="OUT"),
+                       self.device_parts("nk", "OUTBUF", "AGND", len(fingers_b["nk"][0]), end="OUTBUF")),
+            self.device_parts("nsf", "OUTBUF", "AVDD", len(fingers_b["nsf"][0]), end="OUTBUF"))
         trial = self.trial_strip(0.0, row_b, row_b_parts, fingers_b)
-        out_offset = self.contact_x([r for r in trial.regions if r.net == "OUT"][-1])
+        out_offset = self.contact_x([r for r in trial.regions if r.net == "OUT"][0])
         west_region = strip_a.regions[0]
         node_start = snap(self.contact_x(west_region) + signal / 2 + rules["line_space"])
         # NSF's gates land on the NODE line, which starts right of the WEST contact
         first_gate = min(gate.cx for gate in trial.gates if gate.device == "nsf")
         start_b = max(edge + rules["row_inset"],
                       node_start + rules["contact"] / 2 + rules["m1_enclose_mcon"] - first_gate)
-        track_out = self.free_track(start_b + out_offset, rules["m2_track"], taken, math.inf)
+        track_out = self.free_track(start_b + out_offset, rules["m2_track"], taken, math.inf, blocked)
         taken["OUT"] = (track_out, rules["m2_track"])
         strip_b = self.strip(track_out - out_offset, row_b, row_b_parts, fingers_b)
 
@@ -472,15 +531,23 @@ class Pixel:
             raise LayoutError(f"{path}: detector: the n-well does not fit the cell")
 
         taken["AVDD"] = (width - power_track, rules["m2_power"])
-        track_vgv = self.free_track(0.0, rules["m2_track"], taken, width)
+        for net in ("AGND", "AVDD"):
+            x, w = taken[net]
+            left, right = blocked[0]
+            if x + w / 2 + rules["m2_space"] > left + TOLERANCE and right + rules["m2_space"] > x - w / 2 + TOLERANCE:
+                raise LayoutError(f"{path}: the AGND shield under the NODE hop at x = {track_north:.3f} um "
+                                  f"meets the {net} track")
+        track_vgv = self.free_track(0.0, rules["m2_track"], taken, width, blocked)
         taken["VGV"] = (track_vgv, rules["m2_track"])
-        track_vgh = self.free_track(0.0, rules["m2_track"], taken, width)
+        track_vgh = self.free_track(0.0, rules["m2_track"], taken, width, blocked)
         taken["VGH"] = (track_vgh, rules["m2_track"])
         link_from = max(node_start + rules["link_past_node_start"], self.emitter_columns[0][1])
         track_link = self.free_track(link_from, rules["m2_track"], taken, width)
         if track_link > self.emitter_columns[-1][0]:
             raise LayoutError(f"{path}: no met2 track left for the emitter node")
         taken["LINK"] = (track_link, rules["m2_track"])
+        track_keep = self.free_track(0.0, rules["m2_track"], taken, width, blocked)
+        taken["VKEEP"] = (track_keep, rules["m2_track"])
 
         # substrate tap and AGND rail
         self.shape("mvpsubdiff", edge, tap[0], width - edge, tap[1])
@@ -496,14 +563,16 @@ class Pixel:
 
         # horizontal lines
         lines = {}
-        for net, y, thick in (("SEL", y_sel, signal), ("AVDD", y_avdd, power),
+        for net, y, thick in (("SEL", y_sel, signal), ("VKEEP", y_keep, signal), ("AVDD", y_avdd, power),
                               ("VGH", y_vgh, signal), ("VGV", y_vgv, signal)):
             lines[net] = self.shape("metal1", 0, y - thick / 2, width, y + thick / 2, net)
         west_end = snap(self.contact_x(west_region) + signal / 2)
         lines["WEST"] = self.shape("metal1", 0, y_node - signal / 2, west_end, y_node + signal / 2, "WEST")
         lines["NODE"] = self.shape("metal1", node_start, y_node - signal / 2, width, y_node + signal / 2, "NODE")
-        for net in ("SEL", "AVDD", "VGH", "VGV", "WEST", "NODE"):
+        for net in ("SEL", "VKEEP", "AVDD", "VGH", "VGV", "WEST", "NODE"):
             self.canvas.label(net, "metal1", lines[net], PIXEL_PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
+        # Field lines from SEL end on this AGND line rather than on NSF's gate above it.
+        self.shape("metal1", 0, y_guard - guard / 2, width, y_guard + guard / 2, "AGND")
 
         # matched row wiring
         self.li_to_line(west_region, y_node)
@@ -532,11 +601,17 @@ class Pixel:
         for region in strip_b.regions:
             if region.net == "AVDD":
                 self.li_to_line(region, y_avdd)
+            elif region.net == "AGND":
+                self.li_to_line(region, contact_y, contact=False)
+                self.mcon(self.contact_x(region), y_guard, "AGND")
         buffers = [r for r in strip_b.regions if r.net == "OUTBUF"]
         outs = [r for r in strip_b.regions if r.net == "OUT"]
         y_out, y_buffer = self.bus_y(outs), self.bus_y(buffers)
-        if len(buffers) > 1 and buffers[-1].x1 > outs[0].x1:
-            # the OUTBUF bar passes over an OUT contact, so the two bars take separate heights
+        buffer_xs = [self.contact_x(r) for r in buffers]
+        out_xs = [self.contact_x(r) for r in outs] + [track_out]
+        if (any(min(buffer_xs) < x < max(buffer_xs) for x in out_xs)
+                or any(min(out_xs) < x < max(out_xs) for x in buffer_xs)):
+            # one bar passes over a contact of the other, so the two bars take separate heights
             finger = min(fingers_b["nsel"][0])
             y_buffer = snap(row_b + signal / 2)
             y_out = snap(row_b + finger - signal / 2)
@@ -544,11 +619,13 @@ class Pixel:
                 raise LayoutError(f"{path}: device.nsel.w: {finger} um fingers leave no room for two met1 bars")
         if len(buffers) > 1:
             self.bus(buffers, y_buffer, "OUTBUF")
-        self.bus(outs, y_out, "OUT")
+        self.bus(outs, y_out, "OUT", reach=track_out)
         self.via(track_out, y_out, "OUT")
         for gate in strip_b.gates:
             if gate.device == "nsf":
                 node_points.append(self.gate_to_line(gate, y_node, "NODE", contact=False))
+            elif gate.device == "nk":
+                self.gate_to_line(gate, y_keep, "VKEEP")
             else:
                 self.gate_to_line(gate, y_sel, "SEL")
 
@@ -556,25 +633,148 @@ class Pixel:
 
         # vertical tracks
         vertical = {}
-        for net in ("AGND", "AVDD", "VGV", "VGH", "OUT"):
+        for net in ("AGND", "AVDD", "VGV", "VGH", "VKEEP", "OUT"):
             x, w = taken[net]
             vertical[net] = self.shape("metal2", x - w / 2, 0, x + w / 2, height, net)
-        self.via(taken["AGND"][0], (tap[0] + tap[1]) / 2, "AGND")
+        self.via(taken["AGND"][0], contact_y, "AGND")
         self.via(taken["AVDD"][0], y_avdd, "AVDD")
         self.via(track_vgv, y_vgv, "VGV")
         self.via(track_vgh, y_vgh, "VGH")
+        self.via(track_keep, y_keep, "VKEEP")
+        vertical["NODE"] = self.node_south(track_north, y_node, contact_y, y_sel)
         half = rules["m2_track"] / 2
         via_reach = rules["via"] / 2 + rules["via_end_extra"]
-        vertical["NODE"] = self.shape("metal2", track_north - half, 0, track_north + half, y_node + via_reach, "NODE")
-        self.via(track_north, y_node, "NODE")
         vertical["NORTH"] = self.shape("metal2", track_north - half, y_north - via_reach, track_north + half, height,
                                        "NORTH")
-        for net in ("AGND", "AVDD", "VGV", "VGH", "OUT", "NODE", "NORTH"):
+        for net in ("AGND", "AVDD", "VGV", "VGH", "VKEEP", "OUT", "NODE", "NORTH"):
             self.canvas.label(net, "metal2", vertical[net], PIXEL_PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
 
         # detector
         self.detector(nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node)
+
+        if design.capacitor.drawn:
+            self.capacitor(first_row, y_node, taken)
         return self.canvas
+
+    def node_south(self, x, y_node, y_rail, y_sel):
+        """NODE's met2 from the south edge up to its line, crossing SEL in met3 over an AGND met2 shield.
+
+        Returns the piece at the south edge, which carries the port label."""
+        rules = self.rules
+        via2 = rules["via2"] / 2
+        m3_reach = via2 + rules["via2_m3_enclose"]
+        space = rules["m2_space"]
+
+        # south piece, then the shield above it, tied to the rail beside it
+        y_low = snap(rules["m3_space"] / 2 + m3_reach)
+        south = self.shape("metal2", x - via2, 0, x + via2, y_low + via2 + rules["via2_m2_extra"], "NODE")
+        self.via2(x, y_low)
+        shield = self.shield_half()
+        shield_low = south.y2 + space
+        shield_high = snap(y_sel + rules["m1_signal"] / 2 + rules["shield_past_sel"])
+        self.shape("metal2", x - shield, shield_low, x + shield, shield_high, "AGND")
+        leg = snap(x + via2 + space + rules["via"] / 2)
+        self.via(leg, y_rail, "AGND")
+        self.shape("metal2", leg - rules["via"] / 2, y_rail, x + shield, shield_low, "AGND")
+
+        # back to met2 above the shield, and up to the NODE line
+        y_high = snap(shield_high + space + rules["via2_m2_extra"] + via2)
+        self.shape("metal2", x - via2, shield_high + space, x + via2, y_high + via2 + rules["via2_m2_extra"], "NODE")
+        self.via2(x, y_high)
+        self.shape("metal3", x - m3_reach, y_low - m3_reach, x + m3_reach, y_high + m3_reach, "NODE")
+
+        # AGND met3 on both sides of the hop, so that its edges see no SEL past the shield
+        y_tie = snap((shield_low + shield_high) / 2)
+        for side in (-1, 1):
+            guard = snap(x + side * self.guard_offset())
+            self.shape("metal3", guard - m3_reach, y_low - m3_reach, guard + m3_reach, y_high + m3_reach, "AGND")
+            self.via2(guard, y_tie)
+        half = rules["m2_track"] / 2
+        self.shape("metal2", x - half, y_high, x + half, y_node + rules["via"] / 2 + rules["via_end_extra"], "NODE")
+        self.via(x, y_node, "NODE")
+        return south
+
+    def via2(self, x, y):
+        half = self.rules["via2"] / 2
+        self.shape("via2", x - half, y - half, x + half, y + half)
+
+    def stack(self, x, y, net, low, high):
+        """Vias from metal low up to metal high at one point, with the least pads between them."""
+        rules = self.rules
+        x, y = snap(x), snap(y)
+        if low == 1:
+            self.via(x, y, net)
+        if low <= 2 < high:
+            half = rules["via2"] / 2
+            extra = rules["via2_m2_extra"]
+            self.shape("metal2", x - half, y - half - extra, x + half, y + half + extra, net)
+            self.via2(x, y)
+        if low <= 3 < high:
+            half = rules["via3"] / 2
+            self.shape("via3", x - half, y - half, x + half, y + half)
+            side = half + rules["via3_m3_extra"]
+            # the pad grows upright to its least area, so it keeps half a met3 space from a cell edge beside it
+            rise = max(side, snap(rules["m3_area"] / (4 * side) + GRID))
+            self.shape("metal3", x - side, y - rise, x + side, y + rise, net)
+        if high == 5:
+            half = rules["via4"] / 2
+            self.shape("via4", x - half, y - half, x + half, y + half)
+            self.shape("metal4", x - half, y - half, x + half, y + half, net)
+
+    def capacitor_room(self, first_row, agnd_x):
+        """Where the plate may lie: (least x1, greatest x2, least y1, greatest y2, node contact x)."""
+        rules = self.rules
+        width = self.canvas.width
+        edge = rules["mim_space"] / 2
+        x1 = max(edge, agnd_x + rules["via3"] / 2 + rules["mim_via3_space"])
+        contact_x = snap(width - rules["m5_space"] / 2 - rules["m5_width"] / 2)
+        x2 = contact_x - rules["via4"] / 2 - rules["mim_unrelated_m4"]
+        y1 = max(edge, rules["m4_space"] / 2 + rules["mim_m4_surround"])
+        y2 = first_row - rules["mim_m4_surround"]
+        return snap(x1), snap(x2), snap(y1), snap(y2), contact_x
+
+    def capacitor(self, first_row, y_node, taken):
+        """CN: the second MIM under the emitters, met4 plate on AGND and met5 down to the NODE line."""
+        rules = self.rules
+        path = self.design.path
+        w, l = self.design.capacitor.w, self.design.capacitor.l
+        agnd_x = taken["AGND"][0]
+        x_low, x_high, y_low, y_high, contact_x = self.capacitor_room(first_row, agnd_x)
+        if w > x_high - x_low + TOLERANCE:
+            raise LayoutError(f"{path}: capacitor.w: a {w} um plate does not fit, {x_high - x_low:.3f} um does")
+        if l > y_high - y_low + TOLERANCE:
+            raise LayoutError(f"{path}: capacitor.l: a {l} um plate does not fit, {y_high - y_low:.3f} um does")
+
+        # The plate sits next to the node contact and is centred on the NODE line where it can be, so the
+        # met5 on NODE stays short; a met4 strap takes AGND across to its track.
+        middle = min(max(y_node, y_low + l / 2), y_high - l / 2)
+        y1 = snap(middle - l / 2)
+        x2 = x_high
+        x1, y2 = snap(x2 - w), snap(y1 + l)
+        middle = snap((y1 + y2) / 2)
+        self.shape("mimcap2", x1, y1, x2, y2)
+        surround = rules["mim_m4_surround"]
+        self.shape("metal4", x1 - surround, y1 - surround, x2 + surround, y2 + surround, "AGND")
+        reach = rules["via3"] / 2 + rules["via3_m4_enclose"]
+        self.shape("metal4", agnd_x - reach, middle - reach, x1, middle + reach, "AGND")
+        self.stack(agnd_x, middle, "AGND", 2, 4)
+
+        # top plate contact at the plate's east end, met5 over to the node contact
+        inset = rules["mim_contact_inset"]
+        contact = rules["mim_contact"]
+        self.shape("mim2cc", x2 - inset - contact, middle - contact / 2, x2 - inset, middle + contact / 2)
+        pad = rules["via2"] / 2 + rules["m2_space"]
+        for net, (x, w) in taken.items():
+            if net != "LINK" and abs(x - contact_x) < pad + w / 2 - TOLERANCE:
+                raise LayoutError(f"{path}: capacitor: the node contact at x = {contact_x:.3f} um "
+                                  f"meets the {net} track")
+        reach = rules["m5_width"] / 2
+        m5 = self.shape("metal5", x2 - inset - contact - rules["m5_enclose_via4"], min(middle, y_node) - reach,
+                        contact_x + reach, max(middle, y_node) + reach, "NODE")
+        if m5.y1 < rules["m5_space"] / 2 - TOLERANCE or m5.y2 > first_row + TOLERANCE:
+            raise LayoutError(f"{path}: capacitor: the met5 from the plate to the NODE line leaves the band under "
+                              f"the emitters")
+        self.stack(contact_x, y_node, "NODE", 1, 5)
 
     def detector(self, nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node):
         rules = self.rules
