@@ -54,9 +54,10 @@ SEL    4      row select, met1
 OUT    5      column line, met2
 VGV    6      NV gate bias, met1 and met2
 VGH    7      NH1 and NH2 gate bias, met1 and met2
-AVDD   8      3.3 V supply, met1 and met2
-AGND   9      substrate, PNP collector and nfet bulk, met1 and met2
-BASE   10     the floating PNP base, brought out for benches only
+VKEEP  8      NK gate bias, met1 and met2
+AVDD   9      3.3 V supply, met1 and met2
+AGND   10     substrate, PNP collector and nfet bulk, met1 and met2
+BASE   11     the floating PNP base, brought out for benches only
 =====  =====  ============================================================
 
 BASE is left open in the pixel array. It is a port so that a testbench can
@@ -68,15 +69,80 @@ Layout
 ------
 
 The cell is 20 x 20 um, and the detector fills its top half (the n-well spans
-y = 8.565 to 18.185 um in the drawing that ``rowsa layout pixel`` makes from
+y = 8.915 to 18.535 um in the drawing that ``rowsa layout pixel`` makes from
 ``design/pixel.toml``). It holds two rows of four 3.40 um emitters, 1.1 um apart,
 each under its own ``pnp`` marker, in one n-well ringed by an N tap that is
 contacted along its top and bottom edges. Each emitter is contacted by one li
 strip on the edge that faces the gap between the two rows, and the strips join
 in that gap and reach the node on met2. The matched row below holds NH1 and
 NH2, which share the node diffusion, and NV, all with the same gate length,
-orientation and source side. The follower row at the bottom holds NSF and NSEL
-over the pixel's own P tap and the AGND rail.
+orientation and source side. The follower row at the bottom holds NSEL, the
+keeper NK and NSF in that order, so NK's gate stands between the gates of NSEL
+and NSF. VKEEP runs just above the row in met1 and on its own met2 track
+between the third and fourth emitter columns.
+
+SEL runs under the follower row, between the pixel's own P tap with the AGND
+rail and an AGND guard line, and NSEL's gate is contacted from below. We keep
+SEL away from NODE because its 3.3 V rise at selection pushes charge into the
+node, and at 1 pA the node takes milliseconds to give it back. With SEL under
+the row, NSF's gate reaches the NODE line without crossing SEL, and the guard
+line takes the field lines from SEL's top edge that would otherwise end on
+NSF's gate. NODE still has to cross SEL on its way to the south edge. It does
+so in met3, over an AGND met2 shield that is tied to the rail, with AGND met3
+on both sides of the hop, and it is back in met2 at the edge. The table gives
+the sum of the coupling capacitors between NODE and SEL, and between NODE and
+AGND, in the netlist of ``signoff extract signoff/pixel.toml``. The MIM itself
+is not counted in the NODE to AGND figure.
+
+=====================================  ==============  ===============
+Drawing                                NODE-SEL (fF)   NODE-AGND (fF)
+=====================================  ==============  ===============
+First drawing, SEL above the row       0.159           2.24
+No plate                               0.0032          2.53
+7 x 7 um plate                         0.0089          4.22
+15.89 x 9.215 um plate                 0.0089          4.74
+=====================================  ==============  ===============
+
+At 3.3 V, 0.02 fF is 0.066 fC, which is 1 mV on a 66 fF node, so every
+drawing above stays well inside that. Extracting the drawing again with the
+pieces of NODE cut apart shows where the rest comes from. Without a plate,
+NSF's gate past the guard line gives 0.0012 fF, the rest of the NODE net
+0.0020 fF and the hop nothing measurable. With a 7 x 7 um plate, the top plate
+with its met5 adds 0.0033 fF and the NODE met4 under the node contact
+0.0018 fF.
+
+When ``[capacitor]`` in the design file gives a plate, the node capacitor CN
+is drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) under the
+emitters. Its met4 bottom plate is on AGND and reaches the AGND track through a
+met4 strap. The top plate is contacted at its east end and taken in met5 to a
+NODE contact near the east edge, which drops to the NODE line. The plate sits
+next to that contact and is centred on the NODE line where it can be. The
+design file's w runs along x and l along y, which is how Magic extracts the
+plate, so the netlist and the layout agree in LVS. No first-MIM shape
+(``capm``) is drawn, because its rule capm.10 is checked by neither deck that
+``signoff`` runs.
+
+At the sizes in ``design/pixel.toml`` a plate fits up to w = 15.89 um and
+l = 9.215 um (146.4 um2). The emitters bound l, and w is bounded by the 1.34 um
+that cap2m.11 asks between the plate and the NODE met4 under the contact. A
+plate past either side is refused with one error naming ``capacitor.w`` or
+``capacitor.l``, so a 10 x 10 um plate does not fit, while the same 100 um2 as
+10.855 x 9.215 um does. Each plate below was drawn with ``make netlists
+layout`` and checked with ``signoff run signoff/pixel.toml --only drc,lvs``.
+
+================  ===========  ==================
+Plate w x l (um)  Area (um2)   DRC and LVS
+================  ===========  ==================
+2 x 2             4            clean
+3 x 3             9            clean
+5 x 5             25           clean
+7 x 7             49           clean
+7.075 x 7.075     50.06        clean
+8.66 x 8.66       75.00        clean
+10.855 x 9.215    100.03       clean
+15.89 x 9.215     146.43       clean
+10 x 10           100          refused (l)
+================  ===========  ==================
 
 Horizontal nets run in met1 and vertical nets in met2, and every met2 track
 passes through a gap between emitter columns. Devices wider than 2 um in the
