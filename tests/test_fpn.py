@@ -60,7 +60,7 @@ def test_pixel_wiring(pixel, fit):
 
 def test_replica_follows_the_design(tmp_path, fit):
     design = tmp_path / "pixel.toml"
-    text = DESIGN.read_text().replace("keeper_na = 100.0", "keeper_na = 37.5")
+    text = re.sub(r"(?m)^keeper_na = .*$", "keeper_na = 37.5", DESIGN.read_text())
     text = text.replace("[device.nk]\nw = 0.42\nl = 4.0", "[device.nk]\nw = 0.84\nl = 2.0")
     design.write_text(text)
     deck = render_bench("fpn", load_pixel(design), fit)

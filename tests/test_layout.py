@@ -212,7 +212,7 @@ WIDEST, TALLEST = 15.89, 9.215
 
 
 def test_no_plate_draws_no_mim():
-    _, canvas = drawing(load_pixel(DESIGN))
+    _, canvas = drawing(dataclasses.replace(load_pixel(DESIGN), capacitor=Capacitor(0.0, 0.0)))
     for layer in ("mimcap", "mimcc", "mimcap2", "mim2cc", "metal4", "metal5"):
         assert not boxes(canvas, layer), layer
 

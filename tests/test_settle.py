@@ -295,7 +295,7 @@ def test_deck_writes_what_the_post_reads(deck):
 
 def test_deck_follows_the_design_file(tmp_path):
     text = (ROOT / "design" / "pixel.toml").read_text()
-    text = text.replace("keeper_na = 100.0", "keeper_na = 250.0")
+    text = re.sub(r"(?m)^keeper_na = .*$", "keeper_na = 250.0", text)
     text = text.replace("[device.nk]\nw = 0.42\nl = 4.0", "[device.nk]\nw = 0.84\nl = 6.0")
     design = tmp_path / "pixel.toml"
     design.write_text(text)
