@@ -35,7 +35,7 @@ First review
        run of ``rowsa`` leaves ngspice's default gmin on a junction.
        ``signoff run signoff/pixel.toml`` measures both slope rows after
        extraction at tt, ss and ff.
-       ``log_slope_min`` passes (least decade 77.34 mV, at ff, in the whole
+       ``log_slope_min`` passes (least decade 77.33 mV, at ff, in the whole
        ``make signoff`` run of 2026-12-24). ``log_slope_max`` misses at
        92.41 mV (ss) and stays pending as ``pixel:spec:log_slope_max`` until
        its three attempts are recorded. The device fit and the ladder run
@@ -70,9 +70,17 @@ First review
      - Settle is measured against the operating point with the row selected,
        with both orders and both levels. The bench prints ``kick_mv``, and
        NSF is sized against the kick.
-     - The settle bench, measured at tt, ss and ff after extraction. It
-       belongs to the column settling part and stays pending as
-       ``pixel:spec:settle``.
+     - The settle bench, ``benches/settle.sp``, reads a 1 pA and a 10 nA
+       pixel each after a row at either level, every one from an operating
+       point with its row deselected, and judges it against the operating
+       point with the row selected. It prints ``kick_mv`` beside
+       ``settle_ns``. The keeper NK and the node capacitor CN answer the kick.
+       In the whole ``make signoff`` run of 2026-12-24 with both drawn
+       (600 nA, 2 x 2 um), ``settle`` is met after extraction at 197 to
+       202 ns (limit 2000 ns), the worst kick is -3.28 mV (ff) and the 1 pA
+       pixel is at most 0.48 mV from its selected operating point 2 us after
+       selection (ff). ``tests/test_settle.py`` holds the arithmetic to hand
+       cases.
    * - Switching VGH inside one readout gives a false contrast at low light
      - At uniform 1 pA a 122 mV VGH step leaves node 3 19.7 mV low 2 us
        later, and a real contrast reaches 59% of its final difference only
@@ -141,13 +149,19 @@ column load there is 1 pF with an ideal 2 uA sink.
      - The VGH wait stays 5 ms at 1 pA. The two-sample readout bench draws
        its light from the base, and the wait at higher light is taken from
        base-driven runs. Pending as ``release1:study:two_sample_readout``.
+       The settle bench draws its light from the base too, with the base
+       current found in the deck for each pixel from its own supply current
+       (``beta_1p`` and ``beta_10n`` are printed).
    * - A settle bench that starts with the measured row selected forgets the
        kick.
      - Starting from the 1 pA row's own selected operating point, 3 us on the
        10 nA row and back reads -0.009 mV. After a long rest the same read is
        -6.76 mV (``column.sp``, tt, sink).
      - The settle bench starts every measured selection from an operating
-       point with that row deselected. Pending as ``pixel:spec:settle``.
+       point with that row deselected (the transient's own initial point, with
+       the previous row selected) and takes its final value from an operating
+       point with the row selected. ``settle`` is met after extraction in the
+       whole ``make signoff`` run of 2026-12-24.
    * - The select kick reads as contrast when SEL rises just before sample 1.
      - At uniform 1 pA the output 2 us after SEL rises is 6.76 mV (sink) and
        6.58 mV (base) below its settled value, against the 3 mV limit
@@ -156,3 +170,70 @@ column load there is 1 pF with an ideal 2 uA sink.
        until sample 2 is held. This is written for the two-sample readout
        bench and the readout sequence. Pending as
        ``release1:study:two_sample_readout``.
+
+Column readout change
+---------------------
+
+The bare pixel misses ``settle`` at 1 pA, so the plan added the keeper NK on
+OUTBUF and the node capacitor CN. A review of that change raised three
+findings. The keeper current and the plate were then chosen by the study in
+``studies/keeper`` on the extracted pixel (600 nA and 2 x 2 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 7. The keeper's current flows through AVDD, so benches that read AVDD
+       currents misread the network
+     - With the keeper on, the 16-pixel ladder read 0.959 instead of 1.066
+       at Gh = Gv (tt), and one dark pixel drew 100.55 nA from AVDD against
+       0.10 pA with the keeper off.
+     - medium
+     - The ladder and log slope benches hold VKEEP at AGND and say why in
+       the deck. NSF's gate draws no current, so the network's DC state does
+       not depend on it.
+     - ``tests/test_dark_supply.py::test_dark_supply_current`` fails if a
+       dark pixel draws more than 1 pA from AVDD with VKEEP at AGND, and
+       checks that the replica at the keeper current draws between 0.5 and 2
+       times that current, so the two states are told apart.
+       ``test_committed_bench_grounds_vkeep`` fails if a committed ladder or
+       log slope deck leaves any pixel's VKEEP off ground. In the whole
+       ``make signoff`` run of 2026-12-24 with NK drawn, the lambda rows read
+       1.0661, 1.0665 and 1.0658 and 0.4085, 0.4090 and 0.4080 (tt, ss, ff),
+       the same to four places as before NK was drawn, and ``dark_pa`` is
+       0.053 to 0.056 pA.
+   * - 8. A first MIM (capm) over the transistor rows breaks capm.10, which
+       no deck that ``signoff`` runs checks
+     - A 10 x 10 um capm over one full-width met1 line passes Magic's full
+       deck and the kit's sky130A_mr.drc, while the older sky130A.lydrc
+       reports capm.10 twice.
+     - medium
+     - CN is the second MIM, ``sky130_fd_pr__cap_mim_m3_2`` (met4 bottom
+       plate on AGND, met5 on NODE), for which no straddle rule is published.
+       No capm shape is drawn.
+     - ``tests/test_gds.py::test_plate_is_the_second_mim_only`` builds the
+       pixel with a plate in Magic and fails if its GDS holds any 89/44
+       (capm) shape or no 97/44 (capm2) shape, and
+       ``test_bare_pixel_has_no_mim`` holds a pixel without a plate free of
+       both. DRC and LVS of the pixel with the 2 x 2 um plate pass in
+       ``signoff run``.
+   * - 9. The contrast-mode wait was scaled from capacitance and covers three
+       time constants, not five
+     - With a 10 x 10 um MIM the node's time constant at 1 pA is 7.1 to
+       7.4 ms, 5.4 times the bare node and not 4.5, so a light floor worked
+       out from the plan would be 1.6 times optimistic.
+     - low
+     - The wait and the light floor come from the simulated time constant of
+       the pixel as built, or from the residual in mV.
+     - Not built yet. The two-sample readout bench and the datasheet's light
+       floor belong to the sense amplifier part, and the rule is written into
+       the pending row ``release1:study:two_sample_readout``. The plate chosen
+       is 2 x 2 um, and the node is 81.2 fF at tt (70.6 fF without the
+       plate, from ``studies/keeper/run.py --capacitance``), 1.15 times the
+       bare node.
+

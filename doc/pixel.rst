@@ -7,7 +7,9 @@ so that an array of pixels computes a spatially smoothed image. Eight vertical
 PNP emitters in one floating n-well form the phototransistor. NV feeds the node
 from AVDD in weak inversion, which sets the log encoding. NH1 and NH2 are the
 diffusive couplings. NSF and NSEL are the source follower and row select onto
-the column line.
+the column line. The keeper NK holds OUTBUF near its selected level while the
+row is off, and the MIM capacitor CN adds to the node, so that selecting a dim
+pixel does not kick its node out of the settling band.
 
 Sizes and biases
 ----------------
@@ -22,15 +24,17 @@ NH1        nfet_g5v0d10v5  2 / 4       NODE, VGH, WEST
 NH2        nfet_g5v0d10v5  2 / 4       NORTH, VGH, NODE
 NSF        nfet_g5v0d10v5  1 / 0.5     AVDD, NODE, OUTBUF
 NSEL       nfet_g5v0d10v5  1 / 0.5     OUTBUF, SEL, OUT
+NK         nfet_g5v0d10v5  0.42 / 4    OUTBUF, VKEEP, AGND
+CN         cap_mim_m3_2    2 x 2       top plate NODE, bottom plate AGND
 QPD        pnp W3p40L3p40  eight       emitter NODE, base BASE, collector AGND
 =========  ==============  ==========  =====================================
 
-VGV is 3.0 V at AVDD = 3.3 V. With a 2 uA column bias it keeps the column
-output between 0.678 V (10 nA, ss) and 1.133 V (1 pA, ff), inside the sense
-amplifier's 0.4 to 1.4 V input range. These are operating points of the
-schematic pixel with an ideal 2 uA sink, from ``run.py column`` at tt, ss and
-ff in the report "Second review probes", section "Column output", made with
-VGH at VGV. The settle bench will measure the same range after extraction.
+VGV is 3.0 V at AVDD = 3.3 V. With a 2 uA column bias and the 600 nA keeper it
+keeps the column output between 0.661 V (10 nA, ss) and 1.118 V (1 pA, ff) on
+the extracted pixel, inside the sense amplifier's 0.4 to 1.4 V input range
+(the settle bench, see "Column readout"). VKEEP comes from a diode-connected
+replica of NK fed with ``bias.keeper_na``, which is a bench element until the
+bias generator exists.
 
 VGH has two stored values, one for each space constant of the specification:
 3.0000 V for Gh = Gv and 2.8873 V for Gh = 0.1 Gv. ``rowsa size pixel --write``
@@ -99,6 +103,7 @@ Drawing                                NODE-SEL (fF)   NODE-AGND (fF)
 =====================================  ==============  ===============
 First drawing, SEL above the row       0.159           2.24
 No plate                               0.0032          2.53
+2 x 2 um plate (the design)            0.0108          3.73
 7 x 7 um plate                         0.0089          4.22
 15.89 x 9.215 um plate                 0.0089          4.74
 =====================================  ==============  ===============
@@ -112,9 +117,9 @@ with its met5 adds 0.0033 fF and the NODE met4 under the node contact
 0.0018 fF.
 
 When ``[capacitor]`` in the design file gives a plate, the node capacitor CN
-is drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) under the
-emitters. Its met4 bottom plate is on AGND and reaches the AGND track through a
-met4 strap. The top plate is contacted at its east end and taken in met5 to a
+is drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) over the
+transistor rows, below the emitters and clear of all of them. Its met4 bottom
+plate is on AGND and reaches the AGND track through a met4 strap. The top plate is contacted at its east end and taken in met5 to a
 NODE contact near the east edge, which drops to the NODE line. The plate sits
 next to that contact and is centred on the NODE line where it can be. The
 design file's w runs along x and l along y, which is how Magic extracts the
@@ -331,6 +336,63 @@ the cell grows to 1098.8 um2. DRC and LVS still pass on the faulty copy
 applied and ``make netlists layout`` run), so the row, not LVS, is what
 catches the fault.
 
+Column readout
+--------------
+
+The column line carries 1 pF and a 2 uA sink (the locked ``cload`` and
+``icol``). While a row is off, the keeper NK draws 600 nA from OUTBUF, so
+OUTBUF rests just above its selected level instead of floating up towards the
+node. When the row is selected, NSF's gate charge follows OUTBUF to its
+selected level and SEL's rise couples in through the wiring near SEL. At 1 pA
+the node keeps that charge for milliseconds, so the column output is off by
+the charge over the node capacitance. The 2 x 2 um plate of CN brings the node
+from 70.6 to 81.2 fF at tt. The keeper current and the plate were chosen by the
+study in ``studies/keeper``, on the extracted pixel at tt, ss and ff, as the
+smallest plate that holds ``settle`` with 30% margin at a keeper current whose
+neighbours in the study's grid hold it too. Its report gives the table.
+
+The settle bench, ``benches/settle.sp``, has one column for each of the four
+cases (1 pA after a 10 nA row, 1 pA after a 1 pA row, 10 nA after 1 pA and
+10 nA after 10 nA) and two rows across the columns. Each pixel has its own AVDD
+source, and its light is drawn from its base. The deck first finds each
+pixel's base drive with the keeper, the rows and the sinks off, holding the
+supply current above its dark value to the target, and prints the gain it
+found (``beta_1p``, ``beta_10n``). The transient then starts from the
+operating point with the previous row selected and the measured row off,
+drops the previous row at 100 ns and raises the measured row at 110 ns. The
+final value of each case is an operating point with the measured row selected.
+``python -m rowsa.settle``, the bench's post script, reads the waveforms and
+prints ``settle_ns`` (the latest entry into 1 mV of the final value, over the
+cases), ``kick_mv`` (the node's largest excursion at selection), ``out_low_v``
+and ``out_high_v``.
+
+The figures come from the whole ``make signoff`` run of 2026-12-24 with the
+design as committed, on the extracted pixel:
+
+==============================================  ======  ======  ======  ===============
+Figure                                          tt      ss      ff      Limit
+==============================================  ======  ======  ======  ===============
+Settle, latest case (ns)                        199.5   201.8   197.3   at most 2000
+Kick, worst case (mV)                           -2.99   -2.75   -3.28
+1 pA after 1 pA, at 2 us (mV)                   -0.37   -0.37   -0.32
+1 pA after 10 nA, at 2 us (mV)                  +0.34   +0.29   +0.48
+Column output at 10 nA (V)                      0.741   0.661   0.823   at least 0.4
+Column output at 1 pA (V)                       1.034   0.951   1.118   at most 1.4
+Detector gain at 1 pA, above the dark current   0.207   0.181   0.239
+Detector gain at 10 nA                          7.35    7.73    6.98
+==============================================  ======  ======  ======  ===============
+
+The 10 nA pixel read after a 1 pA row is the latest case at every corner, and
+both 1 pA cases are inside the band within 140 ns. The worst kick is the 1 pA
+pixel read after a 10 nA row, whose node dips while the column is pulled up
+and then comes back. Without the keeper and the plate, the same bench never
+settles at 1 pA (6.5 mV low at the end of the window, ff, in the study).
+
+Each pixel draws 600 nA from AVDD through NSF for the keeper, 1.98 uW at
+3.3 V, on top of NV's 1 pA to 10 nA (at most 33 nW). A selected row adds the
+column's 2 uA (6.6 uW for each column), and the replica that makes VKEEP draws
+another 600 nA once for the whole array.
+
 Fixed-pattern noise
 -------------------
 
@@ -350,45 +412,36 @@ emitter current is the AVDD current of a second operating point with the row
 deselected and the column sink and keeper off, where AVDD carries NV's current
 alone. NSF's gate draws no current, so the node is the same in both.
 
-The figures below come from ``signoff sim signoff/pixel.toml fpn --schematic
---samples 40 -j 3`` on the schematic pixel at tt. The keeper-off column is the
-same command on a copy of the configuration whose deck was rendered from a
-copy of the design file with ``keeper_na = 0``. Each run takes about 5 s of
-wall time on three cores, and two runs of each gave the same 40 samples.
-
-=========================  ================  ================
-Figure                     Keeper at 100 nA  Keeper off
-=========================  ================  ================
-Column output, sigma (mV)  9.80              9.83
-Column output, mean (mV)   832.4             835.3
-Column output, range (mV)  814.9 to 858.5    817.5 to 861.2
-Node, sigma (mV)           2.82              2.82
-Emitter current (nA)       0.984 to 1.014    0.984 to 1.014
-=========================  ================  ================
-
-The row holds on the schematic with about a third in hand. The node moves only
-2.8 mV, so most of the sigma is the follower's threshold. The keeper adds 5% to
-NSF's current, which lowers the mean by 2.9 mV and leaves the sigma within
-0.03 mV. The extracted pixel has not been run through this bench yet, because
-the layout does not draw NK yet.
+In the whole ``make signoff`` run of 2026-12-24 with the design as committed
+(NK at 600 nA, the 2 x 2 um plate), the 40 samples of the extracted pixel give a
+sigma of 11.60 mV (mean 817.6 mV, 791.4 to 837.0 mV, node sigma 2.50 mV), so
+``fpn_sigma`` holds with a fifth in hand. Before the keeper current and the plate were chosen, the same
+bench on the schematic pixel with a 100 nA keeper gave 9.80 mV, and 9.83 mV
+with the keeper off (``signoff sim signoff/pixel.toml fpn --schematic
+--samples 40``, about 5 s of wall time on three cores, and two runs gave the
+same 40 samples). The node itself moved only 2.8 mV sigma there, so most of
+the sigma is the follower's threshold. The schematic bench has not been run at
+600 nA, so how much of the rise from 9.8 to 11.6 mV comes from the keeper and
+how much from the extraction is not known.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/pixel.toml``, run whole by
-``make signoff`` on 2026-12-24 after the repairs from the review of the pixel
+``make signoff`` on 2026-12-24 with the keeper and the 2 x 2 um plate drawn
 (SIGNOFF OPEN), on the netlist extracted with RC parasitics. DRC, LVS,
-extraction and both planted layout faults pass. The per-decade figures are the
+extraction and the three planted faults pass. The bench holds VKEEP at AGND,
+so the keeper does not enter the dark current. The per-decade figures are the
 bench's printed lines in ``build/signoff/pixel/spec/logslope/CORNER/run.log``.
 
 =====================  ======  ======  ======  ===========
 Figure                 tt      ss      ff      Limit
 =====================  ======  ======  ======  ===========
-1 to 10 pA (mV/dec)    77.38   77.41   77.34   50 to 70
+1 to 10 pA (mV/dec)    77.39   77.43   77.33   50 to 70
 10 to 100 pA (mV/dec)  89.77   89.80   89.73   50 to 70
 100 pA to 1 nA         92.37   92.41   92.35   50 to 70
 1 to 10 nA             91.56   91.57   91.55   50 to 70
-Dark current (pA)      0.052   0.051   0.052   (plan) 0.1
+Dark current (pA)      0.056   0.053   0.056   (plan) 0.1
 Pitch (um)             20 x 20                 at most 20
 =====================  ======  ======  ======  ===========
 
@@ -396,7 +449,7 @@ Every decade meets the 50 mV floor, and the three upper decades miss the
 70 mV ceiling, because the kit's models give NV a source slope factor near
 1.54 there. That row stays open on the pending list until its three attempts
 are recorded. The dark current is the supply current with no photocurrent,
-NV's current plus NSF's drain leakage, and it stays below a tenth of the lowest
+NV's current plus the junction leakage of NSF and NK, and it stays below a tenth of the lowest
 sink. For comparison, the assignment ("Neuromorphic Integrated Bioelectronics,
 Homework 2", problem 2) describes four decades of photocurrent in 300 mV, or
 75 mV per decade. That is a figure of the reference document, not of any bench,

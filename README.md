@@ -1,6 +1,6 @@
 # Rowsa
 
-Rowsa (Retina-On-Wafer Sizing Assistant) sizes a local-contrast silicon-retina pixel on SKY130 3.3 V devices, draws it in Magic and hands the result to `signoff`. The pixel is a floating-base vertical PNP feeding a log node through NV, two diffusive couplings to its neighbours (NH1, NH2), and an APS follower with row select (NSF, NSEL). Every size and bias is in `design/pixel.toml`, and the netlists, decks and layout are built from it.
+Rowsa (Retina-On-Wafer Sizing Assistant) sizes a local-contrast silicon-retina pixel on SKY130 3.3 V devices, draws it in Magic and hands the result to `signoff`. The pixel is a floating-base vertical PNP feeding a log node through NV, two diffusive couplings to its neighbours (NH1, NH2), an APS follower with row select (NSF, NSEL), and a keeper (NK) with a MIM node capacitor (CN) that hold the node still when its row is selected. Every size and bias is in `design/pixel.toml`, and the netlists, decks and layout are built from it.
 
 ## On a fresh machine
 
@@ -44,6 +44,7 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa bench logslope` | renders `benches/logslope.sp` |
 | `rowsa bench ladder` | renders `benches/ladder.sp` with the tool's predictions from `design/fit.toml` |
 | `rowsa bench fpn` | renders `benches/fpn.sp`, whose light is the base current of the fitted tt gain at 1 nA |
+| `rowsa bench settle` | renders `benches/settle.sp`, the column settling deck, whose figures `python -m rowsa.settle` works out from the waveforms it writes |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
 
 Each command takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder` and `bench fpn` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2.
@@ -52,8 +53,8 @@ The design flow is `rowsa fit`, then `rowsa size pixel --write`, then `make comm
 
 ## Layout
 
-The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 sharing the node diffusion, then NV, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM under the emitters, up to 15.89 x 9.215 um at the starting sizes.
+The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 sharing the node diffusion, then NV, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM over the transistor rows, clear of the emitters, up to 15.89 x 9.215 um at the starting sizes (2 x 2 um in the design).
 
 ## Results
 
-The figures of each run are in `build/signoff/pixel/report.json`. Open items and their measured figures are in `signoff/pending`, the pixel's figures are in `doc/pixel.rst`, and the design review table is in `doc/design_review.rst`.
+The figures of each run are in `build/signoff/pixel/report.json`. The keeper current and the node capacitor were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. Open items and their measured figures are in `signoff/pending`, the pixel's figures are in `doc/pixel.rst`, and the design review table is in `doc/design_review.rst`.

@@ -1,6 +1,6 @@
 # Second review probes
 
-These are short schematic runs that check the three cases of the issue "Cases from a second review of the plan" on the real pixel netlist (`rowsa netlist pixel`), with the supply and biases read from `design/pixel.toml` (AVDD 3.3 V, VGV 3.0 V, VGH 3.0 V) and passed to every deck through the `design.spice` include that `run.py` writes beside it. The select levels are AVDD, VGV and VGH each have their own source, and the emitters of `beta.sp` follow `detector.emitters`. Every deck uses the kit's combined library with `gmin=1e-15`, one thread, and no random elements. Each column carries 1 pF and an ideal 2 uA sink. This is a study load, not the kit nfet mirror the column bench will use.
+These are short schematic runs that check the three cases of the issue "Cases from a second review of the plan" on the real pixel netlist (`rowsa netlist pixel`), with the supply and biases read from `design/pixel.toml` (AVDD 3.3 V, VGV 3.0 V, VGH 3.0 V) and passed to every deck through the `design.spice` include that `run.py` writes beside it. The select levels are AVDD, VGV and VGH each have their own source, and the emitters of `beta.sp` follow `detector.emitters`. The decks hold each pixel's VKEEP at AGND, so the keeper NK is off, but the node capacitor CN of the design file is in the rendered netlist. The figures below were made on the bare pixel, before NK and CN existed, and a rerun now gives a larger node. Every deck uses the kit's combined library with `gmin=1e-15`, one thread, and no random elements. Each column carries 1 pF and an ideal 2 uA sink. This is a study load, not the kit nfet mirror the column bench will use.
 
 Light is applied in two ways. A "sink" pixel has an ideal current source from NODE to AGND, as in the log slope bench. A "base" pixel has the current drawn from BASE to AGND instead, sized from the measured beta so that the emitters carry exactly 1 pA or 10 nA. The second way is closer to the real detector, because the photocurrent is collected at the base-collector junction and the phototransistor actually conducts.
 
