@@ -420,9 +420,12 @@ bench on the schematic pixel with a 100 nA keeper gave 9.80 mV, and 9.83 mV
 with the keeper off (``signoff sim signoff/pixel.toml fpn --schematic
 --samples 40``, about 5 s of wall time on three cores, and two runs gave the
 same 40 samples). The node itself moved only 2.8 mV sigma there, so most of
-the sigma is the follower's threshold. The schematic bench has not been run at
-600 nA, so how much of the rise from 9.8 to 11.6 mV comes from the keeper and
-how much from the extraction is not known.
+the sigma is the follower's threshold. The schematic pixel with the committed
+600 nA keeper and 2 x 2 um plate gives 9.76 mV (``signoff sim
+signoff/pixel.toml fpn --schematic --samples 40``, 4.2 s), so the keeper
+leaves the sigma where it was, and the rise to 11.6 mV comes with the
+extracted netlist. We have not looked into which part of the extraction
+causes it.
 
 Results
 -------
