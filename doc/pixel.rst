@@ -423,9 +423,11 @@ same 40 samples). The node itself moved only 2.8 mV sigma there, so most of
 the sigma is the follower's threshold. The schematic pixel with the committed
 600 nA keeper and 2 x 2 um plate gives 9.76 mV (``signoff sim
 signoff/pixel.toml fpn --schematic --samples 40``, 4.2 s), so the keeper
-leaves the sigma where it was, and the rise to 11.6 mV comes with the
-extracted netlist. We have not looked into which part of the extraction
-causes it.
+leaves the sigma where it was. A sigma from 40 samples is uncertain by about
+11% of itself, and the extracted netlist names and orders its devices
+differently, so its samples are other draws. The step from 9.76 to 11.60 mV
+is about 1.7 times that uncertainty, and we have not run more samples to tell
+a real effect of the extraction from the draw.
 
 Results
 -------
