@@ -1,6 +1,8 @@
-"""Pixel instances of a SPICE deck, read against the pixel's port order."""
+"""Pixel instances of a SPICE deck, read against the pixel's port order, and a lone pixel's deck."""
 
 from rowsa.design import PIXEL_PORTS
+from rowsa.render import number
+from rowsa.spice import library
 
 
 class DeckError(Exception):
@@ -49,3 +51,20 @@ def pixel_instances(text, where="deck"):
 def keepers_not_grounded(text, where="deck"):
     """Pixel instances whose VKEEP is on any net but 0."""
     return sorted(name for name, ports in pixel_instances(text, where).items() if ports["VKEEP"] != "0")
+
+
+def lone_pixel(pixel, netlist, title, vkeep="0", extra=()):
+    """Cards of one unselected pixel at tt with its neighbours on its own node, before the .control block."""
+    return [
+        f"* {title}",
+        f'.lib "{library(pixel.kit)}" tt',
+        ".temp 27",
+        ".options gmin=1e-15",
+        f'.include "{netlist}"',
+        f"Vavdd avdd 0 {number(pixel.avdd)}",
+        f"Vgv vgv 0 {number(pixel.vgv)}",
+        f"Vgh vgh 0 {number(pixel.vgh_r1)}",
+        "Vsel sel 0 0",
+        *extra,
+        f"xdut node node node sel out vgv vgh {vkeep} avdd 0 base pixel",
+    ]

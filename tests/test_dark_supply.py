@@ -2,11 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from decks import DeckError, keepers_not_grounded, pixel_instances
+from decks import DeckError, keepers_not_grounded, lone_pixel, pixel_instances
 from rowsa.design import load_pixel
 from rowsa.netlist import pixel_netlist
 from rowsa.render import number
-from rowsa.spice import library, run
+from rowsa.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -31,17 +31,7 @@ def dark_deck(pixel, netlist, keeper):
         bias = []
         vkeep = "0"
     return "\n".join([
-        f"* dark pixel from {pixel.path}, keeper {'on' if keeper else 'off'}",
-        f'.lib "{library(pixel.kit)}" tt',
-        ".temp 27",
-        ".options gmin=1e-15",
-        f'.include "{netlist}"',
-        f"Vavdd avdd 0 {number(pixel.avdd)}",
-        f"Vgv vgv 0 {number(pixel.vgv)}",
-        f"Vgh vgh 0 {number(pixel.vgh_r1)}",
-        "Vsel sel 0 0",
-        *bias,
-        f"xdut node node node sel out vgv vgh {vkeep} avdd 0 base pixel",
+        *lone_pixel(pixel, netlist, f"dark pixel from {pixel.path}, keeper {'on' if keeper else 'off'}", vkeep, bias),
         ".control",
         "op",
         "let supply = -i(vavdd)",

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import rowsa.fit
+from decks import lone_pixel
 from rowsa.cli import main
 from rowsa.design import RowsaError, load_pixel
 from rowsa.fit import (DETECTOR_IE_A, DETECTOR_TOLERANCE, RESIDUAL_MAX, WINDOW_A, CornerFit, FitError, deck,
@@ -15,7 +16,7 @@ from rowsa.fit import (DETECTOR_IE_A, DETECTOR_TOLERANCE, RESIDUAL_MAX, WINDOW_A
 from rowsa.ladder import bias_for
 from rowsa.netlist import pixel_netlist
 from rowsa.render import number
-from rowsa.spice import library, run
+from rowsa.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -304,17 +305,7 @@ def test_stored_gain_against_the_pixel(tmp_path, index):
     netlist.write_text(pixel_netlist(pixel))
     base = corner.detector_ib_a[index]
     text = "\n".join([
-        "* pixel at the stored base current",
-        f'.lib "{library(pixel.kit)}" tt',
-        ".temp 27",
-        ".options gmin=1e-15",
-        f'.include "{netlist}"',
-        f"Vavdd avdd 0 {number(pixel.avdd)}",
-        f"Vgv vgv 0 {number(pixel.vgv)}",
-        f"Vgh vgh 0 {number(pixel.vgh_r1)}",
-        "Vsel sel 0 0",
-        "xdut node node node sel out vgv vgh 0 avdd 0 base pixel",
-        f"Ilight base 0 {base!r}",
+        *lone_pixel(pixel, netlist, "pixel at the stored base current", extra=[f"Ilight base 0 {base!r}"]),
         ".control",
         "op",
         "let emitter = -i(vavdd)",

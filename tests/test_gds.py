@@ -1,12 +1,10 @@
-import os
 import re
-import shutil
 import struct
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from layouts import magic_build
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "pixel.toml"
@@ -59,15 +57,7 @@ def draw(tmp_path, w, l):
     text = re.sub(r"\[capacitor\]\nw = [0-9.]+\nl = [0-9.]+", f"[capacitor]\nw = {w}\nl = {l}", DESIGN.read_text())
     assert f"w = {w}\nl = {l}" in text
     design.write_text(text)
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    tcl = subprocess.run([sys.executable, "-m", "rowsa.cli", "layout", "pixel", "--design", str(design),
-                          "--build", "out"], cwd=ROOT, capture_output=True, text=True, check=True,
-                         env=dict(os.environ, PYTHONPATH=str(ROOT))).stdout
-    result = subprocess.run([magic, "-dnull", "-noconsole"], input=tcl, cwd=tmp_path, capture_output=True,
-                            text=True, timeout=600)
-    assert result.returncode == 0, result.stderr[-2000:]
-    return tmp_path / "out" / "gds" / "pixel.gds"
+    return magic_build(design, tmp_path) / "gds" / "pixel.gds"
 
 
 def test_plate_is_the_second_mim_only(tmp_path):

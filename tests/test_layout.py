@@ -1,13 +1,10 @@
 import dataclasses
 import math
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from layouts import magic_build
 from rowsa.cli import main
 from rowsa.design import PIXEL_PORTS, Capacitor, Device, load_pixel
 from rowsa.layout.canvas import Box, LayoutError
@@ -397,13 +394,6 @@ def test_tcl_loads_the_kit_itself():
 
 
 def test_magic_writes_mag_and_gds(tmp_path):
-    magic = shutil.which("magic")
-    assert magic, "magic is not on PATH"
-    tcl = subprocess.run([sys.executable, "-m", "rowsa.cli", "layout", "pixel", "--design", str(DESIGN),
-                          "--build", "out"], cwd=ROOT, capture_output=True, text=True, check=True,
-                         env=dict(os.environ, PYTHONPATH=str(ROOT))).stdout
-    result = subprocess.run([magic, "-dnull", "-noconsole"], input=tcl, cwd=tmp_path, capture_output=True,
-                            text=True, timeout=600)
-    assert result.returncode == 0, result.stderr[-2000:]
-    assert (tmp_path / "out" / "mag" / "pixel.mag").stat().st_size > 0
-    assert (tmp_path / "out" / "gds" / "pixel.gds").stat().st_size > 0
+    out = magic_build(DESIGN, tmp_path)
+    assert (out / "mag" / "pixel.mag").stat().st_size > 0
+    assert (out / "gds" / "pixel.gds").stat().st_size > 0

@@ -1,0 +1,22 @@
+"""The pixel drawn by Magic from a design file, as make layout does."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def magic_build(design, folder):
+    """Run rowsa layout pixel through Magic in folder and return the out/ folder it wrote into."""
+    magic = shutil.which("magic")
+    assert magic, "magic is not on PATH"
+    tcl = subprocess.run([sys.executable, "-m", "rowsa.cli", "layout", "pixel", "--design", str(design),
+                          "--build", "out"], cwd=ROOT, capture_output=True, text=True, check=True,
+                         env=dict(os.environ, PYTHONPATH=str(ROOT))).stdout
+    result = subprocess.run([magic, "-dnull", "-noconsole"], input=tcl, cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stderr[-2000:]
+    return Path(folder) / "out"
