@@ -8,7 +8,7 @@ them, over the SEL line and an AGND guard line. Horizontal nets run in met1 and 
 nets in met2, and every met2 track runs through a gap between emitter columns, so nothing
 covers an emitter but its own contact strip. NODE crosses SEL only in met3, over AGND
 met2 with AGND met3 on both sides. The node capacitor, when drawn, is the second MIM
-under the emitters, at most 15.89 x 9.215 um at the starting sizes.
+over the transistor rows below the emitters, at most 15.89 x 9.215 um at the starting sizes.
 """
 
 import math
@@ -734,7 +734,7 @@ class Pixel:
         return snap(x1), snap(x2), snap(y1), snap(y2), contact_x
 
     def capacitor(self, first_row, y_node, taken):
-        """CN: the second MIM under the emitters, met4 plate on AGND and met5 down to the NODE line."""
+        """CN: the second MIM below the emitters, met4 plate on AGND and met5 down to the NODE line."""
         rules = self.rules
         path = self.design.path
         w, l = self.design.capacitor.w, self.design.capacitor.l

@@ -29,7 +29,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # plates (w, l in um) and keeper currents (nA) of the grid
-# the last three are the largest plates of 50, 75 and 100 um2 that fit under the emitters
+# the last three are the largest plates of 50, 75 and 100 um2 that fit below the emitters
 PLATES = [(0.0, 0.0), (2.0, 2.0), (3.0, 3.0), (3.5, 3.5), (4.0, 4.0), (4.5, 4.5), (5.0, 5.0), (7.075, 7.075),
           (8.66, 8.66), (10.855, 9.215)]
 KEEPERS = [0.0, 30.0, 100.0, 200.0, 300.0, 400.0, 500.0, 600.0, 700.0, 1000.0]
