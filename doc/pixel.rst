@@ -180,6 +180,49 @@ reaching 0.23 um in from the edge, so each emitter keeps 11.33 of its
 11.56 um2. The writer refuses a pitch under 19.37 um, where the four emitter
 columns no longer fit, and its error gives both figures.
 
+The row ``fill_factor`` is judged on the GDS that Magic writes, not on the
+drawing. ``rowsa fill build/gds/pixel.gds`` runs a KLayout script in the
+``klayout`` binary (CI has the binary, while KLayout's Python module is not in
+the project's ``.venv``). The script takes the P diffusion (diff 65/20 with
+psdm 94/20) inside the ``pnp`` markers (82/44) as the emitters. It merges poly,
+licon, li1, mcon, every metal and via, rdl and both MIM layers into one region,
+takes that region away once, and divides what is left by the area of the
+cell's bounding box. A shape that only touches an emitter's edge takes nothing
+away. Pin and label purposes (68/16 and 68/5, for example) are left out,
+because Magic writes them only on the metal they mark. Wells, implants, the
+thick-oxide and high-voltage tip layers, npc and the marker let light through.
+Any other layer found over an emitter stops the command with one line, so a
+layer we have not classified can't change the figure unnoticed. The command
+also stops with exit status 2 and no figure on a missing file, a file that is
+not GDS, a missing cell, several top cells without ``--cell``, no marker, a
+marker with no P diffusion in it, and no ``klayout``.
+
+On the committed design (``make layout``, then ``.venv/bin/rowsa fill
+build/gds/pixel.gds``) the GDS gives the same figures as ``geometry()`` to the
+fourth decimal:
+
+======================  ========
+Figure                  GDS
+======================  ========
+``emitters``            8
+``emitter_um2``         92.4800
+``exposed_um2``         90.6216
+``cell_um2``            400.0000
+``fill_pct``            22.6554
+======================  ========
+
+The ``fill`` bench in ``signoff/pixel.toml`` runs the same command from the
+project's root on ``build/gds/pixel.gds``, which ``make layout`` writes before
+``signoff run``. It passes ``--netlist`` with the extracted netlist that
+``signoff`` hands the bench, and the command stops unless the pixel's
+subcircuit there holds one PNP for each emitter it measured. The bench runs
+once for each corner and prints the same at all three. In the whole ``make
+signoff`` run of the committed design, ``fill_factor`` read 22.6554% against
+its floor of 20%, and the row is met. The tests hold the script to a hand
+calculation on a 10 x 10 um cell with one emitter, a contact strip, poly half
+on the strip and met1 half over the emitter (8.195%), and to 0 under a strip
+that covers the whole emitter.
+
 Space constant
 --------------
 

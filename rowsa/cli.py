@@ -82,6 +82,12 @@ def ladder(args):
         raise LadderError(f"the numpy solve misses the closed form by more than 0.5% ({'; '.join(misses)})")
 
 
+def fill(args):
+    from .fill import fill_figures, report
+
+    sys.stdout.write(report(fill_figures(args.gds, args.cell, args.netlist)))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="rowsa", description="Sizes, draws and benches the retina pixel.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -122,6 +128,12 @@ def parser():
     command.add_argument("--design", default="design/pixel.toml")
     command.add_argument("--fit", default="design/fit.toml")
     command.set_defaults(run=ladder)
+
+    command = commands.add_parser("fill", help="fill factor of a cell's GDS, measured by KLayout")
+    command.add_argument("gds", help="GDS file, such as build/gds/pixel.gds")
+    command.add_argument("--cell", help="cell to measure (default the file's only top cell)")
+    command.add_argument("--netlist", help="netlist of the same layout, whose PNP count must equal the emitter count")
+    command.set_defaults(run=fill)
 
     command = commands.add_parser("bench", help="render a testbench deck")
     command.add_argument("name")

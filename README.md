@@ -46,8 +46,9 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa bench fpn` | renders `benches/fpn.sp`, whose light is the base current of the fitted tt gain at 1 nA |
 | `rowsa bench settle` | renders `benches/settle.sp`, the column settling deck, whose figures `python -m rowsa.settle` works out from the waveforms it writes |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
+| `rowsa fill build/gds/pixel.gds` | measures the fill factor on the GDS with a KLayout script run by the `klayout` binary and prints `fill_pct`, the emitter count, the drawn and exposed emitter area and the cell's area. `--cell NAME` picks the cell when the file has several top cells, and `--netlist FILE` also requires the cell's subcircuit in that netlist to hold one PNP for each emitter |
 
-Each command takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder` and `bench fpn` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2.
+Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder` and `bench fpn` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2. So does a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
 
 The design flow is `rowsa fit`, then `rowsa size pixel --write`, then `make committed`, which rewrites `design/fit.toml`, the netlists and the decks. Benches read the stored biases and never work a bias out from the sizes, so a wider NH1 shows in the space constant instead of being biased away.
 
