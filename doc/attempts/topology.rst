@@ -66,7 +66,7 @@ gives n_s = n / (1 + gamma') = 0.78, or 46.5 mV per decade, which is below the
 
 The upper level comes from BSIM4's effective gate drive, whose numerator is
 n UT ln(1 + exp(m* Vgst / (n UT))) and whose denominator is
-m* + n (Coxe / Cdep0) exp(((1 - m*) Vgst - voff') / (-n UT)), with
+m* + n (Coxe / Cdep0) exp((voff' - (1 - m*) Vgst) / (n UT)), with
 Vgst = VGS - Vth and m* = 0.5 + atan(MINV) / pi. The card has MINV = 0, so
 m* = 0.5. Far below threshold the exponential in the denominator dominates
 and the current follows exp(Vgst / (n UT)). Nearer threshold m* dominates and
@@ -114,16 +114,17 @@ What was tried
 n-well, with the p-well tied to the node. The hand analysis predicted it would
 be worse. gamma' no longer divides n_g, and at VSB = 0 the depletion
 capacitance is larger, so n rises to 1.153 and the upper level to 2n = 2.31
-(137 mV). The step moves only from -0.56 to -0.535 V below threshold. It was
+(137 mV). The step moves only from 0.56 to 0.535 V below threshold. It was
 run to check that analysis and because the plan names it.
 
 **Body on its own rail (VBN).** The same pocket with the p-well on a new global
 bias. By the card, both n and gamma' follow Cdep, so the upper level
 2n / (1 + gamma') moves by under 1% over 0.7 to 2.7 V of source-body voltage
 (1.556 at -1.0 V, 1.561 at AGND, 1.572 at 1.5 V, hand figures at each 1 nA
-point). A higher rail raises the node and with it the specific current, which
-pushes the 1 pA point deeper under threshold and closer to the step, so the
-lowest decade was expected to fall. Rails at -1.0, 0.5, 1.0 and 1.5 V were
+point). A higher rail lowers the source-body voltage, which raises n and the
+current at threshold, so 1 pA sits deeper under threshold and closer to the
+step (Vgst = -0.548 V at a 1.5 V rail against -0.526 V on AGND). The lowest
+decade was therefore expected to fall. Rails at -1.0, 0.5, 1.0 and 1.5 V were
 run. The -1.0 V rail needs a negative supply that the chip does not have and
 was run for the trend only. The rail stays at least 0.4 V under the node at
 every current, so the source junction is never forward biased.
@@ -218,7 +219,7 @@ with the rises at nodes 6 to 10 printed as well. A ladder counts as uncoupled
 when a neighbour of the impulse node rises by less than 1e-4 of the impulse
 node's rise. Its printed lambda is then a ratio of solver noise. Moving NV's
 body moves the node. With the body on NODE the node sits 0.6 V higher, NH1 and
-NH2 are turned off at the stored VGH, and Gh collapses. To bring Gh back to Gv,
+NH2 sit 0.6 V further under threshold at the stored VGH, and Gh collapses. To bring Gh back to Gv,
 VGH would have to rise by about that 0.6 V, above AVDD. The -1.0 V rail lowers
 the node, and the neighbours then couple far too strongly. The column output
 comes from operating points of one selected pixel with the keeper at 600 nA and
