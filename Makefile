@@ -32,6 +32,7 @@ netlists: install
 	$(ROWSA) bench ladder -o benches/ladder.sp
 	$(ROWSA) bench fpn -o benches/fpn.sp
 	$(ROWSA) bench settle -o benches/settle.sp
+	$(ROWSA) bench grid -o benches/grid.sp
 
 # fresh copies for the rebuilt check
 fresh: install
@@ -42,6 +43,7 @@ fresh: install
 	$(ROWSA) bench ladder -o build/fresh/ladder.sp
 	$(ROWSA) bench fpn -o build/fresh/fpn.sp
 	$(ROWSA) bench settle -o build/fresh/settle.sp
+	$(ROWSA) bench grid -o build/fresh/grid.sp
 
 layout: install
 	mkdir -p build/layout

@@ -18,6 +18,7 @@ BENCHES = {
     "ladder": ("lambda_r1", "lambda_r0p1"),
     "fpn": ("out_mv", "node_v", "emitter_na"),
     "settle": ("beta_1p", "beta_10n", *settle.FIGURES),
+    "grid": tuple(f"{name}_{case}" for case in ("r1", "r0p1") for name in ("centre_uv", "x", "y", "west", "north")),
 }
 
 # figures that a bench's post script prints, not its deck
@@ -26,7 +27,7 @@ POSTED = {
 }
 
 # benches that read the fit
-FITTED = ("ladder", "fpn")
+FITTED = ("ladder", "fpn", "grid")
 
 # the corner whose fit sets the stored biases
 SIZED_CORNER = "tt"
@@ -35,6 +36,12 @@ LADDER_NODES = 16
 
 # emitter current of the fixed-pattern bench at its iph of 1n
 FPN_EMITTER_A = 1e-9
+
+# background of the grid bench, as emitter current at the fitted gain, and its impulse as a share of the base current
+GRID_EMITTER_A = 1e-9
+GRID_IMPULSE_SHARE = 0.01
+# solver tolerances of the grid bench
+GRID_TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 # operating points of the base drive search, and its largest miss of the emitter current
 SEARCHES = 10
@@ -70,6 +77,40 @@ def bench_fpn(pixel, fit):
     base, gain = fit.corner(SIZED_CORNER).detector(FPN_EMITTER_A)
     return render("fpn.sp.j2", pixel=pixel, nk=pixel.device("nk"), fit=fit, corner=SIZED_CORNER, base=base,
                   gain=gain)
+
+
+def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
+    """The array under uniform light with and without an impulse, read row by row, predictions beside."""
+    from . import grid
+    from .ladder import RATIOS
+
+    rows, columns, lit = grid.ROWS, grid.COLUMNS, grid.LIT
+    stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
+    cases = [{"name": name, "label": "Gh = Gv" if ratio == 1 else f"Gh = {ratio:g} Gv", "vgh": stored[name]}
+             for name, ratio in RATIOS.items()]
+    predicted = []
+    for case in cases:
+        for corner in fit.corners:
+            horizontal, vertical, ratios = grid.predictions(pixel, fit.corner(corner), case["vgh"])
+            figures = " ".join(f"{name} {value:.4f}" for name, value in ratios.items())
+            predicted.append(f"{case['name']} at {corner}: {figures} at Gh/Gv {horizontal:.4f} (NH1) "
+                             f"and {vertical:.4f} (NH2)")
+
+    ports = [
+        [f"sel{row}" for row in range(rows)],
+        [f"out{column}" for column in range(columns)],
+        [f"west{row}" for row in range(rows)],
+        [f"north{column}" for column in range(columns)],
+        [f"east{row}" for row in range(rows)],
+        [f"south{column}" for column in range(columns)],
+        ["vgv", "vgh", "vkeep", "avdd", "0"],
+        *([f"base{row}_{column}" for column in range(columns)] for row in range(rows)),
+    ]
+    neighbours = [(name, (lit[0] + step[0], lit[1] + step[1])) for name, step in grid.NEIGHBOURS.items()]
+    base, gain = fit.corner(SIZED_CORNER).detector(GRID_EMITTER_A)
+    return render("grid.sp.j2", pixel=pixel, nk=pixel.device("nk"), fit=fit, corner=SIZED_CORNER, base=base,
+                  gain=gain, share=share, impulse=base * share, rows=rows, columns=columns, lit=lit, cases=cases,
+                  ports=ports, neighbours=neighbours, predicted=predicted, tolerances=GRID_TOLERANCES)
 
 
 def bench_settle(pixel):
@@ -110,4 +151,9 @@ def render_bench(name, pixel, fit=None):
         return bench_fpn(pixel, fit)
     if name == "settle":
         return bench_settle(pixel)
+    if name == "grid":
+        if fit is None:
+            raise RowsaError("the grid bench draws its light at the fitted detector gain and prints the "
+                             "tool's predictions, so it needs the fit")
+        return bench_grid(pixel, fit)
     return render(f"{name}.sp.j2", pixel=pixel)
