@@ -8,7 +8,11 @@ MAGIC := magic -dnull -noconsole
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all install committed netlists fresh layout signoff test clean
+ARRAY_SIZE := 4x4
+ARRAY := pixel_array$(ARRAY_SIZE)
+ARRAY_TCL := build/layout/$(ARRAY).tcl
+
+.PHONY: all install committed netlists fresh layout views signoff test clean
 
 # plain make leaves the committed netlists and decks alone, so the rebuilt check can catch a stale one
 all: install fresh layout signoff
@@ -32,6 +36,7 @@ netlists: install
 	$(ROWSA) bench ladder -o benches/ladder.sp
 	$(ROWSA) bench fpn -o benches/fpn.sp
 	$(ROWSA) bench settle -o benches/settle.sp
+	$(ROWSA) array $(ARRAY_SIZE) -o cells/$(ARRAY).spice --tcl $(ARRAY_TCL)
 
 # fresh copies for the rebuilt check
 fresh: install
@@ -42,12 +47,23 @@ fresh: install
 	$(ROWSA) bench ladder -o build/fresh/ladder.sp
 	$(ROWSA) bench fpn -o build/fresh/fpn.sp
 	$(ROWSA) bench settle -o build/fresh/settle.sp
+	$(ROWSA) array $(ARRAY_SIZE) -o build/fresh/$(ARRAY).spice --tcl $(ARRAY_TCL)
 
+# the pixel, then the array that places it, then both LEFs for the rebuilt check
 layout: install
 	mkdir -p build/layout
-	rm -f build/mag/pixel.mag build/gds/pixel.gds
+	rm -f build/mag/{pixel,$(ARRAY)}.mag build/gds/{pixel,$(ARRAY)}.gds build/lef/{pixel,$(ARRAY)}.lef
 	$(ROWSA) layout pixel | $(MAGIC) > build/layout/pixel.magic.log 2>&1
 	test -s build/mag/pixel.mag && test -s build/gds/pixel.gds
+	$(ROWSA) array $(ARRAY_SIZE) -o build/fresh/$(ARRAY).spice --tcl $(ARRAY_TCL)
+	$(MAGIC) < $(ARRAY_TCL) > build/layout/$(ARRAY).magic.log 2>&1
+	test -s build/mag/$(ARRAY).mag && test -s build/gds/$(ARRAY).gds
+	$(ROWSA) lef pixel $(ARRAY) --to build/lef | $(MAGIC) > build/layout/lef.magic.log 2>&1
+	test -s build/lef/pixel.lef && test -s build/lef/$(ARRAY).lef
+
+# the committed LEFs, after a change to the layout writers or design/
+views: layout
+	$(ROWSA) lef pixel $(ARRAY) --to lef | $(MAGIC) > build/layout/views.magic.log 2>&1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

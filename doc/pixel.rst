@@ -472,6 +472,132 @@ differently, so its samples are other draws. The step from 9.76 to 11.60 mV
 is about 1.7 times that uncertainty, and we have not run more samples to tell
 a real effect of the extraction from the draw.
 
+Array
+-----
+
+``rowsa array 4x4`` places sixteen pixels by abutment on the pitch, which is
+the size of the drawn pixel (20 x 20 um at the committed sizes, read from the
+layout writer rather than assumed). Row 0 is the north row and column 0 the
+west column, so pixel (r, c) is the instance ``X{r}_{c}`` with its origin at
+x = 20c um and y = 20(3 - r) um. The top cell ``pixel_array4x4`` holds
+the instances and the labels of its ports and no shape of its own. The command
+writes the netlist ``cells/pixel_array4x4.spice`` and the Magic Tcl that
+``make layout`` runs after drawing the pixel. Any size from 1 x 1 to 16 x 16
+can be drawn, and a size outside that range or not written as ROWSxCOLUMNS
+stops the command with one line before anything is written.
+
+The pixel was drawn to abut, so no wiring is added at the array level. Every
+global runs in met1 across the full width and in met2 over the full height,
+so each rail meets its neighbour's on the shared edge. SEL is a met1 line across
+each row, and OUT a met2 track down each column. NODE leaves the east edge on
+met1 at the height where the east neighbour's WEST enters (y = 4.4 to 4.7 um),
+and it leaves the south edge on met2 under the track where the south
+neighbour's NORTH enters (x = 9.59 to 9.87 um against 9.60 to 9.86 um). The
+n-well of each detector is 1.9 um from its east and west neighbours' and
+10.38 um from those above and below, against the 1.27 um that the rules ask.
+Each pixel's base is a net of its own.
+
+The netlist has one instance for each pixel, with no m=. Pixel (r, c) is
+wired as follows:
+
+=====  =================================================================================
+Port   Net
+=====  =================================================================================
+NODE   ``N{r}_{c}``, or ``EAST{r}`` in the east column, or ``SOUTH{c}`` in the south row
+WEST   the west neighbour's node, or ``WEST{r}`` in the west column
+NORTH  the north neighbour's node, or ``NORTH{c}`` in the north row
+SEL    ``SEL{r}``
+OUT    ``OUT{c}``
+BASE   ``BASE{r}_{c}``
+=====  =================================================================================
+
+For example, in a 2 x 3 array ``X1_1`` has its node on ``SOUTH1``, its WEST on
+``SOUTH0`` (the node of ``X1_0``) and its NORTH on ``N0_1``. The south-east
+pixel's node is ``EAST{R-1}`` (see below).
+
+The ports of ``pixel_array4x4`` come in this order:
+
+==================  ===============  =====  ==============================================
+Ports               Edges            Layer  Use
+==================  ===============  =====  ==============================================
+SEL0 to SEL3        west and east    met1   row select, one for each row
+OUT0 to OUT3        north and south  met2   column line, one for each column
+WEST0 to WEST3      west             met1   the west column's WEST
+NORTH0 to NORTH3    north            met2   the north row's NORTH
+EAST0 to EAST3      east             met1   the east column's nodes
+SOUTH0 to SOUTH2    south            met2   the south row's nodes but the corner's
+VGV, VGH, VKEEP     all four         both   global biases
+AVDD, AGND          all four         both   supply and ground
+BASE0_0 to BASE3_3  none             met1   each pixel's floating base, in row-major order
+==================  ===============  =====  ==============================================
+
+Each port is labelled on the pixel metal that carries it, SEL{r} on the west
+pixel of its row, OUT{c} on the north pixel of its column and the globals on
+both metals of pixel (0, 0). The LEF gives each port all the metal of its net,
+so SEL and OUT reach both ends of the array and the globals all four edges. An array can therefore tile another. EAST{r} meets
+WEST{r} of an array placed to the east, and SOUTH{c} meets NORTH{c} of one
+placed below. The bases are brought out as ports, as in the pixel, so that a
+testbench can draw light from them, because the inner nodes of the array are
+not ports. In a product they are left open.
+
+The south-east corner
+~~~~~~~~~~~~~~~~~~~~~
+
+The node of the south-east pixel reaches both the east and the south edge, so
+it would be both EAST3 and SOUTH3. A SPICE subcircuit can't give one net two
+port names without an element between them, and an ideal short is not allowed
+in a signed-off cell. We tried both names as ports on the 1 x 1 and 2 x 2
+arrays. ``signoff run`` then reports "the ports EAST0 and SOUTH0 are shorted"
+in its LVS check and refuses to extract the cell. It joins two ports of a
+schematic only through IHP's tie cells, which the sky130 kit does not have.
+Magic's ``lef write`` likewise keeps one pin for the two labels.
+
+The corner's node is therefore the port EAST3 alone, and the array has three
+SOUTH ports. Its south end still carries a plain label SOUTH3 (no port), so
+that whoever abuts an array below finds the name there. A testbench reaches
+that node as EAST3. The tests draw 1 x 1 and 2 x 3 arrays in Magic,
+extract them flat with only the array's own labels, and check that SOUTH{C-1}
+lands on the net of EAST{R-1} while no other two port labels share a net. The
+limitation of ``signoff`` is listed as a 'tool:' row of the pending list.
+
+LEF views
+~~~~~~~~~
+
+``make views`` writes ``lef/pixel.lef`` and ``lef/pixel_array4x4.lef`` with
+Magic's ``lef write`` from the .mag files of ``make layout``, and ``make
+layout`` writes the same into ``build/lef`` for the rebuilt check. Each pin
+carries all the li1 and metal of its net, and every other shape is under OBS.
+The base pins also carry the n-well.
+
+Sign-off
+~~~~~~~~
+
+The array is a second cell of the pixel configuration. In the whole ``make
+signoff`` run of the committed design (26.7 s of wall time, SIGNOFF OPEN on
+``log_slope_max`` alone) it gave:
+
+=======  ==================================================  ======
+Check    Array                                               Result
+=======  ==================================================  ======
+drc      Magic's full deck and the kit's KLayout deck        clean
+lvs      240 devices and 44 ports                            match
+pex      736.8 fF and 2467 resistors of wiring               clean
+lef      44 pins, 80 x 80 um, no metal outside a PIN or OBS  clean
+rebuilt  netlist and both LEFs equal to the fresh build      equal
+=======  ==================================================  ======
+
+Running ``signoff run signoff/pixel.toml --only drc,lvs,pex,lef`` twice with
+the array and twice with the pixel alone, the array added 2 to 3 s to the pex
+check, up to 1 s to each of the others, and under 1 s of wall time. Its
+own extraction (``signoff extract signoff/pixel.toml pixel_array4x4``) takes
+3.9 s. The extracted netlist holds 128 PNPs, 96 nfets and 16 MIMs. Each
+``BASE{r}_{c}`` holds the bases of its pixel's eight emitters and nothing
+else. Each inner node ``N{r}_{c}`` holds eight emitters, CN, NSF's gate and
+five channel ends (its own NV, NH1 and NH2, the east neighbour's NH1 and the
+south neighbour's NH2). The east and south nodes lack the ends of the missing
+neighbours, four each and three at the corner, as the schematic has it. No
+bench measures the array yet.
+
 Results
 -------
 

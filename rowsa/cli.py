@@ -32,6 +32,25 @@ def layout(args):
     _emit(pixel_tcl(pixel, build=args.build), args.output or "-")
 
 
+def array(args):
+    from .array import array_netlist, parse_shape
+    from .layout.array import array_tcl
+
+    shape = parse_shape(args.size)
+    pixel = load_pixel(args.design)
+    netlist = array_netlist(shape)
+    tcl = array_tcl(pixel, shape, build=args.build)
+    _emit(netlist, args.output or f"cells/{shape.name}.spice")
+    _emit(tcl, args.tcl or f"{args.build}/layout/{shape.name}.tcl")
+
+
+def lef(args):
+    from .layout.lef import lef_tcl
+
+    pixel = load_pixel(args.design)
+    _emit(lef_tcl(args.cells, args.to, build=args.build, kit=pixel.kit), "-")
+
+
 def bench(args):
     from .benches import BENCHES, FITTED, render_bench
 
@@ -104,6 +123,24 @@ def parser():
     command.add_argument("--build", default="build", help="folder where Magic writes mag/ and gds/")
     command.add_argument("-o", "--output", help="file to write (default standard output)")
     command.set_defaults(run=layout)
+
+    command = commands.add_parser("array", help="array schematic netlist and the Magic Tcl that places its pixels")
+    command.add_argument("size", help="rows x columns, such as 4x4 (1x1 to 16x16)")
+    command.add_argument("--design", default="design/pixel.toml")
+    command.add_argument("--build", default="build", help="folder where Magic finds mag/pixel.mag and writes the array")
+    command.add_argument("-o", "--output", help="netlist to write, - for standard output "
+                                                "(default cells/pixel_arrayRxC.spice)")
+    command.add_argument("--tcl", help="Magic Tcl to write, - for standard output "
+                                       "(default BUILD/layout/pixel_arrayRxC.tcl)")
+    command.set_defaults(run=array)
+
+    command = commands.add_parser("lef", help="Magic Tcl that writes the LEF of drawn cells "
+                                              "(pipe it into magic -dnull -noconsole)")
+    command.add_argument("cells", nargs="+", help="cells whose .mag is in BUILD/mag")
+    command.add_argument("--to", default="lef", help="folder for CELL.lef (default lef)")
+    command.add_argument("--design", default="design/pixel.toml", help="design file that names the kit")
+    command.add_argument("--build", default="build")
+    command.set_defaults(run=lef)
 
     command = commands.add_parser("fit", help="fit NV's subthreshold law at each corner")
     command.add_argument("--corners", nargs="+", choices=("tt", "ss", "ff"), default=["tt", "ss", "ff"])

@@ -17,12 +17,13 @@ make test
 |---|---|---|
 | `.venv/` | `make install` | the package, installed in editable mode, and pytest |
 | `build/fresh/` | `make fresh` | the fit, netlists and decks rendered from `design/`, compared with the committed ones by the rebuilt check |
-| `build/mag/`, `build/gds/` | `make layout` | the pixel's .mag and GDS, drawn by Magic from the Tcl of `rowsa layout pixel` |
-| `build/layout/` | `make layout` | Magic's log |
+| `build/mag/`, `build/gds/` | `make layout` | the .mag and GDS of the pixel and of the 4 x 4 array, drawn by Magic from the Tcl of `rowsa layout pixel` and `rowsa array 4x4` |
+| `build/lef/` | `make layout` | both cells' LEF, compared with the committed ones by the rebuilt check |
+| `build/layout/` | `make layout` | the array's Tcl and Magic's logs |
 | `build/signoff/` | `make signoff` | each configuration's report.json, spec table and tool logs |
 | `build/runs/` | `rowsa` and the studies | one folder for each ngspice run |
 
-The committed fit, netlists and decks (`design/fit.toml`, `cells/`, `benches/`) are rewritten only by `make committed`, after a change to `design/` or the templates. A stale committed file therefore fails the rebuilt check in `signoff run`. `make netlists` rewrites the netlists and decks alone.
+The committed fit, netlists and decks (`design/fit.toml`, `cells/`, `benches/`) are rewritten only by `make committed`, after a change to `design/` or the templates. A stale committed file therefore fails the rebuilt check in `signoff run`. `make netlists` rewrites the netlists and decks alone. The committed LEFs in `lef/` are rewritten by `make views`, which is needed after any change that moves the layout.
 
 ## Tools
 
@@ -46,15 +47,19 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa bench fpn` | renders `benches/fpn.sp`, whose light is the base current of the fitted tt gain at 1 nA |
 | `rowsa bench settle` | renders `benches/settle.sp`, the column settling deck, whose figures `python -m rowsa.settle` works out from the waveforms it writes |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
+| `rowsa array 4x4` | writes the array's netlist `cells/pixel_array4x4.spice` and the Magic Tcl `build/layout/pixel_array4x4.tcl`, which places the pixel of `build/mag` on its pitch and writes `build/mag/pixel_array4x4.mag` and `build/gds/pixel_array4x4.gds` (`magic -dnull -noconsole < build/layout/pixel_array4x4.tcl`). Any size from 1x1 to 16x16 is drawn, with `-o FILE` for the netlist, `--tcl FILE` for the Tcl and `--build DIR` for the folder that holds `mag/` and `gds/` |
+| `rowsa lef pixel pixel_array4x4 --to lef` | prints Magic Tcl that writes `lef/CELL.lef` for each cell with Magic's `lef write`, from the .mag in `build/mag` |
 | `rowsa fill build/gds/pixel.gds` | measures the fill factor on the GDS with a KLayout script run by the `klayout` binary and prints `fill_pct`, the emitter count, the drawn and exposed emitter area and the cell's area. `--cell NAME` picks the cell when the file has several top cells, and `--netlist FILE` also requires the cell's subcircuit in that netlist to hold one PNP for each emitter |
 
-Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder` and `bench fpn` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2. So does a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
+Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder` and `bench fpn` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2. So does an array size that isn't ROWSxCOLUMNS from 1x1 to 16x16, such as `0x4` or `4by4`, and a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
 
 The design flow is `rowsa fit`, then `rowsa size pixel --write`, then `make committed`, which rewrites `design/fit.toml`, the netlists and the decks. Benches read the stored biases and never work a bias out from the sizes, so a wider NH1 shows in the space constant instead of being biased away.
 
 ## Layout
 
 The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 sharing the node diffusion, then NV, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM over the transistor rows, clear of the emitters, up to 15.89 x 9.215 um at the starting sizes (2 x 2 um in the design).
+
+The 4 x 4 array `pixel_array4x4` is sixteen pixels placed by abutment on the pitch, with the labels of its ports and no shape of its own. `make views` writes the LEF of the pixel and of the array into `lef/`. Its ports, and why the south-east node has no SOUTH3 port, are described in the pixel document ("The retina pixel") under "Array".
 
 ## Results
 
