@@ -595,8 +595,144 @@ own extraction (``signoff extract signoff/pixel.toml pixel_array4x4``) takes
 else. Each inner node ``N{r}_{c}`` holds eight emitters, CN, NSF's gate and
 five channel ends (its own NV, NH1 and NH2, the east neighbour's NH1 and the
 south neighbour's NH2). The east and south nodes lack the ends of the missing
-neighbours, four each and three at the corner, as the schematic has it. No
-bench measures the array yet.
+neighbours, four each and three at the corner, as the schematic has it. The
+grid bench measures the array (see "Two-dimensional response").
+
+Two-dimensional response
+------------------------
+
+The grid bench, ``benches/grid.sp``, lights the 4 x 4 array evenly, adds a
+small impulse to pixel (1, 1), one in from the north-west corner, and reads how
+far the impulse spreads. More light pulls every node down, so each pixel's
+response is the fall of its column output between the two light states. The
+deck prints the response of each of the lit pixel's four neighbours over its
+own, and beside them the same ratios from a linear solve of the grid.
+
+Light is drawn from the bases, because the array's inner nodes are not ports.
+Every base gives 199.7 pA, which is 1 nA of emitter current at the detector
+gain fitted at tt (4.0075). Of the three fitted points, 1 pA sits near the dark
+current and 10 nA above the window of the kappa fit (10 pA to 1 nA), while
+1 nA is the top of that window and the level of the fixed-pattern bench. The
+impulse adds 1% to the base current of pixel (1, 1). The node answers in log,
+so the ratio of two voltage rises equals the ratio of the current rises only
+for a small step, and the error is about half the lit node's own relative
+rise. At 1% the lit pixel's output falls by 115 uV at Gh = Gv and by 314 uV at
+Gh = 0.1 Gv. Halving the impulse moved the ratios by at most 0.09% at Gh = Gv
+and 0.44% at Gh = 0.1 Gv (the array's schematic at tt, run as the test runs
+it), and the test holds them within 0.5%.
+
+VGV is the design's 3.0 V, and VGH takes both stored values in turn (3.0000 V
+for Gh = Gv, then 2.8873 V for Gh = 0.1 Gv). VKEEP comes from a
+diode-connected replica of NK fed with the keeper current, as in the settle
+and fixed-pattern benches. Each column sinks an ideal 2 uA, the locked column
+bias of the settle rows. AVDD is one net in the array, so the NV currents
+can't be read apart as the ladder reads them, and the nodes are read through
+the followers instead. Each row select is a source that follows AVDD times a
+gain, and the deck sets the gain to 1 on one row at a time. For each VGH and
+each row it takes one operating point with the background alone and one with
+the impulse, 16 in all, and a pixel's rise is the difference of its column
+output between the two.
+
+Under uniform light every node sits at the same voltage, so the follower's
+gain is the same in every pixel, and the ratio of two output rises is the
+ratio of the two node rises. A test checks this on the array's schematic by
+also probing the inner nodes. The follower's gain is 0.832 at every probed
+pixel, and the output and node ratios agree within 0.1%.
+
+The array's edges are left open, as they are on the chip. WEST0 to WEST3 and
+NORTH0 to NORTH3 go nowhere, so NH1 of the west column and NH2 of the north
+row carry no current. EAST0 to EAST3 and SOUTH0 to SOUTH2 are edge nodes with
+nothing tied to them, and the south-east node is EAST3 (see "The south-east
+corner"). All 16 operating points converge with gmin at 1e-15, some of them
+after ngspice's dynamic gmin stepping (8 at tt, 15 at ss and 5 at ff on the
+extracted array). The smallest rises the deck reads are a
+few uV, so it tightens the solver to reltol 1e-6 and vntol 1 nV. Note that at
+reltol 1e-8 half the operating points fell through to ngspice's transient
+operating point, which left the floating nodes unsettled and gave wrong
+figures without an error. ``signoff`` notes such a fallback in its report but
+does not fail the run, so a test fails if the schematic run shows one, and the
+logs of the extracted runs below show none.
+
+=========================  =========================================================
+Printed                    Meaning
+=========================  =========================================================
+``centre_uv_r1``           change of the lit pixel's column output (uV) at Gh = Gv
+``x_r1``                   rise of (1, 2), the east neighbour, over that of (1, 1)
+``y_r1``                   rise of (2, 1), the south neighbour, over that of (1, 1)
+``west_r1``                rise of (1, 0), an edge pixel, over that of (1, 1)
+``north_r1``               rise of (0, 1), an edge pixel, over that of (1, 1)
+``..._r0p1``               the same five at Gh = 0.1 Gv
+``rowsa predicts ...``     the linear solve's four ratios at each VGH and fitted corner
+``r1 row 0 rises ...``     the four column output rises (uV) of each row, a map
+=========================  =========================================================
+
+The linear grid
+~~~~~~~~~~~~~~~
+
+``rowsa.grid.solve`` solves the same 4 x 4 grid as a linear network, with Gv
+from each node to ground, Gh to each neighbour the node has (NH1's along a row
+and NH2's along a column), open edges, and a unit current into the lit node. As
+on the ladder, the network is linear in x = exp(-V / (n_s UT)), so the solve
+gives the rise of each node's NV current, and for a small impulse its ratios
+are those of the node voltages. Gh/Gv comes from each corner's fit (the W/L
+ratio times exp(kappa (VGH - VGV) / UT)). It is exactly 1 at Gh = Gv, and
+0.0999, 0.1002 and 0.0996 at tt, ss and ff at the lower VGH. The deck is
+rendered once for all corners, so it prints the solve for every fitted corner,
+and the reader takes the line of the corner that ran.
+
+The tests hold the solve to a 2 x 2 grid worked by hand. With Gv = 1, Gh = g
+and a unit current into (0, 0), symmetry gives (0, 1) and (1, 0) the same rise
+a, and with b at (1, 1) and c at (0, 0) the node equations give
+a / c = g (1 + 2g) / ((1 + 2g)^2 - 2g^2), which is 3/7 at g = 1. On the
+4 x 4 grid at Gh = Gv the east and south neighbours keep 0.2907 of the lit
+pixel's rise and the west and north ones 0.3561, because an edge pixel passes
+its rise on to fewer neighbours.
+
+Figures
+~~~~~~~
+
+No row reads these figures, so ``signoff run`` leaves the bench out (its
+report notes "not run, as no row uses them: grid"). They come from ``signoff
+sim signoff/pixel.toml grid --corner tt,ss,ff -j 2``, which extracts the array
+and runs the deck once at each corner (69 s of wall time on two cores for the
+extraction and the three runs). The solve is the tool's line for the same corner.
+
+==============================  =======  =======  =======
+Figure                          tt       ss       ff
+==============================  =======  =======  =======
+x, Gh = Gv                      0.3012   0.3013   0.3010
+y, Gh = Gv                      0.3011   0.3014   0.3010
+x and y, solve                  0.2907   0.2907   0.2907
+west, Gh = Gv                   0.3694   0.3696   0.3691
+north, Gh = Gv                  0.3693   0.3697   0.3691
+west and north, solve           0.3561   0.3561   0.3561
+x, Gh = 0.1 Gv                  0.0801   0.0803   0.0799
+y, Gh = 0.1 Gv                  0.0801   0.0804   0.0798
+x and y, solve                  0.0734   0.0736   0.0732
+west, Gh = 0.1 Gv               0.0865   0.0867   0.0862
+north, Gh = 0.1 Gv              0.0865   0.0868   0.0861
+west and north, solve           0.0788   0.0790   0.0786
+Lit pixel, Gh = Gv (uV)         -115.05  -117.03  -112.82
+Lit pixel, Gh = 0.1 Gv (uV)     -313.95  -319.24  -308.05
+==============================  =======  =======  =======
+
+The bench reads 3.5 to 3.8% above the solve at Gh = Gv and 9.0 to 9.9% above
+it at Gh = 0.1 Gv, at every corner, so no prediction goes on the pending list,
+which takes those more than 25% apart. x and y agree within 0.13%, and so do
+west and north, which is the grain of the solver, so the extracted wiring
+makes no difference between NH1 and NH2 that the bench can see. The array's
+schematic gives the same figures within 0.1% (``signoff sim
+signoff/pixel.toml grid --schematic --corner tt``).
+
+Read through the solve, the bench behaves as a grid with Gh/Gv = 1.077 and
+0.112 at tt, 8% and 12% above the fit. The gap depends on the light level. The
+ladder bench, at a 100 pA background, reads lambda/L = 1.066 against 1.039, or
+Gh/Gv of about 1.057. The same deck on the array's schematic at tt, with every
+base current and the impulse scaled to the fitted 10 nA point (1.198 nA),
+gave 0.2883 and 0.0769 for x, 0.8% below and 4.8% above the solve. We have not
+traced where the model leaves the fit's single kappa. At the fitted 1 pA
+point the deck does not work, because every operating point fell through to
+the transient fallback.
 
 Results
 -------

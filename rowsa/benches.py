@@ -1,5 +1,7 @@
 """Testbench decks for the sign-off command."""
 
+import itertools
+
 from . import settle
 from .design import RowsaError
 from .render import render
@@ -79,9 +81,17 @@ def bench_fpn(pixel, fit):
                   gain=gain)
 
 
+def _port_group(net):
+    """The edge ports by side, the globals together and the bases by row."""
+    if net.startswith("base"):
+        return net.split("_")[0]
+    return net.rstrip("0123456789") if net[-1].isdigit() and net != "0" else "globals"
+
+
 def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
     """The array under uniform light with and without an impulse, read row by row, predictions beside."""
     from . import grid
+    from .array import Shape, array_ports
     from .ladder import RATIOS
 
     rows, columns, lit = grid.ROWS, grid.COLUMNS, grid.LIT
@@ -96,21 +106,16 @@ def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
             predicted.append(f"{case['name']} at {corner}: {figures} at Gh/Gv {horizontal:.4f} (NH1) "
                              f"and {vertical:.4f} (NH2)")
 
-    ports = [
-        [f"sel{row}" for row in range(rows)],
-        [f"out{column}" for column in range(columns)],
-        [f"west{row}" for row in range(rows)],
-        [f"north{column}" for column in range(columns)],
-        [f"east{row}" for row in range(rows)],
-        [f"south{column}" for column in range(columns)],
-        ["vgv", "vgh", "vkeep", "avdd", "0"],
-        *([f"base{row}_{column}" for column in range(columns)] for row in range(rows)),
-    ]
+    # the array's ports as nets of the deck, a line for each group
+    shape = Shape(rows, columns)
+    nets = ["0" if port == "AGND" else port.lower() for port in array_ports(shape)]
+    ports = [list(members) for _, members in itertools.groupby(nets, _port_group)]
+
     neighbours = [(name, (lit[0] + step[0], lit[1] + step[1])) for name, step in grid.NEIGHBOURS.items()]
     base, gain = fit.corner(SIZED_CORNER).detector(GRID_EMITTER_A)
     return render("grid.sp.j2", pixel=pixel, nk=pixel.device("nk"), fit=fit, corner=SIZED_CORNER, base=base,
                   gain=gain, share=share, impulse=base * share, rows=rows, columns=columns, lit=lit, cases=cases,
-                  ports=ports, neighbours=neighbours, predicted=predicted, tolerances=GRID_TOLERANCES)
+                  array=shape.name, ports=ports, neighbours=neighbours, predicted=predicted, tolerances=GRID_TOLERANCES)
 
 
 def bench_settle(pixel):

@@ -69,29 +69,3 @@ def lone_pixel(pixel, netlist, title, vkeep="0", extra=()):
         f"xdut node node node sel out vgv vgh {vkeep} avdd 0 base pixel",
     ]
 
-
-def array_standin(rows, columns):
-    """The array's subcircuit as its port convention gives it, built from pixel instances, for benches run before
-    the array's own netlist exists."""
-    ports = [f"SEL{row}" for row in range(rows)] + [f"OUT{column}" for column in range(columns)]
-    ports += [f"WEST{row}" for row in range(rows)] + [f"NORTH{column}" for column in range(columns)]
-    ports += [f"EAST{row}" for row in range(rows)] + [f"SOUTH{column}" for column in range(columns)]
-    ports += ["VGV", "VGH", "VKEEP", "AVDD", "AGND"]
-    ports += [f"BASE{row}_{column}" for row in range(rows) for column in range(columns)]
-
-    def node(row, column):
-        if column == columns - 1:
-            return f"EAST{row}"
-        if row == rows - 1:
-            return f"SOUTH{column}"
-        return f"N{row}_{column}"
-
-    lines = [f".subckt pixel_array{rows}x{columns} {' '.join(ports)}"]
-    for row in range(rows):
-        for column in range(columns):
-            west = node(row, column - 1) if column else f"WEST{row}"
-            north = node(row - 1, column) if row else f"NORTH{column}"
-            lines.append(f"X{row}_{column} {node(row, column)} {west} {north} SEL{row} OUT{column} VGV VGH VKEEP AVDD "
-                         f"AGND BASE{row}_{column} pixel")
-    lines.append(f".ends pixel_array{rows}x{columns}")
-    return "\n".join(lines) + "\n"

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from decks import array_standin, cards
+from decks import cards
+from rowsa.array import Shape, array_netlist, array_ports
 from rowsa.benches import BENCHES, GRID_IMPULSE_SHARE, render_bench
 from rowsa.design import RowsaError, load_pixel
 from rowsa.fit import load_fit
@@ -193,7 +194,7 @@ def array_card(text):
 def test_array_wiring(pixel, fit):
     text = render_bench("grid", pixel, fit)
     nets = array_card(text)
-    ports = array_standin(4, 4).splitlines()[0].split()[2:]
+    ports = array_ports(Shape(4, 4))
     assert len(nets) == len(ports)
     wired = dict(zip(ports, nets))
     assert [wired[f"SEL{row}"] for row in range(4)] == ["sel0", "sel1", "sel2", "sel3"]
@@ -204,10 +205,10 @@ def test_array_wiring(pixel, fit):
 
     # the open edges: every edge net is on the array alone
     body = [card for card in cards(text) if card.split()[-1] != "pixel_array4x4"]
-    for side in ("WEST", "NORTH", "EAST", "SOUTH"):
-        for index in range(4):
-            net = wired[f"{side}{index}"]
-            assert not [card for card in body if net in card.split()[1:]]
+    edges = [port for port in ports if re.fullmatch(r"(WEST|NORTH|EAST|SOUTH)\d", port)]
+    assert len(edges) == 15
+    for port in edges:
+        assert not [card for card in body if wired[port] in card.split()[1:]]
 
 
 def test_light_and_loads(pixel, fit):
@@ -252,13 +253,13 @@ def test_predictions_printed_for_every_corner(pixel, fit):
         assert [float(value) for value in figures] == pytest.approx(list(ratios.values()), abs=5e-5)
 
 
-# the deck in ngspice, on an array of schematic pixels wired by the array's port convention
+# the deck in ngspice, on the array's schematic
 
-def standin_run(pixel, fit, folder, name, share=GRID_IMPULSE_SHARE, probes=False):
+def schematic_run(pixel, fit, folder, name, share=GRID_IMPULSE_SHARE, probes=False):
     from rowsa.benches import bench_grid
 
     cells = folder / "cells.spice"
-    cells.write_text(pixel_netlist(pixel) + array_standin(4, 4))
+    cells.write_text(pixel_netlist(pixel) + array_netlist(Shape(4, 4)))
     title, rest = bench_grid(pixel, fit, share=share).split("\n", 1)
     if probes:
         places = sorted({(1, 1), *NEIGHBOURS.values()})
@@ -273,18 +274,18 @@ def standin_run(pixel, fit, folder, name, share=GRID_IMPULSE_SHARE, probes=False
 
 
 @pytest.fixture(scope="module")
-def standin(pixel, fit, tmp_path_factory):
-    return standin_run(pixel, fit, tmp_path_factory.mktemp("grid"), "grid", probes=True)
+def schematic(pixel, fit, tmp_path_factory):
+    return schematic_run(pixel, fit, tmp_path_factory.mktemp("grid"), "grid", probes=True)
 
 
-def test_standin_converges(standin):
-    values, log = standin
+def test_schematic_converges(schematic):
+    values, log = schematic
     assert "Transient op" not in log
     assert values["centre_uv_r1"] < 0 and values["centre_uv_r0p1"] < 0
 
 
-def test_standin_meets_the_solve(pixel, fit, standin):
-    values, _ = standin
+def test_schematic_meets_the_solve(pixel, fit, schematic):
+    values, _ = schematic
     for case, vgh in (("r1", pixel.vgh_r1), ("r0p1", pixel.vgh_r0p1)):
         _, _, predicted = predictions(pixel, fit.corner("tt"), vgh)
         for name, value in predicted.items():
@@ -294,8 +295,8 @@ def test_standin_meets_the_solve(pixel, fit, standin):
     assert values["west_r1"] == pytest.approx(values["north_r1"], rel=2e-3)
 
 
-def test_output_rises_follow_the_nodes(standin):
-    values, log = standin
+def test_output_rises_follow_the_nodes(schematic):
+    values, log = schematic
     # each case's probes come before its last row's rises, and the first reading of each node is kept
     split = log.index("r1 row 3 rises")
     nodes = {}
@@ -311,9 +312,9 @@ def test_output_rises_follow_the_nodes(standin):
             assert values[f"{name}_{case}"] == pytest.approx(node_ratio, rel=1e-3)
 
 
-def test_half_impulse_keeps_the_ratios(pixel, fit, standin, tmp_path):
-    values, _ = standin
-    halved, _ = standin_run(pixel, fit, tmp_path, "grid_half", share=GRID_IMPULSE_SHARE / 2)
+def test_half_impulse_keeps_the_ratios(pixel, fit, schematic, tmp_path):
+    values, _ = schematic
+    halved, _ = schematic_run(pixel, fit, tmp_path, "grid_half", share=GRID_IMPULSE_SHARE / 2)
     assert halved["centre_uv_r1"] == pytest.approx(values["centre_uv_r1"] / 2, rel=0.01)
     for case in ("r1", "r0p1"):
         for name in NEIGHBOURS:

@@ -46,12 +46,13 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa bench ladder` | renders `benches/ladder.sp` with the tool's predictions from `design/fit.toml` |
 | `rowsa bench fpn` | renders `benches/fpn.sp`, whose light is the base current of the fitted tt gain at 1 nA |
 | `rowsa bench settle` | renders `benches/settle.sp`, the column settling deck, whose figures `python -m rowsa.settle` works out from the waveforms it writes |
+| `rowsa bench grid` | renders `benches/grid.sp`, the 4 x 4 array under uniform light with and without an impulse on pixel (1, 1), read row by row through the column outputs, with the NumPy grid's neighbour ratios for each fitted corner from `design/fit.toml` printed beside |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
 | `rowsa array 4x4` | writes the array's netlist `cells/pixel_array4x4.spice` and the Magic Tcl `build/layout/pixel_array4x4.tcl`, which places the pixel of `build/mag` on its pitch and writes `build/mag/pixel_array4x4.mag` and `build/gds/pixel_array4x4.gds` (`magic -dnull -noconsole < build/layout/pixel_array4x4.tcl`). Any size from 1x1 to 16x16 is drawn, with `-o FILE` for the netlist, `--tcl FILE` for the Tcl and `--build DIR` for the folder that holds `mag/` and `gds/` |
 | `rowsa lef pixel pixel_array4x4 --to lef` | prints Magic Tcl that writes `lef/CELL.lef` for each cell with Magic's `lef write`, from the .mag in `build/mag` |
 | `rowsa fill build/gds/pixel.gds` | measures the fill factor on the GDS with a KLayout script run by the `klayout` binary and prints `fill_pct`, the emitter count, the drawn and exposed emitter area and the cell's area. `--cell NAME` picks the cell when the file has several top cells, and `--netlist FILE` also requires the cell's subcircuit in that netlist to hold one PNP for each emitter |
 
-Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder` and `bench fpn` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2. So does an array size that isn't ROWSxCOLUMNS from 1x1 to 16x16, such as `0x4` or `4by4`, and a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
+Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder`, `bench fpn` and `bench grid` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2. So does an array size that isn't ROWSxCOLUMNS from 1x1 to 16x16, such as `0x4` or `4by4`, and a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
 
 The design flow is `rowsa fit`, then `rowsa size pixel --write`, then `make committed`, which rewrites `design/fit.toml`, the netlists and the decks. Benches read the stored biases and never work a bias out from the sizes, so a wider NH1 shows in the space constant instead of being biased away.
 
@@ -63,4 +64,4 @@ The 4 x 4 array `pixel_array4x4` is sixteen pixels placed by abutment on the pit
 
 ## Results
 
-The figures of each run are in `build/signoff/pixel/report.json`. The keeper current and the node capacitor were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. Open items and their measured figures are in `signoff/pending`, the pixel's figures are in `doc/pixel.rst`, and the design review table is in `doc/design_review.rst`.
+The figures of each run are in `build/signoff/pixel/report.json`. `signoff run` leaves out the grid bench, because no row reads it, and `signoff sim signoff/pixel.toml grid --corner tt,ss,ff` prints its figures on the extracted array. The keeper current and the node capacitor were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. Open items and their measured figures are in `signoff/pending`, the pixel's figures are in `doc/pixel.rst`, and the design review table is in `doc/design_review.rst`.
