@@ -436,7 +436,8 @@ def slope_table(variants, netlist, corners):
 
 
 def rows_of(variant, bounds, corners):
-    """Figures of the rows a bias can move, worst over the corners; None where a run failed or is missing."""
+    """Figures of the rows a bias can move, worst over the corners. A row with a failed or missing run is left
+    out, so unmet() counts it as missed."""
     figures = {}
     settles = [variant.get("settle", {}).get((corner, "extracted")) for corner in corners]
     if all(result is not None and not failed(result) for result in settles):
