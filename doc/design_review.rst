@@ -37,8 +37,9 @@ First review
        extraction at tt, ss and ff.
        ``log_slope_min`` passes (least decade 77.33 mV, at ff, in the whole
        ``make signoff`` run of 2026-12-24). ``log_slope_max`` misses at
-       92.41 mV (ss) and stays pending as ``pixel:spec:log_slope_max`` until
-       its three attempts are recorded. The device fit and the ladder run
+       92.41 mV (ss) and stays pending as ``pixel:spec:log_slope_max``, which
+       names the three recorded attempts (doc/attempts) and their best
+       figure. The device fit and the ladder run
        with the same gmin: ``tests/test_benches.py::test_gmin`` covers the
        ladder bench, ``test_fit_deck_sets_gmin`` in the same file covers the
        deck of ``rowsa fit``, and ``rowsa ladder`` renders the ladder bench's

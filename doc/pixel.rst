@@ -495,9 +495,19 @@ Pitch (um)             20 x 20                 at most 20
 
 Every decade meets the 50 mV floor, and the three upper decades miss the
 70 mV ceiling, because the kit's models give NV a source slope factor near
-1.54 there. That row stays open on the pending list until its three attempts
-are recorded. The dark current is the supply current with no photocurrent,
-NV's current plus the junction leakage of NSF and NK, and it stays below a tenth of the lowest
+1.54 there. Three attempts on that row are recorded in doc/attempts ("Log
+slope, attempt 1: size and model bin of NV, NH1 and NH2", "Log slope, attempt
+2: the bias point" and "Log slope, attempt 3: NV's body connection"). No size,
+bias point or body connection tried holds an upper decade under 70 mV,
+because the kit's model doubles NV's subthreshold factor from about 0.56 V
+below threshold up to threshold (MINV = 0), and the four decades lie inside
+that band at every bias. The best design that meets every other row, NV, NH1
+and NH2 at 4/2.45 um, gives 92.27 mV at ss after extraction. We kept 2/4 um,
+because that 0.14 mV comes with a lowest decade 9 mV higher (86.6 against
+77.4 mV), and taking it would have meant choosing the keeper and the plate
+again. The row stays open on the pending list with these figures. The dark
+current is the supply current with no photocurrent, NV's current plus the
+junction leakage of NSF and NK, and it stays below a tenth of the lowest
 sink. For comparison, the assignment ("Neuromorphic Integrated Bioelectronics,
 Homework 2", problem 2) describes four decades of photocurrent in 300 mV, or
 75 mV per decade. That is a figure of the reference document, not of any bench,

@@ -1,5 +1,5 @@
-The bias point and the log slope
-================================
+Log slope, attempt 2: the bias point
+====================================
 
 Can NV's bias point alone bring the pixel under the log slope ceiling? The row
 ``log_slope_max`` asks for at most 70 mV per decade in every decade of

@@ -1,5 +1,5 @@
-Log slope attempt: NV's body connection
-=======================================
+Log slope, attempt 3: NV's body connection
+==========================================
 
 The pixel node falls by 76 to 92 mV per decade of photocurrent, and the row
 ``log_slope_max`` allows at most 70 mV in every decade from 1 pA to 10 nA. NV
