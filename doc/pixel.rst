@@ -572,9 +572,9 @@ The base pins also carry the n-well.
 Sign-off
 ~~~~~~~~
 
-The array is a second cell of the pixel configuration. In the whole ``make
-signoff`` run of the committed design (26.7 s of wall time, SIGNOFF OPEN on
-``log_slope_max`` alone) it gave:
+The array is a second cell of the pixel configuration. Plain ``make`` from an
+empty build folder, with the committed design, took 27.4 s of wall time and
+ended SIGNOFF OPEN on ``log_slope_max`` alone. The array's checks gave:
 
 =======  ==================================================  ======
 Check    Array                                               Result
@@ -597,6 +597,12 @@ five channel ends (its own NV, NH1 and NH2, the east neighbour's NH1 and the
 south neighbour's NH2). The east and south nodes lack the ends of the missing
 neighbours, four each and three at the corner, as the schematic has it. No
 bench measures the array yet.
+
+The same four checks also pass on 1 x 1, 2 x 2 and 2 x 3 arrays added to a
+copy of the configuration. Moving the east column of a 2 x 2 array 0.2 um to
+the east, or its north row 0.2 um up, leaves DRC clean but fails LVS (SEL and
+OUT lose gates and channel ends in the first case, VGV, VGH and VKEEP fall
+apart in the second), so a broken join does not pass unseen.
 
 Results
 -------

@@ -277,7 +277,7 @@ def magic_array(size, folder):
     return (Path(folder) / "out" / "mag" / "flat.ext").read_text()
 
 
-@pytest.mark.parametrize("size", ["1x1", "2x3"])
+@pytest.mark.parametrize("size", ["1x1", "2x3", "4x4"])
 def test_corner_labels_land_on_one_extracted_net(tmp_path, size):
     shape = parse_shape(size)
     nets = label_nets(magic_array(size, tmp_path))
