@@ -223,6 +223,35 @@ calculation on a 10 x 10 um cell with one emitter, a contact strip, poly half
 on the strip and met1 half over the emitter (8.195%), and to 0 under a strip
 that covers the whole emitter.
 
+Scale
+~~~~~
+
+We built square arrays of 4 x 4, 8 x 8 and 16 x 16 pixels once, outside CI,
+and ran ``signoff run --only drc,lvs`` on each, with the pixel as the second
+cell of each configuration. ``studies/array_scale/run.sh`` makes the scratch
+clone, the configurations (``config.py``) and the layouts, and times each run
+under ``/usr/bin/time -v``. The figures are from three runs on 2026-12-24 on
+this machine (8 cores, with other jobs running, load average 1 to 2), which
+agreed within 0.7 s.
+
+=======  ======  ==================  =========  ========  ================
+Array    Pixels  Wall time (s)       LVS (s)    DRC (s)   Peak memory (MB)
+=======  ======  ==================  =========  ========  ================
+4 x 4    16      4.0 to 4.3          1          4         414
+8 x 8    64      4.9 to 5.6          3          4 to 5    429
+16 x 16  256     13.3 to 13.7        12 to 13   13        733
+=======  ======  ==================  =========  ========  ================
+
+The two checks run side by side, so the wall time is the longer of the two.
+About 3.5 s of every run is fixed cost (loading the kit and the decks). Above
+that, LVS grows about in proportion to the pixel count (3 s to 12 to 13 s for
+four times the pixels), and DRC grows by about 8 s from 64 to 256 pixels. The
+peak memory is that of the largest single process of the run, as
+``/usr/bin/time`` reports it, and we did not find out which tool that is. The
+414 MB at 4 x 4 is mostly fixed, and the peak grows by about 300 MB from 64 to
+256 pixels, a little over 1 MB a pixel.
+A 16 x 16 array therefore checks in well under a minute on this machine.
+
 Space constant
 --------------
 
