@@ -223,6 +223,35 @@ calculation on a 10 x 10 um cell with one emitter, a contact strip, poly half
 on the strip and met1 half over the emitter (8.195%), and to 0 under a strip
 that covers the whole emitter.
 
+Scale
+~~~~~
+
+We built square arrays of 4 x 4, 8 x 8 and 16 x 16 pixels once, outside CI,
+and ran ``signoff run --only drc,lvs`` on each, with the pixel as the second
+cell of each configuration. ``studies/array_scale/run.sh`` makes the scratch
+clone, the configurations (``config.py``) and the layouts, and times each run
+under ``/usr/bin/time -v``. The figures are from three runs on 2026-12-24 on
+this machine (8 cores, with other jobs running, load average 1 to 2), which
+agreed within 0.7 s.
+
+=======  ======  ==================  =========  ========  ================
+Array    Pixels  Wall time (s)       LVS (s)    DRC (s)   Peak memory (MB)
+=======  ======  ==================  =========  ========  ================
+4 x 4    16      4.0 to 4.3          1          4         414
+8 x 8    64      4.9 to 5.6          3          4 to 5    429
+16 x 16  256     13.3 to 13.7        12 to 13   13        733
+=======  ======  ==================  =========  ========  ================
+
+The two checks run side by side, so the wall time is the longer of the two.
+About 3.5 s of every run is fixed cost (loading the kit and the decks). Above
+that, LVS grows about in proportion to the pixel count (3 s to 12 to 13 s for
+four times the pixels), and DRC grows by about 8 s from 64 to 256 pixels. The
+peak memory is that of the largest single process of the run, as
+``/usr/bin/time`` reports it, and we did not find out which tool that is. The
+414 MB at 4 x 4 is mostly fixed, and the peak grows by about 300 MB from 64 to
+256 pixels, a little over 1 MB a pixel.
+A 16 x 16 array therefore checks in well under a minute on this machine.
+
 Space constant
 --------------
 
@@ -572,9 +601,9 @@ The base pins also carry the n-well.
 Sign-off
 ~~~~~~~~
 
-The array is a second cell of the pixel configuration. In the whole ``make
-signoff`` run of the committed design (26.7 s of wall time, SIGNOFF OPEN on
-``log_slope_max`` alone) it gave:
+The array is a second cell of the pixel configuration. Plain ``make`` from an
+empty build folder, with the committed design, took 27.4 s of wall time and
+ended SIGNOFF OPEN on ``log_slope_max`` alone. The array's checks gave:
 
 =======  ==================================================  ======
 Check    Array                                               Result
@@ -734,6 +763,12 @@ traced where the model leaves the fit's single kappa. At the fitted 1 pA
 point the deck does not work, because every operating point fell through to
 the transient fallback.
 
+The same four checks also pass on 1 x 1, 2 x 2 and 2 x 3 arrays added to a
+copy of the configuration. Moving the east column of a 2 x 2 array 0.2 um to
+the east, or its north row 0.2 um up, leaves DRC clean but fails LVS (SEL and
+OUT lose gates and channel ends in the first case, VGV, VGH and VKEEP fall
+apart in the second), so a broken join does not pass unseen.
+
 Results
 -------
 
@@ -757,9 +792,19 @@ Pitch (um)             20 x 20                 at most 20
 
 Every decade meets the 50 mV floor, and the three upper decades miss the
 70 mV ceiling, because the kit's models give NV a source slope factor near
-1.54 there. That row stays open on the pending list until its three attempts
-are recorded. The dark current is the supply current with no photocurrent,
-NV's current plus the junction leakage of NSF and NK, and it stays below a tenth of the lowest
+1.54 there. Three attempts on that row are recorded in doc/attempts ("Log
+slope, attempt 1: size and model bin of NV, NH1 and NH2", "Log slope, attempt
+2: the bias point" and "Log slope, attempt 3: NV's body connection"). No size,
+bias point or body connection tried holds an upper decade under 70 mV,
+because the kit's model doubles NV's subthreshold factor from about 0.56 V
+below threshold up to threshold (MINV = 0), and the four decades lie inside
+that band at every bias. The best design that meets every other row, NV, NH1
+and NH2 at 4/2.45 um, gives 92.27 mV at ss after extraction. We kept 2/4 um,
+because that 0.14 mV comes with a lowest decade 9 mV higher (86.6 against
+77.4 mV), and taking it would have meant choosing the keeper and the plate
+again. The row stays open on the pending list with these figures. The dark
+current is the supply current with no photocurrent, NV's current plus the
+junction leakage of NSF and NK, and it stays below a tenth of the lowest
 sink. For comparison, the assignment ("Neuromorphic Integrated Bioelectronics,
 Homework 2", problem 2) describes four decades of photocurrent in 300 mV, or
 75 mV per decade. That is a figure of the reference document, not of any bench,
