@@ -12,7 +12,7 @@ ARRAY_SIZE := 4x4
 ARRAY := pixel_array$(ARRAY_SIZE)
 ARRAY_TCL := build/layout/$(ARRAY).tcl
 
-.PHONY: all install committed netlists fresh layout views signoff test clean
+.PHONY: all install committed netlists fresh layout views signoff grid test clean
 
 # plain make leaves the committed netlists and decks alone, so the rebuilt check can catch a stale one
 all: install fresh layout signoff
@@ -69,9 +69,16 @@ views: layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# every configuration runs whole, and any that fails fails the target
+# every configuration runs whole, and any that fails fails the target; then the grid figures
 signoff: fresh layout
-	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	$(GRID) || status=1; exit $$status
+
+# The grid bench feeds no row, so signoff run leaves it out; its extracted figures are printed here.
+GRID := signoff sim signoff/pixel.toml grid --corner tt,ss,ff --out build/signoff/pixel.grid
+
+grid: layout
+	$(GRID)
 
 test: install
 	PYTHONPATH=$(CURDIR) $(PY) -m pytest -q

@@ -223,35 +223,6 @@ calculation on a 10 x 10 um cell with one emitter, a contact strip, poly half
 on the strip and met1 half over the emitter (8.195%), and to 0 under a strip
 that covers the whole emitter.
 
-Scale
-~~~~~
-
-We built square arrays of 4 x 4, 8 x 8 and 16 x 16 pixels once, outside CI,
-and ran ``signoff run --only drc,lvs`` on each, with the pixel as the second
-cell of each configuration. ``studies/array_scale/run.sh`` makes the scratch
-clone, the configurations (``config.py``) and the layouts, and times each run
-under ``/usr/bin/time -v``. The figures are from three runs on 2026-12-24 on
-this machine (8 cores, with other jobs running, load average 1 to 2), which
-agreed within 0.7 s.
-
-=======  ======  ==================  =========  ========  ================
-Array    Pixels  Wall time (s)       LVS (s)    DRC (s)   Peak memory (MB)
-=======  ======  ==================  =========  ========  ================
-4 x 4    16      4.0 to 4.3          1          4         414
-8 x 8    64      4.9 to 5.6          3          4 to 5    429
-16 x 16  256     13.3 to 13.7        12 to 13   13        733
-=======  ======  ==================  =========  ========  ================
-
-The two checks run side by side, so the wall time is the longer of the two.
-About 3.5 s of every run is fixed cost (loading the kit and the decks). Above
-that, LVS grows about in proportion to the pixel count (3 s to 12 to 13 s for
-four times the pixels), and DRC grows by about 8 s from 64 to 256 pixels. The
-peak memory is that of the largest single process of the run, as
-``/usr/bin/time`` reports it, and we did not find out which tool that is. The
-414 MB at 4 x 4 is mostly fixed, and the peak grows by about 300 MB from 64 to
-256 pixels, a little over 1 MB a pixel.
-A 16 x 16 array therefore checks in well under a minute on this machine.
-
 Space constant
 --------------
 
@@ -627,6 +598,41 @@ south neighbour's NH2). The east and south nodes lack the ends of the missing
 neighbours, four each and three at the corner, as the schematic has it. The
 grid bench measures the array (see "Two-dimensional response").
 
+The same four checks also pass on 1 x 1, 2 x 2 and 2 x 3 arrays added to a
+copy of the configuration. Moving the east column of a 2 x 2 array 0.2 um to
+the east, or its north row 0.2 um up, leaves DRC clean but fails LVS (SEL and
+OUT lose gates and channel ends in the first case, VGV, VGH and VKEEP fall
+apart in the second), so a broken join does not pass unseen.
+
+Scale
+~~~~~
+
+We built square arrays of 4 x 4, 8 x 8 and 16 x 16 pixels once, outside CI,
+and ran ``signoff run --only drc,lvs`` on each, with the pixel as the second
+cell of each configuration. ``studies/array_scale/run.sh`` makes the scratch
+clone, the configurations (``config.py``) and the layouts, and times each run
+under ``/usr/bin/time -v``. The figures are from three runs on 2026-12-24 on
+this machine (8 cores, with other jobs running, load average 1 to 2), which
+agreed within 0.7 s.
+
+=======  ======  ==================  =========  ========  ================
+Array    Pixels  Wall time (s)       LVS (s)    DRC (s)   Peak memory (MB)
+=======  ======  ==================  =========  ========  ================
+4 x 4    16      4.0 to 4.3          1          4         414
+8 x 8    64      4.9 to 5.6          3          4 to 5    429
+16 x 16  256     13.3 to 13.7        12 to 13   13        733
+=======  ======  ==================  =========  ========  ================
+
+The two checks run side by side, so the wall time is the longer of the two.
+About 3.5 s of every run is fixed cost (loading the kit and the decks). Above
+that, LVS grows about in proportion to the pixel count (3 s to 12 to 13 s for
+four times the pixels), and DRC grows by about 8 s from 64 to 256 pixels. The
+peak memory is that of the largest single process of the run, as
+``/usr/bin/time`` reports it, and we did not find out which tool that is. The
+414 MB at 4 x 4 is mostly fixed, and the peak grows by about 300 MB from 64 to
+256 pixels, a little over 1 MB a pixel.
+A 16 x 16 array therefore checks in well under a minute on this machine.
+
 Two-dimensional response
 ------------------------
 
@@ -724,7 +730,9 @@ No row reads these figures, so ``signoff run`` leaves the bench out (its
 report notes "not run, as no row uses them: grid"). They come from ``signoff
 sim signoff/pixel.toml grid --corner tt,ss,ff -j 2``, which extracts the array
 and runs the deck once at each corner (69 s of wall time on two cores for the
-extraction and the three runs). The solve is the tool's line for the same corner.
+extraction and the three runs). ``make signoff``, and so CI, runs the same
+command after the sign-off (``make grid`` alone), so the figures are printed in
+every run. The solve is the tool's line for the same corner.
 
 ==============================  =======  =======  =======
 Figure                          tt       ss       ff
@@ -762,12 +770,6 @@ gave 0.2883 and 0.0769 for x, 0.8% below and 4.8% above the solve. We have not
 traced where the model leaves the fit's single kappa. At the fitted 1 pA
 point the deck does not work, because every operating point fell through to
 the transient fallback.
-
-The same four checks also pass on 1 x 1, 2 x 2 and 2 x 3 arrays added to a
-copy of the configuration. Moving the east column of a 2 x 2 array 0.2 um to
-the east, or its north row 0.2 um up, leaves DRC clean but fails LVS (SEL and
-OUT lose gates and channel ends in the first case, VGV, VGH and VKEEP fall
-apart in the second), so a broken join does not pass unseen.
 
 Results
 -------

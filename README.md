@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` installs the `rowsa` package into `.venv`, renders fresh netlists and benches, draws the layout and runs `signoff run` on every configuration in `signoff/`. `make test` runs the tests. The lock check of `signoff run` compares `signoff/*.limits.toml` and `signoff/pending` with the specification's lock in `../shared/lock`, so the project expects a copy of the shared folder beside its own folder. Without it the lock check is not applicable and nothing is compared.
+`make` installs the `rowsa` package into `.venv`, renders fresh netlists and benches, draws the layout and runs `signoff run` on every configuration in `signoff/`. It then prints the grid bench's figures on the extracted array at tt, ss and ff with `signoff sim` (`make grid`), because that bench feeds no row and `signoff run` leaves it out. `make test` runs the tests. The lock check of `signoff run` compares `signoff/*.limits.toml` and `signoff/pending` with the specification's lock in `../shared/lock`, so the project expects a copy of the shared folder beside its own folder. Without it the lock check is not applicable and nothing is compared.
 
 `make` writes only under `.venv/` and `build/`:
 
