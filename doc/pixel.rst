@@ -560,6 +560,55 @@ extract them flat with only the array's own labels, and check that SOUTH{C-1}
 lands on the net of EAST{R-1} while no other two port labels share a net. The
 limitation of ``signoff`` is listed as a 'tool:' row of the pending list.
 
+Through tracks
+~~~~~~~~~~~~~~
+
+Thirteen wires cross the pixel from edge to edge and meet the neighbours' wires
+in the array. Each of them carries its port label twice, as a square of its own
+width at each end where it leaves the cell. A cut anywhere along such a wire
+then leaves two pieces under one port name, and the pixel's LVS in ``signoff
+run`` fails with "the port VGH is open: its labels at (5.77,19.87),
+(5.77,0.13) are not connected".
+
+=====  ===========================================  ========================
+Layer  Wires                                        A cut in the pixel fails
+=====  ===========================================  ========================
+met1   SEL, VKEEP, AVDD, VGH, VGV, AGND guard line  LVS
+met1   AGND rail over the P tap                     DRC over the tap's mcons,
+                                                    LVS past them
+met2   AGND, OUT, VGV, VGH, VKEEP, AVDD             LVS
+=====  ===========================================  ========================
+
+The rail lies on the P tap's li strip and its row of mcons, which join the two
+pieces of a cut rail again, so a cut there is no open. DRC reports it instead,
+because the mcons under the gap lose their met1 (met1.4). A cut east of the
+mcons (x = 19.35 to 19.65 um) fails LVS like the others.
+
+With one label on each wire, as first drawn, the label stayed on one piece and
+the other floated with no device on it, so the pixel passed DRC and LVS. The
+VGH track cut from y = 10.0 to 10.3 um, just above its via, is the example. The
+array still failed, because every pixel carries the cut. Each row's VGH line
+then reaches the tracks only below the cuts, and the four rows fall apart into
+nets of their own. A cut in one pixel alone does no harm in the 4 x 4 array,
+because the other three columns' tracks join the rows, but in a single-column
+array it splits VGH at the cut. Both cases were run through ``signoff run
+--only lvs`` on flattened copies of the 4 x 4 and 4 x 1 arrays, with the track
+erased from y = 10.0 to 10.3 um in pixel (1, 1) and in pixel (1, 0). The 4 x 4
+copy matched, and the 4 x 1 copy left the three rows below the cut on a net of
+their own. Cuts in the guard line and at the east end of the rail were caught
+nowhere. Note that Magic on its own does not see such a cut either. It only
+warns that a label is "attached to more than one unconnected node", and
+``ext2spice`` then joins the pieces by name. ``signoff`` gives each label a
+name of its own before it extracts, so it sees the open.
+
+``tests/test_tracks.py`` draws the pixel once for each wire, with a 0.3 um gap
+near the middle of the cell where no other shape of that layer lies. It adds
+the rail cut past its mcons and the VGH cut above its via, runs ``signoff run
+--only lvs`` on all sixteen drawings in one configuration and ``--only drc`` on
+the rail's, and takes about 11 s. The planted fault ``vgh_track_cut`` makes the
+VGH cut in the layout writer, and the faults check needs the array's LVS to
+fail. The pixel's LVS fails with it.
+
 LEF views
 ~~~~~~~~~
 
@@ -573,7 +622,7 @@ Sign-off
 ~~~~~~~~
 
 The array is a second cell of the pixel configuration. Plain ``make`` from an
-empty build folder, with the committed design, took 27.4 s of wall time and
+empty build folder, with the committed design, took 31.6 s of wall time and
 ended SIGNOFF OPEN on ``log_slope_max`` alone. The array's checks gave:
 
 =======  ==================================================  ======
@@ -581,7 +630,7 @@ Check    Array                                               Result
 =======  ==================================================  ======
 drc      Magic's full deck and the kit's KLayout deck        clean
 lvs      240 devices and 44 ports                            match
-pex      736.8 fF and 2467 resistors of wiring               clean
+pex      736.8 fF and 2457 resistors of wiring               clean
 lef      44 pins, 80 x 80 um, no metal outside a PIN or OBS  clean
 rebuilt  netlist and both LEFs equal to the fresh build      equal
 =======  ==================================================  ======

@@ -104,14 +104,16 @@ def test_matched_devices_share_orientation_and_length():
 
 
 def test_global_biases_cross_the_cell_both_ways():
-    _, canvas = drawing(load_pixel(DESIGN))
+    pixel, canvas = drawing(load_pixel(DESIGN))
     for net in ("VGV", "VGH", "VKEEP", "AVDD"):
-        ports = {label.layer: label for label in canvas.labels if label.text == net}
-        assert set(ports) == {"metal1", "metal2"}, net
-        line, track = ports["metal1"].box, ports["metal2"].box
-        assert (line.x1, line.x2) == (0.0, canvas.width)
-        assert (track.y1, track.y2) == (0.0, canvas.height)
-        assert {label.port for label in ports.values()} == {PIXEL_PORTS.index(net) + 1}
+        lines = [box for kind, name, box in pixel.nets
+                 if kind == "m1" and name == net and (box.x1, box.x2) == (0.0, canvas.width)]
+        tracks = [box for kind, name, box in pixel.nets
+                  if kind == "m2" and name == net and (box.y1, box.y2) == (0.0, canvas.height)]
+        assert len(lines) == len(tracks) == 1, net
+        labels = [label for label in canvas.labels if label.text == net]
+        assert {label.layer for label in labels} == {"metal1", "metal2"}
+        assert {label.port for label in labels} == {PIXEL_PORTS.index(net) + 1}
 
 
 def test_vkeep_track_between_third_and_fourth_emitter_columns():
@@ -149,13 +151,14 @@ def test_no_select_gate_beside_a_follower_gate(sizes):
         assert {left, right} != {"nsel", "nsf"}
 
 
-def sel_line(canvas):
-    return next(label.box for label in canvas.labels if label.text == "SEL")
+def sel_line(pixel):
+    (line,) = [box for kind, net, box in pixel.nets if kind == "m1" and net == "SEL"]
+    return line
 
 
 def test_sel_runs_under_the_follower_row_behind_an_agnd_guard():
     pixel, canvas = drawing(load_pixel(DESIGN))
-    sel = sel_line(canvas)
+    sel = sel_line(pixel)
     row_bottom = min(box.y1 for found in row_b_gates(pixel).values() for box in found) + ENDCAP
     guards = [box for kind, net, box in pixel.nets if kind == "m1" and net == "AGND"
               and box.x1 == 0.0 and box.x2 == canvas.width and sel.y2 < box.y1]
@@ -165,8 +168,8 @@ def test_sel_runs_under_the_follower_row_behind_an_agnd_guard():
 
 @pytest.mark.parametrize("plate", [(0.0, 0.0), (7.0, 7.0)], ids=["bare", "plate"])
 def test_node_crosses_sel_only_in_met3_over_agnd(plate):
-    pixel, canvas = drawing(with_plate(*plate))
-    sel = sel_line(canvas)
+    pixel, _ = drawing(with_plate(*plate))
+    sel = sel_line(pixel)
     node = [(kind, box) for kind, net, box in pixel.nets if net in ("NODE", "gate:nsf") and overlap(box, sel)]
     assert [kind for kind, _ in node] == ["m3"]
     _, hop = node[0]

@@ -559,7 +559,7 @@ class Pixel:
         self.shape("locali", edge + li_inset, contact_y - half, width - edge - li_inset, contact_y + half, "AGND")
         self.shape("mcon", edge + inset, contact_y - half, width - edge - inset, contact_y + half)
         rail = self.shape("metal1", 0, tap[0], width, tap[1], "AGND")
-        self.canvas.label("AGND", "metal1", rail, PIXEL_PORTS.index("AGND") + 1, "ground")
+        self.label_ends("AGND", "metal1", rail)
 
         # horizontal lines
         lines = {}
@@ -569,10 +569,13 @@ class Pixel:
         west_end = snap(self.contact_x(west_region) + signal / 2)
         lines["WEST"] = self.shape("metal1", 0, y_node - signal / 2, west_end, y_node + signal / 2, "WEST")
         lines["NODE"] = self.shape("metal1", node_start, y_node - signal / 2, width, y_node + signal / 2, "NODE")
-        for net in ("SEL", "VKEEP", "AVDD", "VGH", "VGV", "WEST", "NODE"):
-            self.canvas.label(net, "metal1", lines[net], PIXEL_PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
+        for net in ("SEL", "VKEEP", "AVDD", "VGH", "VGV"):
+            self.label_ends(net, "metal1", lines[net])
+        for net in ("WEST", "NODE"):
+            self.canvas.label(net, "metal1", lines[net], PIXEL_PORTS.index(net) + 1)
         # Field lines from SEL end on this AGND line rather than on NSF's gate above it.
-        self.shape("metal1", 0, y_guard - guard / 2, width, y_guard + guard / 2, "AGND")
+        guard_line = self.shape("metal1", 0, y_guard - guard / 2, width, y_guard + guard / 2, "AGND")
+        self.label_ends("AGND", "metal1", guard_line)
 
         # matched row wiring
         self.li_to_line(west_region, y_node)
@@ -646,8 +649,10 @@ class Pixel:
         via_reach = rules["via"] / 2 + rules["via_end_extra"]
         vertical["NORTH"] = self.shape("metal2", track_north - half, y_north - via_reach, track_north + half, height,
                                        "NORTH")
-        for net in ("AGND", "AVDD", "VGV", "VGH", "VKEEP", "OUT", "NODE", "NORTH"):
-            self.canvas.label(net, "metal2", vertical[net], PIXEL_PORTS.index(net) + 1, PORT_USE.get(net, "signal"))
+        for net in ("AGND", "AVDD", "VGV", "VGH", "VKEEP", "OUT"):
+            self.label_ends(net, "metal2", vertical[net])
+        for net in ("NODE", "NORTH"):
+            self.canvas.label(net, "metal2", vertical[net], PIXEL_PORTS.index(net) + 1)
 
         # detector
         self.detector(nwell_x, nwell_y, block_width, nwell_top, first_row, rows, row_pitch, track_link, y_node)
@@ -655,6 +660,23 @@ class Pixel:
         if design.capacitor.drawn:
             self.capacitor(first_row, y_node, taken)
         return self.canvas
+
+    def label_ends(self, net, layer, box):
+        """Port labels on both ends of a line or track that crosses the cell, each a square of its width at the edge.
+
+        A cut anywhere along it then leaves two pieces under one port name, which LVS reports as an open port,
+        where a single label would stay on one piece and leave the other floating unseen in the pixel."""
+        port = PIXEL_PORTS.index(net) + 1
+        use = PORT_USE.get(net, "signal")
+        width, height = self.canvas.width, self.canvas.height
+        if layer == "metal1":
+            side = box.y2 - box.y1
+            ends = [Box(0.0, box.y1, snap(side), box.y2), Box(snap(width - side), box.y1, width, box.y2)]
+        else:
+            side = box.x2 - box.x1
+            ends = [Box(box.x1, 0.0, box.x2, snap(side)), Box(box.x1, snap(height - side), box.x2, height)]
+        for end in ends:
+            self.canvas.label(net, layer, end, port, use)
 
     def node_south(self, x, y_node, y_rail, y_sel):
         """NODE's met2 from the south edge up to its line, crossing SEL in met3 over an AGND met2 shield.
