@@ -35,7 +35,7 @@ First review
        run of ``rowsa`` leaves ngspice's default gmin on a junction.
        ``signoff run signoff/pixel.toml`` measures both slope rows after
        extraction at tt, ss and ff.
-       ``log_slope_min`` passes (least decade 77.33 mV, at ff, in the whole
+       ``log_slope_min`` passes (least decade 77.35 mV, at ff, in the whole
        ``make signoff`` run of 2026-12-24). ``log_slope_max`` misses at
        92.41 mV (ss) and stays pending as ``pixel:spec:log_slope_max``, which
        names the three recorded attempts (doc/attempts) and their best

@@ -824,22 +824,26 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/pixel.toml``, run whole by
-``make signoff`` on 2026-12-24 with the keeper and the 2 x 2 um plate drawn
-(SIGNOFF OPEN), on the netlist extracted with RC parasitics. DRC, LVS,
-extraction and the three planted faults pass. The bench holds VKEEP at AGND,
+``make signoff`` on 2026-12-24 with the keeper, the 2 x 2 um plate, the array
+and the labels at both ends of every through track (SIGNOFF OPEN), on the
+netlist extracted with RC parasitics. DRC, LVS, extraction, LEF and the four
+planted faults pass. The bench holds VKEEP at AGND,
 so the keeper does not enter the dark current. The per-decade figures are the
 bench's printed lines in ``build/signoff/pixel/spec/logslope/CORNER/run.log``.
 
 =====================  ======  ======  ======  ===========
 Figure                 tt      ss      ff      Limit
 =====================  ======  ======  ======  ===========
-1 to 10 pA (mV/dec)    77.39   77.43   77.33   50 to 70
+1 to 10 pA (mV/dec)    77.38   77.45   77.35   50 to 70
 10 to 100 pA (mV/dec)  89.77   89.80   89.73   50 to 70
 100 pA to 1 nA         92.37   92.41   92.35   50 to 70
 1 to 10 nA             91.56   91.57   91.55   50 to 70
-Dark current (pA)      0.056   0.053   0.056   (plan) 0.1
-Pitch (um)             20 x 20                 at most 20
+Dark current (pA)      0.055   0.053   0.058   (plan) 0.1
 =====================  ======  ======  ======  ===========
+
+The cell is 20 x 20 um (rows ``pitch_x`` and ``pitch_y``, at most 20 um), and
+``rowsa fill`` reads 22.66% exposed fill on its GDS (row ``fill_factor``, at
+least 20%).
 
 Every decade meets the 50 mV floor, and the three upper decades miss the
 70 mV ceiling, because the kit's models give NV a source slope factor near
