@@ -226,22 +226,39 @@ def corner_check(nets, shape):
     return nets[east] == nets[south], shorted
 
 
-@pytest.mark.parametrize("case, joined, shorted", [
-    ("array_corner_joined.ext", True, []),
-    ("array_corner_apart.ext", False, []),
-    ("array_ports_shorted.ext", True, [["NORTH0", "WEST0"]]),
-])
-def test_corner_check_cases(case, joined, shorted):
-    assert corner_check(label_nets((CASES / case).read_text()), parse_shape("1x1")) == (joined, shorted)
+# Hand-written net lines in the form of Magic's flat .ext file, for a 1x1 array: one node line for each label
+# (the substrate line for AGND) and equiv lines that join two labels into one net.
+HAND_LABELS = ["OUT0", "SEL0", "VKEEP", "AVDD", "NORTH0", "WEST0", "VGH", "VGV", "EAST0", "SOUTH0", "BASE0_0"]
 
 
-@pytest.mark.parametrize("case, message", [
-    ("array_garbled.ext", "line 16: unreadable node"),
-    ("array_no_south.ext", "no label for SOUTH0"),
+def hand_extraction(equivs=(), leave_out=(), garble=None):
+    lines = ["timestamp 0", "version 8.3", "tech sky130A"]
+    for index, name in enumerate(HAND_LABELS):
+        if name in leave_out:
+            continue
+        line = f'node "{name}" 100 1.5 {index * 10} 0 m1 0 0'
+        lines.append(line[:12].replace('"', "") if name == garble else line)
+    lines.append('substrate "AGND" 0 0 0 110 m1 0 0')
+    lines += [f'equiv "{first}" "{second}"' for first, second in equivs]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("equivs, joined, shorted", [
+    ([("EAST0", "SOUTH0")], True, []),
+    ([], False, []),
+    ([("EAST0", "SOUTH0"), ("WEST0", "NORTH0")], True, [["NORTH0", "WEST0"]]),
 ])
-def test_corner_check_refuses(case, message):
+def test_corner_check_cases(equivs, joined, shorted):
+    assert corner_check(label_nets(hand_extraction(equivs)), parse_shape("1x1")) == (joined, shorted)
+
+
+@pytest.mark.parametrize("text, message", [
+    (hand_extraction([("EAST0", "SOUTH0")], garble="EAST0"), "line 12: unreadable node"),
+    (hand_extraction(leave_out=["SOUTH0"]), "no label for SOUTH0"),
+])
+def test_corner_check_refuses(text, message):
     with pytest.raises(ValueError, match=message):
-        corner_check(label_nets((CASES / case).read_text()), parse_shape("1x1"))
+        corner_check(label_nets(text), parse_shape("1x1"))
 
 
 def test_corner_check_refuses_an_empty_extraction():
