@@ -776,33 +776,34 @@ Figures
 ~~~~~~~
 
 No row reads these figures, so ``signoff run`` leaves the bench out (its
-report notes "not run, as no row uses them: grid"). They come from ``signoff
-sim signoff/pixel.toml grid --corner tt,ss,ff -j 2``, which extracts the array
-and runs the deck once at each corner (69 s of wall time on two cores for the
-extraction and the three runs). ``make signoff``, and so CI, runs the same
+report notes "not run, as no row uses them: grid"). ``signoff sim
+signoff/pixel.toml grid --corner tt,ss,ff`` extracts the array and runs the
+deck once at each corner (69 s of wall time on two cores for the extraction
+and the three runs). The table is from that command as ``make signoff`` ran
+it on 2026-12-24, after the array's labels were moved to its own edges. ``make signoff``, and so CI, runs the same
 command after the sign-off (``make grid`` alone), so the figures are printed in
 every run. The solve is the tool's line for the same corner.
 
 ==============================  =======  =======  =======
 Figure                          tt       ss       ff
 ==============================  =======  =======  =======
-x, Gh = Gv                      0.3012   0.3013   0.3010
-y, Gh = Gv                      0.3011   0.3014   0.3010
+x, Gh = Gv                      0.3012   0.3015   0.3010
+y, Gh = Gv                      0.3011   0.3014   0.3009
 x and y, solve                  0.2907   0.2907   0.2907
 west, Gh = Gv                   0.3694   0.3696   0.3691
-north, Gh = Gv                  0.3693   0.3697   0.3691
+north, Gh = Gv                  0.3694   0.3698   0.3691
 west and north, solve           0.3561   0.3561   0.3561
-x, Gh = 0.1 Gv                  0.0801   0.0803   0.0799
-y, Gh = 0.1 Gv                  0.0801   0.0804   0.0798
+x, Gh = 0.1 Gv                  0.0801   0.0804   0.0799
+y, Gh = 0.1 Gv                  0.0801   0.0803   0.0798
 x and y, solve                  0.0734   0.0736   0.0732
-west, Gh = 0.1 Gv               0.0865   0.0867   0.0862
-north, Gh = 0.1 Gv              0.0865   0.0868   0.0861
+west, Gh = 0.1 Gv               0.0865   0.0868   0.0862
+north, Gh = 0.1 Gv              0.0864   0.0868   0.0861
 west and north, solve           0.0788   0.0790   0.0786
-Lit pixel, Gh = Gv (uV)         -115.05  -117.03  -112.82
-Lit pixel, Gh = 0.1 Gv (uV)     -313.95  -319.24  -308.05
+Lit pixel, Gh = Gv (uV)         -115.04  -117.04  -112.83
+Lit pixel, Gh = 0.1 Gv (uV)     -313.94  -319.23  -308.03
 ==============================  =======  =======  =======
 
-The bench reads 3.5 to 3.8% above the solve at Gh = Gv and 9.0 to 9.9% above
+The bench reads 3.5 to 3.9% above the solve at Gh = Gv and 9.0 to 9.9% above
 it at Gh = 0.1 Gv, at every corner, so no prediction goes on the pending list,
 which takes those more than 25% apart. x and y agree within 0.13%, and so do
 west and north, which is the grain of the solver, so the extracted wiring

@@ -92,7 +92,7 @@ def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
     """The array under uniform light with and without an impulse, read row by row, predictions beside."""
     from . import grid
     from .array import Shape, array_ports
-    from .ladder import RATIOS
+    from .ladder import RATIOS, grid_predictions
 
     rows, columns, lit = grid.ROWS, grid.COLUMNS, grid.LIT
     stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
@@ -101,7 +101,7 @@ def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
     predicted = []
     for case in cases:
         for corner in fit.corners:
-            horizontal, vertical, ratios = grid.predictions(pixel, fit.corner(corner), case["vgh"])
+            horizontal, vertical, ratios = grid_predictions(pixel, fit.corner(corner), case["vgh"], rows, columns, lit)
             figures = " ".join(f"{name} {value:.4f}" for name, value in ratios.items())
             predicted.append(f"{case['name']} at {corner}: {figures} at Gh/Gv {horizontal:.4f} (NH1) "
                              f"and {vertical:.4f} (NH2)")

@@ -5,7 +5,6 @@ import math
 import numpy as np
 
 from .design import RowsaError
-from .ladder import conductance_ratio
 
 # the array of the grid bench and its lit pixel, as (row, column) with row 0 north
 ROWS = 4
@@ -43,10 +42,10 @@ def solve(rows, columns, ratio, lit=LIT, vertical=None):
     """Rise of each node's NV current for a unit current into the lit pixel, with Gv = 1.
 
     ratio is Gh/Gv between west and east neighbours (NH1), and vertical between north and
-    south neighbours (NH2), the same as ratio unless given. As in the ladder, each node's NV
-    current is Gv x and the current between neighbours is Gh (x_a - x_b), with
-    x = exp(-V / (n_s UT)), so the grid is linear in x. The edges are open, so an edge node
-    has fewer neighbours and nothing else.
+    south neighbours (NH2), the same as ratio unless given. Each node's NV current is Gv x
+    and the current between neighbours is Gh (x_a - x_b), with x = exp(-V / (n_s UT)), so
+    the grid is linear in x. The edges are open, so an edge node has fewer neighbours and
+    nothing else. The 16-node ladder is the grid of one row.
     """
     vertical = ratio if vertical is None else vertical
     _check_size(rows, columns)
@@ -90,10 +89,3 @@ def neighbour_ratios(response, lit=LIT):
                             f"{centre!r}")
         ratios[name] = float(value / centre)
     return ratios
-
-
-def predictions(pixel, corner_fit, vgh, rows=ROWS, columns=COLUMNS, lit=LIT):
-    """Gh/Gv of NH1 and NH2 from the fit at one VGH, and the neighbour ratios the linear grid gives."""
-    horizontal = conductance_ratio(pixel, corner_fit, vgh, "nh1")
-    vertical = conductance_ratio(pixel, corner_fit, vgh, "nh2")
-    return horizontal, vertical, neighbour_ratios(solve(rows, columns, horizontal, lit, vertical), lit)

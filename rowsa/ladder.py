@@ -9,6 +9,8 @@ import numpy as np
 from .benches import ladder_deck
 from .design import RowsaError
 from .fit import BACKGROUND_A, TEMP_C, UT
+from .grid import COLUMNS, LIT, ROWS, neighbour_ratios
+from .grid import solve as solve_grid
 from .netlist import pixel_netlist
 from .spice import RUNS, library, run
 
@@ -70,24 +72,12 @@ def centre(nodes):
 def solve(nodes, ratio, impulse=None):
     """Rise of each node's NV current for a unit impulse, on the linear ladder with open ends.
 
-    In weak inversion each node's NV current is Gv x and the current through NH1 between two
-    nodes is Gh (x_west - x_node), with x = exp(-V / (n_s UT)), so the ladder is linear in x.
-    Gv is 1 here and only Gh/Gv matters.
+    The ladder is the linear grid of one row, with Gv = 1, so only Gh/Gv matters.
     """
     _check_ratio(ratio)
     _check_nodes(nodes)
     impulse = centre(nodes) if impulse is None else impulse
-    gh = ratio
-    matrix = np.zeros((nodes, nodes))
-    for index in range(nodes):
-        matrix[index, index] = 1.0
-        for neighbour in (index - 1, index + 1):
-            if 0 <= neighbour < nodes:
-                matrix[index, index] += gh
-                matrix[index, neighbour] -= gh
-    drive = np.zeros(nodes)
-    drive[impulse - 1] = 1.0
-    return np.linalg.solve(matrix, drive)
+    return solve_grid(1, nodes, ratio, lit=(0, impulse - 1))[0]
 
 
 def side_decays(rises, middle, span=2):
@@ -147,6 +137,13 @@ def predictions(pixel, corner_fit):
     """Predicted lambda/L of the ladder bench at each stored bias."""
     biases = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
     return {name: closed_form(conductance_ratio(pixel, corner_fit, vgh)) for name, vgh in biases.items()}
+
+
+def grid_predictions(pixel, corner_fit, vgh, rows=ROWS, columns=COLUMNS, lit=LIT):
+    """Gh/Gv of NH1 and NH2 from the fit at one VGH, and the neighbour ratios the linear grid gives."""
+    horizontal = conductance_ratio(pixel, corner_fit, vgh, "nh1")
+    vertical = conductance_ratio(pixel, corner_fit, vgh, "nh2")
+    return horizontal, vertical, neighbour_ratios(solve_grid(rows, columns, horizontal, lit, vertical), lit)
 
 
 # the transistor ladder

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from decks import cards as deck_cards
 from layouts import magic_build
 from rowsa.array import array_netlist, array_ports, parse_shape
 from rowsa.cli import main
@@ -26,12 +27,7 @@ BAD_SIZES = ["0x4", "4x0", "17x17", "16x17", "17x16", "0x0", "4by4", "4x", "x4",
 
 def subcircuit(text):
     """(name, ports, {instance: nets}) of the one .subckt in a netlist, continuation lines joined."""
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            cards.append(line)
+    cards = deck_cards(text)
     header = cards[0].split()
     assert header[0] == ".subckt" and cards[-1].split() == [".ends", header[1]]
     instances = {}

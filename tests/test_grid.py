@@ -10,7 +10,8 @@ from rowsa.array import Shape, array_netlist, array_ports
 from rowsa.benches import BENCHES, GRID_IMPULSE_SHARE, render_bench
 from rowsa.design import RowsaError, load_pixel
 from rowsa.fit import load_fit
-from rowsa.grid import GridError, neighbour_ratios, predictions, solve
+from rowsa.grid import GridError, neighbour_ratios, solve
+from rowsa.ladder import grid_predictions as predictions
 from rowsa.netlist import pixel_netlist
 from rowsa.spice import library, run
 

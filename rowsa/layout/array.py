@@ -53,13 +53,25 @@ def edge_pixel(shape, port):
 
 def port_labels(shape, canvas):
     """Every array port's labels, on the pixel metal that carries it; the globals on both metals of pixel (0, 0)."""
-    own = {(label.text, label.layer): label.box for label in canvas.labels}
+    own = {}
+    for label in canvas.labels:
+        own.setdefault((label.text, label.layer), []).append(label.box)
     places = {(spot.row, spot.column): spot for spot in placements(shape, canvas.width, canvas.height)}
 
     def moved(row, column, text, layer, port):
-        box = own.get((text, layer))
-        if box is None:
+        boxes = own.get((text, layer))
+        if not boxes:
             raise LayoutError(f"{shape.name}: the pixel has no {text} label on {layer} for {port}")
+        # The pixel labels each through wire at both ends, so the array's label takes the end on the
+        # array's own edge: east for EAST, south for SOUTH, north on met2 and west on met1 otherwise.
+        if port.startswith("EAST"):
+            box = max(boxes, key=lambda box: box.x2)
+        elif port.startswith("SOUTH"):
+            box = min(boxes, key=lambda box: box.y1)
+        elif layer == "metal2":
+            box = max(boxes, key=lambda box: box.y2)
+        else:
+            box = min(boxes, key=lambda box: box.x1)
         spot = places[row, column]
         return Box(snap(box.x1 + spot.x), snap(box.y1 + spot.y), snap(box.x2 + spot.x), snap(box.y2 + spot.y))
 

@@ -1,16 +1,16 @@
 """Prints a signoff configuration of the pixel and an N x N array, for DRC and LVS only."""
 
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from rowsa.array import Shape, array_ports  # noqa: E402
 
 size = int(sys.argv[1])
-name = f"pixel_array{size}x{size}"
-
-# the corner pixel's node is EAST{N-1} alone, as in signoff/pixel.toml
-ports = [f"SEL{row}" for row in range(size)] + [f"OUT{column}" for column in range(size)]
-ports += [f"WEST{row}" for row in range(size)] + [f"NORTH{column}" for column in range(size)]
-ports += [f"EAST{row}" for row in range(size)] + [f"SOUTH{column}" for column in range(size - 1)]
-ports += ["VGV", "VGH", "VKEEP", "AVDD", "AGND"]
-ports += [f"BASE{row}_{column}" for row in range(size) for column in range(size)]
+shape = Shape(size, size)
+name = shape.name
+ports = array_ports(shape)
 
 print(f'''# scale run of the {size}x{size} array, DRC and LVS only
 include = "signoff/pixel.limits.toml"

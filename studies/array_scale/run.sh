@@ -12,7 +12,7 @@ make install > /dev/null
 sizes=("$@")
 [ ${#sizes[@]} -gt 0 ] || sizes=(4 8 16)
 for n in "${sizes[@]}"; do
-    python3 "$here/config.py" "$n" > "signoff/scale$n.toml"
+    .venv/bin/python "$here/config.py" "$n" > "signoff/scale$n.toml"
     make layout ARRAY_SIZE="${n}x${n}" > /dev/null
     .venv/bin/rowsa array "${n}x${n}" -o "cells/pixel_array${n}x${n}.spice" --tcl /dev/null > /dev/null
     /usr/bin/time -v signoff run "signoff/scale$n.toml" --only drc,lvs > "run$n.log" 2> "time$n.log"
