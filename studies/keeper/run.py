@@ -19,6 +19,7 @@ from rowsa.benches import render_bench  # noqa: E402
 from rowsa.design import Capacitor, load_pixel, pdk_root  # noqa: E402
 from rowsa.layout.pixel import pixel_tcl  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
+from rowsa.settle import CASES, case_name  # noqa: E402
 
 RUNS = ROOT / "build" / "study" / "keeper"
 DESIGN = ROOT / "design" / "pixel.toml"
@@ -39,6 +40,9 @@ KEEPERS = [0.0, 30.0, 100.0, 200.0, 300.0, 400.0, 500.0, 600.0, 700.0, 1000.0]
 # convergence aid changed
 SETTLE_MARGIN_NS = 1400.0
 BAND_MARGIN_MV = 0.53
+
+# supply of the static power, V
+SUPPLY_V = 3.3
 
 # corners as the sign-off runs them: process, resistor and capacitor corner
 CORNERS = {"tt": ("tt", "nom", "nom"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
@@ -156,13 +160,14 @@ def simulate(pixel, plate, keeper, corner, extracted):
     return plate, keeper, corner, figures
 
 
-NODE_DECK = """* node capacitance of the selected pixel at 1 pA
+NODE_DECK = """* node of the selected pixel at 1 pA, and the supply current with its row off
 .options gmin=1e-15
 Vavdd avdd 0 {{vdd}}
+Vbias bias 0 {{vdd}}
 Vgv vgv 0 {vgv}
 Vgh vgh 0 {vgh}
 Vsel sel 0 {{vdd}}
-Ikeeper avdd vkeep {keeper}n
+Ikeeper bias vkeep {keeper}n
 Xkeeper vkeep vkeep 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l}
 Xpixel node node node sel out vgv vgh vkeep avdd 0 base pixel
 Iphoto node 0 dc 1p ac 1
@@ -172,13 +177,27 @@ Ccolumn out 0 {{cload}}
 ac lin 1 100k 100k
 let node_ff = 1e15 * abs(imag(1 / v(node))) / (2 * pi * 100k)
 echo node_ff = $&node_ff
+ac lin 1 1 1
+let node_ns = 1e9 * real(1 / v(node))
+echo node_ns = $&node_ns
+alter icolumn dc = 0
+alter vsel dc = 0
+op
+let supply_na = -1e9 * i(vavdd)
+echo supply_na = $&supply_na
 .endc
 .end
 """
 
 
-def node_capacitance(pixel, plate, keeper, corner, extracted):
-    """Capacitance on the node of the selected pixel, from its admittance at 100 kHz."""
+def node_figures(pixel, plate, keeper, corner, extracted):
+    """Node capacitance (fF) and conductance (nS) of the selected pixel at 1 pA, and its AVDD current (nA)
+    with the row off.
+
+    The capacitance comes from the node's admittance at 100 kHz and the conductance from its real part at
+    1 Hz. The keeper's diode-connected reference has a supply of its own, because one reference serves a
+    whole array.
+    """
     folder = RUNS / plate_name(plate) / f"node-{keeper:g}n-{corner}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -188,24 +207,41 @@ def node_capacitance(pixel, plate, keeper, corner, extracted):
     (folder / "run.sp").write_text(title + "\n" + header(corner) + f".include {extracted}\n" + rest)
     (folder / ".spiceinit").write_text(SPICEINIT)
     spice = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(spice.stdout + spice.stderr)
+    found = {}
     for line in spice.stdout.splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1) == "node_ff":
-            return float(match.group(2))
-    raise SystemExit(f"{folder}: no node capacitance ({spice.stderr.strip()[-200:]})")
+        if match and match.group(1) in ("node_ff", "node_ns", "supply_na"):
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    if spice.returncode or set(found) != {"node_ff", "node_ns", "supply_na"}:
+        raise SystemExit(f"{folder}: no node figures ({spice.stderr.strip()[-200:]})")
+    return found
+
+
+def cost(point):
+    """Static power per pixel (uW) and node time constant at 1 pA (ms), worst over the corners."""
+    power_uw = max(SUPPLY_V * found["supply_na"] * 1e-3 for found in point.values())
+    tau_ms = max(found["node_ff"] / found["node_ns"] * 1e-3 for found in point.values())
+    return power_uw, tau_ms
 
 
 def dim_error(figures):
     """The 1 pA case furthest from its selected operating point 2 us after selection, signed."""
-    return max((figures[f"out_2us_1p_after_{previous}_mv"] for previous in ("1p", "10n")), key=abs)
+    cases = [figures[f"out_2us_{case_name(measured, previous)}_mv"] for measured, previous in CASES
+             if measured == "1p"]
+    return max(cases, key=abs)
 
 
 def summarise(results, corners):
-    """Worst figures of each grid point over the corners, the points that hold the margins, and the choice.
+    """Worst figures of each grid point over the corners, the points that hold the margins, and the
+    points eligible for the choice.
 
-    A point with a failed run or a missing corner holds nothing. A keeper current counts for the
-    choice only with both its neighbours in the grid holding the margins too, so that the choice
-    does not sit on the edge of the window where the 1 pA figure turns over.
+    A point with a failed run or a missing corner holds nothing. A keeper current is eligible only with
+    both its neighbours in the grid holding the margins too, so that the choice does not sit on the edge
+    of the window where the 1 pA figure turns over.
     """
     seen = {}
     worst = {}
@@ -229,16 +265,30 @@ def summarise(results, corners):
     passing = {point for point, figures in worst.items()
                if figures is not None and figures[0] <= SETTLE_MARGIN_NS and abs(figures[1]) <= BAND_MARGIN_MV}
     keepers = sorted({keeper for _, keeper in worst})
-    centred = []
+    eligible = set()
     for plate, keeper in passing:
         index = keepers.index(keeper)
         if 0 < index < len(keepers) - 1 and {(plate, keepers[index - 1]), (plate, keepers[index + 1])} <= passing:
-            centred.append((plate[0] * plate[1], keeper, plate))
-    choice = None
-    if centred:
-        _, keeper, plate = min(centred)
-        choice = (plate, keeper)
-    return worst, passing, choice
+            eligible.add((plate, keeper))
+    return worst, passing, eligible
+
+
+def choose(eligible, costs):
+    """The eligible point with the least product of static power and node time constant at 1 pA.
+
+    Ties go to the smaller plate, then to the smaller keeper current. A point without both figures is
+    never chosen.
+    """
+    ranked = []
+    for plate, keeper in eligible:
+        if (plate, keeper) not in costs:
+            raise KeyError(f"no power and time constant for {plate_name(plate)} at {keeper:g} nA")
+        power_uw, tau_ms = costs[plate, keeper]
+        ranked.append((power_uw * tau_ms, plate[0] * plate[1], keeper, plate))
+    if not ranked:
+        return None
+    _, _, keeper, plate = min(ranked)
+    return plate, keeper
 
 
 def main():
@@ -263,8 +313,10 @@ def main():
         for plate in plates:
             for corner in args.corners:
                 for keeper in keepers:
-                    value = node_capacitance(pixel, plate, keeper, corner, extracted[plate])
-                    print(f"{plate_name(plate)} keeper {keeper:g} nA {corner}: node {value:.1f} fF", flush=True)
+                    found = node_figures(pixel, plate, keeper, corner, extracted[plate])
+                    print(f"{plate_name(plate)} keeper {keeper:g} nA {corner}: node {found['node_ff']:.1f} fF, "
+                          f"{found['node_ns'] * 1e3:.2f} pS, tau {found['node_ff'] / found['node_ns'] * 1e-3:.2f} ms, "
+                          f"AVDD {found['supply_na']:.1f} nA with the row off", flush=True)
         return
 
     jobs = [(plate, keeper, corner) for plate in plates for keeper in keepers for corner in args.corners]
@@ -281,21 +333,44 @@ def main():
         lines.append(f"| {size} | {keeper:g} | {corner} | {figures['settle_ns']:.0f} | {dim_error(figures):+.2f} "
                      f"| {figures['kick_mv']:+.2f} | {figures['out_low_v']:.3f} | {figures['out_high_v']:.3f} |")
 
-    worst, passing, choice = summarise(results, args.corners)
+    worst, passing, eligible = summarise(results, args.corners)
+
+    # power and time constant of every point that holds the margins
+    node_jobs = [(plate, keeper, corner) for plate, keeper in sorted(passing) for corner in args.corners]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        found = list(pool.map(lambda job: (job, node_figures(pixel, *job, extracted[job[0]])), node_jobs))
+    per_point = {}
+    for (plate, keeper, corner), figures in found:
+        per_point.setdefault((plate, keeper), {})[corner] = figures
+    costs = {point: cost(corners) for point, corners in per_point.items()}
+    choice = choose(eligible, costs)
+
     lines += ["", "| plate (um) | keeper (nA) | settle, worst (ns) | 1 pA at 2 us, worst (mV) | kick, worst (mV) "
-              "| out low, least (V) | out high, greatest (V) | holds the margins |", "|---|---|---|---|---|---|---|---|"]
+              "| out low, least (V) | out high, greatest (V) | holds the margins | power (uW) | tau at 1 pA (ms) "
+              "| power x tau (uW ms) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (plate, keeper), figures in sorted(worst.items(), key=lambda item: (item[0][0][0] * item[0][0][1], item[0][1])):
         size = f"{plate[0]:g} x {plate[1]:g}"
         if figures is None:
-            lines.append(f"| {size} | {keeper:g} | failed | | | | | no |")
+            lines.append(f"| {size} | {keeper:g} | failed | | | | | no | | | |")
             continue
         holds = "yes" if (plate, keeper) in passing else "no"
+        if (plate, keeper) in eligible:
+            holds = "yes, neighbours too"
+        spent = ""
+        if (plate, keeper) in costs:
+            power_uw, tau_ms = costs[plate, keeper]
+            spent = f" {power_uw:.3f} | {tau_ms:.2f} | {power_uw * tau_ms:.3f} "
+        else:
+            spent = " | | "
         lines.append(f"| {size} | {keeper:g} | {figures[0]:.0f} | {figures[1]:+.2f} | {figures[2]:+.2f} "
-                     f"| {figures[3]:.3f} | {figures[4]:.3f} | {holds} |")
+                     f"| {figures[3]:.3f} | {figures[4]:.3f} | {holds} |{spent}|")
     if choice:
         plate, keeper = choice
-        lines += ["", f"smallest plate that holds the margins at every corner, at a keeper current whose "
-                  f"neighbours hold them too: {plate[0]:g} x {plate[1]:g} um at {keeper:g} nA"]
+        power_uw, tau_ms = costs[choice]
+        lines += ["", f"least power x time constant among the points whose neighbours hold the margins too: "
+                  f"{plate[0]:g} x {plate[1]:g} um at {keeper:g} nA ({power_uw:.3f} uW, {tau_ms:.2f} ms)"]
+    else:
+        lines += ["", "no point holds the margins with both neighbours"]
     table = "\n".join(lines) + "\n"
     if args.plates is None and args.keepers is None and args.corners == list(CORNERS):
         (HERE / "table.md").write_text("<!-- generated by studies/keeper/run.py from design/pixel.toml -->\n\n"
