@@ -178,7 +178,7 @@ ac lin 1 100k 100k
 let node_ff = 1e15 * abs(imag(1 / v(node))) / (2 * pi * 100k)
 echo node_ff = $&node_ff
 ac lin 1 1 1
-let node_ns = 1e9 * real(1 / v(node))
+let node_ns = -1e9 * real(1 / v(node))
 echo node_ns = $&node_ns
 alter icolumn dc = 0
 alter vsel dc = 0
