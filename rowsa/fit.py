@@ -8,13 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
+from .constants import TEMP_C, UT
 from .design import DesignError, RowsaError, _get, _number
 from .render import number, render
 from .spice import RUNS, library, run
 
 CORNERS = ("tt", "ss", "ff")
-TEMP_C = 27.0
-UT = 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
 
 # NV's current at VGV during the ladder bench, and the gate window of the kappa fit around it
 BACKGROUND_A = 100e-12

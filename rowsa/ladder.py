@@ -8,7 +8,8 @@ import numpy as np
 
 from .benches import ladder_deck
 from .design import RowsaError
-from .fit import BACKGROUND_A, TEMP_C, UT
+from .constants import TEMP_C, UT
+from .fit import BACKGROUND_A
 from .grid import COLUMNS, LIT, ROWS, neighbour_ratios
 from .grid import solve as solve_grid
 from .netlist import pixel_netlist

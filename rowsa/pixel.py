@@ -5,8 +5,9 @@ import re
 from dataclasses import dataclass
 
 from .benches import SIZED_CORNER
+from .constants import UT
 from .design import RowsaError, load_pixel
-from .fit import BACKGROUND_A, UT, WINDOW_A
+from .fit import BACKGROUND_A, WINDOW_A
 from .ladder import RATIOS, bias_for, conductance_ratio, continuum, predictions, ratio_for
 from .render import write_atomic
 

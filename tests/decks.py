@@ -1,5 +1,6 @@
 """Pixel instances of a SPICE deck, read against the pixel's port order, and a lone pixel's deck."""
 
+from rowsa.constants import TEMP_C
 from rowsa.design import PIXEL_PORTS
 from rowsa.render import number
 from rowsa.spice import library
@@ -58,7 +59,7 @@ def lone_pixel(pixel, netlist, title, vkeep="0", extra=()):
     return [
         f"* {title}",
         f'.lib "{library(pixel.kit)}" tt',
-        ".temp 27",
+        f".temp {TEMP_C:g}",
         ".options gmin=1e-15",
         f'.include "{netlist}"',
         f"Vavdd avdd 0 {number(pixel.avdd)}",

@@ -10,6 +10,7 @@ import pytest
 import rowsa.fit
 from decks import lone_pixel
 from rowsa.cli import main
+from rowsa.constants import UT
 from rowsa.design import RowsaError, load_pixel
 from rowsa.fit import (DETECTOR_IE_A, DETECTOR_TOLERANCE, RESIDUAL_MAX, WINDOW_A, CornerFit, FitError, deck,
                        detector_gain, fit_gate, fit_source, fit_text, load_fit, read_sweep)
@@ -29,7 +30,6 @@ W_OVER_L = 0.5
 _spec = importlib.util.spec_from_file_location("make_sweeps", CASES / "make_sweeps.py")
 generator = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(generator)
-UT = generator.UT
 
 
 def test_committed_sweeps_are_current(tmp_path):

@@ -5,6 +5,7 @@ import pytest
 
 from decks import pixel_instances
 from rowsa.benches import BENCHES, render_bench
+from rowsa.constants import TEMP_C
 from rowsa.design import RowsaError, load_pixel
 from rowsa.fit import load_fit
 from rowsa.netlist import pixel_netlist
@@ -77,7 +78,7 @@ def test_schematic_at_one_nanoamp(tmp_path, pixel, fit):
     netlist = tmp_path / "pixel.spice"
     netlist.write_text(pixel_netlist(pixel))
     title, rest = render_bench("fpn", pixel, fit).split("\n", 1)
-    deck = f'{title}\n.lib "{library(pixel.kit)}" tt\n.temp 27\n.param vdd=3.3 iph=1n\n.include "{netlist}"\n{rest}'
+    deck = f'{title}\n.lib "{library(pixel.kit)}" tt\n.temp {TEMP_C:g}\n.param vdd=3.3 iph=1n\n.include "{netlist}"\n{rest}'
     values = run("fpn", deck, BENCHES["fpn"], runs=tmp_path)
 
     # the deselected op reads the emitter current from AVDD, so the light is 1 nA as fitted

@@ -8,6 +8,7 @@ import pytest
 from decks import cards
 from rowsa.array import Shape, array_netlist, array_ports
 from rowsa.benches import BENCHES, GRID_IMPULSE_SHARE, render_bench
+from rowsa.constants import TEMP_C
 from rowsa.design import RowsaError, load_pixel
 from rowsa.fit import load_fit
 from rowsa.grid import GridError, neighbour_ratios, solve
@@ -269,7 +270,7 @@ def schematic_run(pixel, fit, folder, name, share=GRID_IMPULSE_SHARE, probes=Fal
         rest = re.sub(r"^(alter esel\d gain = 0)$", lambda match: "".join(
             f"let rise = 1e6 * (v(xarray.n{r}_{c}) - {{$background}}.node{r}_{c})\necho node {r} {c} $&rise\n"
             for r, c in places) + match[1], rest, flags=re.MULTILINE)
-    deck = f'{title}\n.lib "{library(pixel.kit)}" tt\n.temp 27\n.param vdd=3.3\n.include "{cells}"\n{rest}'
+    deck = f'{title}\n.lib "{library(pixel.kit)}" tt\n.temp {TEMP_C:g}\n.param vdd=3.3\n.include "{cells}"\n{rest}'
     values = run(name, deck, BENCHES["grid"], runs=folder)
     return values, (folder / name / "stdout.log").read_text()
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from rowsa.design import load_pixel
-from rowsa.fit import UT
+from rowsa.constants import UT
 from rowsa.netlist import pixel_netlist
 
 ROOT = Path(__file__).resolve().parents[1]

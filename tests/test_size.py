@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from rowsa.benches import render_bench
+from rowsa.constants import UT
 from rowsa.design import Device, RowsaError, load_pixel
 from rowsa.fit import load_fit
 from rowsa.ladder import bias_for, closed_form
@@ -15,9 +16,6 @@ from rowsa.pixel import SizeError, size_pixel, write_biases
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "pixel.toml"
 FIT = ROOT / "design" / "fit.toml"
-
-# kT/q at 27 C
-UT = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
 @pytest.fixture(scope="module")

@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from rowsa.benches import render_bench
+from rowsa.constants import UT
 from rowsa.design import load_pixel
-from rowsa.fit import UT, load_fit
+from rowsa.fit import load_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -16,6 +16,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rowsa.benches import render_bench  # noqa: E402
+from rowsa.constants import TEMP_C  # noqa: E402
 from rowsa.design import Capacitor, load_pixel, pdk_root  # noqa: E402
 from rowsa.layout.pixel import pixel_tcl  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
@@ -83,7 +84,7 @@ def header(corner):
               (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
                ("mismatch_factor", 1))]
     lines += [f".include {kit / path}" for path in includes]
-    lines += [".option seed=1 gmin=1e-15", ".temp 27", ".param vdd=3.3"]
+    lines += [".option seed=1 gmin=1e-15", f".temp {TEMP_C:g}", ".param vdd=3.3"]
     lines += [f".param {name}={value}" for name, value in PARAMETERS.items()]
     return "\n".join(lines) + "\n"
 

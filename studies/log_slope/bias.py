@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 from rowsa import fit as fitting  # noqa: E402
 from rowsa import settle  # noqa: E402
 from rowsa.benches import BENCHES, render_bench  # noqa: E402
+from rowsa.constants import TEMP_C, UT  # noqa: E402
 from rowsa.design import RowsaError, load_pixel  # noqa: E402
 from rowsa.layout.pixel import geometry  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
@@ -36,7 +37,6 @@ PYTHON = ROOT / ".venv" / "bin" / "python"
 
 CORNERS = ("tt", "ss", "ff")
 NETLISTS = ("schematic", "extracted")
-TEMP_C = 27
 
 # four helpers share the machine's eight cores
 MOST_JOBS = 2
@@ -120,7 +120,7 @@ def head(pixel, corner, netlist, parameters):
     values = "".join(f" {name}={value}" for name, value in parameters.items())
     return [
         f'.lib "{library(pixel.kit)}" {corner}',
-        f".temp {TEMP_C}",
+        f".temp {TEMP_C:g}",
         f".param vdd={pixel.avdd:g}{values}",
         f'.include "{netlist}"',
     ]
@@ -536,7 +536,7 @@ def detail_table(variants, vgvs):
             total = op["gm"] + op["gmbs"] + op["gds"]
             decade = f"{measured[index]:.2f}" if index < len(DECADES) else ""
             rows.append([f"{vgv:.1f}", current + "A", f"{op['vgs'] - op['vth']:+.3f}", f"{op['vgsteff'] * 1e3:.4f}",
-                         f"{op['id'] / (op['gm'] * fitting.UT):.3f}", f"{op['gmbs'] / op['gm']:.3f}",
+                         f"{op['id'] / (op['gm'] * UT):.3f}", f"{op['gmbs'] / op['gm']:.3f}",
                          f"{math.log(10) * op['id'] / total * 1e3:.2f}", decade,
                          f"{1e3 * op['gds'] / total:.3f}"])
     return table(headers, rows)

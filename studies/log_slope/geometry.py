@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT))
 
 from rowsa import settle  # noqa: E402
 from rowsa.benches import BENCHES, SIZED_CORNER, render_bench  # noqa: E402
+from rowsa.constants import CHARGE, TEMP_C, UT, kelvin  # noqa: E402
 from rowsa.design import Device, RowsaError, load_pixel  # noqa: E402
-from rowsa.fit import TEMP_C, UT, fit_corner, fit_text, load_fit  # noqa: E402
+from rowsa.fit import fit_corner, fit_text, load_fit  # noqa: E402
 from rowsa.ladder import RATIOS, ladder_cases, transistor_ladder  # noqa: E402
 from rowsa.layout.pixel import RULES, Pixel, geometry  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
@@ -155,14 +156,13 @@ def effective(bin_values, w_um, l_um):
 
 # BSIM4.5 subthreshold arithmetic
 
-CHARGE = 1.602176634e-19
 EPS0 = 8.85418e-12
 EPS_SI = 1.03594e-10
 KBOQ = 8.617087e-5
 
 
 def surface_potential(bin_values):
-    tnom = bin_values["tnom"] + 273.15
+    tnom = kelvin(bin_values["tnom"])
     vtm0 = KBOQ * tnom
     gap = 1.16 - 7.02e-4 * tnom * tnom / (tnom + 1108.0)
     intrinsic = 1.45e10 * (tnom / 300.15) * math.sqrt(tnom / 300.15) * math.exp(21.5565981 - gap / (2 * vtm0))

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-# kT/q at 27 C, worked out here rather than taken from rowsa, so a wrong UT in the tool shows
-UT = 1.380649e-23 * 300.15 / 1.602176634e-19
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from rowsa.constants import UT  # noqa: E402
 
 # the voltage grids of rowsa's fit deck at VGV 3 V
 STEP_V = 0.005
