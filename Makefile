@@ -31,6 +31,7 @@ committed: install
 
 # netlists and decks alone, which is what a fault in design/pixel.toml rebuilds
 netlists: install
+	mkdir -p build/layout
 	$(ROWSA) netlist pixel -o cells/pixel.spice
 	$(ROWSA) bench logslope -o benches/logslope.sp
 	$(ROWSA) bench ladder -o benches/ladder.sp
@@ -41,7 +42,7 @@ netlists: install
 
 # fresh copies for the rebuilt check
 fresh: install
-	mkdir -p build/fresh
+	mkdir -p build/fresh build/layout
 	$(ROWSA) fit --corners tt ss ff -o build/fresh/fit.toml
 	$(ROWSA) netlist pixel -o build/fresh/pixel.spice
 	$(ROWSA) bench logslope -o build/fresh/logslope.sp
@@ -53,7 +54,7 @@ fresh: install
 
 # the pixel, then the array that places it, then both LEFs for the rebuilt check
 layout: install
-	mkdir -p build/layout
+	mkdir -p build/layout build/fresh
 	rm -f build/mag/{pixel,$(ARRAY)}.mag build/gds/{pixel,$(ARRAY)}.gds build/lef/{pixel,$(ARRAY)}.lef
 	$(ROWSA) layout pixel | $(MAGIC) > build/layout/pixel.magic.log 2>&1
 	test -s build/mag/pixel.mag && test -s build/gds/pixel.gds

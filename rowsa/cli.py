@@ -1,35 +1,37 @@
 """The rowsa command."""
 
 import argparse
+import re
 import sys
-from pathlib import Path
 
 from .design import RowsaError, load_pixel
-from .render import write_atomic
+from .render import check_output, write_outputs
 
 CELLS = ("pixel",)
 
 
-def _emit(text, output):
-    if output == "-":
-        sys.stdout.write(text)
-    else:
-        write_atomic(output, text)
-        print(f"wrote {output}", file=sys.stderr)
+def _emit(*outputs):
+    """Write each (text, path), - for standard output; no file is written unless every one can be."""
+    write_outputs([(path, text) for text, path in outputs if path != "-"])
+    for text, path in outputs:
+        if path == "-":
+            sys.stdout.write(text)
+        else:
+            print(f"wrote {path}", file=sys.stderr)
 
 
 def netlist(args):
     from .netlist import pixel_netlist
 
     pixel = load_pixel(args.design)
-    _emit(pixel_netlist(pixel), args.output or f"cells/{args.cell}.spice")
+    _emit((pixel_netlist(pixel), args.output or f"cells/{args.cell}.spice"))
 
 
 def layout(args):
     from .layout.pixel import pixel_tcl
 
     pixel = load_pixel(args.design)
-    _emit(pixel_tcl(pixel, build=args.build), args.output or "-")
+    _emit((pixel_tcl(pixel, build=args.build), args.output or "-"))
 
 
 def array(args):
@@ -40,15 +42,31 @@ def array(args):
     pixel = load_pixel(args.design)
     netlist = array_netlist(shape)
     tcl = array_tcl(pixel, shape, build=args.build)
-    _emit(netlist, args.output or f"cells/{shape.name}.spice")
-    _emit(tcl, args.tcl or f"{args.build}/layout/{shape.name}.tcl")
+    _emit((netlist, args.output or f"cells/{shape.name}.spice"),
+          (tcl, args.tcl or f"{args.build}/layout/{shape.name}.tcl"))
+
+
+def drawn_cell(name):
+    """Refuse a cell that no rowsa command draws, so its LEF can't be asked for."""
+    from .array import parse_shape
+
+    array = re.fullmatch(r"pixel_array(\d+x\d+)", name)
+    try:
+        known = name in CELLS or (array and parse_shape(array.group(1)).name == name)
+    except RowsaError:
+        known = False
+    if not known:
+        raise RowsaError(f"cell {name!r} is not drawn by rowsa (known: pixel, and pixel_arrayRxC "
+                         f"from 1x1 to 16x16)")
 
 
 def lef(args):
     from .layout.lef import lef_tcl
 
+    for cell in args.cells:
+        drawn_cell(cell)
     pixel = load_pixel(args.design)
-    _emit(lef_tcl(args.cells, args.to, build=args.build, kit=pixel.kit), "-")
+    _emit((lef_tcl(args.cells, args.to, build=args.build, kit=pixel.kit), "-"))
 
 
 def bench(args):
@@ -62,26 +80,34 @@ def bench(args):
         from .fit import load_fit
 
         fit = load_fit(args.fit, pixel)
-    _emit(render_bench(args.name, pixel, fit), args.output or f"benches/{args.name}.sp")
+    _emit((render_bench(args.name, pixel, fit), args.output or f"benches/{args.name}.sp"))
 
 
 def fit(args):
     from .fit import fit as fit_corners, fit_text
 
     pixel = load_pixel(args.design)
+    output = args.output or "design/fit.toml"
+    if output != "-":
+        check_output(output)
     corners = fit_corners(pixel, tuple(dict.fromkeys(args.corners)))
     command = "rowsa fit --corners " + " ".join(corners)
-    _emit(fit_text(pixel, corners, command), args.output or "design/fit.toml")
+    _emit((fit_text(pixel, corners, command), output))
 
 
 def size(args):
     from .fit import load_fit
     from .pixel import size_pixel, table, write_biases
 
+    # the design file holds the biases of the two specified ratios, and none for another space constant
+    if args.write and args.lambda_nodes is not None:
+        raise RowsaError("--write stores VGV and the VGH values for Gh = Gv and Gh = 0.1 Gv, which do not "
+                         "depend on --lambda-nodes, so the two can't be given together")
+    space_constant = 1.0 if args.lambda_nodes is None else args.lambda_nodes
     pixel = load_pixel(args.design)
     fit = load_fit(args.fit, pixel)
-    sizing, shape, stored = size_pixel(pixel, fit, args.lambda_nodes, args.pitch_um)
-    sys.stdout.write(table(pixel, fit, args.lambda_nodes, sizing, shape, stored))
+    sizing, shape, stored = size_pixel(pixel, fit, space_constant, args.pitch_um)
+    sys.stdout.write(table(pixel, fit, space_constant, sizing, shape, stored))
     if args.write:
         write_biases(args.design, stored)
         print(f"wrote {args.design}", file=sys.stderr)
@@ -107,8 +133,15 @@ def fill(args):
     sys.stdout.write(report(fill_figures(args.gds, args.cell, args.netlist)))
 
 
+class Parser(argparse.ArgumentParser):
+    """Usage faults on one line, as every other refusal."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (see {self.prog} --help)\n")
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="rowsa", description="Sizes, draws and benches the retina pixel.")
+    top = Parser(prog="rowsa", description="Sizes, draws and benches the retina pixel.")
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("netlist", help="schematic netlist of a cell")
@@ -150,7 +183,8 @@ def parser():
 
     command = commands.add_parser("size", help="biases, sizes and predicted figures from the fit")
     command.add_argument("cell", choices=CELLS)
-    command.add_argument("--lambda-nodes", type=float, default=1.0, help="space constant to bias for, in nodes")
+    command.add_argument("--lambda-nodes", type=float, help="space constant to bias for, in nodes (default 1, "
+                                                             "not with --write)")
     command.add_argument("--pitch-um", type=float, default=20.0)
     command.add_argument("--design", default="design/pixel.toml")
     command.add_argument("--fit", default="design/fit.toml")

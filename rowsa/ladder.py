@@ -24,6 +24,11 @@ IMPULSE_A = 1e-9
 # the numpy solve must meet the closed form this closely at the centre of the ladder
 AGREEMENT = 0.005
 
+# Ladder lengths of rowsa ladder. Six nodes are the fewest that give two neighbour ratios either side of the
+# centre. 64 nodes, four times the widest array, still meet the closed form at Gh/Gv 100, and one corner
+# runs in under 10 s.
+NODES = (6, 64)
+
 
 class LadderError(RowsaError):
     pass
@@ -157,7 +162,11 @@ def _case_name(ratio, index):
 
 
 def ladder_cases(pixel, fit, ratios, sized_corner):
-    """One case a ratio, at the stored VGH for the specification's ratios and from the fit otherwise."""
+    """One case a ratio, at the stored VGH for the specification's ratios and from the fit otherwise.
+
+    A ratio biased from the fit must stay inside the fit's window and keep VGH on the supply."""
+    from .pixel import check_gate_bias
+
     stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
     cases = []
     for index, ratio in enumerate(ratios):
@@ -166,7 +175,10 @@ def ladder_cases(pixel, fit, ratios, sized_corner):
         if name in stored:
             vgh, source = stored[name], "stored"
         else:
-            vgh, source = pixel.vgv + bias_for(pixel, fit.corner(sized_corner), ratio), f"fit at {sized_corner}"
+            corner = fit.corner(sized_corner)
+            delta = bias_for(pixel, corner, ratio)
+            check_gate_bias(pixel, corner, delta, f"--ratio {ratio:g}")
+            vgh, source = pixel.vgv + delta, f"fit at {sized_corner}"
         cases.append({"name": name, "label": f"Gh/Gv = {ratio:g}", "ratio": ratio, "vgh": round(vgh, 4),
                       "source": source})
     return cases
@@ -201,6 +213,11 @@ def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
 def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None):
     """The four ways side by side, and whether every numpy solve meets its closed form."""
     _check_nodes(nodes)
+    if nodes > NODES[1]:
+        raise LadderError(f"a ladder of {nodes} nodes is longer than rowsa ladder runs (--nodes {NODES[0]} to "
+                          f"{NODES[1]})")
+    if netlist is not None and not Path(netlist).is_file():
+        raise LadderError(f"{netlist}: no such netlist")
     cases = ladder_cases(pixel, fit, ratios, sized_corner)
     fits = {corner: fit.corner(corner) for corner in corners}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
@@ -212,7 +229,9 @@ def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None,
     lines = [
         f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, {source}, fit {fit.path}",
         "",
-        "| Gh/Gv | corner | VGH (V) | Gh/Gv from the fit | closed form | sqrt(Gh/Gv) | numpy | ngspice |",
+        "| Gh/Gv asked (S/S) | corner | VGH (V) | Gh/Gv at VGH, predicted (S/S) "
+        "| lambda/L closed form, predicted (nodes) | lambda/L sqrt(Gh/Gv), predicted (nodes) "
+        "| lambda/L NumPy solve, predicted (nodes) | lambda/L transistor ladder in ngspice, measured (nodes) |",
         "|---|---|---|---|---|---|---|---|",
     ]
     misses = []

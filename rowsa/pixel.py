@@ -8,7 +8,8 @@ from .benches import SIZED_CORNER
 from .constants import UT
 from .design import RowsaError, load_pixel
 from .fit import BACKGROUND_A, WINDOW_A
-from .ladder import RATIOS, bias_for, conductance_ratio, continuum, predictions, ratio_for
+from .ladder import NODES, RATIOS, bias_for, conductance_ratio, continuum, predictions, ratio_for
+from .layout.canvas import LayoutError
 from .render import write_atomic
 
 # the top of the log slope rows, and the weak-inversion bound NV must keep there at ss
@@ -20,6 +21,14 @@ WEAK_CORNER = "ss"
 ASSIGNMENT_SLOPE_MV = 75.0
 
 DECADE_NAMES = ("1 to 10 pA", "10 to 100 pA", "100 pA to 1 nA", "1 to 10 nA")
+
+# A space constant longer than the longest ladder can't be measured by rowsa ladder, and one of a tenth of
+# a node asks for a Gh/Gv of 5e-5, far under anything the fit can bias for.
+LAMBDA_NODES = (0.1, float(NODES[1]))
+
+# The layout keeps four emitter columns and only pads a wider cell, so past twice the specified 20 um
+# the pitch only lowers the fill.
+PITCH_MAX_UM = 40.0
 
 
 class SizeError(RowsaError):
@@ -39,7 +48,7 @@ class CornerSizing:
     slope_mv: tuple
 
 
-def _gate_factor_in_window(pixel, corner, delta_v, what):
+def check_gate_bias(pixel, corner, delta_v, what):
     """The fitted law is used only across the decade either side of the background it was fitted at."""
     factor = math.exp(corner.kappa * delta_v / UT)
     low, high = WINDOW_A[0] / BACKGROUND_A, WINDOW_A[1] / BACKGROUND_A
@@ -55,11 +64,11 @@ def _gate_factor_in_window(pixel, corner, delta_v, what):
 def size_corner(pixel, corner, space_constant):
     requested = ratio_for(space_constant)
     requested_v = bias_for(pixel, corner, requested)
-    _gate_factor_in_window(pixel, corner, requested_v, f"lambda/L {space_constant:g}")
+    check_gate_bias(pixel, corner, requested_v, f"lambda/L {space_constant:g}")
     ratio_v = {}
     for name, ratio in RATIOS.items():
         ratio_v[name] = bias_for(pixel, corner, ratio)
-        _gate_factor_in_window(pixel, corner, ratio_v[name], f"Gh/Gv {ratio:g}")
+        check_gate_bias(pixel, corner, ratio_v[name], f"Gh/Gv {ratio:g}")
 
     stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
     stored_ratio = {name: conductance_ratio(pixel, corner, vgh) for name, vgh in stored.items()}
@@ -73,9 +82,33 @@ def size_corner(pixel, corner, space_constant):
                         stored_lambda, stored_ratio, top_share, least, corner.slope_mv)
 
 
-def size_pixel(pixel, fit, space_constant, pitch_um, corners=None):
+def check_options(space_constant, pitch_um):
+    low, high = LAMBDA_NODES
+    if not low <= space_constant <= high:
+        raise SizeError(f"--lambda-nodes {space_constant:g} is outside {low:g} to {high:g} nodes")
+    if not 0 < pitch_um <= PITCH_MAX_UM:
+        raise SizeError(f"--pitch-um {pitch_um:g} must be more than 0 and at most {PITCH_MAX_UM:g} um")
+
+
+def cell_at(pixel, pitch_um):
+    """The drawing at a pitch, which must hold the cell the layout writer draws for the design."""
     from .layout.pixel import geometry
 
+    # at its own pitch a fault is the design file's, and it is reported as such
+    geometry(pixel)
+    try:
+        shape = geometry(pixel, pitch_um)
+    except LayoutError as error:
+        reason = str(error).removeprefix(f"{pixel.path}: ")
+        raise SizeError(f"--pitch-um {pitch_um:g}: the cell can't be drawn at this pitch ({reason})") from None
+    if shape.width_um > pitch_um + 1e-9 or shape.height_um > pitch_um + 1e-9:
+        raise SizeError(f"--pitch-um {pitch_um:g}: the devices need a {shape.width_um:g} x {shape.height_um:g} "
+                        f"um cell, over the {pitch_um:g} um pitch")
+    return shape
+
+
+def size_pixel(pixel, fit, space_constant, pitch_um, corners=None):
+    check_options(space_constant, pitch_um)
     corners = corners or tuple(fit.corners)
     sizing = {name: size_corner(pixel, fit.corner(name), space_constant) for name in corners}
 
@@ -86,10 +119,7 @@ def size_pixel(pixel, fit, space_constant, pitch_um, corners=None):
                         f"specific current at {WEAK_CORNER}, above the weak-inversion limit of {WEAK_FRACTION} "
                         f"(W/L must be at least {weak.least_nv_w_over_l:.3g})")
 
-    shape = geometry(pixel, pitch_um)
-    if shape.width_um > pitch_um + 1e-9 or shape.height_um > pitch_um + 1e-9:
-        raise SizeError(f"the devices need a {shape.width_um:g} x {shape.height_um:g} um cell, "
-                        f"over the {pitch_um:g} um pitch")
+    shape = cell_at(pixel, pitch_um)
 
     sized = fit.corner(SIZED_CORNER)
     stored = {
@@ -115,20 +145,24 @@ def table(pixel, fit, space_constant, sizing, shape, stored):
         "",
         row("", corners),
         "|---|" + "---|" * len(corners),
-        row("kappa", each(lambda s: f"{s.kappa:.4f}")),
-        row(f"VGH - VGV for lambda/L {space_constant:g} (mV)", each(lambda s: f"{s.requested_mv:.1f}")),
-        row("VGH - VGV at Gh = Gv (mV)", each(lambda s: f"{s.ratio_mv['r1']:.1f}")),
-        row("VGH - VGV at Gh = 0.1 Gv (mV)", each(lambda s: f"{s.ratio_mv['r0p1']:.1f}")),
-        row("lambda/L at the stored VGH for Gh = Gv", each(lambda s: f"{s.stored_lambda['r1']:.4f}")),
-        row("lambda/L at the stored VGH for Gh = 0.1 Gv", each(lambda s: f"{s.stored_lambda['r0p1']:.4f}")),
-        row("sqrt(Gh/Gv) at the same biases (assignment)",
+        row("kappa, fitted", each(lambda s: f"{s.kappa:.4f}")),
+        row(f"VGH - VGV for lambda/L {space_constant:g}, predicted (mV)", each(lambda s: f"{s.requested_mv:.1f}")),
+        row("VGH - VGV at Gh = Gv, predicted (mV)", each(lambda s: f"{s.ratio_mv['r1']:.1f}")),
+        row("VGH - VGV at Gh = 0.1 Gv, predicted (mV)", each(lambda s: f"{s.ratio_mv['r0p1']:.1f}")),
+        row("lambda/L at the stored VGH for Gh = Gv, predicted (nodes)",
+            each(lambda s: f"{s.stored_lambda['r1']:.4f}")),
+        row("lambda/L at the stored VGH for Gh = 0.1 Gv, predicted (nodes)",
+            each(lambda s: f"{s.stored_lambda['r0p1']:.4f}")),
+        row("sqrt(Gh/Gv) at the same biases, predicted by the assignment (nodes)",
             each(lambda s: f"{continuum(s.stored_ratio['r1']):.4f}, {continuum(s.stored_ratio['r0p1']):.4f}")),
-        row(f"NV at {TOP_CURRENT_A:.0e} A, share of the specific current", each(lambda s: f"{s.top_share:.4f}")),
-        row("least NV W/L for a share of 0.1", each(lambda s: f"{s.least_nv_w_over_l:.3f}")),
+        row(f"NV at {TOP_CURRENT_A:.0e} A, share of the specific current, predicted (A/A)",
+            each(lambda s: f"{s.top_share:.4f}")),
+        row("least NV W/L for a share of 0.1, predicted (um/um)", each(lambda s: f"{s.least_nv_w_over_l:.3f}")),
     ]
     for index, name in enumerate(DECADE_NAMES):
-        lines.append(row(f"log slope {name} (mV/decade)", each(lambda s: f"{s.slope_mv[index]:.1f}")))
-    lines.append(row("log slope, assignment (4 decades in 300 mV)", [f"{ASSIGNMENT_SLOPE_MV:.1f}"] * len(corners)))
+        lines.append(row(f"log slope {name}, predicted (mV/decade)", each(lambda s: f"{s.slope_mv[index]:.1f}")))
+    lines.append(row("log slope, assignment (4 decades in 300 mV) (mV/decade)",
+                     [f"{ASSIGNMENT_SLOPE_MV:.1f}"] * len(corners)))
 
     sizes = ", ".join(f"{name.upper()} {pixel.device(name).w:g}/{pixel.device(name).l:g}"
                       for name in ("nv", "nh1", "nh2", "nsf", "nsel"))
@@ -136,7 +170,7 @@ def table(pixel, fit, space_constant, sizing, shape, stored):
         "",
         f"devices (W/L um): {sizes}",
         f"cell: {shape.width_um:g} x {shape.height_um:g} um, {shape.emitters} emitters, "
-        f"{shape.exposed_um2:.2f} of {shape.emitter_um2:.2f} um2 exposed, fill {shape.fill_pct:.2f}%",
+        f"{shape.exposed_um2:.2f} of {shape.emitter_um2:.2f} um2 exposed, predicted fill {shape.fill_pct:.2f}%",
         f"stored biases (sized at {SIZED_CORNER}): VGV {stored['vgv']:.4f} V, VGH {stored['vgh_r1']:.4f} V "
         f"at Gh = Gv, {stored['vgh_r0p1']:.4f} V at Gh = 0.1 Gv",
     ]

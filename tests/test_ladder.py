@@ -170,6 +170,17 @@ def test_ladder_command_table(monkeypatch, capsys):
     assert "stored" in rows[0] and "stored" in rows[1]
 
 
+def test_ladder_table_units_and_predictions(monkeypatch, capsys):
+    monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(1.05))
+    assert main(["ladder"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    header = [cell.strip() for cell in lines[lines.index("|---|---|---|---|---|---|---|---|") - 1].split("|")[1:-1]]
+    assert header == ["Gh/Gv asked (S/S)", "corner", "VGH (V)", "Gh/Gv at VGH, predicted (S/S)",
+                      "lambda/L closed form, predicted (nodes)", "lambda/L sqrt(Gh/Gv), predicted (nodes)",
+                      "lambda/L NumPy solve, predicted (nodes)",
+                      "lambda/L transistor ladder in ngspice, measured (nodes)"]
+
+
 def test_ladder_command_fails_where_numpy_misses(monkeypatch, capsys):
     monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(3.0))
     assert main(["ladder", "--ratio", "9"]) == 2

@@ -4,6 +4,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -38,3 +40,16 @@ def test_every_committed_file_is_rebuilt_and_compared():
     for path in committed:
         assert pairs.get(path) == f"build/fresh/{Path(path).name}"
         assert pairs[path] in fresh
+
+
+@pytest.mark.parametrize("target", ["netlists", "fresh", "layout", "committed"])
+def test_build_folders_are_made_before_rowsa_writes_into_them(target):
+    # rowsa refuses an output whose folder is missing, so each target makes its own folders under build/
+    made = set()
+    for line in dry_run(target):
+        words = line.split()
+        if words[:2] == ["mkdir", "-p"]:
+            made.update(words[2:])
+        for match in re.finditer(r"(?:-o|--tcl) (\S+)", line):
+            folder = str(Path(match.group(1)).parent)
+            assert folder in made or not folder.startswith("build"), f"{target}: {line}"

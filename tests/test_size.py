@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from rowsa.benches import render_bench
+from rowsa.cli import main
 from rowsa.constants import UT
 from rowsa.design import Device, RowsaError, load_pixel
 from rowsa.fit import load_fit
@@ -100,6 +101,21 @@ def test_weak_inversion_at_ss(pixel, fit):
 
     sizing = size_pixel(pixel, with_ss_specific(fit, 101e-9), 1.0, 20)[0]
     assert sizing["ss"].top_share == pytest.approx(10e-9 / 101e-9)
+
+
+# the printed table
+
+def test_table_labels_its_predictions(capsys):
+    assert main(["size", "pixel", "--design", str(DESIGN), "--fit", str(FIT)]) == 0
+    out = capsys.readouterr().out
+    rows = [line.split("|")[1].strip() for line in out.splitlines() if line.startswith("| ") and "---" not in line]
+    assert rows[0] == ""
+    figures = rows[1:]
+    assert all(re.search(r"\([^()]+\)$", label) for label in figures[1:]), figures
+    # kappa is fitted, the assignment's slope is a given, and every other figure is a prediction
+    assert [label for label in figures if "predicted" not in label] == [
+        "kappa, fitted", "log slope, assignment (4 decades in 300 mV) (mV/decade)"]
+    assert "predicted fill 22.66%" in out
 
 
 # writing the biases
