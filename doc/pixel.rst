@@ -350,6 +350,9 @@ closed form differ by more than 0.5% at the centre, which happens on 16
 nodes above Gh/Gv = 4.99 (lambda/L = 2.25), where the decay still reaches the
 ends. At tt it takes 5.3 s of wall time on this machine (two runs under
 ``/usr/bin/time``), most of it spent loading the kit's model library.
+Any ratio but 1 and 0.1 is biased from the tt fit, and the command refuses one
+that the fit can't reach, by the same gate factor rule as ``rowsa size pixel``,
+before it starts ngspice.
 
 The measured figures come from ``signoff run signoff/pixel.toml`` (run whole by
 ``make signoff`` on 2026-12-24, with this bench added), on the netlist

@@ -27,7 +27,9 @@ The committed fit, netlists and decks (`design/fit.toml`, `cells/`, `benches/`) 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic 8.3, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/pixel.toml` runs DRC, LVS, RC extraction and our benches on the extracted netlist at every locked corner, and plants the faults listed in the configuration. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the list of what is not met or not built yet.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic 8.3, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/pixel.toml` runs DRC, LVS, RC extraction and our benches on the extracted netlist at every locked corner, and plants the faults listed in the configuration. The plan's sign-off call (`rowsa signoff pixel --corners tt ss ff --mc 40` in "Rowsa architecture", under "The tool") is served by `signoff run signoff/pixel.toml`, because the corners and the 40 Monte Carlo samples are in the locked limits. rowsa has no `signoff` command and never wraps the sign-off.
+
+The last line of each `signoff run` decides, and only SIGNOFF PASS is signed off. `make` prints that line for each configuration before the grid figures. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of what is not met or not built yet, and `make` still exits 0. A newcomer should expect SIGNOFF OPEN as long as `signoff/pending` holds `pixel:` rows (at present the log slope upper limit, which is out of reach, and the array's SOUTH3 port). The checks that failed are listed above the verdict, and each must match one of those rows. SIGNOFF FAIL means that something outside the list failed, and `make` then exits non-zero.
 
 Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installed from PyPI, so none has a stand-in.
 
@@ -39,8 +41,8 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 |---|---|
 | `rowsa fit --corners tt ss ff` | sweeps one nfet at NV's size in ngspice at each corner and writes kappa, I0, the specific current and the source slope factor of each decade to `design/fit.toml`, with the base current and gain of the pixel's emitters at 1 pA, 1 nA and 10 nA |
 | `rowsa size pixel --lambda-nodes 1.0 --pitch-um 20` | prints VGH - VGV for that space constant and for Gh = Gv and Gh = 0.1 Gv, NV's share of its specific current at 10 nA, the predicted log slope of each decade, and the cell size and exposed emitter fill at that pitch, for each fitted corner |
-| `rowsa size pixel --write` | also stores VGV and the two VGH values in `design/pixel.toml` |
-| `rowsa ladder --nodes 16 --ratio 1 0.1` | the ladder four ways: closed form, the assignment's sqrt(Gh/Gv), a NumPy solve of the linear ladder and the transistor ladder in ngspice |
+| `rowsa size pixel --write` | also stores VGV and the two VGH values in `design/pixel.toml`. It refuses `--lambda-nodes`, because the stored VGH values are those of Gh = Gv and Gh = 0.1 Gv, which the benches read, and the design file has no key for another space constant |
+| `rowsa ladder --nodes 16 --ratio 1 0.1` | the ladder four ways: closed form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear ladder (all three predicted from the fit), and the transistor ladder measured in ngspice. Ratios 1 and 0.1 run at the stored VGH, and any other at the VGH the tt fit gives |
 | `rowsa netlist pixel` | renders `cells/pixel.spice` from its template |
 | `rowsa bench logslope` | renders `benches/logslope.sp` |
 | `rowsa bench ladder` | renders `benches/ladder.sp` with the tool's predictions from `design/fit.toml` |
@@ -52,9 +54,33 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa lef pixel pixel_array4x4 --to lef` | prints Magic Tcl that writes `lef/CELL.lef` for each cell with Magic's `lef write`, from the .mag in `build/mag` |
 | `rowsa fill build/gds/pixel.gds` | measures the fill factor on the GDS with a KLayout script run by the `klayout` binary and prints `fill_pct`, the emitter count, the drawn and exposed emitter area and the cell's area. `--cell NAME` picks the cell when the file has several top cells, and `--netlist FILE` also requires the cell's subcircuit in that netlist to hold one PNP for each emitter |
 
-Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder`, `bench fpn` and `bench grid` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. An output path that can't be written, a failed ngspice run, a sweep that leaves weak inversion, a space constant or pitch out of reach, and a NumPy solve that misses the closed form by more than 0.5% stop it the same way, with exit status 2. So does an array size that isn't ROWSxCOLUMNS from 1x1 to 16x16, such as `0x4` or `4by4`, and a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
+Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder`, `bench fpn` and `bench grid` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`.
+
+The inputs are checked before any simulation or write, against these bounds:
+
+| Input | Taken | Why |
+|---|---|---|
+| `size --lambda-nodes` | 0.1 to 64 nodes (default 1) | 64 nodes is the longest ladder that `rowsa ladder` can measure. A tenth of a node needs Gh/Gv of about 5e-5, far outside the fit |
+| `size --pitch-um` | more than 0 and at most 40 um (default 20) | The layout writer keeps four emitter columns and only pads a wider cell, so beyond twice the specified 20 um the pitch only lowers the fill. A pitch at which the layout writer can't draw the design's cell is refused as well (the committed design needs at least 19.37 um) |
+| `ladder --nodes` | 6 to 64 | Six nodes give two neighbour ratios on each side of the centre. At 64 nodes, four times the widest array, the NumPy solve still meets the closed form at Gh/Gv = 100. One corner took 8.5 s at tt on this machine (commit a662dfc) |
+| `ladder --ratio`, `size --lambda-nodes` | VGH - VGV must move NH's current per square by 0.1 to 10 times, with VGH from 0 to AVDD | The fit covers only the decade on each side of its 100 pA background. At equal W/L this allows Gh/Gv from 0.1 to 10 |
+| `array SIZE` | ROWSxCOLUMNS from 1x1 to 16x16 | The grid of the first release is at most 16 x 16 |
+| `lef CELL` | `pixel`, or `pixel_arrayRxC` from 1x1 to 16x16 | Only these cells are drawn by rowsa |
+
+A value outside its bounds stops the command with one line that names the option, and exit status 2. A usage fault (an unknown option, or `--nodes abc`) stops it the same way. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. A failed ngspice run, a sweep that leaves weak inversion and a NumPy solve that misses the closed form by more than 0.5% stop it the same way. So does a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
+
+Every output folder must exist already. rowsa refuses a path whose folder is missing instead of making it, and the Makefile makes the folders it needs under `build/`. A command with two outputs, such as `rowsa array`, checks that both can be written before it writes either. Files are written whole or not at all, with the mode that the umask gives (0644 under the usual 022). Note that Magic makes `build/mag`, `build/gds` and the `--to` folder of `rowsa lef` itself, when it runs the Tcl.
 
 The design flow is `rowsa fit`, then `rowsa size pixel --write`, then `make committed`, which rewrites `design/fit.toml`, the netlists and the decks. Benches read the stored biases and never work a bias out from the sizes, so a wider NH1 shows in the space constant instead of being biased away.
+
+Some calls in "Rowsa architecture" are not built yet, and each has its row in `signoff/pending`:
+
+| Call in the plan | State |
+|---|---|
+| `rowsa size senseamp --resolve-mv 10 --load-ff 50` | not written, because the sense amplifier is not designed yet |
+| `rowsa report pixel` | not written. The ladder bench prints its prediction beside `lambda_r1` and `lambda_r0p1` instead |
+| `make views` | writes the two LEFs only. The Verilog-A models of the pixel and of the grid, and the datasheet, are not written yet |
+| `signoff run signoff/senseamp.toml` | there is no `signoff/senseamp.toml` yet, only its locked limits |
 
 ## Layout
 
