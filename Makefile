@@ -51,21 +51,32 @@ fresh: install
 	$(ROWSA) bench grid -o build/fresh/grid.sp
 	$(ROWSA) array $(ARRAY_SIZE) -o build/fresh/$(ARRAY).spice --tcl $(ARRAY_TCL)
 
-# the pixel, then the array that places it, then both LEFs for the rebuilt check
+# Magic exits 0 after a CIF or GDS error, such as a contact with no room for its cut, which it leaves out of the
+# GDS; the check fails on any such line in a log, and on a missing or empty log
+MAGIC_LOG := PYTHONPATH=$(CURDIR) $(PY) -m rowsa.layout.magiclog
+
+# the pixel, then the array that places it, then both LEFs for the rebuilt check; where Magic fails, the check
+# still prints what its log holds
 layout: install
 	mkdir -p build/layout
 	rm -f build/mag/{pixel,$(ARRAY)}.mag build/gds/{pixel,$(ARRAY)}.gds build/lef/{pixel,$(ARRAY)}.lef
-	$(ROWSA) layout pixel | $(MAGIC) > build/layout/pixel.magic.log 2>&1
+	rm -f build/layout/{pixel,$(ARRAY),lef}.magic.log
+	$(ROWSA) layout pixel | $(MAGIC) > build/layout/pixel.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/pixel.magic.log; exit 1; }
+	$(MAGIC_LOG) build/layout/pixel.magic.log
 	test -s build/mag/pixel.mag && test -s build/gds/pixel.gds
 	$(ROWSA) array $(ARRAY_SIZE) -o build/fresh/$(ARRAY).spice --tcl $(ARRAY_TCL)
-	$(MAGIC) < $(ARRAY_TCL) > build/layout/$(ARRAY).magic.log 2>&1
+	$(MAGIC) < $(ARRAY_TCL) > build/layout/$(ARRAY).magic.log 2>&1 || { $(MAGIC_LOG) build/layout/$(ARRAY).magic.log; exit 1; }
+	$(MAGIC_LOG) build/layout/$(ARRAY).magic.log
 	test -s build/mag/$(ARRAY).mag && test -s build/gds/$(ARRAY).gds
-	$(ROWSA) lef pixel $(ARRAY) --to build/lef | $(MAGIC) > build/layout/lef.magic.log 2>&1
+	$(ROWSA) lef pixel $(ARRAY) --to build/lef | $(MAGIC) > build/layout/lef.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/lef.magic.log; exit 1; }
+	$(MAGIC_LOG) build/layout/lef.magic.log
 	test -s build/lef/pixel.lef && test -s build/lef/$(ARRAY).lef
 
 # the committed LEFs, after a change to the layout writers or design/
 views: layout
-	$(ROWSA) lef pixel $(ARRAY) --to lef | $(MAGIC) > build/layout/views.magic.log 2>&1
+	rm -f build/layout/views.magic.log
+	$(ROWSA) lef pixel $(ARRAY) --to lef | $(MAGIC) > build/layout/views.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/views.magic.log; exit 1; }
+	$(MAGIC_LOG) build/layout/views.magic.log
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

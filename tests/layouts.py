@@ -1,10 +1,12 @@
-"""The pixel drawn by Magic from a design file, as make layout does."""
+"""The pixel drawn by Magic from a design file, as make layout does, with its log kept and checked."""
 
 import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+from rowsa.layout.magiclog import log_problems
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,4 +21,8 @@ def magic_build(design, folder):
     result = subprocess.run([magic, "-dnull", "-noconsole"], input=tcl, cwd=folder, capture_output=True,
                             text=True, timeout=600)
     assert result.returncode == 0, result.stderr[-2000:]
-    return Path(folder) / "out"
+    out = Path(folder) / "out"
+    log = out / "pixel.magic.log"
+    log.write_text(result.stdout + result.stderr)
+    assert not log_problems(log), log_problems(log)
+    return out

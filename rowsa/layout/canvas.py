@@ -86,10 +86,45 @@ class Canvas:
             f"save {self.name}",
             f"cd $here",
             f"gds write {build}/gds/{self.name}.gds",
-            "if {[feedback count] > 0} {",
-            "    for {set i 0} {$i < [feedback count]} {incr i} {puts stderr \"feedback: [feedback why $i]\"}",
-            "}",
+            *feedback_tcl(f"rowsa layout {self.name}"),
             "quit -noprompt",
             "",
         ]
         return "\n".join(lines)
+
+
+def feedback_tcl(who):
+    """Tcl that prints every feedback entry Magic holds, one line each on stderr, and then exits with status 1.
+
+    gds write reports a contact with no room for its cut ("CIF error in cell pixel, layer CONT: no room for
+    contacts in area!") only as a feedback entry, drops the cut from the GDS and goes on. In Magic 8.3
+    'feedback why' takes no index and 'feedback find N' prints to stdout, so the entries are read back from
+    'feedback save', whose file gives each as a box in internal units and a 'feedback add' line."""
+    return [
+        "set problems [feedback count]",
+        "if {$problems > 0} {",
+        "    set saved [file tempfile where]",
+        "    close $saved",
+        "    feedback save $where",
+        "    set saved [open $where]",
+        "    set entries [split [read $saved] \"\\n\"]",
+        "    close $saved",
+        "    file delete $where",
+        "    set scale [cif scale out]",
+        "    set at {}",
+        "    set number 0",
+        "    foreach entry $entries {",
+        "        if {[regexp {^box (-?[0-9]+) (-?[0-9]+) (-?[0-9]+) (-?[0-9]+)} $entry -> x1 y1 x2 y2]} {",
+        "            set at [format \"(%.3f, %.3f) to (%.3f, %.3f) um\" [expr {$x1 * $scale}] [expr {$y1 * $scale}] "
+        "[expr {$x2 * $scale}] [expr {$y2 * $scale}]]",
+        "        } elseif {[regexp {^feedback add \"(.*)\"} $entry -> text]} {",
+        "            incr number",
+        f"            puts stderr \"{who}: feedback $number of $problems at $at: $text\"",
+        "        }",
+        "    }",
+        "    if {$number != $problems} {",
+        f"        puts stderr \"{who}: Magic holds $problems feedback entries, of which $number were read back\"",
+        "    }",
+        "    exit 1",
+        "}",
+    ]

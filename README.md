@@ -19,9 +19,11 @@ make test
 | `build/fresh/` | `make fresh` | the fit, netlists and decks rendered from `design/`, compared with the committed ones by the rebuilt check |
 | `build/mag/`, `build/gds/` | `make layout` | the .mag and GDS of the pixel and of the 4 x 4 array, drawn by Magic from the Tcl of `rowsa layout pixel` and `rowsa array 4x4` |
 | `build/lef/` | `make layout` | both cells' LEF, compared with the committed ones by the rebuilt check |
-| `build/layout/` | `make layout` | the array's Tcl and Magic's logs |
+| `build/layout/` | `make layout` | the array's Tcl and Magic's logs, which the log check reads |
 | `build/signoff/` | `make signoff` | each configuration's report.json, spec table and tool logs |
 | `build/runs/` | `rowsa` and the studies | one folder for each ngspice run |
+
+Magic's `gds write` leaves a shape it can't write out of the GDS and exits 0, so a contact with no room for its cut would otherwise pass unseen while a second contact on the net keeps DRC and LVS clean. The Tcl of the pixel and the array prints every one of Magic's feedback entries after `gds write` and exits 1, and `make layout` runs `python -m rowsa.layout.magiclog` on each Magic log (pixel, array and LEF), which fails on any CIF or GDS error line in it and on a missing or empty log.
 
 The committed fit, netlists and decks (`design/fit.toml`, `cells/`, `benches/`) are rewritten only by `make committed`, after a change to `design/` or the templates. A stale committed file therefore fails the rebuilt check in `signoff run`. `make netlists` rewrites the netlists and decks alone. The committed LEFs in `lef/` are rewritten by `make views`, which is needed after any change that moves the layout.
 
