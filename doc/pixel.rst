@@ -157,8 +157,19 @@ between them so that no gate edge has a jog. A design file that asks for
 devices too large for 20 um gets a wider or taller cell, which the pitch rows
 then report.
 
+The writer, ``rowsa/layout/pixel/``, has a module for each part of the cell:
+``detector.py`` (emitters, n-well and base tap ring), ``matched_row.py`` (NH1,
+NH2 and NV), ``follower_row.py`` (NSEL, NK and NSF), ``capacitor.py`` (the MIM)
+and ``tracks.py`` (the met1 lines, the met2 tracks, the NODE hop over SEL and
+the port labels). ``cell.py`` stacks the lines and rows bottom up and draws the
+parts in order. ``rules.py`` gives every length either as a kit rule, named as
+in the SkyWater periphery rules (``licon.1``, ``hvdifftap.15a``, ``via2.1a + 2 x
+via2.4``), or as a drawing choice of ours with its reason. The shapes, contacts
+and folded device strips themselves are drawn by ``rowsa/layout/devices.py``,
+which is not special to the pixel.
+
 The fill factor can be read from the drawing without Magic.
-``geometry(design, pitch_um)`` in ``rowsa/layout/pixel.py`` draws the cell at
+``geometry(design, pitch_um)`` in ``rowsa/layout/pixel/fill.py`` draws the cell at
 the given pitch, takes each P diffusion under a ``pnp`` marker, and subtracts
 the union of every shape drawn over it (contacts, li, mcon, vias, metals and
 poly). The fill is the exposed area over the area of the cell as drawn, which

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,7 @@ from layouts import magic_build
 from rowsa.cli import main
 from rowsa.design import PIXEL_PORTS, Capacitor, Device, load_pixel
 from rowsa.layout.canvas import Box, LayoutError
-from rowsa.layout.pixel import RULES, Pixel, covered_area, geometry
+from rowsa.layout.pixel import RULE_TABLE, RULES, Pixel, covered_area, geometry
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "pixel.toml"
@@ -44,6 +45,22 @@ def boxes(canvas, layer):
 
 def overlap(a, b):
     return a.x1 < b.x2 and b.x1 < a.x2 and a.y1 < b.y2 and b.y1 < a.y2
+
+
+# rules
+
+# sky130 rule names as the periphery rules of the SkyWater documentation spell them
+KIT_RULE = re.compile(r"\b(difftap|hvdifftap|licon|ct|li|poly|nwell|hvi|cap2m|m[1-5]|via[2-4]?)\.\d+[a-z]?\b")
+
+
+def test_every_rule_is_a_kit_rule_or_ours():
+    assert RULES == {name: rule.value for name, rule in RULE_TABLE.items()}
+    for name, rule in RULE_TABLE.items():
+        assert (rule.kit is None) != (rule.ours is None), name
+        if rule.kit is not None:
+            assert KIT_RULE.search(rule.kit) or "sky130_fd_pr__" in rule.kit, (name, rule.kit)
+        else:
+            assert rule.ours.strip(), name
 
 
 # starting sizes
