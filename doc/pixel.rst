@@ -103,10 +103,14 @@ Drawing                                NODE-SEL (fF)   NODE-AGND (fF)
 =====================================  ==============  ===============
 First drawing, SEL above the row       0.159           2.24
 No plate                               0.0032          2.53
-2 x 2 um plate (the design)            0.0108          3.73
+2 x 2 um plate                         0.0108          3.73
 7 x 7 um plate                         0.0089          4.22
 15.89 x 9.215 um plate                 0.0089          4.74
+2 x 2 um plate, OUT shield (design)    0.0108          3.94
 =====================================  ==============  ===============
+
+The rows above the last were drawn before OUT's AGND shield (below), which
+adds 0.21 fF to NODE-AGND and nothing to NODE-SEL.
 
 At 3.3 V, 0.02 fF is 0.066 fC, which is 1 mV on a 66 fF node, so every
 drawing above stays well inside that. Extracting the drawing again with the
@@ -115,6 +119,37 @@ NSF's gate past the guard line gives 0.0012 fF, the rest of the NODE net
 0.0020 fF and the hop nothing measurable. With a 7 x 7 um plate, the top plate
 with its met5 adds 0.0033 fF and the NODE met4 under the node contact
 0.0018 fF.
+
+OUT's met2 track runs down the corridor west of the first emitter column, at
+x = 0.82 to 1.08 um, 0.47 um from the two west emitters, whose P diffusion is
+NODE. When no row has been selected for a while, the column bias pulls OUT to
+0 V, and selecting a 1 pA pixel swings it by about 1 V, which that coupling
+puts into the node. An AGND met2 strip now fills the corridor between OUT and
+the emitters (x = 1.22 to 1.40 um, m2.2's 0.14 um from OUT, the width of the
+corridor). It runs from a via on the AGND rail up to half a met2 space under
+the top edge, and the AGND track stands on OUT's other side. In the netlist of
+``signoff extract signoff/pixel.toml``:
+
+==============  ==========  ==========
+Coupling (fF)   Unshielded  OUT shield
+==============  ==========  ==========
+NODE-OUT        0.1706      0.0066
+NODE-SEL        0.0108      0.0108
+NODE-AGND       3.73        3.94
+OUT-AGND        2.20        4.25
+OUT-WEST        0.0430      0.0430
+==============  ==========  ==========
+
+NODE-OUT was four pieces of 0.0426 fF, sixteen times NODE-SEL, and is now four
+of 0.00165 fF. Cutting OUT's track short showed that 0.15 fF of it came from
+the detector's height (the two west emitters), and most of what is left comes
+from where the NODE line starts, 0.115 um east of OUT, at y = 4.4 to 4.7 um.
+OUT's 4 fF to AGND is nothing beside the 1 pF column. The strip ends 0.15 um
+short of the emitters, so the fill is unchanged, but it needs the corridor:
+the writer now refuses a pitch under 19.92 um, where the strip's 0.14 um no
+longer fits, and its error names the pitch. OUT-WEST is the coupling of this
+column to the west neighbour's node, which the array's figures count (see
+"Array").
 
 When ``[capacitor]`` in the design file gives a plate, the node capacitor CN
 is drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) over the
@@ -189,7 +224,8 @@ Fill factor            22.66%       15.73%
 Only the li strip over the contact covers an emitter, 1.01 um wide and
 reaching 0.23 um in from the edge, so each emitter keeps 11.33 of its
 11.56 um2. The writer refuses a pitch under 19.37 um, where the four emitter
-columns no longer fit, and its error gives both figures.
+columns no longer fit, and its error gives both figures. From 19.37 to 19.91 um
+the emitters fit but OUT's AGND shield does not, which is refused too.
 
 The row ``fill_factor`` is judged on the GDS that Magic writes, not on the
 drawing. ``rowsa fill build/gds/pixel.gds`` runs a KLayout script in the

@@ -206,6 +206,33 @@ def test_node_south_port_reaches_the_edge_in_met2():
     assert len(ports) == 1 and ports[0].box.y1 == 0.0
 
 
+@pytest.mark.parametrize("plate", [(0.0, 0.0), (15.89, 9.215)], ids=["bare", "largest_plate"])
+def test_out_track_shielded_from_the_emitters(plate):
+    # OUT swings by a volt at selection; an AGND met2 strip stands between its track and the emitters, which are
+    # NODE, from the rail to the top edge, m2.2 from OUT, and clear of every emitter
+    pixel, canvas = drawing(with_plate(*plate))
+    (out,) = [box for kind, net, box in pixel.nets if kind == "m2" and net == "OUT" and box.y2 == canvas.height]
+    markers = boxes(canvas, "nbase")
+    nearest = min(marker.x1 for marker in markers if marker.x1 > out.x2)
+    shields = [box for kind, net, box in pixel.nets if kind == "m2" and net == "AGND"
+               and out.x2 < box.x1 and box.x2 < nearest and box.y2 - box.y1 > canvas.height / 2]
+    assert len(shields) == 1
+    (shield,) = shields
+    assert round(shield.x1 - out.x2, 3) == 0.14
+    assert round(shield.x2 - shield.x1, 3) >= 0.14
+    assert shield.y1 < min(marker.y1 for marker in markers) and max(marker.y2 for marker in markers) < shield.y2
+    assert round(canvas.height - shield.y2, 3) == RULES["m2_space"] / 2
+    assert not any(overlap(shield, marker) for marker in markers)
+    assert any(box.x1 <= shield.x1 and shield.x1 < box.x2 for box in boxes(canvas, "via1")
+               if box.y1 < shield.y1 < box.y2)
+
+
+def test_shield_past_the_corridor_is_refused():
+    with pytest.raises(LayoutError, match=r"AGND shield beside the OUT track at x = 0\.950 um does not fit the "
+                                          r"19\.91 um pitch \(0\.135 um of corridor"):
+        Pixel(load_pixel(DESIGN), rules=dict(RULES, pitch=19.91)).draw()
+
+
 def test_blocked_span_keeps_a_met2_space():
     # tracks 0.26 um wide in the corridor from 5.10 to 5.90 um, 0.28 um from a blocked span on either side
     pixel = Pixel(load_pixel(DESIGN))

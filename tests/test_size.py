@@ -78,7 +78,8 @@ def test_lambda_inside(pixel, fit, ratio):
     assert sizing["tt"].requested_mv == pytest.approx(UT / kappa * math.log(ratio) * 1e3, rel=1e-6)
 
 
-@pytest.mark.parametrize("pitch", [15.0, 19.35])
+# under 19.37 um the emitter columns do not fit, and under 19.92 um the AGND shield beside OUT does not
+@pytest.mark.parametrize("pitch", [15.0, 19.35, 19.4, 19.91])
 def test_pitch_refused(pixel, fit, pitch):
     with pytest.raises(RowsaError, match=f"{pitch} um pitch"):
         size_pixel(pixel, fit, 1.0, pitch)
@@ -90,8 +91,8 @@ def test_devices_over_pitch_refused(pixel, fit):
 
 
 def test_pitch_inside(pixel, fit):
-    shape = size_pixel(pixel, fit, 1.0, 19.4)[1]
-    assert (shape.width_um, shape.height_um) == (19.4, 19.4)
+    shape = size_pixel(pixel, fit, 1.0, 19.92)[1]
+    assert (shape.width_um, shape.height_um) == (19.92, 19.92)
 
 
 def test_weak_inversion_at_ss(pixel, fit):

@@ -52,6 +52,8 @@ class Floorplan:
     # met2 tracks, net -> (centre x, width), and the spans that the signal tracks keep clear of
     taken: dict = None
     blocked: list = None
+    # AGND met2 strips (x1, x2) beside the OUT track, between it and the emitters
+    out_shields: list = None
 
 
 class Pixel(Detector, MatchedRow, FollowerRow, NodeCapacitor, Tracks, Drawing):

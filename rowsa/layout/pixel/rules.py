@@ -60,6 +60,10 @@ RULE_TABLE = {
     "m2_track": ours(0.26, "met2 signal track width, above m2.1's 0.14"),
     "m2_power": ours(0.40, "met2 AVDD and AGND track width, above m2.1's 0.14"),
     "m2_space": ours(0.28, "met2 space between tracks and half of it at the cell edge, twice m2.2's 0.14"),
+    "m2_width": kit(0.14, "m2.1"),
+    # AGND met2 between the OUT track and the emitters beside it, which would otherwise couple OUT's swing
+    # into the node; it sits closer to OUT than m2_space, so that it fits the corridor west of the emitters
+    "out_shield_space": kit(0.14, "m2.2"),
     # via2 to via4 as Magic draws them, each with its own enclosure in its size
     "via2": kit(0.28, "via2.1a + 2 x via2.4"),
     "via2_m2_extra": kit(0.045, "via2.5 - via2.4"),

@@ -82,6 +82,9 @@ class Tracks:
             if x + w / 2 + rules["m2_space"] > left + TOLERANCE and right + rules["m2_space"] > x - w / 2 + TOLERANCE:
                 raise LayoutError(f"{path}: the AGND shield under the NODE hop at x = {track_north:.3f} um "
                                   f"meets the {net} track")
+        plan.out_shields = self.out_shields(plan)
+        for side, (x1, x2) in zip(("first", "second"), plan.out_shields):
+            taken[f"OUT's {side} AGND shield"] = (snap((x1 + x2) / 2), snap(x2 - x1))
         track_vgv = self.free_track(0.0, rules["m2_track"], taken, width, blocked)
         taken["VGV"] = (track_vgv, rules["m2_track"])
         track_vgh = self.free_track(0.0, rules["m2_track"], taken, width, blocked)
@@ -93,6 +96,37 @@ class Tracks:
         taken["LINK"] = (track_link, rules["m2_track"])
         track_keep = self.free_track(0.0, rules["m2_track"], taken, width, blocked)
         taken["VKEEP"] = (track_keep, rules["m2_track"])
+
+    def out_shields(self, plan):
+        """(x1, x2) of an AGND met2 strip on each side of the OUT track that faces an emitter column.
+
+        A selected row swings OUT by a volt, and the emitters, which are NODE, pick up that swing from OUT's
+        met2 beside them (0.171 fF at the committed sizes, with OUT in the corridor west of the first column).
+        The strip fills the corridor from out_shield_space past OUT to the corridor's edge, and the AGND
+        track already stands on the side that faces the cell's edge."""
+        rules = self.rules
+        path = self.design.path
+        width = self.canvas.width
+        x, half = plan.track_out, rules["m2_track"] / 2
+        space = rules["out_shield_space"]
+        (left, right), = [(left, right) for left, right in self.corridors(width)
+                          if left - TOLERANCE <= x - half and x + half <= right + TOLERANCE]
+        shields = []
+        if left > TOLERANCE:
+            shields.append((snap(left), snap(x - half - space)))
+        if right < width - TOLERANCE:
+            shields.append((snap(x + half + space), snap(right)))
+        for x1, x2 in shields:
+            if x2 - x1 < rules["m2_width"] - TOLERANCE:
+                raise LayoutError(f"{path}: the AGND shield beside the OUT track at x = {x:.3f} um does not fit "
+                                  f"the {rules['pitch']} um pitch ({max(x2 - x1, 0.0):.3f} um of corridor, "
+                                  f"{rules['m2_width']} um needed)")
+            for net, (other, w) in plan.taken.items():
+                if net != "OUT" and other + w / 2 + rules["m2_space"] > x1 + TOLERANCE \
+                        and x2 + rules["m2_space"] > other - w / 2 + TOLERANCE:
+                    raise LayoutError(f"{path}: the AGND shield beside the OUT track at x = {x:.3f} um "
+                                      f"meets the {net} track")
+        return shields
 
     # shapes
 
@@ -166,6 +200,13 @@ class Tracks:
             self.label_ends(net, "metal2", vertical[net])
         for net in ("NODE", "NORTH"):
             self.canvas.label(net, "metal2", vertical[net], PIXEL_PORTS.index(net) + 1)
+
+        # OUT's shields, from a via on the AGND rail up to half a met2 space under the top edge
+        via_half = rules["via"] / 2
+        for x1, x2 in plan.out_shields:
+            via_x = x1 + via_half if x1 > plan.track_out else x2 - via_half
+            self.via(via_x, contact_y, "AGND")
+            self.shape("metal2", x1, contact_y, x2, height - rules["m2_space"] / 2, "AGND")
 
     # labels and the NODE hop
 
