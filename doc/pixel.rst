@@ -151,6 +151,13 @@ longer fits, and its error names the pitch. OUT-WEST is the coupling of this
 column to the west neighbour's node, which the array's figures count (see
 "Array").
 
+On the settle bench as it stands (``signoff run signoff/pixel.toml --only
+spec``, which has no idle-column case yet), the shield moves the 1 pA pixel
+read after a 10 nA row at 2 us from +0.34, +0.31 and +0.50 mV to -0.21, -0.19
+and -0.10 mV (tt, ss, ff), and the latest case, 10 nA after 1 pA, from 199.5,
+201.8 and 197.3 ns to 204.4, 206.7 and 202.3 ns. The other cases move by
+under 0.05 mV.
+
 When ``[capacitor]`` in the design file gives a plate, the node capacitor CN
 is drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) over the
 transistor rows, below the emitters and clear of all of them. Its met4 bottom
@@ -699,6 +706,24 @@ copy of the configuration. Moving the east column of a 2 x 2 array 0.2 um to
 the east, or its north row 0.2 um up, leaves DRC clean but fails LVS (SEL and
 OUT lose gates and channel ends in the first case, VGV, VGH and VKEEP fall
 apart in the second), so a broken join does not pass unseen.
+
+Column coupling
+~~~~~~~~~~~~~~~
+
+In the array's own extraction (``signoff extract signoff/pixel.toml
+pixel_array4x4``, run at commit 995f1d5), every node couples 0.0066 fF to
+the OUT of its own column and 0.0470 fF to the OUT of the column to its east,
+the same in every row and column, and nothing to the other two. Before OUT's
+AGND shield (the same extraction at commit 8cd4a9b) the own column's figure
+was 0.1706 fF and the east one the same 0.0470 fF, so a node's coupling to
+all the column lines fell from 0.218 to 0.054 fF. The east figure is the east
+neighbour's OUT-WEST coupling, 0.0430 fF in the pixel's extraction, and
+0.004 fF across the shared edge. The east neighbour's WEST is this node: its
+met1 line crosses under that pixel's OUT track at y = 4.4 to 4.7 um
+(0.016 fF), and the west end of its NH1 diffusion with its li lies under the
+track from there up to y = 7.5 um (about 0.02 fF), right under the track,
+where no met2 strip can stand between them. It is now seven times the own
+column's figure.
 
 Scale
 ~~~~~
