@@ -578,8 +578,9 @@ SEL0 to SEL3        west and east    met1   row select, one for each row
 OUT0 to OUT3        north and south  met2   column line, one for each column
 WEST0 to WEST3      west             met1   the west column's WEST
 NORTH0 to NORTH3    north            met2   the north row's NORTH
-EAST0 to EAST3      east             met1   the east column's nodes
-SOUTH0 to SOUTH2    south            met2   the south row's nodes but the corner's
+EAST0 to EAST3      east             met1   the east column's nodes; EAST3, the south-east node, is
+                                            also its one port on the south edge (met2)
+SOUTH0 to SOUTH2    south            met2   the south row's nodes but the corner's, which is EAST3
 VGV, VGH, VKEEP     all four         both   global biases
 AVDD, AGND          all four         both   supply and ground
 BASE0_0 to BASE3_3  none             met1   each pixel's floating base, in row-major order
@@ -611,8 +612,12 @@ SOUTH ports. Its south end still carries a plain label SOUTH3 (no port), so
 that whoever abuts an array below finds the name there. A testbench reaches
 that node as EAST3. The tests draw 1 x 1 and 2 x 3 arrays in Magic,
 extract them flat with only the array's own labels, and check that SOUTH{C-1}
-lands on the net of EAST{R-1} while no other two port labels share a net. The
-limitation of ``signoff`` is listed as a 'tool:' row of the pending list.
+lands on the net of EAST{R-1} while no other two port labels share a net.
+
+One port for the corner is the design, not a limit of the tools waiting to be
+lifted, so the pending list has no row for it. It once had a 'tool:' row
+``pixel:lvs:pixel_array4x4/SOUTH3``, which ``signoff run`` reported had
+nothing failing under it, and the row was removed.
 
 Through tracks
 ~~~~~~~~~~~~~~
