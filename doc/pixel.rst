@@ -694,6 +694,10 @@ lef      44 pins, 80 x 80 um, no metal outside a PIN or OBS  clean
 rebuilt  netlist and both LEFs equal to the fresh build      equal
 =======  ==================================================  ======
 
+That run predates OUT's AGND shield. In ``make signoff`` at commit 080c81f,
+with the shield, the same checks pass and pex reads 773.5 fF and 2461
+resistors of wiring in the array (47.53 fF and 58 resistors in the pixel).
+
 Running ``signoff run signoff/pixel.toml --only drc,lvs,pex,lef`` twice with
 the array and twice with the pixel alone, the array added 2 to 3 s to the pex
 check, up to 1 s to each of the others, and under 1 s of wall time. Its
