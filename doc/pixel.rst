@@ -103,10 +103,14 @@ Drawing                                NODE-SEL (fF)   NODE-AGND (fF)
 =====================================  ==============  ===============
 First drawing, SEL above the row       0.159           2.24
 No plate                               0.0032          2.53
-2 x 2 um plate (the design)            0.0108          3.73
+2 x 2 um plate                         0.0108          3.73
 7 x 7 um plate                         0.0089          4.22
 15.89 x 9.215 um plate                 0.0089          4.74
+2 x 2 um plate, OUT shield (design)    0.0108          3.94
 =====================================  ==============  ===============
+
+The rows above the last were drawn before OUT's AGND shield (below), which
+adds 0.21 fF to NODE-AGND and nothing to NODE-SEL.
 
 At 3.3 V, 0.02 fF is 0.066 fC, which is 1 mV on a 66 fF node, so every
 drawing above stays well inside that. Extracting the drawing again with the
@@ -115,6 +119,44 @@ NSF's gate past the guard line gives 0.0012 fF, the rest of the NODE net
 0.0020 fF and the hop nothing measurable. With a 7 x 7 um plate, the top plate
 with its met5 adds 0.0033 fF and the NODE met4 under the node contact
 0.0018 fF.
+
+OUT's met2 track runs down the corridor west of the first emitter column, at
+x = 0.82 to 1.08 um, 0.47 um from the two west emitters, whose P diffusion is
+NODE. When no row has been selected for a while, the column bias pulls OUT to
+0 V, and selecting a 1 pA pixel swings it by about 1 V, which that coupling
+puts into the node. An AGND met2 strip now fills the corridor between OUT and
+the emitters (x = 1.22 to 1.40 um, m2.2's 0.14 um from OUT, the width of the
+corridor). It runs from a via on the AGND rail up to half a met2 space under
+the top edge, and the AGND track stands on OUT's other side. In the netlist of
+``signoff extract signoff/pixel.toml``:
+
+==============  ==========  ==========
+Coupling (fF)   Unshielded  OUT shield
+==============  ==========  ==========
+NODE-OUT        0.1706      0.0066
+NODE-SEL        0.0108      0.0108
+NODE-AGND       3.73        3.94
+OUT-AGND        2.20        4.25
+OUT-WEST        0.0430      0.0430
+==============  ==========  ==========
+
+NODE-OUT was four pieces of 0.0426 fF, sixteen times NODE-SEL, and is now four
+of 0.00165 fF. Cutting OUT's track short showed that 0.15 fF of it came from
+the detector's height (the two west emitters), and most of what is left comes
+from where the NODE line starts, 0.115 um east of OUT, at y = 4.4 to 4.7 um.
+OUT's 4 fF to AGND is nothing beside the 1 pF column. The strip ends 0.15 um
+short of the emitters, so the fill is unchanged, but it needs the corridor:
+the writer now refuses a pitch under 19.92 um, where the strip's 0.14 um no
+longer fits, and its error names the pitch. OUT-WEST is the coupling of this
+column to the west neighbour's node, which the array's figures count (see
+"Array").
+
+On the settle bench as it stands (``signoff run signoff/pixel.toml --only
+spec``, which has no idle-column case yet), the shield moves the 1 pA pixel
+read after a 10 nA row at 2 us from +0.34, +0.31 and +0.50 mV to -0.21, -0.19
+and -0.10 mV (tt, ss, ff), and the latest case, 10 nA after 1 pA, from 199.5,
+201.8 and 197.3 ns to 204.4, 206.7 and 202.3 ns. The other cases move by
+under 0.05 mV.
 
 When ``[capacitor]`` in the design file gives a plate, the node capacitor CN
 is drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) over the
@@ -157,8 +199,19 @@ between them so that no gate edge has a jog. A design file that asks for
 devices too large for 20 um gets a wider or taller cell, which the pitch rows
 then report.
 
+The writer, ``rowsa/layout/pixel/``, has a module for each part of the cell:
+``detector.py`` (emitters, n-well and base tap ring), ``matched_row.py`` (NH1,
+NH2 and NV), ``follower_row.py`` (NSEL, NK and NSF), ``capacitor.py`` (the MIM)
+and ``tracks.py`` (the met1 lines, the met2 tracks, the NODE hop over SEL and
+the port labels). ``cell.py`` stacks the lines and rows bottom up and draws the
+parts in order. ``rules.py`` gives every length either as a kit rule, named as
+in the SkyWater periphery rules (``licon.1``, ``hvdifftap.15a``, ``via2.1a + 2 x
+via2.4``), or as a drawing choice of ours with its reason. The shapes, contacts
+and folded device strips themselves are drawn by ``rowsa/layout/devices.py``,
+which is not special to the pixel.
+
 The fill factor can be read from the drawing without Magic.
-``geometry(design, pitch_um)`` in ``rowsa/layout/pixel.py`` draws the cell at
+``geometry(design, pitch_um)`` in ``rowsa/layout/pixel/fill.py`` draws the cell at
 the given pitch, takes each P diffusion under a ``pnp`` marker, and subtracts
 the union of every shape drawn over it (contacts, li, mcon, vias, metals and
 poly). The fill is the exposed area over the area of the cell as drawn, which
@@ -178,7 +231,8 @@ Fill factor            22.66%       15.73%
 Only the li strip over the contact covers an emitter, 1.01 um wide and
 reaching 0.23 um in from the edge, so each emitter keeps 11.33 of its
 11.56 um2. The writer refuses a pitch under 19.37 um, where the four emitter
-columns no longer fit, and its error gives both figures.
+columns no longer fit, and its error gives both figures. From 19.37 to 19.91 um
+the emitters fit but OUT's AGND shield does not, which is refused too.
 
 The row ``fill_factor`` is judged on the GDS that Magic writes, not on the
 drawing. ``rowsa fill build/gds/pixel.gds`` runs a KLayout script in the
@@ -527,8 +581,9 @@ SEL0 to SEL3        west and east    met1   row select, one for each row
 OUT0 to OUT3        north and south  met2   column line, one for each column
 WEST0 to WEST3      west             met1   the west column's WEST
 NORTH0 to NORTH3    north            met2   the north row's NORTH
-EAST0 to EAST3      east             met1   the east column's nodes
-SOUTH0 to SOUTH2    south            met2   the south row's nodes but the corner's
+EAST0 to EAST3      east             met1   the east column's nodes; EAST3, the south-east node, is
+                                            also its one port on the south edge (met2)
+SOUTH0 to SOUTH2    south            met2   the south row's nodes but the corner's, which is EAST3
 VGV, VGH, VKEEP     all four         both   global biases
 AVDD, AGND          all four         both   supply and ground
 BASE0_0 to BASE3_3  none             met1   each pixel's floating base, in row-major order
@@ -560,8 +615,12 @@ SOUTH ports. Its south end still carries a plain label SOUTH3 (no port), so
 that whoever abuts an array below finds the name there. A testbench reaches
 that node as EAST3. The tests draw 1 x 1 and 2 x 3 arrays in Magic,
 extract them flat with only the array's own labels, and check that SOUTH{C-1}
-lands on the net of EAST{R-1} while no other two port labels share a net. The
-limitation of ``signoff`` is listed as a 'tool:' row of the pending list.
+lands on the net of EAST{R-1} while no other two port labels share a net.
+
+One port for the corner is the design, not a limit of the tools waiting to be
+lifted, so the pending list has no row for it. It once had a 'tool:' row
+``pixel:lvs:pixel_array4x4/SOUTH3``, which ``signoff run`` reported had
+nothing failing under it, and the row was removed.
 
 Through tracks
 ~~~~~~~~~~~~~~
@@ -638,6 +697,10 @@ lef      44 pins, 80 x 80 um, no metal outside a PIN or OBS  clean
 rebuilt  netlist and both LEFs equal to the fresh build      equal
 =======  ==================================================  ======
 
+That run predates OUT's AGND shield. In ``make signoff`` at commit 080c81f,
+with the shield, the same checks pass and pex reads 773.5 fF and 2461
+resistors of wiring in the array (47.53 fF and 58 resistors in the pixel).
+
 Running ``signoff run signoff/pixel.toml --only drc,lvs,pex,lef`` twice with
 the array and twice with the pixel alone, the array added 2 to 3 s to the pex
 check, up to 1 s to each of the others, and under 1 s of wall time. Its
@@ -655,6 +718,24 @@ copy of the configuration. Moving the east column of a 2 x 2 array 0.2 um to
 the east, or its north row 0.2 um up, leaves DRC clean but fails LVS (SEL and
 OUT lose gates and channel ends in the first case, VGV, VGH and VKEEP fall
 apart in the second), so a broken join does not pass unseen.
+
+Column coupling
+~~~~~~~~~~~~~~~
+
+In the array's own extraction (``signoff extract signoff/pixel.toml
+pixel_array4x4``, run at commit 995f1d5), every node couples 0.0066 fF to
+the OUT of its own column and 0.0470 fF to the OUT of the column to its east,
+the same in every row and column, and nothing to the other two. Before OUT's
+AGND shield (the same extraction at commit 8cd4a9b) the own column's figure
+was 0.1706 fF and the east one the same 0.0470 fF, so a node's coupling to
+all the column lines fell from 0.218 to 0.054 fF. The east figure is the east
+neighbour's OUT-WEST coupling, 0.0430 fF in the pixel's extraction, and
+0.004 fF across the shared edge. The east neighbour's WEST is this node: its
+met1 line crosses under that pixel's OUT track at y = 4.4 to 4.7 um
+(0.016 fF), and the west end of its NH1 diffusion with its li lies under the
+track from there up to y = 7.5 um (about 0.02 fF), right under the track,
+where no met2 strip can stand between them. It is now seven times the own
+column's figure.
 
 Scale
 ~~~~~

@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -8,7 +9,7 @@ from layouts import magic_build
 from rowsa.cli import main
 from rowsa.design import PIXEL_PORTS, Capacitor, Device, load_pixel
 from rowsa.layout.canvas import Box, LayoutError
-from rowsa.layout.pixel import RULES, Pixel, covered_area, geometry
+from rowsa.layout.pixel import RULE_TABLE, RULES, Pixel, covered_area, geometry
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "pixel.toml"
@@ -44,6 +45,22 @@ def boxes(canvas, layer):
 
 def overlap(a, b):
     return a.x1 < b.x2 and b.x1 < a.x2 and a.y1 < b.y2 and b.y1 < a.y2
+
+
+# rules
+
+# sky130 rule names as the periphery rules of the SkyWater documentation spell them
+KIT_RULE = re.compile(r"\b(difftap|hvdifftap|licon|ct|li|poly|nwell|hvi|cap2m|m[1-5]|via[2-4]?)\.\d+[a-z]?\b")
+
+
+def test_every_rule_is_a_kit_rule_or_ours():
+    assert RULES == {name: rule.value for name, rule in RULE_TABLE.items()}
+    for name, rule in RULE_TABLE.items():
+        assert (rule.kit is None) != (rule.ours is None), name
+        if rule.kit is not None:
+            assert KIT_RULE.search(rule.kit) or "sky130_fd_pr__" in rule.kit, (name, rule.kit)
+        else:
+            assert rule.ours.strip(), name
 
 
 # starting sizes
@@ -187,6 +204,33 @@ def test_node_south_port_reaches_the_edge_in_met2():
     _, canvas = drawing(load_pixel(DESIGN))
     ports = [label for label in canvas.labels if label.text == "NODE" and label.layer == "metal2"]
     assert len(ports) == 1 and ports[0].box.y1 == 0.0
+
+
+@pytest.mark.parametrize("plate", [(0.0, 0.0), (15.89, 9.215)], ids=["bare", "largest_plate"])
+def test_out_track_shielded_from_the_emitters(plate):
+    # OUT swings by a volt at selection; an AGND met2 strip stands between its track and the emitters, which are
+    # NODE, from the rail to the top edge, m2.2 from OUT, and clear of every emitter
+    pixel, canvas = drawing(with_plate(*plate))
+    (out,) = [box for kind, net, box in pixel.nets if kind == "m2" and net == "OUT" and box.y2 == canvas.height]
+    markers = boxes(canvas, "nbase")
+    nearest = min(marker.x1 for marker in markers if marker.x1 > out.x2)
+    shields = [box for kind, net, box in pixel.nets if kind == "m2" and net == "AGND"
+               and out.x2 < box.x1 and box.x2 < nearest and box.y2 - box.y1 > canvas.height / 2]
+    assert len(shields) == 1
+    (shield,) = shields
+    assert round(shield.x1 - out.x2, 3) == 0.14
+    assert round(shield.x2 - shield.x1, 3) >= 0.14
+    assert shield.y1 < min(marker.y1 for marker in markers) and max(marker.y2 for marker in markers) < shield.y2
+    assert round(canvas.height - shield.y2, 3) == RULES["m2_space"] / 2
+    assert not any(overlap(shield, marker) for marker in markers)
+    assert any(box.x1 <= shield.x1 and shield.x1 < box.x2 for box in boxes(canvas, "via1")
+               if box.y1 < shield.y1 < box.y2)
+
+
+def test_shield_past_the_corridor_is_refused():
+    with pytest.raises(LayoutError, match=r"AGND shield beside the OUT track at x = 0\.950 um does not fit the "
+                                          r"19\.91 um pitch \(0\.135 um of corridor"):
+        Pixel(load_pixel(DESIGN), rules=dict(RULES, pitch=19.91)).draw()
 
 
 def test_blocked_span_keeps_a_met2_space():
