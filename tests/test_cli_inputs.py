@@ -105,7 +105,8 @@ def test_pitch_under_the_cell_names_the_option(capsys, value):
     assert "need 19.37 um" in line
 
 
-@pytest.mark.parametrize("value", ["19.4", f"{PITCH_MAX_UM:g}"])
+# the AGND shield beside OUT needs a 19.92 um pitch at the committed sizes
+@pytest.mark.parametrize("value", ["19.92", f"{PITCH_MAX_UM:g}"])
 def test_pitch_inside(capsys, value):
     assert run(size(DESIGN, FIT, "--pitch-um", value)) == 0
     assert f"{float(value):g} x {float(value):g} um" in capsys.readouterr().out

@@ -102,8 +102,9 @@ class Tracks:
 
         A selected row swings OUT by a volt, and the emitters, which are NODE, pick up that swing from OUT's
         met2 beside them (0.171 fF at the committed sizes, with OUT in the corridor west of the first column).
-        The strip fills the corridor from out_shield_space past OUT to the corridor's edge, and the AGND
-        track already stands on the side that faces the cell's edge."""
+        The strip runs from out_shield_space past OUT to the corridor's edge, or to a met2 space short of
+        the next track where one stands between OUT and the column (at a wider pitch). The AGND track
+        already stands on the side that faces the cell's edge."""
         rules = self.rules
         path = self.design.path
         width = self.canvas.width
@@ -111,11 +112,14 @@ class Tracks:
         space = rules["out_shield_space"]
         (left, right), = [(left, right) for left, right in self.corridors(width)
                           if left - TOLERANCE <= x - half and x + half <= right + TOLERANCE]
+        others = [(other - w / 2, other + w / 2) for net, (other, w) in plan.taken.items() if net != "OUT"]
         shields = []
         if left > TOLERANCE:
-            shields.append((snap(left), snap(x - half - space)))
+            edges = [x2 + rules["m2_space"] for x1, x2 in others if left - TOLERANCE < x2 < x - half]
+            shields.append((snap(max([left] + edges)), snap(x - half - space)))
         if right < width - TOLERANCE:
-            shields.append((snap(x + half + space), snap(right)))
+            edges = [x1 - rules["m2_space"] for x1, x2 in others if x + half < x1 < right + TOLERANCE]
+            shields.append((snap(x + half + space), snap(min([right] + edges))))
         for x1, x2 in shields:
             if x2 - x1 < rules["m2_width"] - TOLERANCE:
                 raise LayoutError(f"{path}: the AGND shield beside the OUT track at x = {x:.3f} um does not fit "
