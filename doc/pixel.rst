@@ -336,16 +336,55 @@ The ladder bench, ``benches/ladder.sp``, holds 16 pixels in a row. WEST of
 each is on the node of the one before, NORTH is on the pixel's own node, and
 the first pixel's WEST is its own node, so both ends are open. Each pixel's
 AVDD has its own source, whose current is exactly that pixel's NV current.
-Every node sinks a uniform 100 pA, and a DC sweep adds 0 and then 1 nA at
-node 8. The difference of the two AVDD currents is the rise of each node.
-lambda/L is -1/ln of the mean ratio of neighbouring rises over nodes 8 to 10
-and 8 to 6, taken once at each stored VGH. The deck prints ``lambda_r1`` and
-``lambda_r0p1`` for the rows ``lambda_ratio_1`` and ``lambda_ratio_0p1``, and
-the tool's predictions on a line beside them.
+Every node sinks the same background current, the parameter ``background``
+that ``signoff`` sets for each row:
+
+==========================  ===========
+Row                         Background
+==========================  ===========
+``lambda_ratio_1``          100 pA
+``lambda_ratio_0p1``        100 pA
+``lambda_ratio_1_light``    1 pA, 10 nA
+``lambda_ratio_0p1_light``  1 pA, 10 nA
+==========================  ===========
+
+Node 8 also carries a 1 A AC source, and an AC analysis at 0 Hz gives the
+small-signal rise of every AVDD current about the DC state. At 0 Hz the AC
+analysis is the circuit's DC network linearized at its operating point, so the
+rise does not depend on the impulse's size and needs no difference of two
+nearly equal currents. At 1 Hz the capacitances already moved ``lambda_r1`` by
+0.2% at 1 pA on the extracted pixel. The earlier deck added a 1 nA DC impulse to a
+100 pA background, which is no longer small at 1 pA. lambda/L is -1/ln of the
+mean ratio of neighbouring rises over nodes 8 to 10 and 8 to 6, taken once at
+each stored VGH. The deck prints ``lambda_r1`` and ``lambda_r0p1``, and the
+tool's predictions on a line beside them.
+
+When Newton iteration, gmin stepping and source stepping all fail, ngspice 38
+and later find the operating point by a transient from zero (optran, on by
+default). That answer is wherever the transient stopped, not a DC state, and
+ngspice reports no error with it. A probe that swept the DC impulse on the
+extracted ladder at reltol 1e-6 fell through to it at every point and printed
+lambda/L of about 4.5e5 nodes, with no error. The deck therefore turns the fallback off with ``optran 1 1 1 0 10u
+0`` (a step size of 0 disables it and keeps the first three methods) and sets
+``strict_errorhandling``, so a failed operating point ends ngspice with an
+error before any figure is printed, and ``signoff`` voids the run.
+``tests/cases/optran_only.sp`` holds a node between two capacitors with no DC
+path, which plain ngspice resolves to 0.5 V through the fallback without an
+error. The test runs it again with the deck's two lines and requires an error
+and no figure. With the fallback off, every operating point of the extracted
+ladder at the three backgrounds and three corners converges by dynamic gmin
+stepping.
+
+A test checks the small-signal figures with a second calculation on the
+schematic pixel at tt and 100 pA. It sweeps the DC impulse from -10 to +10 pA
+in 41 steps, with the fallback off, and takes the least-squares slope of each
+AVDD current as its rise. The sweep gives 1.07429 and 0.40846 against the AC
+analysis's 1.07424 and 0.40835, and the test holds them within 0.05% and 0.1%.
 
 ``rowsa ladder --nodes 16 --ratio 1 0.1`` puts the same deck beside the closed
 form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear 16-node
-ladder with the same open ends. It exits non-zero if the NumPy solve and the
+ladder with the same open ends. It passes the background to the deck as a
+``.param``, 100 pA unless ``--background`` gives another current in A. It exits non-zero if the NumPy solve and the
 closed form differ by more than 0.5% at the centre, which happens on 16
 nodes above Gh/Gv = 4.99 (lambda/L = 2.25), where the decay still reaches the
 ends. At tt it takes 5.3 s of wall time on this machine (two runs under

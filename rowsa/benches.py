@@ -53,11 +53,8 @@ SECANT_STEP = 1e-2
 
 
 def ladder_deck(pixel, cases, nodes=LADDER_NODES, header=None, predicted=None, generator="rowsa bench ladder"):
-    from .fit import BACKGROUND_A
-    from .ladder import IMPULSE_A
-
     return render("ladder.sp.j2", pixel=pixel, cases=cases, nodes=nodes, header=header, predicted=predicted,
-                  generator=generator, background=BACKGROUND_A, impulse=IMPULSE_A)
+                  generator=generator)
 
 
 def bench_ladder(pixel, fit):

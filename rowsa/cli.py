@@ -89,13 +89,14 @@ def size(args):
 
 def ladder(args):
     from .benches import SIZED_CORNER
-    from .fit import load_fit
+    from .fit import BACKGROUND_A, load_fit
     from .ladder import LadderError, ladder_table
 
     pixel = load_pixel(args.design)
     fit = load_fit(args.fit, pixel)
     text, misses = ladder_table(pixel, fit, args.nodes, args.ratio, tuple(dict.fromkeys(args.corners)),
-                                SIZED_CORNER, netlist=args.netlist)
+                                SIZED_CORNER, netlist=args.netlist,
+                                background=BACKGROUND_A if args.background is None else args.background)
     sys.stdout.write(text)
     if misses:
         raise LadderError(f"the numpy solve misses the closed form by more than 0.5% ({'; '.join(misses)})")
@@ -162,6 +163,8 @@ def parser():
     command.add_argument("--ratio", type=float, nargs="+", default=[1.0, 0.1], help="Gh/Gv values")
     command.add_argument("--corners", nargs="+", choices=("tt", "ss", "ff"), default=["tt"])
     command.add_argument("--netlist", help="pixel netlist to use, such as an extracted one (default the schematic)")
+    command.add_argument("--background", type=float,
+                         help="uniform light on every node in A (default 1e-10, the fit's operating point)")
     command.add_argument("--design", default="design/pixel.toml")
     command.add_argument("--fit", default="design/fit.toml")
     command.set_defaults(run=ladder)

@@ -12,13 +12,11 @@ from .fit import BACKGROUND_A, TEMP_C, UT
 from .grid import COLUMNS, LIT, ROWS, neighbour_ratios
 from .grid import solve as solve_grid
 from .netlist import pixel_netlist
+from .render import number
 from .spice import RUNS, library, run
 
 # the two ratios Gh/Gv of the specification, by the figure names of the ladder bench
 RATIOS = {"r1": 1.0, "r0p1": 0.1}
-
-# the impulse of the ladder bench, on the fit's uniform background
-IMPULSE_A = 1e-9
 
 # the numpy solve must meet the closed form this closely at the centre of the ladder
 AGREEMENT = 0.005
@@ -31,6 +29,12 @@ class LadderError(RowsaError):
 def _check_ratio(ratio):
     if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not math.isfinite(ratio) or ratio <= 0:
         raise LadderError(f"Gh/Gv must be a positive number, got {ratio!r}")
+
+
+def _check_background(background):
+    if isinstance(background, bool) or not isinstance(background, (int, float)) or not math.isfinite(background) \
+            or background <= 0:
+        raise LadderError(f"the background must be a positive current in A, got {background!r}")
 
 
 def _check_nodes(nodes):
@@ -171,17 +175,18 @@ def ladder_cases(pixel, fit, ratios, sized_corner):
     return cases
 
 
-def ladder_header(pixel, corner, netlist):
+def ladder_header(pixel, corner, netlist, background=BACKGROUND_A):
     return "\n".join([
         f'.lib "{library(pixel.kit)}" {corner}',
         f".temp {TEMP_C:g}",
         f".param vdd = {pixel.avdd:g}",
+        f".param background = {number(background)}",
         f'.include "{netlist}"',
     ])
 
 
-def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
-    """lambda/L of each case from the ladder deck in ngspice at one corner."""
+def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None, background=BACKGROUND_A):
+    """lambda/L of each case from the ladder deck in ngspice at one corner and uniform light."""
     runs = Path(runs or RUNS)
     name = f"ladder-{corner}"
     folder = runs / name
@@ -191,25 +196,27 @@ def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
         netlist.write_text(pixel_netlist(pixel))
     elif not Path(netlist).is_file():
         raise LadderError(f"{netlist}: no such netlist")
-    deck = ladder_deck(pixel, cases, nodes=nodes, header=ladder_header(pixel, corner, Path(netlist).resolve()),
-                       generator="rowsa ladder")
+    header = ladder_header(pixel, corner, Path(netlist).resolve(), background)
+    deck = ladder_deck(pixel, cases, nodes=nodes, header=header, generator="rowsa ladder")
     values = run(name, deck, [f"lambda_{case['name']}" for case in cases], runs=runs)
     return {case["name"]: values[f"lambda_{case['name']}"] for case in cases}
 
 
-def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None):
+def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None, background=BACKGROUND_A):
     """The four ways side by side, and whether every numpy solve meets its closed form."""
     _check_nodes(nodes)
+    _check_background(background)
     cases = ladder_cases(pixel, fit, ratios, sized_corner)
     fits = {corner: fit.corner(corner) for corner in corners}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        futures = {corner: pool.submit(transistor_ladder, pixel, cases, corner, nodes, netlist, runs)
+        futures = {corner: pool.submit(transistor_ladder, pixel, cases, corner, nodes, netlist, runs, background)
                    for corner in corners}
     measured = {corner: future.result() for corner, future in futures.items()}
 
     source = netlist or f"the schematic pixel of {pixel.path}"
     lines = [
-        f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, {source}, fit {fit.path}",
+        f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, background {number(background)} A, {source}, "
+        f"fit {fit.path}",
         "",
         "| Gh/Gv | corner | VGH (V) | Gh/Gv from the fit | closed form | sqrt(Gh/Gv) | numpy | ngspice |",
         "|---|---|---|---|---|---|---|---|",

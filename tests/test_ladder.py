@@ -1,20 +1,25 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import rowsa.ladder
-from rowsa.benches import BENCHES, render_bench
+from decks import cards
+from rowsa.benches import BENCHES, ladder_deck, render_bench
 from rowsa.cli import main
-from rowsa.design import PIXEL_PORTS, load_pixel
-from rowsa.fit import load_fit
-from rowsa.ladder import (AGREEMENT, LadderError, agrees, closed_form, numpy_constant, predictions, ratio_for,
-                          side_decays, solve, space_constant)
+from rowsa.design import PIXEL_PORTS, RowsaError, load_pixel
+from rowsa.fit import BACKGROUND_A, load_fit
+from rowsa.ladder import (AGREEMENT, LadderError, agrees, closed_form, ladder_cases, ladder_header, numpy_constant,
+                          predictions, ratio_for, side_decays, solve, space_constant)
+from rowsa.netlist import pixel_netlist
 from rowsa.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "standin_ladder_pixel.spice"
+OPTRAN_ONLY = ROOT / "tests" / "cases" / "optran_only.sp"
 LIMITS = tomllib.loads((ROOT / "signoff" / "pixel.limits.toml").read_text())
 ROWS = {row["name"]: row for row in LIMITS["spec"]}
 
@@ -141,7 +146,7 @@ def test_bench_arithmetic_on_linear_standin(pixel, fit, tmp_path):
     title, rest = render_bench("ladder", pixel, fit).split("\n", 1)
     standin = tmp_path / "standin.spice"
     standin.write_text(f".subckt pixel {' '.join(PIXEL_PORTS)}\n{STANDIN.read_text()}.ends pixel\n")
-    deck = f"{title}\n.param vdd=3.3 gv=1n vslope={vslope}\n.include {standin}\n{rest}"
+    deck = f"{title}\n.param vdd=3.3 background=100p gv=1n vslope={vslope}\n.include {standin}\n{rest}"
 
     values = run("ladder_standin", deck, BENCHES["ladder"], runs=tmp_path)
 
@@ -152,12 +157,149 @@ def test_bench_arithmetic_on_linear_standin(pixel, fit, tmp_path):
     assert values == pytest.approx(expected, rel=1e-4)
 
 
+# the deck as signoff runs it
+
+@pytest.fixture(scope="module")
+def deck(pixel, fit):
+    return render_bench("ladder", pixel, fit)
+
+
+def control(text):
+    return re.search(r"(?ms)^\.control$(.*?)^\.endc$", text).group(1).splitlines()
+
+
+def refusal(text):
+    """The deck's lines that turn ngspice's transient fallback into an error."""
+    return [line for line in control(text) if re.match(r"set strict_errorhandling$|optran ", line)]
+
+
+def test_deck_lights_every_node_from_the_background_parameter(deck):
+    circuit = cards(deck)
+    assert [card for card in circuit if card.lower().startswith("ibackground")] == \
+        [f"Ibackground{node} n{node} 0 {{background}}" for node in range(1, 17)]
+    # signoff sets the background of each row, so the deck must not set its own
+    assert not [card for card in circuit if card.lower().startswith(".param")]
+
+
+def test_deck_excites_the_middle_node_small_signal(deck):
+    assert [card for card in cards(deck) if card.lower().startswith("iimpulse")] == ["Iimpulse n8 0 dc 0 ac 1"]
+    lines = control(deck)
+    assert [line for line in lines if re.match(r"(ac|dc|op|tran|noise)\b", line)] == ["ac lin 1 0 0"] * 2
+    for node in range(6, 11):
+        assert lines.count(f"let rise{node} = mag(i(vavdd{node}))") == 2
+
+
+def test_deck_refuses_the_transient_fallback_before_its_first_analysis(deck):
+    lines = control(deck)
+    first = lines.index("ac lin 1 0 0")
+    assert refusal(deck) == ["set strict_errorhandling", "optran 1 1 1 0 10u 0"]
+    assert all(lines.index(line) < first for line in refusal(deck))
+
+
+def with_control(text, lines):
+    return text.replace(".control\n", ".control\n" + "".join(f"{line}\n" for line in lines), 1)
+
+
+def test_case_converges_only_by_the_fallback(tmp_path):
+    values = run("optran_only", OPTRAN_ONLY.read_text(), ["figure"], runs=tmp_path)
+    log = (tmp_path / "optran_only" / "stderr.log").read_text()
+    assert "source stepping failed" in log
+    assert "Transient op finished successfully" in log
+    # the capacitors share the step, a figure with no DC state behind it
+    assert values["figure"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_deck_refusal_stops_the_case_with_no_figure(deck, tmp_path):
+    with pytest.raises(RowsaError, match="ngspice failed"):
+        run("optran_refused", with_control(OPTRAN_ONLY.read_text(), refusal(deck)), ["figure"], runs=tmp_path)
+    folder = tmp_path / "optran_refused"
+    assert "Transient op" not in (folder / "stderr.log").read_text()
+    assert "figure" not in (folder / "stdout.log").read_text()
+
+
+# a second calculation of the small-signal figures
+
+SWEEP_A = 10e-12
+SWEEP_STEPS = 40
+
+
+def dc_constants(deck, cases, runs):
+    """lambda/L from the least-squares slope of each supply current over a DC sweep of the impulse."""
+    currents = " ".join(f"i(vavdd{node})" for node in range(1, 17))
+    lines = [".control", *refusal(deck), "set wr_singlescale"]
+    for case in cases:
+        lines += [f"alter vgh dc = {case['vgh']}",
+                  f"dc iimpulse {-SWEEP_A} {SWEEP_A} {2 * SWEEP_A / SWEEP_STEPS}",
+                  f"wrdata sweep_{case['name']}.txt {currents}"]
+    circuit = deck[:deck.index(".control")]
+    run("ladder_dc", circuit + "\n".join([*lines, ".endc", ".end"]) + "\n", [], runs=runs)
+
+    constants = {}
+    for case in cases:
+        table = np.loadtxt(runs / "ladder_dc" / f"sweep_{case['name']}.txt")
+        assert len(table) == SWEEP_STEPS + 1
+        slopes = [np.polyfit(table[:, 0], table[:, node], 1)[0] for node in range(1, 17)]
+        constants[case["name"]] = space_constant([-slope for slope in slopes], 8)
+    return constants
+
+
+def test_small_signal_against_dc_sweep(pixel, fit, tmp_path):
+    # At 100 pA the sweep of +-10 pA is small enough that its slope is the small-signal gain, and wide
+    # enough that the solver's grain (about 3e-16 A on each current) averages out.
+    cases = ladder_cases(pixel, fit, [1.0, 0.1], "tt")
+    netlist = tmp_path / "pixel.spice"
+    netlist.write_text(pixel_netlist(pixel))
+    deck = ladder_deck(pixel, cases, header=ladder_header(pixel, "tt", netlist), generator="test")
+    small = run("ladder_ac", deck, ["lambda_r1", "lambda_r0p1"], runs=tmp_path)
+    swept = dc_constants(deck, cases, tmp_path)
+    assert "Transient op" not in (tmp_path / "ladder_dc" / "stderr.log").read_text()
+    assert swept["r1"] == pytest.approx(small["lambda_r1"], rel=5e-4)
+    assert swept["r0p1"] == pytest.approx(small["lambda_r0p1"], rel=1e-3)
+
+
 # rowsa ladder
 
 def fixed_ladder(value):
-    def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
+    def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None, background=None):
         return {case["name"]: value for case in cases}
     return transistor_ladder
+
+
+def captured_decks(monkeypatch):
+    """The decks that rowsa ladder hands to ngspice, each answered with a fixed figure."""
+    decks = []
+
+    def fake_run(name, deck, figures, runs=None):
+        decks.append(deck)
+        return {figure: 1.0 for figure in figures}
+
+    monkeypatch.setattr(rowsa.ladder, "run", fake_run)
+    return decks
+
+
+@pytest.mark.parametrize("arguments, background", [([], "1e-10"), (["--background", "1e-12"], "1e-12"),
+                                                   (["--background", "10e-9"], "1e-08")])
+def test_ladder_command_passes_the_background(monkeypatch, capsys, tmp_path, arguments, background):
+    decks = captured_decks(monkeypatch)
+    monkeypatch.setattr(rowsa.ladder, "RUNS", tmp_path)
+    assert main(["ladder", "--ratio", "1", *arguments]) == 0
+    assert len(decks) == 1
+    assert re.findall(r"^\.param background = (\S+)$", decks[0], re.MULTILINE) == [background]
+    assert f"background {background} A" in capsys.readouterr().out.splitlines()[0]
+
+
+def test_default_background_is_the_fits():
+    assert BACKGROUND_A == 1e-10
+
+
+@pytest.mark.parametrize("background", ["0", "-1e-12", "nan", "inf"])
+def test_ladder_command_refuses_a_bad_background(monkeypatch, capsys, tmp_path, background):
+    decks = captured_decks(monkeypatch)
+    monkeypatch.setattr(rowsa.ladder, "RUNS", tmp_path)
+    assert main(["ladder", "--ratio", "1", f"--background={background}"]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "background" in error[0]
+    assert decks == []
 
 
 def test_ladder_command_table(monkeypatch, capsys):
