@@ -433,42 +433,52 @@ study in ``studies/keeper``, on the extracted pixel at tt, ss and ff, as the
 smallest plate that holds ``settle`` with 30% margin at a keeper current whose
 neighbours in the study's grid hold it too. Its report gives the table.
 
-The settle bench, ``benches/settle.sp``, has one column for each of the four
-cases (1 pA after a 10 nA row, 1 pA after a 1 pA row, 10 nA after 1 pA and
-10 nA after 10 nA) and two rows across the columns. Each pixel has its own AVDD
-source, and its light is drawn from its base. The deck first finds each
-pixel's base drive with the keeper, the rows and the sinks off, holding the
-supply current above its dark value to the target, and prints the gain it
-found (``beta_1p``, ``beta_10n``). The transient then starts from the
-operating point with the previous row selected and the measured row off,
-drops the previous row at 100 ns and raises the measured row at 110 ns. The
-final value of each case is an operating point with the measured row selected.
-``python -m rowsa.settle``, the bench's post script, reads the waveforms and
-prints ``settle_ns`` (the latest entry into 1 mV of the final value, over the
-cases), ``kick_mv`` (the node's largest excursion at selection), ``out_low_v``
-and ``out_high_v``.
+The settle bench, ``benches/settle.sp``, has one column for each case and
+rows across the columns. Each pixel has its own AVDD source, and its light is
+drawn from its base.
 
-The figures come from the whole ``make signoff`` run of 2026-12-24 with the
-design as committed, on the extracted pixel:
+====================  =========================================  ==============================
+Case                  Column before the measured row rises       Measured pixel
+====================  =========================================  ==============================
+``1p_after_10n``      a 10 nA pixel selected                     1 pA
+``1p_after_1p``       a 1 pA pixel selected                      1 pA
+``10n_after_1p``      a 1 pA pixel selected                      10 nA
+``10n_after_10n``     a 10 nA pixel selected                     10 nA
+``1p_after_idle``     every row off for a long time, OUT at 0 V  1 pA
+``10n_after_idle``    every row off for a long time, OUT at 0 V  10 nA
+====================  =========================================  ==============================
 
-==============================================  ======  ======  ======  ===============
-Figure                                          tt      ss      ff      Limit
-==============================================  ======  ======  ======  ===============
-Settle, latest case (ns)                        199.5   201.8   197.3   at most 2000
-Kick, worst case (mV)                           -2.99   -2.75   -3.28
-1 pA after 1 pA, at 2 us (mV)                   -0.37   -0.37   -0.32
-1 pA after 10 nA, at 2 us (mV)                  +0.34   +0.29   +0.48
-Column output at 10 nA (V)                      0.741   0.661   0.823   at least 0.4
-Column output at 1 pA (V)                       1.034   0.951   1.118   at most 1.4
-Detector gain at 1 pA, above the dark current   0.207   0.181   0.239
-Detector gain at 10 nA                          7.35    7.73    6.98
-==============================================  ======  ======  ======  ===============
+The deck first finds each pixel's base drive with the keeper, the rows and the
+sinks off, holding the supply current above its dark value to the target, and
+prints the gain it found (``beta_1p``, ``beta_10n``). The transient then
+starts from the operating point with the previous row selected and the
+measured row off, drops the previous row at 100 ns and raises the measured row
+at 110 ns. The final value of each case is an operating point with the
+measured row selected. ``python -m rowsa.settle``, the bench's post script,
+reads the waveforms and prints ``settle_ns`` (the latest entry into 1 mV of
+the final value, over all six cases), ``kick_mv`` (the node's largest
+excursion at selection), ``out_low_v`` and ``out_high_v``, and each case's own
+settle time, kick, final output and error at 2 us. A case still outside the
+band at the end of the 4 us window is given the window's length, which fails
+the row.
 
-The 10 nA pixel read after a 1 pA row is the latest case at every corner, and
-both 1 pA cases are inside the band within 140 ns. The worst kick is the 1 pA
-pixel read after a 10 nA row, whose node dips while the column is pulled up
-and then comes back. Without the keeper and the plate, the same bench never
-settles at 1 pA (6.5 mV low at the end of the window, ff, in the study).
+When no row of a column has been selected for a while, the 2 uA column bias
+pulls OUT down to 0 V. An ideal current source would pull the column below
+ground in the operating point, so the idle columns' sink is
+``icol * tanh(V(OUT) / 0.1 V)``, the full 2 uA across the output range (to
+within 4e-6 at 0.66 V, the lowest settled output) that falls to zero at 0 V as a transistor sink leaves
+saturation. The idle column's second pixel sits at the measured level on a row
+that is never selected. The idle sinks are off during the drive search, like
+the others, because at 0 V NSEL leaks into the column through NSF and the
+search would read that leak as light. With them on, the 1 pA idle column
+settled 1.2 mV below the other 1 pA columns on the schematic, and a test holds
+the two within 0.2 mV.
+
+Selecting a 1 pA pixel in an idle column swings OUT by about 1 V, and the
+coupling between NODE and OUT (0.171 fF in the extracted netlist) puts its
+share of that swing onto the node, which at 1 pA keeps it for milliseconds.
+With the present layout the 1 pA idle case does not settle, so ``settle``
+misses, and the row is on the pending list until OUT is shielded from NODE.
 
 Each pixel draws 600 nA from AVDD through NSF for the keeper, 1.98 uW at
 3.3 V, on top of NV's 1 pA to 10 nA (at most 33 nW). A selected row adds the

@@ -45,6 +45,9 @@ GRID_IMPULSE_SHARE = 0.01
 # solver tolerances of the grid bench
 GRID_TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
+# voltage scale over which the idle column's sink falls to zero at 0 V
+IDLE_SINK_V = 0.1
+
 # operating points of the base drive search, and its largest miss of the emitter current
 SEARCHES = 10
 SEARCH_TOLERANCE = 1e-3
@@ -127,18 +130,27 @@ def bench_settle(pixel):
     cases = []
     for measured, previous in settle.CASES:
         name = settle.case_name(measured, previous)
+        idle = previous == settle.IDLE
+        if idle:
+            # the idle column's other pixel sits at the measured level on a row that is never selected
+            label = f"{settle.SPOKEN[measured]} read from an idle column"
+            other = {"row": "idle", "level": measured}
+        else:
+            label = f"{settle.SPOKEN[measured]} read after a {settle.SPOKEN[previous]} row"
+            other = {"row": "previous", "level": previous}
         cases.append({
             "name": name,
-            "label": f"{settle.SPOKEN[measured]} read after a {settle.SPOKEN[previous]} row",
+            "label": label,
+            "idle": idle,
             "pixels": [
-                {"name": f"previous_{name}", "row": "previous", "level": previous, "target": settle.LEVELS[previous]},
+                {"name": f"previous_{name}", **other, "target": settle.LEVELS[other["level"]]},
                 {"name": f"measured_{name}", "row": "measured", "level": measured, "target": settle.LEVELS[measured]},
             ],
         })
     pixels = [one for case in cases for one in case["pixels"]]
     levels = [{"name": name} for name in settle.LEVELS]
     return render("settle.sp.j2", pixel=pixel, nk=pixel.device("nk"), keeper_a=pixel.keeper_na * 1e-9,
-                  timing=timing, cases=cases, pixels=pixels, levels=levels, searches=SEARCHES,
+                  timing=timing, cases=cases, pixels=pixels, levels=levels, sink_v=IDLE_SINK_V, searches=SEARCHES,
                   tolerance=SEARCH_TOLERANCE, secant_step=SECANT_STEP, waveforms=settle.WAVEFORMS, finals=settle.FINALS)
 
 

@@ -9,8 +9,11 @@ from pathlib import Path
 LEVELS = {"1p": 1e-12, "10n": 1e-8}
 SPOKEN = {"1p": "1 pA", "10n": "10 nA"}
 
-# (measured level, previous level) of each case
-CASES = (("1p", "10n"), ("1p", "1p"), ("10n", "1p"), ("10n", "10n"))
+# what the column held before the measured row: a row at a level, or no row at all for a long time
+IDLE = "idle"
+
+# (measured level, previous level or IDLE) of each case
+CASES = (("1p", "10n"), ("1p", "1p"), ("10n", "1p"), ("10n", "10n"), ("1p", IDLE), ("10n", IDLE))
 
 BAND_V = 1e-3
 WINDOW_S = 4e-6

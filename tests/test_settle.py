@@ -12,7 +12,9 @@ import pytest
 from rowsa import settle
 from rowsa.benches import POSTED, render_bench
 from rowsa.design import load_pixel
+from rowsa.netlist import pixel_netlist
 from rowsa.settle import BAND_V, CASE_NAMES, FIGURES, WINDOW_S, SettleError, figures
+from rowsa.spice import library, run
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND = ROOT / "tests" / "cases" / "settle_hand"
@@ -23,7 +25,9 @@ HIGH = 3.3
 FALL = settle.PREVIOUS_FALL_S
 RISE = settle.MEASURED_RISE_S
 EDGE = RISE + settle.EDGE_S / 2
-FINAL = {"1p_after_10n": 1.0, "1p_after_1p": 1.0, "10n_after_1p": 0.75, "10n_after_10n": 0.75}
+FINAL = {"1p_after_10n": 1.0, "1p_after_1p": 1.0, "10n_after_1p": 0.75, "10n_after_10n": 0.75, "1p_after_idle": 1.0,
+         "10n_after_idle": 0.75}
+IDLE_CASES = ("1p_after_idle", "10n_after_idle")
 
 
 def ramp(t, start, low, high):
@@ -83,11 +87,15 @@ def test_hand_case():
     assert found["settle_1p_after_1p_ns"] == pytest.approx(500 + 500 * 0.5 / 1.2 - 112.5, abs=1e-3)
     assert found["settle_10n_after_1p_ns"] == pytest.approx(500 + 500 / 1.2 - 112.5, abs=1e-3)
     assert found["settle_10n_after_10n_ns"] == pytest.approx(115 + 185 * 4 / 4.6 - 112.5, abs=1e-3)
-    assert found["settle_ns"] == pytest.approx(found["settle_10n_after_1p_ns"])
-    assert [found[f"kick_{name}_mv"] for name in CASE_NAMES] == pytest.approx([-5, 3, 2, -3], abs=1e-9)
-    assert found["kick_mv"] == pytest.approx(-5, abs=1e-9)
+    # from an idle column: 1.5 mV at 1000 ns and 0.9 mV at 2112.5 ns, and 5 mV at 300 ns and 0.8 mV at 500 ns
+    assert found["settle_1p_after_idle_ns"] == pytest.approx(1000 + 1112.5 * 0.5 / 0.6 - 112.5, abs=1e-3)
+    assert found["settle_10n_after_idle_ns"] == pytest.approx(300 + 200 * 4 / 4.2 - 112.5, abs=1e-3)
+    assert found["settle_ns"] == pytest.approx(found["settle_1p_after_idle_ns"])
+    assert [found[f"kick_{name}_mv"] for name in CASE_NAMES] == pytest.approx([-5, 3, 2, -3, -8, -4], abs=1e-9)
+    assert found["kick_mv"] == pytest.approx(-8, abs=1e-9)
     assert found["out_low_v"] == 0.75 and found["out_high_v"] == 1.0
     assert found["out_2us_1p_after_10n_mv"] == pytest.approx(0.2, abs=1e-9)
+    assert found["out_2us_1p_after_idle_mv"] == pytest.approx(0.9, abs=1e-9)
 
 
 def test_exponential_against_hand_calculation(tmp_path):
@@ -132,6 +140,44 @@ def test_latest_case_is_picked(tmp_path, order):
     assert found["settle_ns"] == pytest.approx(1500, abs=1.5)
 
 
+@pytest.mark.parametrize("order", [("1p_after_idle", "10n_after_1p"), ("10n_after_1p", "1p_after_idle"),
+                                   ("10n_after_idle", "1p_after_1p"), ("1p_after_1p", "10n_after_idle")])
+def test_latest_case_is_picked_with_an_idle_column(tmp_path, order):
+    early, late = order
+    write_run(tmp_path, outputs={early: plateau(FINAL[early], -0.002, 700e-9),
+                                 late: plateau(FINAL[late], -0.002, 1800e-9)})
+    found, _ = figures(tmp_path)
+    assert found[f"settle_{early}_ns"] == pytest.approx(700, abs=1.5)
+    assert found[f"settle_{late}_ns"] == pytest.approx(1800, abs=1.5)
+    assert found["settle_ns"] == pytest.approx(1800, abs=1.5)
+
+
+def idle_start(final, offset, rise=50e-9):
+    """An idle column: 0 V until the edge, then a ramp to final plus offset, held to the end."""
+    return lambda t: 0.0 if t <= EDGE else (final + offset) * min((t - EDGE) / rise, 1.0)
+
+
+@pytest.mark.parametrize("name", IDLE_CASES)
+def test_idle_column_that_never_settles_fails_the_row(tmp_path, name):
+    # the probe of the extracted pixel left the 1 pA column 2.24 mV high at 2 and 4 us
+    write_run(tmp_path, outputs={name: idle_start(FINAL[name], 0.00224)})
+    found, notes = figures(tmp_path)
+    assert found[f"settle_{name}_ns"] >= WINDOW_S * 1e9
+    assert found["settle_ns"] == found[f"settle_{name}_ns"] > ROWS["settle"]["max"]
+    assert found[f"out_2us_{name}_mv"] == pytest.approx(2.24, abs=1e-6)
+    assert len(notes) == 1 and name in notes[0] and "+2.240 mV" in notes[0]
+
+
+@pytest.mark.parametrize("offset_mv, held", [(0.999, True), (1.001, False)])
+def test_idle_column_either_side_of_the_band(tmp_path, offset_mv, held):
+    write_run(tmp_path, outputs={"1p_after_idle": idle_start(1.0, offset_mv * 1e-3)})
+    found, notes = figures(tmp_path)
+    if held:
+        assert found["settle_1p_after_idle_ns"] == pytest.approx(50, abs=1.5)
+    assert (found["settle_ns"] <= ROWS["settle"]["max"]) is held
+    assert (notes == []) is held
+
+
 @pytest.mark.parametrize("kicks, worst", [
     ({"1p_after_10n": 3e-3, "10n_after_1p": -5e-3}, -5.0),
     ({"1p_after_10n": -5e-3, "10n_after_1p": 3e-3}, -5.0),
@@ -158,10 +204,12 @@ def test_least_and_greatest_output(tmp_path, low, high):
     assert found["out_high_v"] == pytest.approx(1.05)
 
 
+@pytest.mark.parametrize("name", CASE_NAMES)
 @pytest.mark.parametrize("settled_ns", [1999, 2001])
-def test_settle_either_side_of_its_limit(tmp_path, settled_ns):
-    write_run(tmp_path, outputs={"1p_after_10n": plateau(1.0, 0.002, settled_ns * 1e-9)}, step=0.5e-9)
+def test_settle_either_side_of_its_limit(tmp_path, name, settled_ns):
+    write_run(tmp_path, outputs={name: plateau(FINAL[name], 0.002, settled_ns * 1e-9)}, step=0.5e-9)
     found, _ = figures(tmp_path)
+    assert found[f"settle_{name}_ns"] == pytest.approx(settled_ns, abs=0.6)
     assert found["settle_ns"] == pytest.approx(settled_ns, abs=0.6)
     assert (found["settle_ns"] <= ROWS["settle"]["max"]) == (settled_ns < 2000)
 
@@ -213,6 +261,12 @@ def edit(name, old, new):
     (edit(settle.WAVEFORMS, "0.998 ", ""), "values for"),
     (edit(settle.WAVEFORMS, "v(out_10n_after_1p)", "v(out_10n_after_2p)"), "no column v(out_10n_after_1p)"),
     (edit(settle.FINALS, "v(out_1p_after_1p)", "v(out_1p)"), "no column v(out_1p_after_1p)"),
+    (edit(settle.WAVEFORMS, "v(out_1p_after_idle)", "v(out_1p_idle)"), "no column v(out_1p_after_idle)"),
+    (edit(settle.WAVEFORMS, "v(node_measured_10n_after_idle)", "v(node_idle)"),
+     "no column v(node_measured_10n_after_idle)"),
+    (edit(settle.FINALS, "v(out_10n_after_idle)", "v(out_10n)"), "no column v(out_10n_after_idle)"),
+    (edit(settle.WAVEFORMS, "1.0015          2.097", "1.0015          2.O97"), "not a number"),
+    (edit(settle.WAVEFORMS, "1.0009          2.098", "1.0009"), "values for"),
     (edit(settle.WAVEFORMS, " 4.2e-06 ", " 4.0e-06 "), "short of the 4000 ns window"),
     (edit(settle.WAVEFORMS, " 3.0e-07 ", " 5.0e-07 "), "time does not rise"),
     (edit(settle.FINALS, " 3.3 ", " 0.0 "), "measured row's select is 0"),
@@ -279,9 +333,53 @@ def test_deck_takes_column_load_and_bias_from_signoff(deck):
     lines = circuit(deck).splitlines()
     loads = [line for line in lines if line.lower().startswith("ccolumn_")]
     sinks = [line for line in lines if line.lower().startswith("icolumn_")]
-    assert len(loads) == len(sinks) == len(CASE_NAMES)
+    assert len(loads) == len(CASE_NAMES)
+    assert len(sinks) == len(CASE_NAMES) - len(IDLE_CASES)
     assert all(line.split()[3] == "{cload}" for line in loads)
     assert all(line.split()[3] == "{icol}" for line in sinks)
+    assert "Vcolumn_idle column_idle 0 {icol}" in lines
+
+
+def test_idle_columns_start_with_every_row_off(deck):
+    lines = circuit(deck).splitlines()
+    assert "Vsel_idle sel_idle 0 0" in lines
+    for name in IDLE_CASES:
+        rows = [line.split()[4] for line in lines if line.startswith("X") and line.split()[5] == f"out_{name}"]
+        assert rows == ["sel_idle", "sel_measured"]
+        assert f"Bcolumn_{name} out_{name} 0 i = v(column_idle) * tanh(v(out_{name}) / 0.1)" in lines
+    # the others' previous row is selected at the start
+    for name in set(CASE_NAMES) - set(IDLE_CASES):
+        rows = [line.split()[4] for line in lines if line.startswith("X") and line.split()[5] == f"out_{name}"]
+        assert rows == ["sel_previous", "sel_measured"]
+
+
+def test_idle_sinks_leave_the_drive_search_with_the_others(deck):
+    control = deck[deck.index(".control"):]
+    search, measured = control.index("\nop\n"), control.index("option rshunt=1e30")
+    off = [match.start() for match in re.finditer(r"alter (icolumn_\w+|vcolumn_idle) dc = 0\n", control)]
+    on = [match.start() for match in re.finditer(r"alter (icolumn_\w+|vcolumn_idle) dc = column_bias\n", control)]
+    assert len(off) == len(on) == len(CASE_NAMES) - len(IDLE_CASES) + 1
+    assert all(place < search for place in off)
+    assert all(search < place < measured for place in on)
+
+
+def test_idle_columns_in_ngspice(tmp_path):
+    # the schematic pixel at tt, with the locked column load and bias
+    pixel = load_pixel(ROOT / "design" / "pixel.toml")
+    netlist = tmp_path / "pixel.spice"
+    netlist.write_text(pixel_netlist(pixel))
+    title, rest = render_bench("settle", pixel).split("\n", 1)
+    header = [f'.lib "{library(pixel.kit)}" tt', ".temp 27", ".param vdd=3.3 cload=1p icol=2u", f'.include "{netlist}"']
+    run("settle", "\n".join([title, *header, rest]), ["beta_1p", "beta_10n"], runs=tmp_path)
+    found, _ = figures(tmp_path / "settle")
+
+    # every row off holds the column at 0 V until the measured row rises
+    window = settle.read_table(tmp_path / "settle" / settle.WAVEFORMS)
+    for name in IDLE_CASES:
+        assert abs(window[f"v(out_{name})"][0]) < 1e-3
+    # the idle sink is off during the drive search, so the same light gives the same output
+    assert found["out_1p_after_idle_v"] == pytest.approx(found["out_1p_after_1p_v"], abs=2e-4)
+    assert found["out_10n_after_idle_v"] == pytest.approx(found["out_10n_after_10n_v"], abs=2e-4)
 
 
 def test_deck_writes_what_the_post_reads(deck):
