@@ -382,7 +382,7 @@ def logslope_run(pixel, corner, kind, netlist, folder, parameters):
 
 
 def ladder_run(pixel, fit, corner, folder, parameters):
-    deck = bench_deck("ladder", pixel, fit, corner, EXTRACTED, parameters)
+    deck = bench_deck("ladder", pixel, fit, corner, EXTRACTED, {**parameters, "background": fitting.BACKGROUND_A})
     return run(f"ladder-{corner}", deck, BENCHES["ladder"], runs=folder)
 
 

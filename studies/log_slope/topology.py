@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from rowsa.benches import BENCHES, render_bench  # noqa: E402
 from rowsa.design import RowsaError, load_pixel, pdk_root  # noqa: E402
-from rowsa.fit import UT, load_fit  # noqa: E402
+from rowsa.fit import BACKGROUND_A, UT, load_fit  # noqa: E402
 from rowsa.layout.pixel import RULES, Pixel, geometry  # noqa: E402
 from rowsa.netlist import pixel_netlist  # noqa: E402
 from rowsa.render import number  # noqa: E402
@@ -143,7 +143,8 @@ def with_rail(bench, variant):
 def deck(bench, netlist, corner, pixel, variant):
     """The bench with the kit's library for one corner and the variant's cell in front, title first."""
     title, rest = bench.split("\n", 1)
-    head = f'.lib "{library(pixel.kit)}" {corner}\n.param vdd={number(pixel.avdd)}\n.temp {TEMP_C}\n'
+    head = (f'.lib "{library(pixel.kit)}" {corner}\n.param vdd={number(pixel.avdd)} background={number(BACKGROUND_A)}\n'
+            f'.temp {TEMP_C}\n')
     return with_rail(f"{title}\n{head}{netlist}{rest}", variant)
 
 
