@@ -2,8 +2,11 @@
 
 import itertools
 
-from . import settle
+from . import grid, settle
+from .array import Shape, array_ports
 from .design import RowsaError
+from .fit import SIZED_CORNER
+from .ladder import RATIOS, bench_ladder, grid_predictions
 from .render import render
 
 # figures each deck prints, by bench name
@@ -31,11 +34,6 @@ POSTED = {
 # benches that read the fit
 FITTED = ("ladder", "fpn", "grid")
 
-# the corner whose fit sets the stored biases
-SIZED_CORNER = "tt"
-
-LADDER_NODES = 16
-
 # emitter current of the fixed-pattern bench at its iph of 1n
 FPN_EMITTER_A = 1e-9
 
@@ -55,25 +53,6 @@ SEARCH_TOLERANCE = 1e-3
 SECANT_STEP = 1e-2
 
 
-def ladder_deck(pixel, cases, nodes=LADDER_NODES, header=None, predicted=None, generator="rowsa bench ladder"):
-    return render("ladder.sp.j2", pixel=pixel, cases=cases, nodes=nodes, header=header, predicted=predicted,
-                  generator=generator)
-
-
-def bench_ladder(pixel, fit):
-    """The sign-off deck: both ratios of the specification at their stored VGH, predictions beside."""
-    from .ladder import RATIOS, conductance_ratio, closed_form, ladder_cases
-
-    cases = ladder_cases(pixel, fit, list(RATIOS.values()), SIZED_CORNER)
-    corner = fit.corner(SIZED_CORNER)
-    parts = []
-    for case in cases:
-        ratio = conductance_ratio(pixel, corner, case["vgh"])
-        parts.append(f"{closed_form(ratio):.4f} at Gh/Gv {ratio:.4f}")
-    predicted = f"lambda/L {' and '.join(parts)} (fit at {SIZED_CORNER}, stored biases)"
-    return ladder_deck(pixel, cases, predicted=predicted)
-
-
 def bench_fpn(pixel, fit):
     """One selected pixel at the base current that gives 1 nA at the fitted gain."""
     base, gain = fit.corner(SIZED_CORNER).detector(FPN_EMITTER_A)
@@ -90,10 +69,6 @@ def _port_group(net):
 
 def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
     """The array under uniform light with and without an impulse, read row by row, predictions beside."""
-    from . import grid
-    from .array import Shape, array_ports
-    from .ladder import RATIOS, grid_predictions
-
     rows, columns, lit = grid.ROWS, grid.COLUMNS, grid.LIT
     stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
     cases = [{"name": name, "label": "Gh = Gv" if ratio == 1 else f"Gh = {ratio:g} Gv", "vgh": stored[name]}

@@ -13,6 +13,10 @@ from .render import number, render
 from .spice import RUNS, library, run
 
 CORNERS = ("tt", "ss", "ff")
+
+# the corner whose fit sets the stored biases
+SIZED_CORNER = "tt"
+
 TEMP_C = 27.0
 UT = 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
 

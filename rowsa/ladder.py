@@ -6,17 +6,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import ladder_deck
 from .design import RowsaError
-from .fit import BACKGROUND_A, TEMP_C, UT
+from .fit import BACKGROUND_A, SIZED_CORNER, TEMP_C, UT
 from .grid import COLUMNS, LIT, ROWS, neighbour_ratios
 from .grid import solve as solve_grid
 from .netlist import pixel_netlist
-from .render import number
+from .render import number, render
 from .spice import RUNS, library, run
 
 # the two ratios Gh/Gv of the specification, by the figure names of the ladder bench
 RATIOS = {"r1": 1.0, "r0p1": 0.1}
+
+NODES = 16
 
 # the numpy solve must meet the closed form this closely at the centre of the ladder
 AGREEMENT = 0.005
@@ -173,6 +174,23 @@ def ladder_cases(pixel, fit, ratios, sized_corner):
         cases.append({"name": name, "label": f"Gh/Gv = {ratio:g}", "ratio": ratio, "vgh": round(vgh, 4),
                       "source": source})
     return cases
+
+
+def ladder_deck(pixel, cases, nodes=NODES, header=None, predicted=None, generator="rowsa bench ladder"):
+    return render("ladder.sp.j2", pixel=pixel, cases=cases, nodes=nodes, header=header, predicted=predicted,
+                  generator=generator)
+
+
+def bench_ladder(pixel, fit):
+    """The sign-off deck: both ratios of the specification at their stored VGH, predictions beside."""
+    cases = ladder_cases(pixel, fit, list(RATIOS.values()), SIZED_CORNER)
+    corner = fit.corner(SIZED_CORNER)
+    parts = []
+    for case in cases:
+        ratio = conductance_ratio(pixel, corner, case["vgh"])
+        parts.append(f"{closed_form(ratio):.4f} at Gh/Gv {ratio:.4f}")
+    predicted = f"lambda/L {' and '.join(parts)} (fit at {SIZED_CORNER}, stored biases)"
+    return ladder_deck(pixel, cases, predicted=predicted)
 
 
 def ladder_header(pixel, corner, netlist, background=BACKGROUND_A):

@@ -4,9 +4,8 @@ import math
 import re
 from dataclasses import dataclass
 
-from .benches import SIZED_CORNER
 from .design import RowsaError, load_pixel
-from .fit import BACKGROUND_A, UT, WINDOW_A
+from .fit import BACKGROUND_A, SIZED_CORNER, UT, WINDOW_A
 from .ladder import RATIOS, bias_for, conductance_ratio, continuum, predictions, ratio_for
 from .render import write_atomic
 

@@ -8,12 +8,12 @@ import pytest
 
 import rowsa.ladder
 from decks import cards
-from rowsa.benches import BENCHES, ladder_deck, render_bench
+from rowsa.benches import BENCHES, render_bench
 from rowsa.cli import main
 from rowsa.design import PIXEL_PORTS, RowsaError, load_pixel
 from rowsa.fit import BACKGROUND_A, load_fit
-from rowsa.ladder import (AGREEMENT, LadderError, agrees, closed_form, ladder_cases, ladder_header, numpy_constant,
-                          predictions, ratio_for, side_decays, solve, space_constant)
+from rowsa.ladder import (AGREEMENT, LadderError, agrees, closed_form, ladder_cases, ladder_deck, ladder_header,
+                          numpy_constant, predictions, ratio_for, side_decays, solve, space_constant)
 from rowsa.netlist import pixel_netlist
 from rowsa.spice import run
 
