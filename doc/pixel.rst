@@ -353,33 +353,35 @@ small-signal rise of every AVDD current about the DC state. At 0 Hz the AC
 analysis is the circuit's DC network linearized at its operating point, so the
 rise does not depend on the impulse's size and needs no difference of two
 nearly equal currents. At 1 Hz the capacitances already moved ``lambda_r1`` by
-0.2% at 1 pA on the extracted pixel. The earlier deck added a 1 nA DC impulse to a
-100 pA background, which is no longer small at 1 pA. lambda/L is -1/ln of the
-mean ratio of neighbouring rises over nodes 8 to 10 and 8 to 6, taken once at
-each stored VGH. The deck prints ``lambda_r1`` and ``lambda_r0p1``, and the
-tool's predictions on a line beside them.
+0.2% at 1 pA (a probe on the extracted pixel of commit a662dfc, whose layout is
+the present one). The earlier deck added a 1 nA DC impulse to a 100 pA
+background, which is no longer small at 1 pA. lambda/L is -1/ln of the mean
+ratio of neighbouring rises over nodes 8 to 10 and 8 to 6, taken once at each
+stored VGH. The deck prints ``lambda_r1`` and ``lambda_r0p1``, and the tool's
+predictions on a line beside them.
 
 When Newton iteration, gmin stepping and source stepping all fail, ngspice 38
 and later find the operating point by a transient from zero (optran, on by
 default). That answer is wherever the transient stopped, not a DC state, and
-ngspice reports no error with it. A probe that swept the DC impulse on the
+ngspice reports no error with it. A probe that swept the DC impulse on the same
 extracted ladder at reltol 1e-6 fell through to it at every point and printed
-lambda/L of about 4.5e5 nodes, with no error. The deck therefore turns the fallback off with ``optran 1 1 1 0 10u
-0`` (a step size of 0 disables it and keeps the first three methods) and sets
-``strict_errorhandling``, so a failed operating point ends ngspice with an
-error before any figure is printed, and ``signoff`` voids the run.
-``tests/cases/optran_only.sp`` holds a node between two capacitors with no DC
-path, which plain ngspice resolves to 0.5 V through the fallback without an
-error. The test runs it again with the deck's two lines and requires an error
-and no figure. With the fallback off, every operating point of the extracted
-ladder at the three backgrounds and three corners converges by dynamic gmin
-stepping.
+lambda/L of about 4.5e5 nodes, with no error. The deck therefore turns the
+fallback off with ``optran 1 1 1 0 10u 0`` (a step size of 0 disables it and
+keeps the first three methods) and sets ``strict_errorhandling``, so a failed
+operating point ends ngspice with an error before any figure is printed, and
+``signoff`` voids the run. ``tests/cases/optran_only.sp`` holds a node between
+two capacitors with no DC path, which plain ngspice resolves to 0.5 V through
+the fallback without an error. The test runs it again with the deck's two lines
+and requires an error and no figure. With the fallback off, every operating
+point of the extracted ladder at the three backgrounds and three corners
+converges by dynamic gmin stepping (``make signoff`` at commit c55433c).
 
 A test checks the small-signal figures with a second calculation on the
 schematic pixel at tt and 100 pA. It sweeps the DC impulse from -10 to +10 pA
 in 41 steps, with the fallback off, and takes the least-squares slope of each
-AVDD current as its rise. The sweep gives 1.07429 and 0.40846 against the AC
-analysis's 1.07424 and 0.40835, and the test holds them within 0.05% and 0.1%.
+AVDD current as its rise. At commit 095829e the sweep gave 1.07429 and 0.40846
+against the AC analysis's 1.07424 and 0.40835, and the test holds them within
+0.05% and 0.1%.
 
 ``rowsa ladder --nodes 16 --ratio 1 0.1`` puts the same deck beside the closed
 form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear 16-node
@@ -390,32 +392,42 @@ nodes above Gh/Gv = 4.99 (lambda/L = 2.25), where the decay still reaches the
 ends. At tt it takes 5.3 s of wall time on this machine (two runs under
 ``/usr/bin/time``), most of it spent loading the kit's model library.
 
-The measured figures come from ``signoff run signoff/pixel.toml`` (run whole by
-``make signoff`` on 2026-12-24, with this bench added), on the netlist
-extracted with RC parasitics. The NumPy figures are from ``rowsa ladder
---corners tt ss ff``.
+The measured figures come from the whole ``make signoff`` run at commit
+c55433c, on the netlist extracted with RC parasitics. The predicted and NumPy
+figures are from ``rowsa ladder --corners tt ss ff``, and they do not depend on
+the light.
 
-=========================  ======  ======  ======  ===============
-Figure                     tt      ss      ff      Limit
-=========================  ======  ======  ======  ===============
-Gh = Gv, predicted         1.0390  1.0390  1.0390
-Gh = Gv, NumPy, 16 nodes   1.0391  1.0391  1.0391
-Gh = Gv, extracted         1.0661  1.0665  1.0658  0.7793 to 1.2988
-Gh = 0.1 Gv, predicted     0.4034  0.4038  0.4031
-Gh = 0.1 Gv, NumPy         0.4034  0.4038  0.4031
-Gh = 0.1 Gv, extracted     0.4085  0.4090  0.4080  0.3026 to 0.5044
-=========================  ======  ======  ======  ===============
+================================  ======  ======  ======  ===============
+Figure                            tt      ss      ff      Limit
+================================  ======  ======  ======  ===============
+Gh = Gv, predicted                1.0390  1.0390  1.0390
+Gh = Gv, NumPy, 16 nodes          1.0391  1.0391  1.0391
+Gh = Gv, extracted, 1 pA          0.9419  0.9425  0.9414  0.7793 to 1.2988
+Gh = Gv, extracted, 100 pA        1.0742  1.0750  1.0735  0.7793 to 1.2988
+Gh = Gv, extracted, 10 nA         1.0297  1.0293  1.0302  0.7793 to 1.2988
+Gh = 0.1 Gv, predicted            0.4034  0.4038  0.4031
+Gh = 0.1 Gv, NumPy                0.4034  0.4038  0.4031
+Gh = 0.1 Gv, extracted, 1 pA      0.2554  0.2558  0.2551  0.3026 to 0.5044
+Gh = 0.1 Gv, extracted, 100 pA    0.4083  0.4090  0.4077  0.3026 to 0.5044
+Gh = 0.1 Gv, extracted, 10 nA     0.4114  0.4118  0.4110  0.3026 to 0.5044
+================================  ======  ======  ======  ===============
 
-Both rows hold at every corner, 2.6% and 1.3% above the prediction. The
-schematic pixel gives the same figures to within 0.0003 (``rowsa ladder
---corners tt ss ff``). The planted NH1 fault
-draws NH1 ten times wider and keeps the stored VGH. It reads 3.40 nodes at
-Gh = Gv (3.401 to 3.406 over the corners), outside the row, so
-``spec:lambda_ratio_1`` catches it. The closed form at Gh = 10 Gv is
-3.175 nodes. The layout writer folds the wider NH1 into ten 2 um fingers and
-the cell grows to 1098.8 um2. DRC and LVS still pass on the faulty copy
-(``signoff run signoff/pixel.toml --only drc,lvs`` on a clone with the patch
-applied and ``make netlists layout`` run), so the row, not LVS, is what
+At 100 pA and 10 nA both ratios hold at every corner, within 3.5% of the
+prediction. At 1 pA the ladder couples less. Read through the closed form,
+the bench behaves as Gh/Gv = 0.81 at the Gh = Gv bias and 0.021 at the
+Gh = 0.1 Gv bias (tt), so ``lambda_ratio_1_light`` still holds while
+``lambda_ratio_0p1_light`` falls 16% below its floor and is on the pending list. We have
+not yet traced which of NV and NH1 leaves the fit there. The schematic pixel
+gives the same figures within 0.0001 at 100 pA and 10 nA, and 0.0020 to 0.0025
+higher at 1 pA (``rowsa ladder --corners tt ss ff --background 1e-12``).
+
+The planted NH1 fault draws NH1 ten times wider and keeps the stored VGH. It
+reads 3.39 nodes at Gh = Gv and 100 pA (3.392 to 3.398 over the corners),
+outside the row, so ``spec:lambda_ratio_1`` catches it. The closed form at
+Gh = 10 Gv is 3.175 nodes. The layout writer folds the wider NH1 into ten 2 um
+fingers and the cell grows to 1098.8 um2. DRC and LVS still pass on the faulty
+copy (``signoff run signoff/pixel.toml --only drc,lvs`` on a clone with the
+patch applied and ``make netlists layout`` run), so the row, not LVS, is what
 catches the fault.
 
 Column readout
@@ -465,20 +477,53 @@ the row.
 When no row of a column has been selected for a while, the 2 uA column bias
 pulls OUT down to 0 V. An ideal current source would pull the column below
 ground in the operating point, so the idle columns' sink is
-``icol * tanh(V(OUT) / 0.1 V)``, the full 2 uA across the output range (to
-within 4e-6 at 0.66 V, the lowest settled output) that falls to zero at 0 V as a transistor sink leaves
-saturation. The idle column's second pixel sits at the measured level on a row
-that is never selected. The idle sinks are off during the drive search, like
-the others, because at 0 V NSEL leaks into the column through NSF and the
-search would read that leak as light. With them on, the 1 pA idle column
-settled 1.2 mV below the other 1 pA columns on the schematic, and a test holds
-the two within 0.2 mV.
+``icol * tanh(V(OUT) / 0.1 V)``. It gives the full 2 uA across the output range (to
+within 4e-6 at 0.66 V, the lowest settled output) and falls to zero at 0 V, as
+a transistor sink does when it leaves saturation. The idle column's second
+pixel sits at the measured level on a row that is never selected. The idle
+sinks are off during the drive search, like the others, because at 0 V NSEL
+leaks into the column through NSF and the search would read that leak as light.
+With them left on, the 1 pA idle column settled 1.2 mV below the other 1 pA
+columns on the schematic at tt (the ngspice test of ``tests/test_settle.py``,
+run once with that line taken out of the template), and the test holds the
+two within 0.2 mV.
 
 Selecting a 1 pA pixel in an idle column swings OUT by about 1 V, and the
 coupling between NODE and OUT (0.171 fF in the extracted netlist) puts its
 share of that swing onto the node, which at 1 pA keeps it for milliseconds.
-With the present layout the 1 pA idle case does not settle, so ``settle``
-misses, and the row is on the pending list until OUT is shielded from NODE.
+
+The figures come from the whole ``make signoff`` run at commit c55433c, on the
+extracted pixel:
+
+==============================================  ======  ======  ======  ===============
+Figure                                          tt      ss      ff      Limit
+==============================================  ======  ======  ======  ===============
+Settle, latest case (ns)                        4002.5  4002.5  4002.5  at most 2000
+Settle, latest case but 1 pA idle (ns)          198.9   201.3   196.7
+Settle, 10 nA from an idle column (ns)          129.5   134.9   124.2
+1 pA from an idle column, at 2 us (mV)          +2.16   +1.84   +2.76
+1 pA from an idle column, at 4 us (mV)          +2.16   +1.84   +2.76
+1 pA after 1 pA, at 2 us (mV)                   -0.47   -0.35   -0.31
+1 pA after 10 nA, at 2 us (mV)                  +0.27   +0.31   +0.51
+Kick, worst case (mV)                           -7.41   -6.42   -8.58
+Column output at 10 nA (V)                      0.741   0.661   0.823   at least 0.4
+Column output at 1 pA (V)                       1.034   0.951   1.118   at most 1.4
+Detector gain at 1 pA, above the dark current   0.206   0.182   0.240
+Detector gain at 10 nA                          7.35    7.73    6.98
+==============================================  ======  ======  ======  ===============
+
+The 1 pA pixel read from an idle column is still 1.8 to 2.8 mV high at the end
+of the 4 us window, so it is given the window's length and ``settle`` misses.
+At tt its node first dips by 7.4 mV at the select edge, the bench's worst
+kick, and is then pulled up while OUT swings up from 0 V. It ends 3.1 mV above
+the node of the 1 pA pixel read after a 1 pA row, and at 1 pA it does not give
+that charge back within the window. The 0.171 fF between NODE and OUT in the
+extracted netlist, times the 1.03 V swing over the node's 81 fF, accounts for
+2.2 mV of it. The row is on the pending list until OUT is shielded from NODE
+in the layout. The 10 nA pixel read from an idle column settles in 135 ns or
+less, because its node is fast enough to give the charge back. Of the other
+four cases, the 10 nA pixel read after a 1 pA row is the latest at every
+corner, as before.
 
 Each pixel draws 600 nA from AVDD through NSF for the keeper, 1.98 uW at
 3.3 V, on top of NV's 1 pA to 10 nA (at most 33 nW). A selected row adds the
@@ -862,8 +907,8 @@ signoff/pixel.toml grid --schematic --corner tt``).
 
 Read through the solve, the bench behaves as a grid with Gh/Gv = 1.077 and
 0.112 at tt, 8% and 12% above the fit. The gap depends on the light level. The
-ladder bench, at a 100 pA background, reads lambda/L = 1.066 against 1.039, or
-Gh/Gv of about 1.057. The same deck on the array's schematic at tt, with every
+ladder bench, at a 100 pA background, reads lambda/L = 1.074 against 1.039, or
+Gh/Gv of about 1.074 (see "The ladder" for 1 pA and 10 nA). The same deck on the array's schematic at tt, with every
 base current and the impulse scaled to the fitted 10 nA point (1.198 nA),
 gave 0.2883 and 0.0769 for x, 0.8% below and 4.8% above the solve. We have not
 traced where the model leaves the fit's single kappa. At the fitted 1 pA
