@@ -2,8 +2,11 @@
 
 import itertools
 
-from . import settle
+from . import grid, settle
+from .array import Shape, array_ports
 from .design import RowsaError
+from .fit import SIZED_CORNER
+from .ladder import RATIOS, bench_ladder, grid_predictions
 from .render import render
 
 # figures each deck prints, by bench name
@@ -31,11 +34,6 @@ POSTED = {
 # benches that read the fit
 FITTED = ("ladder", "fpn", "grid")
 
-# the corner whose fit sets the stored biases
-SIZED_CORNER = "tt"
-
-LADDER_NODES = 16
-
 # emitter current of the fixed-pattern bench at its iph of 1n
 FPN_EMITTER_A = 1e-9
 
@@ -45,33 +43,14 @@ GRID_IMPULSE_SHARE = 0.01
 # solver tolerances of the grid bench
 GRID_TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
+# voltage scale over which the idle column's sink falls to zero at 0 V
+IDLE_SINK_V = 0.1
+
 # operating points of the base drive search, and its largest miss of the emitter current
 SEARCHES = 10
 SEARCH_TOLERANCE = 1e-3
 # log step under which the drive search keeps its last slope
 SECANT_STEP = 1e-2
-
-
-def ladder_deck(pixel, cases, nodes=LADDER_NODES, header=None, predicted=None, generator="rowsa bench ladder"):
-    from .fit import BACKGROUND_A
-    from .ladder import IMPULSE_A
-
-    return render("ladder.sp.j2", pixel=pixel, cases=cases, nodes=nodes, header=header, predicted=predicted,
-                  generator=generator, background=BACKGROUND_A, impulse=IMPULSE_A)
-
-
-def bench_ladder(pixel, fit):
-    """The sign-off deck: both ratios of the specification at their stored VGH, predictions beside."""
-    from .ladder import RATIOS, conductance_ratio, closed_form, ladder_cases
-
-    cases = ladder_cases(pixel, fit, list(RATIOS.values()), SIZED_CORNER)
-    corner = fit.corner(SIZED_CORNER)
-    parts = []
-    for case in cases:
-        ratio = conductance_ratio(pixel, corner, case["vgh"])
-        parts.append(f"{closed_form(ratio):.4f} at Gh/Gv {ratio:.4f}")
-    predicted = f"lambda/L {' and '.join(parts)} (fit at {SIZED_CORNER}, stored biases)"
-    return ladder_deck(pixel, cases, predicted=predicted)
 
 
 def bench_fpn(pixel, fit):
@@ -90,10 +69,6 @@ def _port_group(net):
 
 def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
     """The array under uniform light with and without an impulse, read row by row, predictions beside."""
-    from . import grid
-    from .array import Shape, array_ports
-    from .ladder import RATIOS, grid_predictions
-
     rows, columns, lit = grid.ROWS, grid.COLUMNS, grid.LIT
     stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
     cases = [{"name": name, "label": "Gh = Gv" if ratio == 1 else f"Gh = {ratio:g} Gv", "vgh": stored[name]}
@@ -130,18 +105,27 @@ def bench_settle(pixel):
     cases = []
     for measured, previous in settle.CASES:
         name = settle.case_name(measured, previous)
+        idle = previous == settle.IDLE
+        if idle:
+            # the idle column's other pixel sits at the measured level on a row that is never selected
+            label = f"{settle.SPOKEN[measured]} read from an idle column"
+            other = {"row": "idle", "level": measured}
+        else:
+            label = f"{settle.SPOKEN[measured]} read after a {settle.SPOKEN[previous]} row"
+            other = {"row": "previous", "level": previous}
         cases.append({
             "name": name,
-            "label": f"{settle.SPOKEN[measured]} read after a {settle.SPOKEN[previous]} row",
+            "label": label,
+            "idle": idle,
             "pixels": [
-                {"name": f"previous_{name}", "row": "previous", "level": previous, "target": settle.LEVELS[previous]},
+                {"name": f"previous_{name}", **other, "target": settle.LEVELS[other["level"]]},
                 {"name": f"measured_{name}", "row": "measured", "level": measured, "target": settle.LEVELS[measured]},
             ],
         })
     pixels = [one for case in cases for one in case["pixels"]]
     levels = [{"name": name} for name in settle.LEVELS]
     return render("settle.sp.j2", pixel=pixel, nk=pixel.device("nk"), keeper_a=pixel.keeper_na * 1e-9,
-                  timing=timing, cases=cases, pixels=pixels, levels=levels, searches=SEARCHES,
+                  timing=timing, cases=cases, pixels=pixels, levels=levels, sink_v=IDLE_SINK_V, searches=SEARCHES,
                   tolerance=SEARCH_TOLERANCE, secant_step=SECANT_STEP, waveforms=settle.WAVEFORMS, finals=settle.FINALS)
 
 

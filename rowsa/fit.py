@@ -15,6 +15,9 @@ from .spice import RUNS, library, run
 
 CORNERS = ("tt", "ss", "ff")
 
+# the corner whose fit sets the stored biases
+SIZED_CORNER = "tt"
+
 # NV's current at VGV during the ladder bench, and the gate window of the kappa fit around it
 BACKGROUND_A = 100e-12
 WINDOW_A = (BACKGROUND_A / 10, BACKGROUND_A * 10)

@@ -6,20 +6,20 @@ from pathlib import Path
 
 import numpy as np
 
-from .benches import ladder_deck
-from .design import RowsaError
 from .constants import TEMP_C, UT
-from .fit import BACKGROUND_A
+from .design import RowsaError
+from .fit import BACKGROUND_A, SIZED_CORNER, WINDOW_A
 from .grid import COLUMNS, LIT, ROWS, neighbour_ratios
 from .grid import solve as solve_grid
 from .netlist import pixel_netlist
+from .render import number, render
 from .spice import RUNS, library, run
 
 # the two ratios Gh/Gv of the specification, by the figure names of the ladder bench
 RATIOS = {"r1": 1.0, "r0p1": 0.1}
 
-# the impulse of the ladder bench, on the fit's uniform background
-IMPULSE_A = 1e-9
+# nodes of the ladder bench
+BENCH_NODES = 16
 
 # the numpy solve must meet the closed form this closely at the centre of the ladder
 AGREEMENT = 0.005
@@ -37,6 +37,12 @@ class LadderError(RowsaError):
 def _check_ratio(ratio):
     if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not math.isfinite(ratio) or ratio <= 0:
         raise LadderError(f"Gh/Gv must be a positive number, got {ratio!r}")
+
+
+def _check_background(background):
+    if isinstance(background, bool) or not isinstance(background, (int, float)) or not math.isfinite(background) \
+            or background <= 0:
+        raise LadderError(f"the background must be a positive current in A, got {background!r}")
 
 
 def _check_nodes(nodes):
@@ -152,6 +158,20 @@ def grid_predictions(pixel, corner_fit, vgh, rows=ROWS, columns=COLUMNS, lit=LIT
     return horizontal, vertical, neighbour_ratios(solve_grid(rows, columns, horizontal, lit, vertical), lit)
 
 
+def gate_bias_in_reach(pixel, corner, delta_v, what):
+    """The fitted law is used only across the decade either side of the background it was fitted at."""
+    factor = math.exp(corner.kappa * delta_v / UT)
+    low, high = WINDOW_A[0] / BACKGROUND_A, WINDOW_A[1] / BACKGROUND_A
+    if not low * (1 - 1e-9) <= factor <= high * (1 + 1e-9):
+        raise LadderError(f"{what} needs VGH - VGV = {delta_v * 1e3:.1f} mV at {corner.corner}, which moves NH's "
+                        f"current per square by {factor:.3g} times, outside {low:g} to {high:g} (the fit covers "
+                        f"{WINDOW_A[0]:.3g} to {WINDOW_A[1]:.3g} A about NV's {BACKGROUND_A:.3g} A)")
+    vgh = pixel.vgv + delta_v
+    if not 0 <= vgh <= pixel.avdd:
+        raise LadderError(f"{what} needs VGH = {vgh:.4f} V at {corner.corner}, outside 0 to AVDD ({pixel.avdd} V)")
+
+
+
 # the transistor ladder
 
 def _case_name(ratio, index):
@@ -165,8 +185,6 @@ def ladder_cases(pixel, fit, ratios, sized_corner):
     """One case a ratio, at the stored VGH for the specification's ratios and from the fit otherwise.
 
     A ratio biased from the fit must stay inside the fit's window and keep VGH on the supply."""
-    from .pixel import check_gate_bias
-
     stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
     cases = []
     for index, ratio in enumerate(ratios):
@@ -177,24 +195,42 @@ def ladder_cases(pixel, fit, ratios, sized_corner):
         else:
             corner = fit.corner(sized_corner)
             delta = bias_for(pixel, corner, ratio)
-            check_gate_bias(pixel, corner, delta, f"--ratio {ratio:g}")
+            gate_bias_in_reach(pixel, corner, delta, f"--ratio {ratio:g}")
             vgh, source = pixel.vgv + delta, f"fit at {sized_corner}"
         cases.append({"name": name, "label": f"Gh/Gv = {ratio:g}", "ratio": ratio, "vgh": round(vgh, 4),
                       "source": source})
     return cases
 
 
-def ladder_header(pixel, corner, netlist):
+def ladder_deck(pixel, cases, nodes=BENCH_NODES, header=None, predicted=None, generator="rowsa bench ladder"):
+    return render("ladder.sp.j2", pixel=pixel, cases=cases, nodes=nodes, header=header, predicted=predicted,
+                  generator=generator)
+
+
+def bench_ladder(pixel, fit):
+    """The sign-off deck: both ratios of the specification at their stored VGH, predictions beside."""
+    cases = ladder_cases(pixel, fit, list(RATIOS.values()), SIZED_CORNER)
+    corner = fit.corner(SIZED_CORNER)
+    parts = []
+    for case in cases:
+        ratio = conductance_ratio(pixel, corner, case["vgh"])
+        parts.append(f"{closed_form(ratio):.4f} at Gh/Gv {ratio:.4f}")
+    predicted = f"lambda/L {' and '.join(parts)} (fit at {SIZED_CORNER}, stored biases)"
+    return ladder_deck(pixel, cases, predicted=predicted)
+
+
+def ladder_header(pixel, corner, netlist, background=BACKGROUND_A):
     return "\n".join([
         f'.lib "{library(pixel.kit)}" {corner}',
         f".temp {TEMP_C:g}",
         f".param vdd = {pixel.avdd:g}",
+        f".param background = {number(background)}",
         f'.include "{netlist}"',
     ])
 
 
-def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
-    """lambda/L of each case from the ladder deck in ngspice at one corner."""
+def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None, background=BACKGROUND_A):
+    """lambda/L of each case from the ladder deck in ngspice at one corner and uniform light."""
     runs = Path(runs or RUNS)
     name = f"ladder-{corner}"
     folder = runs / name
@@ -204,13 +240,13 @@ def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
         netlist.write_text(pixel_netlist(pixel))
     elif not Path(netlist).is_file():
         raise LadderError(f"{netlist}: no such netlist")
-    deck = ladder_deck(pixel, cases, nodes=nodes, header=ladder_header(pixel, corner, Path(netlist).resolve()),
-                       generator="rowsa ladder")
+    header = ladder_header(pixel, corner, Path(netlist).resolve(), background)
+    deck = ladder_deck(pixel, cases, nodes=nodes, header=header, generator="rowsa ladder")
     values = run(name, deck, [f"lambda_{case['name']}" for case in cases], runs=runs)
     return {case["name"]: values[f"lambda_{case['name']}"] for case in cases}
 
 
-def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None):
+def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None, background=BACKGROUND_A):
     """The four ways side by side, and whether every numpy solve meets its closed form."""
     _check_nodes(nodes)
     if nodes > NODES[1]:
@@ -218,16 +254,18 @@ def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None,
                           f"{NODES[1]})")
     if netlist is not None and not Path(netlist).is_file():
         raise LadderError(f"{netlist}: no such netlist")
+    _check_background(background)
     cases = ladder_cases(pixel, fit, ratios, sized_corner)
     fits = {corner: fit.corner(corner) for corner in corners}
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        futures = {corner: pool.submit(transistor_ladder, pixel, cases, corner, nodes, netlist, runs)
+        futures = {corner: pool.submit(transistor_ladder, pixel, cases, corner, nodes, netlist, runs, background)
                    for corner in corners}
     measured = {corner: future.result() for corner, future in futures.items()}
 
     source = netlist or f"the schematic pixel of {pixel.path}"
     lines = [
-        f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, {source}, fit {fit.path}",
+        f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, background {number(background)} A, {source}, "
+        f"fit {fit.path}",
         "",
         "| Gh/Gv asked (S/S) | corner | VGH (V) | Gh/Gv at VGH, predicted (S/S) "
         "| lambda/L closed form, predicted (nodes) | lambda/L sqrt(Gh/Gv), predicted (nodes) "

@@ -4,11 +4,10 @@ import math
 import re
 from dataclasses import dataclass
 
-from .benches import SIZED_CORNER
-from .constants import UT
 from .design import RowsaError, load_pixel
-from .fit import BACKGROUND_A, WINDOW_A
-from .ladder import NODES, RATIOS, bias_for, conductance_ratio, continuum, predictions, ratio_for
+from .fit import SIZED_CORNER
+from .ladder import (NODES, RATIOS, LadderError, bias_for, conductance_ratio, continuum, gate_bias_in_reach,
+                     predictions, ratio_for)
 from .layout.canvas import LayoutError
 from .render import write_atomic
 
@@ -49,16 +48,10 @@ class CornerSizing:
 
 
 def check_gate_bias(pixel, corner, delta_v, what):
-    """The fitted law is used only across the decade either side of the background it was fitted at."""
-    factor = math.exp(corner.kappa * delta_v / UT)
-    low, high = WINDOW_A[0] / BACKGROUND_A, WINDOW_A[1] / BACKGROUND_A
-    if not low * (1 - 1e-9) <= factor <= high * (1 + 1e-9):
-        raise SizeError(f"{what} needs VGH - VGV = {delta_v * 1e3:.1f} mV at {corner.corner}, which moves NH's "
-                        f"current per square by {factor:.3g} times, outside {low:g} to {high:g} (the fit covers "
-                        f"{WINDOW_A[0]:.3g} to {WINDOW_A[1]:.3g} A about NV's {BACKGROUND_A:.3g} A)")
-    vgh = pixel.vgv + delta_v
-    if not 0 <= vgh <= pixel.avdd:
-        raise SizeError(f"{what} needs VGH = {vgh:.4f} V at {corner.corner}, outside 0 to AVDD ({pixel.avdd} V)")
+    try:
+        gate_bias_in_reach(pixel, corner, delta_v, what)
+    except LadderError as error:
+        raise SizeError(str(error)) from None
 
 
 def size_corner(pixel, corner, space_constant):

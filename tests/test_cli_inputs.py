@@ -42,7 +42,7 @@ def no_simulation(monkeypatch):
     monkeypatch.setattr(rowsa.ladder, "transistor_ladder", transistor_ladder)
 
 
-def fixed_ladder(pixel, cases, corner, nodes, netlist=None, runs=None):
+def fixed_ladder(pixel, cases, corner, nodes, netlist=None, runs=None, background=None):
     return {case["name"]: 1.0 for case in cases}
 
 
