@@ -39,10 +39,17 @@ def _check_ratio(ratio):
         raise LadderError(f"Gh/Gv must be a positive number, got {ratio!r}")
 
 
+# backgrounds of rowsa ladder, a decade past each end of the specification's 1 pA to 10 nA
+BACKGROUNDS_A = (1e-13, 1e-7)
+
+
 def _check_background(background):
     if isinstance(background, bool) or not isinstance(background, (int, float)) or not math.isfinite(background) \
             or background <= 0:
         raise LadderError(f"the background must be a positive current in A, got {background!r}")
+    low, high = BACKGROUNDS_A
+    if not low * (1 - 1e-9) <= background <= high * (1 + 1e-9):
+        raise LadderError(f"--background {background:g} A is outside {low:g} to {high:g} A")
 
 
 def _check_nodes(nodes):

@@ -278,7 +278,9 @@ def captured_decks(monkeypatch):
 
 
 @pytest.mark.parametrize("arguments, background", [([], "1e-10"), (["--background", "1e-12"], "1e-12"),
-                                                   (["--background", "10e-9"], "1e-08")])
+                                                   (["--background", "10e-9"], "1e-08"),
+                                                   (["--background", "1e-13"], "1e-13"),
+                                                   (["--background", "1e-7"], "1e-07")])
 def test_ladder_command_passes_the_background(monkeypatch, capsys, tmp_path, arguments, background):
     decks = captured_decks(monkeypatch)
     monkeypatch.setattr(rowsa.ladder, "RUNS", tmp_path)
@@ -292,7 +294,7 @@ def test_default_background_is_the_fits():
     assert BACKGROUND_A == 1e-10
 
 
-@pytest.mark.parametrize("background", ["0", "-1e-12", "nan", "inf"])
+@pytest.mark.parametrize("background", ["0", "-1e-12", "nan", "inf", "0.99e-13", "1.01e-7"])
 def test_ladder_command_refuses_a_bad_background(monkeypatch, capsys, tmp_path, background):
     decks = captured_decks(monkeypatch)
     monkeypatch.setattr(rowsa.ladder, "RUNS", tmp_path)

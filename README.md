@@ -63,9 +63,10 @@ The inputs are checked before any simulation or write, against these bounds:
 | Input | Taken | Why |
 |---|---|---|
 | `size --lambda-nodes` | 0.1 to 64 nodes (default 1) | 64 nodes is the longest ladder that `rowsa ladder` can measure. A tenth of a node needs Gh/Gv of about 5e-5, far outside the fit |
-| `size --pitch-um` | more than 0 and at most 40 um (default 20) | The layout writer keeps four emitter columns and only pads a wider cell, so beyond twice the specified 20 um the pitch only lowers the fill. A pitch at which the layout writer can't draw the design's cell is refused as well (the committed design needs at least 19.37 um) |
+| `size --pitch-um` | more than 0 and at most 40 um (default 20) | The layout writer keeps four emitter columns and only pads a wider cell, so beyond twice the specified 20 um the pitch only lowers the fill. A pitch at which the layout writer can't draw the design's cell is refused as well (the committed design needs at least 19.92 um, for the AGND shield beside the OUT track) |
 | `ladder --nodes` | 6 to 64 | Six nodes give two neighbour ratios on each side of the centre. At 64 nodes, four times the widest array, the NumPy solve still meets the closed form at Gh/Gv = 100. One corner took 8.5 s at tt on this machine (commit a662dfc) |
 | `ladder --ratio`, `size --lambda-nodes` | VGH - VGV must move NH's current per square by 0.1 to 10 times, with VGH from 0 to AVDD | The fit covers only the decade on each side of its 100 pA background. At equal W/L this allows Gh/Gv from 0.1 to 10 |
+| `ladder --background` | 1e-13 to 1e-7 A on every node (default 1e-10) | A decade past each end of the specification's 1 pA to 10 nA light range |
 | `array SIZE` | ROWSxCOLUMNS from 1x1 to 16x16 | The grid of the first release is at most 16 x 16 |
 | `lef CELL` | `pixel`, or `pixel_arrayRxC` from 1x1 to 16x16 | Only these cells are drawn by rowsa |
 
