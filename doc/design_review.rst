@@ -35,8 +35,8 @@ First review
        run of ``rowsa`` leaves ngspice's default gmin on a junction.
        ``signoff run signoff/pixel.toml`` measures both slope rows after
        extraction at tt, ss and ff.
-       ``log_slope_min`` passes (least decade 77.35 mV, at ff, in the whole
-       ``make signoff`` run of 2026-12-24). ``log_slope_max`` misses at
+       ``log_slope_min`` passes (least decade 77.34 mV, in the whole
+       ``make signoff`` run at commit 5aeee4d). ``log_slope_max`` misses at
        92.41 mV (ss) and stays pending as ``pixel:spec:log_slope_max``, which
        names the three recorded attempts (doc/attempts) and their best
        figure. The device fit and the ladder run
@@ -76,12 +76,12 @@ First review
        point with its row deselected, and judges it against the operating
        point with the row selected. It prints ``kick_mv`` beside
        ``settle_ns``. The keeper NK and the node capacitor CN answer the kick.
-       In the whole ``make signoff`` run of 2026-12-24 with both drawn
-       (600 nA, 2 x 2 um), ``settle`` is met after extraction at 197 to
-       202 ns (limit 2000 ns), the worst kick is -3.28 mV (ff) and the 1 pA
-       pixel is at most 0.48 mV from its selected operating point 2 us after
-       selection (ff). ``tests/test_settle.py`` holds the arithmetic to hand
-       cases.
+       In the whole ``make signoff`` run at commit 5aeee4d with both drawn
+       (400 nA, 4.5 x 4.5 um), ``settle`` is met after extraction at 216 to
+       220 ns (limit 2000 ns), the worst kick is -6.63 mV (ff, from an idle
+       column) and the 1 pA pixel is at most 0.46 mV from its selected
+       operating point 2 us after selection (tt, after a 1 pA row).
+       ``tests/test_settle.py`` holds the arithmetic to hand cases.
    * - Switching VGH inside one readout gives a false contrast at low light
      - At uniform 1 pA a 122 mV VGH step leaves node 3 19.7 mV low 2 us
        later, and a real contrast reaches 59% of its final difference only
@@ -104,8 +104,9 @@ First review
      - The ``nh1_width`` fault in ``signoff/pixel.toml`` patches
        ``design/pixel.toml`` to a 20 um NH1 and rebuilds with ``make netlists
        layout``, which keeps the stored VGH. In the whole ``make signoff``
-       run of 2026-12-24 it was caught by ``spec:lambda_ratio_1`` at 3.40
-       nodes (limit 0.7793 to 1.2988), against 1.066 for the design.
+       run at commit 5aeee4d it was caught by ``spec:lambda_ratio_1`` at 3.39
+       to 3.40 nodes (limit 0.7793 to 1.2988), against 1.073 to 1.075 for
+       the design.
        ``tests/test_size.py::test_wide_nh1_moves_the_bias_but_not_the_bench``
        fails if the rendered ladder bench moves VGH when NH1 is widened,
        and ``test_committed_biases_current`` fails if the stored VGH
@@ -162,7 +163,7 @@ column load there is 1 pF with an ideal 2 uA sink.
        point with that row deselected (the transient's own initial point, with
        the previous row selected) and takes its final value from an operating
        point with the row selected. ``settle`` is met after extraction in the
-       whole ``make signoff`` run of 2026-12-24.
+       whole ``make signoff`` run at commit 5aeee4d.
    * - The select kick reads as contrast when SEL rises just before sample 1.
      - At uniform 1 pA the output 2 us after SEL rises is 6.76 mV (sink) and
        6.58 mV (base) below its settled value, against the 3 mV limit
@@ -178,7 +179,8 @@ Column readout change
 The bare pixel misses ``settle`` at 1 pA, so the plan added the keeper NK on
 OUTBUF and the node capacitor CN. A review of that change raised three
 findings. The keeper current and the plate were then chosen by the study in
-``studies/keeper`` on the extracted pixel (600 nA and 2 x 2 um).
+``studies/keeper`` on the extracted pixel (first 600 nA and 2 x 2 um, and
+after the third review 400 nA and 4.5 x 4.5 um).
 
 .. list-table::
    :header-rows: 1
@@ -204,10 +206,12 @@ findings. The keeper current and the plate were then chosen by the study in
        times that current, so the two states are told apart.
        ``test_committed_bench_grounds_vkeep`` fails if a committed ladder or
        log slope deck leaves any pixel's VKEEP off ground. In the whole
-       ``make signoff`` run of 2026-12-24 with NK drawn, the lambda rows read
-       1.0661, 1.0665 and 1.0658 and 0.4085, 0.4090 and 0.4080 (tt, ss, ff),
-       the same to four places as before NK was drawn, and ``dark_pa`` is
-       0.053 to 0.056 pA.
+       ``make signoff`` run of commit c78fe16 with NK drawn, the lambda rows
+       read 1.0661, 1.0665 and 1.0658 and 0.4085, 0.4090 and 0.4080 (tt, ss,
+       ff, DC impulse), the same to four places as before NK was drawn. At
+       commit 5aeee4d, small-signal at 100 pA, they read 1.0742, 1.0750 and
+       1.0735 and 0.4083, 0.4090 and 0.4077, and ``dark_pa`` is 0.053 to
+       0.057 pA.
    * - 8. A first MIM (capm) over the transistor rows breaks capm.10, which
        no deck that ``signoff`` runs checks
      - A 10 x 10 um capm over one full-width met1 line passes Magic's full
@@ -221,7 +225,7 @@ findings. The keeper current and the plate were then chosen by the study in
        pixel with a plate in Magic and fails if its GDS holds any 89/44
        (capm) shape or no 97/44 (capm2) shape, and
        ``test_bare_pixel_has_no_mim`` holds a pixel without a plate free of
-       both. DRC and LVS of the pixel with the 2 x 2 um plate pass in
+       both. DRC and LVS of the pixel with the 4.5 x 4.5 um plate pass in
        ``signoff run``.
    * - 9. The contrast-mode wait was scaled from capacitance and covers three
        time constants, not five
@@ -234,7 +238,122 @@ findings. The keeper current and the plate were then chosen by the study in
      - Not built yet. The two-sample readout bench and the datasheet's light
        floor belong to the sense amplifier part, and the rule is written into
        the pending row ``release1:study:two_sample_readout``. The plate chosen
-       is 2 x 2 um, and the node is 81.2 fF at tt (70.6 fF without the
-       plate, from ``studies/keeper/run.py --capacitance``), 1.15 times the
-       bare node.
+       is 4.5 x 4.5 um, and the node is 115.6 fF at tt (70.8 fF without the
+       plate, from ``studies/keeper/run.py --capacitance``), 1.63 times the
+       bare node. Its time constant at 1 pA is 3.33 ms at tt and 3.66 ms at
+       ss, simulated on the extracted pixel.
 
+
+Review of the landed pixel and array
+------------------------------------
+
+A third review read the landed pixel, its readout and the 4 x 4 array, and ran
+short probes on the extracted netlists. Beside it, a random draw of layout
+faults was run. The review found three faults in the design (10 to 12), the
+draw one in the flow (item 4 below), and the review's issue added the keeper's
+power (item 3 below). The specification gained the two
+``..._light`` rows at 1 pA and 10 nA, and no limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 7 25 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10. A dim pixel read after an idle column misses ``settle``
+     - With every row off, the 2 uA column bias pulls OUT to 0 V. Selecting
+       a 1 pA pixel swings OUT by about 1 V, and the 0.171 fF between NODE
+       and OUT put that swing into the node. The output was still 2.24 mV
+       (tt), 1.85 mV (ss) and 2.71 mV (ff) off 2 us after selection and at
+       4 us. The bench only ever selected a row after another selected row.
+     - high
+     - An AGND met2 strip between OUT's track and the emitters brings
+       NODE-OUT from 0.171 to 0.0066 fF (``signoff extract``). The settle
+       bench reads a 1 pA and a 10 nA pixel from an idle column whose sink
+       has held OUT at 0 V with every row off. The keeper study was run again
+       with these cases, which moved the choice to 400 nA and a 4.5 x 4.5 um
+       plate (item 3 below).
+     - The idle-column cases of the settle bench, after extraction at tt, ss
+       and ff in ``signoff run``. In the whole ``make signoff`` run at commit
+       fe8c111 (2 x 2 um plate, shield drawn) the 1 pA idle case read +0.24,
+       +0.22 and +0.47 mV at 2 us, and at commit 5aeee4d (4.5 x 4.5 um)
+       +0.05, -0.02 and +0.19 mV, with ``settle`` met at 216 to 220 ns.
+       Before the shield the same bench read +2.16, +1.84 and +2.76 mV and
+       ``settle`` failed (``make signoff`` at commit c55433c).
+       ``tests/test_settle.py::test_idle_columns_start_with_every_row_off``
+       and ``test_idle_columns_in_ngspice`` hold the deck,
+       ``test_latest_case_is_picked_with_an_idle_column`` and
+       ``test_idle_column_that_never_settles_fails_the_row`` the arithmetic,
+       and ``tests/test_layout.py::test_out_track_shielded_from_the_emitters``
+       fails if the strip is missing or off its 0.14 um space. In the 4 x 4
+       array each inner node still couples 0.047 fF to the east neighbour's
+       column, through that pixel's WEST wiring under its OUT track, where no
+       strip fits ("The retina pixel", "Column coupling").
+   * - 11. A fixed VGH - VGV is no fixed Gh/Gv at the dim end
+     - The small-signal 16-node ladder on the extracted pixel read 0.408 at
+       100 pA and 0.411 at 10 nA at Gh = 0.1 Gv, but 0.255 at 1 pA, under the
+       0.3026 floor. The bench read 100 pA only, with an impulse ten times
+       the background, and ngspice's transient fallback could land the 1 pA
+       operating point off its DC state (0.94 read as 0.48).
+     - high
+     - The ladder bench takes ``{background}`` on every node and a 1 A AC
+       source at node 8 read at 0 Hz, so the figure does not depend on the
+       impulse. The deck turns the transient fallback off and makes any
+       failed operating point an ngspice error, so a run gives no figure
+       rather than a wrong one. The dim end is the next piece of work.
+     - ``signoff run`` measures all four lambda rows after extraction at tt,
+       ss and ff at 1 pA, 100 pA and 10 nA. At commit 5aeee4d
+       ``lambda_ratio_0p1_light`` reads 0.2551 at ff (0.2554 tt, 0.2558 ss)
+       and stays on the pending list with that figure, and the other three
+       rows are met (0.941 to 1.075 and 0.408 to 0.412).
+       ``tests/test_ladder.py::test_case_converges_only_by_the_fallback``
+       runs a case that only the fallback solves and requires an error and
+       no figure, ``test_deck_refuses_the_transient_fallback_before_its_first_analysis``
+       holds the deck to it, and ``test_small_signal_against_dc_sweep``
+       checks the AC figure against a DC sweep of the impulse (within 0.1%).
+   * - 12. The log slope is per decade of emitter current, not of light
+     - With the light drawn from BASE the decades read 95.3, 120.9, 120.0 and
+       107.1 mV, and 10 nA of light at ss gives 139 nA of emitter current.
+     - medium
+     - The specification's bench keeps the node sink. The datasheet is to
+       give the slope and the light range per decade of light beside it.
+     - Not built yet. The datasheet is pending as
+       ``release1:view:datasheet``, and its base-light table belongs there.
+   * - Item 4 (random draw). Magic's GDS-write errors are lost
+     - The layout Tcl printed Magic's feedback with ``feedback why $i``,
+       which Magic 8.3 rejects, so "CIF error in cell pixel, layer CONT: no
+       room for contacts in area!" vanished and the cut was dropped. One of
+       several cuts on a net then passes DRC and LVS.
+     - high
+     - The Tcl reads every feedback entry back with ``feedback save``,
+       prints it with its place, and exits 1. ``make layout`` and ``make
+       views`` check every Magic log with ``python -m rowsa.layout.magiclog``
+       and fail on a CIF or GDS error, and on a missing or empty log.
+     - ``tests/test_magic_log.py::test_narrowed_contact_fails_make_layout``
+       applies ``tests/faults/base_contact_narrow.patch`` (one of the base
+       tap ring's two contact strips narrowed to 0.08 um, which passed
+       ``signoff``'s DRC and LVS) to a copy and requires ``make layout`` to
+       fail with the CIF message. The same patch is a ``[[fault]]`` of the
+       pixel configuration, caught in every ``signoff run``. The other tests
+       in the file hold the log check to clean, missing, empty and bad logs.
+   * - Item 3. The keeper study never weighed power
+     - The study took the smallest plate that held the margins. 600 nA is
+       1.98 uW in every pixel all the time (8.1 mW for 64 x 64), while larger
+       plates held the margins at a fraction of the current.
+     - medium
+     - The study prints the static power per pixel and the node's time
+       constant at 1 pA for every point that holds the margins, and takes
+       the least product of the two among the points whose neighbours hold
+       them too. It chose 4.5 x 4.5 um at 400 nA, 1.32 uW and 3.66 ms (ss).
+     - The study report ("Keeper current and node capacitor", "Choice"),
+       grid run at commit fe8c111. ``tests/test_keeper_study.py`` holds the
+       rule to hand cases in both orders, the power and time constant to a
+       hand calculation, and a missing figure to a failure.
+
+The crossings probe, which found a dark current from the floating base at ff
+above about 60 C and a ``lambda_ratio_0p1`` that drifts with temperature,
+belongs to the corner crossings study (``release1:study:crossings``) and the
+bias generator.
