@@ -45,10 +45,10 @@ The two figures were checked by hand at the chosen point. The AVDD current with 
 
 ## Node capacitance and the two charges
 
-`--capacitance` gives the node capacitance of the selected pixel at 1 pA from its admittance at 100 kHz. The node is 70.6 fF at tt without a plate (74.9 fF at ss and 66.0 fF at ff) and 81.2 fF with the 2 x 2 um plate (87.5 and 74.9 fF), so the plate makes the contrast mode 1.15 times slower. The kit's MIM model gives (2 + 0.15)^2 x 2 fF/um2 = 9.2 fF at tt, and the plate's met4 and met5 add 1.35 fF of wiring to the node in the extracted netlist, 10.6 fF in all, which is the difference measured.
+`--capacitance` gives the node capacitance of the selected pixel at 1 pA from its admittance at 100 kHz, its conductance from the real part at 1 Hz and the pixel's AVDD current with the row off. The node is 70.8 fF at tt without a plate (75.1 fF at ss and 66.2 fF at ff) and 115.6 fF with the 4.5 x 4.5 um plate (126.8 and 104.7 fF), so the plate makes the contrast mode 1.63 times slower (3.33 ms against 2.04 ms at tt).
 
-The extracted coupling from SEL into NODE is 0.0108 fF with a plate (0.0032 fF without), so SEL's rise puts +0.036 fC into the node. In the whole `make signoff` run of 2026-12-24 with the chosen design, the 1 pA pixel read after a 1 pA row is 0.373 mV low 2 us after selection at tt, which on 81.2 fF is -0.030 fC in all, so the NSF path gives about -0.066 fC. Read after a 10 nA row it is 0.338 mV high (+0.027 fC in all, about -0.009 fC from the NSF path). The first drawing of the pixel coupled 0.159 fF, which would have put +0.52 fC into the node, about 6 mV on this node.
+The extracted coupling from SEL into NODE is 0.0108 fF with a plate (0.0032 fF without), so SEL's rise puts +0.036 fC into the node. In the whole `make signoff` run at commit 5aeee4d, the 1 pA pixel read after a 1 pA row is 0.457 mV low 2 us after selection at tt, which on 115.6 fF is -0.053 fC in all, so the NSF path gives about -0.089 fC. Read after a 10 nA row it is 0.319 mV low (-0.037 fC in all, about -0.073 fC from the NSF path). Read from an idle column it is 0.050 mV high, because OUT then rises from 0 V and what is left of its coupling to the node (0.0066 fF with the shield) pushes the other way. The first drawing of the pixel coupled 0.159 fF from SEL, which would have put +0.52 fC into the node, about 4.5 mV on this node.
 
 ## Not covered
 
-The grid is one drawing of each plate at the starting device sizes, with no mismatch. The 0.17 mV allowance is the spread seen between two ways of converging, not a bound on the solver's error. The node capacitance is read at 1 pA only.
+The grid is one drawing of each plate at the starting device sizes, with no mismatch, and the keeper currents are 100 nA apart or more, so a point between them (150 nA on the largest plates, say) was not tried. The 0.17 mV allowance is the spread seen between two ways of converging, not a bound on the solver's error. The node capacitance is read at 1 pA only.
