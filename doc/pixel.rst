@@ -25,16 +25,21 @@ NH2        nfet_g5v0d10v5  2 / 4       NORTH, VGH, NODE
 NSF        nfet_g5v0d10v5  1 / 0.5     AVDD, NODE, OUTBUF
 NSEL       nfet_g5v0d10v5  1 / 0.5     OUTBUF, SEL, OUT
 NK         nfet_g5v0d10v5  0.42 / 4    OUTBUF, VKEEP, AGND
-CN         cap_mim_m3_2    2 x 2       top plate NODE, bottom plate AGND
+CN         cap_mim_m3_2    4.5 x 4.5   top plate NODE, bottom plate AGND
 QPD        pnp W3p40L3p40  eight       emitter NODE, base BASE, collector AGND
 =========  ==============  ==========  =====================================
 
-VGV is 3.0 V at AVDD = 3.3 V. With a 2 uA column bias and the 600 nA keeper it
-keeps the column output between 0.661 V (10 nA, ss) and 1.118 V (1 pA, ff) on
+VGV is 3.0 V at AVDD = 3.3 V. With a 2 uA column bias and the 400 nA keeper it
+keeps the column output between 0.666 V (10 nA, ss) and 1.123 V (1 pA, ff) on
 the extracted pixel, inside the sense amplifier's 0.4 to 1.4 V input range
-(the settle bench, see "Column readout"). VKEEP comes from a diode-connected
-replica of NK fed with ``bias.keeper_na``, which is a bench element until the
-bias generator exists.
+(the settle bench in ``make signoff`` at commit 5aeee4d, see "Column
+readout"). VKEEP comes from a diode-connected replica of NK fed with
+``bias.keeper_na``, which is a bench element until the bias generator exists.
+
+The keeper current (400 nA) and the plate (4.5 x 4.5 um) are the choice of the
+keeper study. At that point each pixel draws 1.32 uW from AVDD with its row
+off, and the node's time constant at 1 pA is 3.66 ms at ss, the slowest
+corner. "Column readout" gives the rule and the figures behind it.
 
 VGH has two stored values, one for each space constant of the specification:
 3.0000 V for Gh = Gv and 2.8873 V for Gh = 0.1 Gv. ``rowsa size pixel --write``
@@ -98,27 +103,31 @@ the sum of the coupling capacitors between NODE and SEL, and between NODE and
 AGND, in the netlist of ``signoff extract signoff/pixel.toml``. The MIM itself
 is not counted in the NODE to AGND figure.
 
-=====================================  ==============  ===============
-Drawing                                NODE-SEL (fF)   NODE-AGND (fF)
-=====================================  ==============  ===============
-First drawing, SEL above the row       0.159           2.24
-No plate                               0.0032          2.53
-2 x 2 um plate                         0.0108          3.73
-7 x 7 um plate                         0.0089          4.22
-15.89 x 9.215 um plate                 0.0089          4.74
-2 x 2 um plate, OUT shield (design)    0.0108          3.94
-=====================================  ==============  ===============
+========================================  ==============  ===============
+Drawing                                   NODE-SEL (fF)   NODE-AGND (fF)
+========================================  ==============  ===============
+First drawing, SEL above the row          0.159           2.24
+No plate                                  0.0032          2.53
+2 x 2 um plate                            0.0108          3.73
+7 x 7 um plate                            0.0089          4.22
+15.89 x 9.215 um plate                    0.0089          4.74
+2 x 2 um plate, OUT shield                0.0108          3.94
+4.5 x 4.5 um plate, OUT shield (design)   0.0108          4.15
+========================================  ==============  ===============
 
-The rows above the last were drawn before OUT's AGND shield (below), which
-adds 0.21 fF to NODE-AGND and nothing to NODE-SEL.
+The first five rows were drawn before OUT's AGND shield (below), which adds
+0.21 fF to NODE-AGND and nothing to NODE-SEL. The design's row is from the
+extracted pixel of ``make signoff`` at commit 5aeee4d.
 
-At 3.3 V, 0.02 fF is 0.066 fC, which is 1 mV on a 66 fF node, so every
-drawing above stays well inside that. Extracting the drawing again with the
-pieces of NODE cut apart shows where the rest comes from. Without a plate,
-NSF's gate past the guard line gives 0.0012 fF, the rest of the NODE net
-0.0020 fF and the hop nothing measurable. With a 7 x 7 um plate, the top plate
-with its met5 adds 0.0033 fF and the NODE met4 under the node contact
-0.0018 fF.
+SEL rises by 3.3 V, so each 0.01 fF between SEL and NODE puts 0.033 fC into the
+node. With the design's plate the node is 104.7 to 126.8 fF at 1 pA over the
+corners, and the 0.0108 fF of the design moves it by 0.28 to 0.34 mV. The first
+drawing's 0.159 fF would have moved it by 4.1 to 5.0 mV, against the 1 mV
+settling band. Extracting the drawing again with the pieces of NODE cut apart
+shows where the remaining NODE-SEL coupling comes from. Without a plate, NSF's
+gate past the guard line gives 0.0012 fF, the rest of the NODE net 0.0020 fF
+and the hop nothing measurable. With a 7 x 7 um plate, the top plate with its
+met5 adds 0.0033 fF and the NODE met4 under the node contact 0.0018 fF.
 
 OUT's met2 track runs down the corridor west of the first emitter column, at
 x = 0.82 to 1.08 um, 0.47 um from the two west emitters, whose P diffusion is
@@ -127,18 +136,21 @@ NODE. When no row has been selected for a while, the column bias pulls OUT to
 puts into the node. An AGND met2 strip now fills the corridor between OUT and
 the emitters (x = 1.22 to 1.40 um, m2.2's 0.14 um from OUT, the width of the
 corridor). It runs from a via on the AGND rail up to half a met2 space under
-the top edge, and the AGND track stands on OUT's other side. In the netlist of
-``signoff extract signoff/pixel.toml``:
+the top edge, and the AGND track stands on OUT's other side. The table gives
+the couplings in the netlist of ``signoff extract signoff/pixel.toml`` at
+commits 8cd4a9b and 995f1d5, just before and with the shield, both with the
+2 x 2 um plate of the time, and in the extracted pixel of ``make signoff`` at
+commit 5aeee4d, the design with its 4.5 x 4.5 um plate.
 
-==============  ==========  ==========
-Coupling (fF)   Unshielded  OUT shield
-==============  ==========  ==========
-NODE-OUT        0.1706      0.0066
-NODE-SEL        0.0108      0.0108
-NODE-AGND       3.73        3.94
-OUT-AGND        2.20        4.25
-OUT-WEST        0.0430      0.0430
-==============  ==========  ==========
+==============  ==========  ==========  ======
+Coupling (fF)   Unshielded  OUT shield  Design
+==============  ==========  ==========  ======
+NODE-OUT        0.1706      0.0066      0.0066
+NODE-SEL        0.0108      0.0108      0.0108
+NODE-AGND       3.73        3.94        4.15
+OUT-AGND        2.20        4.25        4.25
+OUT-WEST        0.0430      0.0430      0.0430
+==============  ==========  ==========  ======
 
 NODE-OUT was four pieces of 0.0426 fF, sixteen times NODE-SEL, and is now four
 of 0.00165 fF. Cutting OUT's track short showed that 0.15 fF of it came from
@@ -151,23 +163,25 @@ longer fits, and its error names the pitch. OUT-WEST is the coupling of this
 column to the west neighbour's node, which the array's figures count (see
 "Array").
 
-On the settle bench as it stands (``signoff run signoff/pixel.toml --only
-spec``, which has no idle-column case yet), the shield moves the 1 pA pixel
-read after a 10 nA row at 2 us from +0.34, +0.31 and +0.50 mV to -0.21, -0.19
-and -0.10 mV (tt, ss, ff), and the latest case, 10 nA after 1 pA, from 199.5,
-201.8 and 197.3 ns to 204.4, 206.7 and 202.3 ns. The other cases move by
-under 0.05 mV.
+When the shield went in, the settle bench had no idle-column case yet and the
+design had the 2 x 2 um plate at 600 nA. ``signoff run signoff/pixel.toml
+--only spec`` at commits 8cd4a9b and 995f1d5 showed the shield moving the 1 pA
+pixel read after a 10 nA row at 2 us from +0.34, +0.31 and +0.50 mV to -0.21,
+-0.19 and -0.10 mV (tt, ss, ff), and the latest case, 10 nA after 1 pA, from
+199.5, 201.8 and 197.3 ns to 204.4, 206.7 and 202.3 ns. The other cases moved
+by under 0.05 mV. The settle figures of the committed design are under
+"Column readout".
 
-When ``[capacitor]`` in the design file gives a plate, the node capacitor CN
-is drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) over the
-transistor rows, below the emitters and clear of all of them. Its met4 bottom
-plate is on AGND and reaches the AGND track through a met4 strap. The top plate is contacted at its east end and taken in met5 to a
-NODE contact near the east edge, which drops to the NODE line. The plate sits
-next to that contact and is centred on the NODE line where it can be. The
-design file's w runs along x and l along y, which is how Magic extracts the
-plate, so the netlist and the layout agree in LVS. No first-MIM shape
-(``capm``) is drawn, because its rule capm.10 is checked by neither deck that
-``signoff`` runs.
+When ``[capacitor]`` in the design file gives a plate, the node capacitor CN is
+drawn as the second MIM (``sky130_fd_pr__cap_mim_m3_2``) over the transistor
+rows, below the emitters and clear of all of them. Its met4 bottom plate is on
+AGND and reaches the AGND track through a met4 strap. The top plate is
+contacted at its east end and taken in met5 to a NODE contact near the east
+edge, which drops to the NODE line. The plate sits next to that contact and is
+centred on the NODE line where it can be. The design file's w runs along x and
+l along y, which is how Magic extracts the plate, so the netlist and the layout
+agree in LVS. No first-MIM shape (``capm``) is drawn, because its rule capm.10
+is checked by neither deck that ``signoff`` runs.
 
 At the sizes in ``design/pixel.toml`` a plate fits up to w = 15.89 um and
 l = 9.215 um (146.4 um2). The emitters bound l, and w is bounded by the 1.34 um
@@ -176,12 +190,15 @@ plate past either side is refused with one error naming ``capacitor.w`` or
 ``capacitor.l``, so a 10 x 10 um plate does not fit, while the same 100 um2 as
 10.855 x 9.215 um does. Each plate below was drawn with ``make netlists
 layout`` and checked with ``signoff run signoff/pixel.toml --only drc,lvs``.
+The design's 4.5 x 4.5 um plate is checked in every ``make signoff``, and it
+was clean at commit 5aeee4d.
 
 ================  ===========  ==================
 Plate w x l (um)  Area (um2)   DRC and LVS
 ================  ===========  ==================
 2 x 2             4            clean
 3 x 3             9            clean
+4.5 x 4.5         20.25        clean (design)
 5 x 5             25           clean
 7 x 7             49           clean
 7.075 x 7.075     50.06        clean
@@ -251,9 +268,9 @@ also stops with exit status 2 and no figure on a missing file, a file that is
 not GDS, a missing cell, several top cells without ``--cell``, no marker, a
 marker with no P diffusion in it, and no ``klayout``.
 
-On the committed design (``make layout``, then ``.venv/bin/rowsa fill
-build/gds/pixel.gds``) the GDS gives the same figures as ``geometry()`` to the
-fourth decimal:
+On the GDS of the committed design, drawn by ``make signoff`` at commit
+5aeee4d, ``.venv/bin/rowsa fill build/gds/pixel.gds`` gives the same figures
+as ``geometry()`` to the fourth decimal:
 
 ======================  ========
 Figure                  GDS
@@ -271,7 +288,7 @@ project's root on ``build/gds/pixel.gds``, which ``make layout`` writes before
 ``signoff`` hands the bench, and the command stops unless the pixel's
 subcircuit there holds one PNP for each emitter it measured. The bench runs
 once for each corner and prints the same at all three. In the whole ``make
-signoff`` run of the committed design, ``fill_factor`` read 22.6554% against
+signoff`` run at commit 5aeee4d, ``fill_factor`` read 22.6554% against
 its floor of 20%, and the row is met. The tests hold the script to a hand
 calculation on a 10 x 10 um cell with one emitter, a contact strip, poly half
 on the strip and met1 half over the emitter (8.195%), and to 0 under a strip
@@ -284,9 +301,16 @@ NV, NH1 and NH2 run in weak inversion with the same W/L, so each has the
 conductance G = I0 (W/L) exp(kappa Vg / UT) at a given source voltage, and
 Gh/Gv is set by VGH - VGV alone. On the discrete ladder each node's response
 falls by r per node, with r + 1/r = 2 + Gv/Gh, so lambda/L = -1/ln r. That is
-1.0390 nodes at Gh = Gv and 0.4036 nodes at Gh = 0.1 Gv. The assignment's
-continuum figure, lambda/L = sqrt(Gh/Gv) (problem 1a), gives 1 and 0.316, and
-the tool prints it beside its own for comparison only.
+1.0390 nodes at Gh = Gv and 0.40357 nodes at exactly Gh = 0.1 Gv, which the
+specification's limits give as 0.4035. The assignment's continuum figure,
+lambda/L = sqrt(Gh/Gv) (problem 1a), gives 1 and 0.316, and the tool prints it
+beside its own for comparison only.
+
+``rowsa size pixel`` and ``rowsa ladder`` print the closed form at the stored
+VGH instead of at the exact ratio. VGH was sized from the tt fit
+(-112.65 mV from VGV) and stored to 0.1 mV (2.8873 V), so each corner's fit
+puts Gh/Gv at 0.0999 at tt, 0.1002 at ss and 0.0996 at ff, and the tool prints
+0.4034, 0.4038 and 0.4031 nodes. These are the figures in the tables below.
 
 The fit
 ~~~~~~~
@@ -428,7 +452,8 @@ two capacitors with no DC path, which plain ngspice resolves to 0.5 V through
 the fallback without an error. The test runs it again with the deck's two lines
 and requires an error and no figure. With the fallback off, every operating
 point of the extracted ladder at the three backgrounds and three corners
-converges by dynamic gmin stepping (``make signoff`` at commit c55433c).
+converges, at 1 pA and 100 pA after dynamic gmin stepping (``make signoff`` at
+commits c55433c and 5aeee4d).
 
 A test checks the small-signal figures with a second calculation on the
 schematic pixel at tt and 100 pA. It sweeps the DC impulse from -10 to +10 pA
@@ -450,9 +475,13 @@ that the fit can't reach, by the same gate factor rule as ``rowsa size pixel``,
 before it starts ngspice.
 
 The measured figures come from the whole ``make signoff`` run at commit
-c55433c, on the netlist extracted with RC parasitics. The predicted and NumPy
-figures are from ``rowsa ladder --corners tt ss ff``, and they do not depend on
-the light.
+c55433c, on the netlist extracted with RC parasitics. The run at commit
+5aeee4d, with the 400 nA keeper and the 4.5 x 4.5 um plate, gave the same
+figures to the last digit shown, with the rows' worst figures at 1.07499 and
+0.408999 nodes (ss, 100 pA) and 0.941375 and 0.255079 nodes (ff, 1 pA). This
+is expected, because the keeper and the plate do not enter the ladder's DC
+state or its 0 Hz small-signal network. The predicted and NumPy figures are
+from ``rowsa ladder --corners tt ss ff``, and they do not depend on the light.
 
 ================================  ======  ======  ======  ===============
 Figure                            tt      ss      ff      Limit
@@ -470,13 +499,14 @@ Gh = 0.1 Gv, extracted, 10 nA     0.4114  0.4118  0.4110  0.3026 to 0.5044
 ================================  ======  ======  ======  ===============
 
 At 100 pA and 10 nA both ratios hold at every corner, within 3.5% of the
-prediction. At 1 pA the ladder couples less. Read through the closed form,
-the bench behaves as Gh/Gv = 0.81 at the Gh = Gv bias and 0.021 at the
-Gh = 0.1 Gv bias (tt), so ``lambda_ratio_1_light`` still holds while
-``lambda_ratio_0p1_light`` falls 16% below its floor and is on the pending list. We have
-not yet traced which of NV and NH1 leaves the fit there. The schematic pixel
-gives the same figures within 0.0001 at 100 pA and 10 nA, and 0.0020 to 0.0025
-higher at 1 pA (``rowsa ladder --corners tt ss ff --background 1e-12``).
+prediction. At 1 pA the ladder couples less. Read through the closed form, the
+bench behaves as Gh/Gv = 0.81 at the Gh = Gv bias and 0.021 at the Gh = 0.1 Gv
+bias (tt), so ``lambda_ratio_1_light`` still holds while
+``lambda_ratio_0p1_light`` falls 16% below its floor and is on the pending
+list. We have not yet traced which of NV and NH1 leaves the fit there. The
+schematic pixel gives the same figures within 0.0001 at 100 pA and 10 nA, and
+0.0020 to 0.0025 higher at 1 pA (``rowsa ladder --corners tt ss ff --background
+1e-12``).
 
 The planted NH1 fault draws NH1 ten times wider and keeps the stored VGH. It
 reads 3.39 nodes at Gh = Gv and 100 pA (3.392 to 3.398 over the corners),
@@ -491,16 +521,14 @@ Column readout
 --------------
 
 The column line carries 1 pF and a 2 uA sink (the locked ``cload`` and
-``icol``). While a row is off, the keeper NK draws 600 nA from OUTBUF, so
+``icol``). While a row is off, the keeper NK draws 400 nA from OUTBUF, so
 OUTBUF rests just above its selected level instead of floating up towards the
 node. When the row is selected, NSF's gate charge follows OUTBUF to its
 selected level and SEL's rise couples in through the wiring near SEL. At 1 pA
 the node keeps that charge for milliseconds, so the column output is off by
-the charge over the node capacitance. The 2 x 2 um plate of CN brings the node
-from 70.6 to 81.2 fF at tt. The keeper current and the plate were chosen by the
-study in ``studies/keeper``, on the extracted pixel at tt, ss and ff, as the
-smallest plate that holds ``settle`` with 30% margin at a keeper current whose
-neighbours in the study's grid hold it too. Its report gives the table.
+the charge over the node capacitance. The 4.5 x 4.5 um plate of CN brings the
+node at 1 pA from 70.8 to 115.6 fF at tt. How the keeper current and the plate
+were chosen is described under "Keeper current and plate" below.
 
 The settle bench, ``benches/settle.sp``, has one column for each case and
 rows across the columns. Each pixel has its own AVDD source, and its light is
@@ -545,47 +573,100 @@ columns on the schematic at tt (the ngspice test of ``tests/test_settle.py``,
 run once with that line taken out of the template), and the test holds the
 two within 0.2 mV.
 
-Selecting a 1 pA pixel in an idle column swings OUT by about 1 V, and the
-coupling between NODE and OUT (0.171 fF in the extracted netlist) puts its
-share of that swing onto the node, which at 1 pA keeps it for milliseconds.
+Selecting a 1 pA pixel in an idle column swings OUT up by about 1 V, and the
+coupling between NODE and OUT puts its share of that swing onto the node,
+which at 1 pA keeps it for milliseconds. Before OUT's AGND shield that
+coupling was 0.171 fF, and the 1 pA pixel read from an idle column was still
+1.8 to 2.8 mV high at the end of the 4 us window (``make signoff`` at commit
+c55433c, on a branch without the shield, with the 2 x 2 um plate and the
+600 nA keeper). With the shield it is 0.0066 fF, which puts about 0.06 mV on
+the node for a 1.04 V swing at tt.
 
-The figures come from the whole ``make signoff`` run at commit c55433c, on the
-extracted pixel:
+The figures below come from the whole ``make signoff`` run at commit 5aeee4d,
+on the extracted pixel. Each case's settle time is its entry into the 1 mV
+band, the error is the column output 2 us after selection less its final
+value, and the kick is the node's largest excursion at selection.
 
-==============================================  ======  ======  ======  ===============
+==================  ======  ======  ======  ======  ======  ======  =====  =====  =====
+Case                Settle (ns)             Error at 2 us (mV)      Kick (mV)
+------------------  ----------------------  ----------------------  -------------------
+Corner              tt      ss      ff      tt      ss      ff      tt     ss     ff
+==================  ======  ======  ======  ======  ======  ======  =====  =====  =====
+``1p_after_10n``    159.4   163.4   152.8   -0.319  -0.312  -0.255  -2.28  -2.06  -2.55
+``1p_after_1p``     114.3   115.6   110.2   -0.457  -0.439  -0.424  -0.64  -0.58  -0.70
+``10n_after_1p``    218.3   220.5   216.2   -0.032  -0.030  -0.035  +1.05  +0.95  +1.16
+``10n_after_10n``   98.0    99.3    97.0    +0.002  +0.002  +0.003  -0.46  -0.43  -0.49
+``1p_after_idle``   159.9   166.0   152.5   +0.050  -0.020  +0.189  -5.62  -4.78  -6.63
+``10n_after_idle``  150.5   154.8   146.2   +0.087  +0.072  +0.104  -2.97  -2.52  -3.48
+==================  ======  ======  ======  ======  ======  ======  =====  =====  =====
+
+==============================================  ======  ======  ======  ============
 Figure                                          tt      ss      ff      Limit
-==============================================  ======  ======  ======  ===============
-Settle, latest case (ns)                        4002.5  4002.5  4002.5  at most 2000
-Settle, latest case but 1 pA idle (ns)          198.9   201.3   196.7
-Settle, 10 nA from an idle column (ns)          129.5   134.9   124.2
-1 pA from an idle column, at 2 us (mV)          +2.16   +1.84   +2.76
-1 pA from an idle column, at 4 us (mV)          +2.16   +1.84   +2.76
-1 pA after 1 pA, at 2 us (mV)                   -0.47   -0.35   -0.31
-1 pA after 10 nA, at 2 us (mV)                  +0.27   +0.31   +0.51
-Kick, worst case (mV)                           -7.41   -6.42   -8.58
-Column output at 10 nA (V)                      0.741   0.661   0.823   at least 0.4
-Column output at 1 pA (V)                       1.034   0.951   1.118   at most 1.4
+==============================================  ======  ======  ======  ============
+Settle, latest case (ns)                        218.3   220.5   216.2   at most 2000
+Column output at 10 nA (V)                      0.746   0.666   0.828   at least 0.4
+Column output at 1 pA (V)                       1.039   0.956   1.123   at most 1.4
 Detector gain at 1 pA, above the dark current   0.206   0.182   0.240
 Detector gain at 10 nA                          7.35    7.73    6.98
-==============================================  ======  ======  ======  ===============
+==============================================  ======  ======  ======  ============
 
-The 1 pA pixel read from an idle column is still 1.8 to 2.8 mV high at the end
-of the 4 us window, so it is given the window's length and ``settle`` misses.
-At tt its node first dips by 7.4 mV at the select edge, the bench's worst
-kick, and is then pulled up while OUT swings up from 0 V. It ends 3.1 mV above
-the node of the 1 pA pixel read after a 1 pA row, and at 1 pA it does not give
-that charge back within the window. The 0.171 fF between NODE and OUT in the
-extracted netlist, times the 1.03 V swing over the node's 81 fF, accounts for
-2.2 mV of it. The row is on the pending list until OUT is shielded from NODE
-in the layout. The 10 nA pixel read from an idle column settles in 135 ns or
-less, because its node is fast enough to give the charge back. Of the other
-four cases, the 10 nA pixel read after a 1 pA row is the latest at every
-corner, as before.
+Every case is inside the band within 221 ns at every corner, so ``settle``
+holds with almost 1.8 us to spare. The latest case is the 10 nA pixel read
+after a 1 pA row. Two microseconds after selection the 1 pA cases are within
+0.46 mV of their final values, inside the 0.53 mV that the keeper study takes
+as its margin, and the 10 nA cases within 0.11 mV. Read after a selected row,
+the 1 pA pixel ends low, because the charge that follows OUTBUF outweighs
+SEL's. Read from an idle column it ends closest, because OUT's rise from 0 V
+pushes the other way. That case also gives the worst kick at the select edge,
+a dip of 4.8 to 6.6 mV, and it is back in the band within 166 ns.
 
-Each pixel draws 600 nA from AVDD through NSF for the keeper, 1.98 uW at
-3.3 V, on top of NV's 1 pA to 10 nA (at most 33 nW). A selected row adds the
-column's 2 uA (6.6 uW for each column), and the replica that makes VKEEP draws
-another 600 nA once for the whole array.
+Keeper current and plate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The keeper study ("Keeper current and node capacitor", under "Choice", in
+``studies/keeper``) ran the settle bench on the extracted pixel at tt, ss and
+ff for a grid of plates and keeper currents, with OUT shielded and the
+idle-column cases in the bench (grid run at commit fe8c111). A point holds the
+margins when, at every corner, ``settle`` is at most 1400 ns and every 1 pA
+case is within 0.53 mV of its final value 2 us after selection. The 1 pA error
+changes sign as the keeper current rises, so near the turn a small figure can
+come from cancellation alone. A keeper current therefore counts only where both
+its neighbours in the grid hold the margins too.
+
+Among those points the study takes the least product of the static power per
+pixel and the node's time constant at 1 pA, each the worst over the three
+corners. The power matters because the keeper runs in every pixel of the array.
+The time constant matters because the readout waits five of them after each VGH
+change, which sets the light floor of the contrast mode for a given frame time.
+The choice is 400 nA with a 4.5 x 4.5 um plate. The study measured the selected
+node at 1 pA from its admittance (the capacitance at 100 kHz and the
+conductance at 1 Hz), and the pixel's AVDD current with its row off:
+
+=======================================  ======  ======  ======
+Figure at 400 nA and 4.5 x 4.5 um        tt      ss      ff
+=======================================  ======  ======  ======
+Node at 1 pA, without the plate (fF)     70.8    75.1    66.2
+Node at 1 pA, with the plate (fF)        115.6   126.8   104.7
+Node conductance at 1 pA (pS)            34.7    34.7    34.7
+Node time constant at 1 pA (ms)          3.33    3.66    3.02
+Static power per pixel, row off (uW)     1.32    1.32    1.32
+=======================================  ======  ======  ======
+
+The product is 1.32 uW times 3.66 ms, or 4.84 uW ms. The earlier choice,
+2 x 2 um at 600 nA, was the smallest plate that held the margins and gives
+1.98 uW and 2.53 ms (5.00 uW ms). Larger plates at lower currents save power
+but lose more in speed, for example 10.855 x 9.215 um at 200 nA with 0.66 uW
+and 8.99 ms (5.95 uW ms). The product is flat near its least value, so the
+choice is a mild one, and a bias generator that sets the keeper current for
+each column, or a specified frame time, would move it. The sign-off run at
+commit 5aeee4d agrees with the study at this point (220.5 ns, -0.457 mV at
+2 us and a -6.63 mV kick, against the study's 220 ns, -0.46 mV and -6.63 mV).
+
+Each pixel draws 400 nA from AVDD through NSF for the keeper, 1.32 uW at
+3.3 V, on top of NV's 1 pA to 10 nA (at most 33 nW). A 64 x 64 array draws
+5.4 mW for its keepers. A selected row adds the column's 2 uA (6.6 uW for each
+column), and the replica that makes VKEEP draws another 400 nA once for the
+whole array.
 
 Fixed-pattern noise
 -------------------
@@ -606,21 +687,20 @@ emitter current is the AVDD current of a second operating point with the row
 deselected and the column sink and keeper off, where AVDD carries NV's current
 alone. NSF's gate draws no current, so the node is the same in both.
 
-In the whole ``make signoff`` run of 2026-12-24 with the design as committed
-(NK at 600 nA, the 2 x 2 um plate), the 40 samples of the extracted pixel give a
-sigma of 11.60 mV (mean 817.6 mV, 791.4 to 837.0 mV, node sigma 2.50 mV), so
-``fpn_sigma`` holds with a fifth in hand. Before the keeper current and the plate were chosen, the same
-bench on the schematic pixel with a 100 nA keeper gave 9.80 mV, and 9.83 mV
-with the keeper off (``signoff sim signoff/pixel.toml fpn --schematic
---samples 40``, about 5 s of wall time on three cores, and two runs gave the
-same 40 samples). The node itself moved only 2.8 mV sigma there, so most of
-the sigma is the follower's threshold. The schematic pixel with the committed
-600 nA keeper and 2 x 2 um plate gives 9.76 mV (``signoff sim
-signoff/pixel.toml fpn --schematic --samples 40``, 4.2 s), so the keeper
-leaves the sigma where it was. A sigma from 40 samples is uncertain by about
-11% of itself, and the extracted netlist names and orders its devices
-differently, so its samples are other draws. The step from 9.76 to 11.60 mV
-is about 1.7 times that uncertainty, and we have not run more samples to tell
+In the whole ``make signoff`` run at commit 5aeee4d (NK at 400 nA, the
+4.5 x 4.5 um plate), the 40 samples of the extracted pixel give a sigma of
+11.70 mV (mean 822.9 mV, 797.1 to 842.9 mV, node sigma 2.24 mV), so
+``fpn_sigma`` holds with a fifth in hand. The schematic pixel at the same
+commit gives 9.76 mV with a node sigma of 2.91 mV (``signoff sim
+signoff/pixel.toml fpn --schematic --samples 40``, 2.5 s of wall time). The
+document at commit 2620053 gives the same 9.76 mV for the 600 nA keeper and
+the 2 x 2 um plate, and the one at commit c78fe16 gives 9.80 mV for a 100 nA
+keeper and 9.83 mV with the keeper off. The keeper therefore leaves the sigma
+where it was, and most of the sigma is the follower's threshold, since the
+node itself moves by only 2 to 3 mV. A sigma from 40 samples is uncertain by
+about 11% of itself, and the extracted netlist names and orders its devices
+differently, so its samples are other draws. The step from 9.76 to 11.70 mV
+is about 1.8 times that uncertainty, and we have not run more samples to tell
 a real effect of the extraction from the draw.
 
 Array
@@ -777,23 +857,25 @@ The base pins also carry the n-well.
 Sign-off
 ~~~~~~~~
 
-The array is a second cell of the pixel configuration. Plain ``make`` from an
-empty build folder, with the committed design, took 31.6 s of wall time and
-ended SIGNOFF OPEN on ``log_slope_max`` alone. The array's checks gave:
+The array is a second cell of the pixel configuration. The whole ``.ci/run`` on
+a clean clone at commit 1745416, whose design is that of 5aeee4d, took
+4 min 44 s of wall time (4:43.98 under ``/usr/bin/time -v``) on this machine. That
+covers making the ``.venv``, the 909 tests (164 s) and ``make signoff``, and
+the run ended SIGNOFF OPEN on ``log_slope_max`` and ``lambda_ratio_0p1_light``.
+The array's checks in ``make signoff`` at commit 5aeee4d gave:
 
 =======  ==================================================  ======
 Check    Array                                               Result
 =======  ==================================================  ======
 drc      Magic's full deck and the kit's KLayout deck        clean
 lvs      240 devices and 44 ports                            match
-pex      736.8 fF and 2457 resistors of wiring               clean
+pex      781.9 fF and 2445 resistors of wiring               clean
 lef      44 pins, 80 x 80 um, no metal outside a PIN or OBS  clean
 rebuilt  netlist and both LEFs equal to the fresh build      equal
 =======  ==================================================  ======
 
-That run predates OUT's AGND shield. In ``make signoff`` at commit 080c81f,
-with the shield, the same checks pass and pex reads 773.5 fF and 2461
-resistors of wiring in the array (47.53 fF and 58 resistors in the pixel).
+In the same run the pixel's own extraction has 48.02 fF and 60 resistors of
+wiring. The CI run on the clean clone gave the same figures.
 
 Running ``signoff run signoff/pixel.toml --only drc,lvs,pex,lef`` twice with
 the array and twice with the pixel alone, the array added 2 to 3 s to the pex
@@ -817,7 +899,8 @@ Column coupling
 ~~~~~~~~~~~~~~~
 
 In the array's own extraction (``signoff extract signoff/pixel.toml
-pixel_array4x4``, run at commit 995f1d5), every node couples 0.0066 fF to
+pixel_array4x4``, run at commit 995f1d5, and the extracted array of ``make
+signoff`` at commit 5aeee4d reads the same), every node couples 0.0066 fF to
 the OUT of its own column and 0.0470 fF to the OUT of the column to its east,
 the same in every row and column, and nothing to the other two. Before OUT's
 AGND shield (the same extraction at commit 8cd4a9b) the own column's figure
@@ -838,9 +921,10 @@ We built square arrays of 4 x 4, 8 x 8 and 16 x 16 pixels once, outside CI,
 and ran ``signoff run --only drc,lvs`` on each, with the pixel as the second
 cell of each configuration. ``studies/array_scale/run.sh`` makes the scratch
 clone, the configurations (``config.py``) and the layouts, and times each run
-under ``/usr/bin/time -v``. The figures are from three runs on 2026-12-24 on
-this machine (8 cores, with other jobs running, load average 1 to 2), which
-agreed within 0.7 s.
+under ``/usr/bin/time -v``. The figures are those that commit c0263be, which
+added the study, gives from three runs on this machine (8 cores, with other
+jobs running, load average 1 to 2), which agreed within 0.7 s. They have not
+been taken again since OUT's shield and the present plate were drawn.
 
 =======  ======  ==================  =========  ========  ================
 Array    Pixels  Wall time (s)       LVS (s)    DRC (s)   Peak memory (MB)
@@ -906,9 +990,10 @@ NORTH0 to NORTH3 go nowhere, so NH1 of the west column and NH2 of the north
 row carry no current. EAST0 to EAST3 and SOUTH0 to SOUTH2 are edge nodes with
 nothing tied to them, and the south-east node is EAST3 (see "The south-east
 corner"). All 16 operating points converge with gmin at 1e-15, some of them
-after ngspice's dynamic gmin stepping (8 at tt, 15 at ss and 5 at ff on the
-extracted array). The smallest rises the deck reads are a
-few uV, so it tightens the solver to reltol 1e-6 and vntol 1 nV. Note that at
+after ngspice's dynamic gmin stepping (8 at tt, 10 at ss and 6 at ff on the
+extracted array in ``make signoff`` at commit 5aeee4d). The smallest rises the
+deck reads are a few uV, so it tightens the solver to reltol 1e-6 and vntol
+1 nV. Note that at
 reltol 1e-8 half the operating points fell through to ngspice's transient
 operating point, which left the floating nodes unsettled and gave wrong
 figures without an error. ``signoff`` notes such a fallback in its report but
@@ -957,67 +1042,88 @@ No row reads these figures, so ``signoff run`` leaves the bench out (its
 report notes "not run, as no row uses them: grid"). ``signoff sim
 signoff/pixel.toml grid --corner tt,ss,ff`` extracts the array and runs the
 deck once at each corner (69 s of wall time on two cores for the extraction
-and the three runs). The table is from that command as ``make signoff`` ran
-it on 2026-12-24, after the array's labels were moved to its own edges. ``make signoff``, and so CI, runs the same
-command after the sign-off (``make grid`` alone), so the figures are printed in
-every run. The solve is the tool's line for the same corner.
+and the three runs, at commit 61dca17). ``make signoff``, and so CI, runs the
+same command after the sign-off (``make grid`` alone), so the figures are
+printed in every run. The table gives them as printed by ``make signoff`` at
+commit 5aeee4d. The solve is the tool's line for the same corner.
 
-==============================  =======  =======  =======
-Figure                          tt       ss       ff
-==============================  =======  =======  =======
-x, Gh = Gv                      0.3012   0.3015   0.3010
-y, Gh = Gv                      0.3011   0.3014   0.3009
-x and y, solve                  0.2907   0.2907   0.2907
-west, Gh = Gv                   0.3694   0.3696   0.3691
-north, Gh = Gv                  0.3694   0.3698   0.3691
-west and north, solve           0.3561   0.3561   0.3561
-x, Gh = 0.1 Gv                  0.0801   0.0804   0.0799
-y, Gh = 0.1 Gv                  0.0801   0.0803   0.0798
-x and y, solve                  0.0734   0.0736   0.0732
-west, Gh = 0.1 Gv               0.0865   0.0868   0.0862
-north, Gh = 0.1 Gv              0.0864   0.0868   0.0861
-west and north, solve           0.0788   0.0790   0.0786
-Lit pixel, Gh = Gv (uV)         -115.04  -117.04  -112.83
-Lit pixel, Gh = 0.1 Gv (uV)     -313.94  -319.23  -308.03
-==============================  =======  =======  =======
+==============================  ========  ========  ========
+Figure                          tt        ss        ff
+==============================  ========  ========  ========
+x, Gh = Gv                      0.30122   0.30141   0.30100
+y, Gh = Gv                      0.30119   0.30145   0.30098
+x and y, solve                  0.2907    0.2907    0.2907
+west, Gh = Gv                   0.36935   0.36960   0.36917
+north, Gh = Gv                  0.36936   0.36972   0.36910
+west and north, solve           0.3561    0.3561    0.3561
+x, Gh = 0.1 Gv                  0.080137  0.080398  0.079848
+y, Gh = 0.1 Gv                  0.080092  0.080317  0.079814
+x and y, solve                  0.0734    0.0736    0.0732
+west, Gh = 0.1 Gv               0.086464  0.086791  0.086201
+north, Gh = 0.1 Gv              0.086457  0.086731  0.086145
+west and north, solve           0.0788    0.0790    0.0786
+Lit pixel, Gh = Gv (uV)         -115.06   -117.05   -112.83
+Lit pixel, Gh = 0.1 Gv (uV)     -313.99   -319.31   -308.05
+==============================  ========  ========  ========
 
-The bench reads 3.5 to 3.9% above the solve at Gh = Gv and 9.0 to 9.9% above
-it at Gh = 0.1 Gv, at every corner, so no prediction goes on the pending list,
-which takes those more than 25% apart. x and y agree within 0.13%, and so do
-west and north, which is the grain of the solver, so the extracted wiring
+The bench reads 3.5 to 3.8% above the solve at Gh = Gv and 9.0 to 9.9% above it
+at Gh = 0.1 Gv, at every corner, so no prediction goes on the pending list,
+which takes those more than 25% apart. x and y agree within 0.11%, and west and
+north within 0.07%, which is the grain of the solver, so the extracted wiring
 makes no difference between NH1 and NH2 that the bench can see. The array's
-schematic gives the same figures within 0.1% (``signoff sim
-signoff/pixel.toml grid --schematic --corner tt``).
+schematic gives the same figures within 0.1% (``signoff sim signoff/pixel.toml
+grid --schematic --corner tt``).
 
 Read through the solve, the bench behaves as a grid with Gh/Gv = 1.077 and
 0.112 at tt, 8% and 12% above the fit. The gap depends on the light level. The
 ladder bench, at a 100 pA background, reads lambda/L = 1.074 against 1.039, or
-Gh/Gv of about 1.074 (see "The ladder" for 1 pA and 10 nA). The same deck on the array's schematic at tt, with every
-base current and the impulse scaled to the fitted 10 nA point (1.198 nA),
-gave 0.2883 and 0.0769 for x, 0.8% below and 4.8% above the solve. We have not
-traced where the model leaves the fit's single kappa. At the fitted 1 pA
-point the deck does not work, because every operating point fell through to
-the transient fallback.
+Gh/Gv of about 1.074 (see "The ladder" for 1 pA and 10 nA). The same deck on
+the array's schematic at tt, with every base current and the impulse scaled to
+the fitted 10 nA point (1.198 nA), gave 0.2883 and 0.0769 for x, 0.8% below and
+4.8% above the solve. We have not traced where the model leaves the fit's
+single kappa. At the fitted 1 pA point the deck does not work, because every
+operating point fell through to the transient fallback.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/pixel.toml``, run whole by
-``make signoff`` on 2026-12-24 with the keeper, the 2 x 2 um plate, the array
-and the labels at both ends of every through track (SIGNOFF OPEN), on the
-netlist extracted with RC parasitics. DRC, LVS, extraction, LEF and the four
-planted faults pass. The bench holds VKEEP at AGND,
-so the keeper does not enter the dark current. The per-decade figures are the
-bench's printed lines in ``build/signoff/pixel/spec/logslope/CORNER/run.log``.
+``make signoff`` at commit 5aeee4d with the 400 nA keeper, the 4.5 x 4.5 um
+plate and OUT's shield, on the netlist extracted with RC parasitics. The run
+ends SIGNOFF OPEN. DRC, LVS, extraction, LEF, the rebuilt check and the five
+planted faults pass, and the spec check is open on the two rows of the
+pending list. The report is ``build/signoff/pixel/report.json``.
+
+==========================  ============================  ================  ===============
+Row                         Worst (where)                 Limit             Status
+==========================  ============================  ================  ===============
+``log_slope_min``           77.34 mV/decade (ff)          at least 50       met
+``log_slope_max``           92.41 mV/decade (ss)          at most 70        missed, pending
+``lambda_ratio_1``          1.07499 nodes (ss, 100 pA)    0.7793 to 1.2988  met
+``lambda_ratio_0p1``        0.408999 nodes (ss, 100 pA)   0.3026 to 0.5044  met
+``lambda_ratio_1_light``    0.941375 nodes (ff, 1 pA)     0.7793 to 1.2988  met
+``lambda_ratio_0p1_light``  0.255079 nodes (ff, 1 pA)     0.3026 to 0.5044  missed, pending
+``pitch_x``, ``pitch_y``    20 um                         at most 20        met
+``fill_factor``             22.6554%                      at least 20       met
+``settle``                  220.494 ns (ss)               at most 2000      met
+``column_out_low``          0.665965 V (ss)               at least 0.4      met
+``column_out_high``         1.12311 V (ff)                at most 1.4       met
+``fpn_sigma``               11.69525 mV (tt, 40 samples)  at most 15        met (stretch)
+==========================  ============================  ================  ===============
+
+``log_slope_max`` is discussed below, and ``lambda_ratio_0p1_light`` under "The
+ladder". The log slope bench holds VKEEP at AGND, so the keeper does not enter
+the dark current. Its per-decade figures are the bench's printed lines in
+``build/signoff/pixel/spec/logslope/CORNER/run.log``.
 
 =====================  ======  ======  ======  ===========
 Figure                 tt      ss      ff      Limit
 =====================  ======  ======  ======  ===========
-1 to 10 pA (mV/dec)    77.38   77.45   77.35   50 to 70
+1 to 10 pA (mV/dec)    77.39   77.43   77.34   50 to 70
 10 to 100 pA (mV/dec)  89.77   89.80   89.73   50 to 70
 100 pA to 1 nA         92.37   92.41   92.35   50 to 70
 1 to 10 nA             91.56   91.57   91.55   50 to 70
-Dark current (pA)      0.055   0.053   0.058   (plan) 0.1
+Dark current (pA)      0.054   0.053   0.057   (plan) 0.1
 =====================  ======  ======  ======  ===========
 
 The cell is 20 x 20 um (rows ``pitch_x`` and ``pitch_y``, at most 20 um), and
@@ -1026,9 +1132,9 @@ least 20%).
 
 Every decade meets the 50 mV floor, and the three upper decades miss the
 70 mV ceiling, because the kit's models give NV a source slope factor near
-1.54 there. Three attempts on that row are recorded in doc/attempts ("Log
-slope, attempt 1: size and model bin of NV, NH1 and NH2", "Log slope, attempt
-2: the bias point" and "Log slope, attempt 3: NV's body connection"). No size,
+1.54 there. Three attempts on that row have reports of their own ("Log slope,
+attempt 1: size and model bin of NV, NH1 and NH2", "Log slope, attempt 2: the
+bias point" and "Log slope, attempt 3: NV's body connection"). No size,
 bias point or body connection tried holds an upper decade under 70 mV,
 because the kit's model doubles NV's subthreshold factor from about 0.56 V
 below threshold up to threshold (MINV = 0), and the four decades lie inside

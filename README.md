@@ -31,7 +31,7 @@ The committed fit, netlists and decks (`design/fit.toml`, `cells/`, `benches/`) 
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic 8.3, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/pixel.toml` runs DRC, LVS, RC extraction and our benches on the extracted netlist at every locked corner, and plants the faults listed in the configuration. The plan's sign-off call (`rowsa signoff pixel --corners tt ss ff --mc 40` in "Rowsa architecture", under "The tool") is served by `signoff run signoff/pixel.toml`, because the corners and the 40 Monte Carlo samples are in the locked limits. rowsa has no `signoff` command and never wraps the sign-off.
 
-The last line of each `signoff run` decides, and only SIGNOFF PASS is signed off. `make` prints that line for each configuration before the grid figures. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of what is not met or not built yet, and `make` still exits 0. A newcomer should expect SIGNOFF OPEN as long as `signoff/pending` holds `pixel:` rows (at present the log slope upper limit, which is out of reach, and the array's SOUTH3 port). The checks that failed are listed above the verdict, and each must match one of those rows. SIGNOFF FAIL means that something outside the list failed, and `make` then exits non-zero.
+The last line of each `signoff run` decides, and only SIGNOFF PASS is signed off. `make` prints that line for each configuration before the grid figures. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of what is not met or not built yet, and `make` still exits 0. A newcomer should expect SIGNOFF OPEN as long as `signoff/pending` holds `pixel:` rows (at present the log slope upper limit, which is out of reach, and the space constant at Gh = 0.1 Gv under 1 pA light). The checks that failed are listed above the verdict, and each must match one of those rows. SIGNOFF FAIL means that something outside the list failed, and `make` then exits non-zero.
 
 Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installed from PyPI, so none has a stand-in.
 
@@ -87,10 +87,10 @@ Some calls in "Rowsa architecture" are not built yet, and each has its row in `s
 
 ## Layout
 
-The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 sharing the node diffusion, then NV, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM over the transistor rows, clear of the emitters, up to 15.89 x 9.215 um at the starting sizes (2 x 2 um in the design).
+The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 sharing the node diffusion, then NV, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM over the transistor rows, clear of the emitters, up to 15.89 x 9.215 um at the present device sizes. The design's plate is 4.5 x 4.5 um.
 
 The 4 x 4 array `pixel_array4x4` is sixteen pixels placed by abutment on the pitch, with the labels of its ports and no shape of its own. `make views` writes the LEF of the pixel and of the array into `lef/`. Its ports, and why the south-east node has no SOUTH3 port, are described in the pixel document ("The retina pixel") under "Array".
 
 ## Results
 
-The figures of each run are in `build/signoff/pixel/report.json`. `signoff run` leaves out the grid bench, because no row reads it, and `signoff sim signoff/pixel.toml grid --corner tt,ss,ff` prints its figures on the extracted array. The keeper current and the node capacitor were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. Open items and their measured figures are in `signoff/pending`, the pixel's figures are in `doc/pixel.rst`, and the design review table is in `doc/design_review.rst`.
+The figures of each run are in `build/signoff/pixel/report.json`. `signoff run` leaves out the grid bench, because no row reads it, and `signoff sim signoff/pixel.toml grid --corner tt,ss,ff` prints its figures on the extracted array. The keeper current (400 nA) and the node capacitor (a 4.5 x 4.5 um plate) were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. The rule takes the least product of static power per pixel and the node's time constant at 1 pA among the points whose neighbouring keeper currents hold the settling margins too, and the choice gives 1.32 uW per pixel and 3.66 ms at ss. Open items and their measured figures are in `signoff/pending`. The pixel's figures are in the pixel document ("The retina pixel"), and the design review table is in "Design review".
