@@ -117,3 +117,21 @@ def test_worst_tie_is_the_same_either_way(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(study.StudyError):
         study.worst([])
+
+
+# the held offset
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_vgh_on_an_exponential_ladder(order):
+    # Gh/Gv = exp(20 (VGH - 3)) gives back the VGH of the target exactly, whatever order the grid is in
+    vghs = [2.85, 2.86, 2.87, 2.88, 2.89]
+    spaces = [closed_form(math.exp(20 * (vgh - 3.0))) for vgh in vghs]
+    target = closed_form(math.exp(20 * (2.8737 - 3.0)))
+    assert study.held_vgh(vghs[::order], spaces[::order], target) == pytest.approx(2.8737, abs=1e-9)
+
+
+def test_held_vgh_outside_the_grid_fails():
+    vghs = [2.86, 2.87, 2.88]
+    spaces = [closed_form(math.exp(20 * (vgh - 3.0))) for vgh in vghs]
+    with pytest.raises(study.StudyError):
+        study.held_vgh(vghs, spaces, closed_form(0.5))

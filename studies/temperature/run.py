@@ -160,20 +160,21 @@ echo nv_centre_a = $&nv_centre
 """
 
 
-def deck(pixel, corner, celsius, netlist, kappa, background=BACKGROUND_A):
+def deck(pixel, corner, celsius, netlist, kappa, background=BACKGROUND_A, ladder_cases=None):
+    ladder_cases = ladder_cases or cases(pixel, celsius)
     parts = []
-    for case in cases(pixel, celsius):
+    for case in ladder_cases:
         ratio, space = predicted(pixel, kappa, case["vgh"], celsius)
         parts.append(f"{case['name']} {space:.4f} at Gh/Gv {ratio:.4f}")
-    text = ladder_deck(pixel, cases(pixel, celsius), header=header(corner, celsius, netlist, background),
+    text = ladder_deck(pixel, ladder_cases, header=header(corner, celsius, netlist, background),
                        predicted=f"lambda/L {' and '.join(parts)} (kappa of the {corner} fit, UT at {celsius:g} C)",
                        generator="studies/temperature/run.py")
     body, end = text.rsplit(".endc", 1)
     return body + DARK.format(node=centre(BENCH_NODES)) + ".endc" + end
 
 
-def figure_names():
-    return [f"lambda_{case}" for case in ("r1", "r0p1", PTAT_CASE)] + ["nv_centre_a"]
+def figure_names(ladder_cases):
+    return [f"lambda_{case['name']}" for case in ladder_cases] + ["nv_centre_a"]
 
 
 def read_figures(text, names):
@@ -198,13 +199,14 @@ def read_figures(text, names):
     return found
 
 
-def simulate(pixel, fit, corner, celsius, netlist, background=BACKGROUND_A):
-    folder = RUNS / run_name(corner, celsius)
+def simulate(pixel, fit, corner, celsius, netlist, background=BACKGROUND_A, ladder_cases=None, name=None):
+    ladder_cases = ladder_cases or cases(pixel, celsius)
+    folder = RUNS / (name or run_name(corner, celsius))
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck(pixel, corner, celsius, netlist, fit.corner(corner).kappa,
-                                            background))
+    (folder / "run.sp").write_text(deck(pixel, corner, celsius, netlist, fit.corner(corner).kappa, background,
+                                        ladder_cases))
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
     spice = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(spice.stdout + spice.stderr)
@@ -215,7 +217,7 @@ def simulate(pixel, fit, corner, celsius, netlist, background=BACKGROUND_A):
         detail = trouble[0] if trouble else f"exit status {spice.returncode}"
         raise StudyError(f"{folder}: ngspice failed: {detail}")
     try:
-        return read_figures(spice.stdout, figure_names())
+        return read_figures(spice.stdout, figure_names(ladder_cases))
     except StudyError as error:
         raise StudyError(f"{folder}: {error}") from None
 
@@ -227,6 +229,42 @@ def rows_of(pixel, fit, corner, celsius, figures):
         ratio, space = predicted(pixel, kappa, case["vgh"], celsius)
         rows.append(Row(celsius, corner, case["name"], case["vgh"], ratio, space, figures[f"lambda_{case['name']}"]))
     return rows
+
+
+# the offset that holds the 27 C figure
+
+# VGH grid of the search, either side of the PTAT offset
+HOLD_STEP_V = 0.005
+HOLD_STEPS = 6
+
+
+def held_vgh(vghs, spaces, target):
+    """VGH at which lambda/L meets target, between the two grid points that bracket it.
+
+    The ladder's Gh/Gv is near exponential in VGH, so the interpolation is made on the log of the Gh/Gv that
+    the closed form reads from each lambda/L. A target outside the grid stops the study.
+    """
+    points = sorted(zip(vghs, spaces))
+    goal = math.log(ratio_for(target))
+    for (low_v, low), (high_v, high) in zip(points, points[1:]):
+        if low <= target <= high:
+            low_log, high_log = math.log(ratio_for(low)), math.log(ratio_for(high))
+            return low_v + (high_v - low_v) * (goal - low_log) / (high_log - low_log)
+    raise StudyError(f"lambda/L {target:.4f} is outside {points[0][1]:.4f} to {points[-1][1]:.4f} on VGH "
+                     f"{points[0][0]:.4f} to {points[-1][0]:.4f} V")
+
+
+def hold(pixel, fit, corner, celsius, netlist, target, background=BACKGROUND_A):
+    """VGH that gives the target lambda/L, and lambda/L measured at that VGH rounded to 0.1 mV."""
+    middle = ptat_vgh(pixel, celsius)
+    grid = [round(middle + step * HOLD_STEP_V, 4) for step in range(-HOLD_STEPS, HOLD_STEPS + 1)]
+    ladder_cases = [{"name": f"g{index}", "label": f"VGH {vgh:.4f} V", "vgh": vgh} for index, vgh in enumerate(grid)]
+    figures = simulate(pixel, fit, corner, celsius, netlist, background, ladder_cases,
+                       "hold-grid-" + run_name(corner, celsius))
+    vgh = round(held_vgh(grid, [figures[f"lambda_{case['name']}"] for case in ladder_cases], target), 4)
+    check = [{"name": "held", "label": f"VGH {vgh:.4f} V", "vgh": vgh}]
+    figures = simulate(pixel, fit, corner, celsius, netlist, background, check, "hold-" + run_name(corner, celsius))
+    return vgh, figures["lambda_held"]
 
 
 def worst(rows):
@@ -247,7 +285,7 @@ def commit():
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(pixel, fit, results, temperatures, corners, netlist, background=BACKGROUND_A):
+def report(pixel, fit, results, temperatures, corners, netlist, background=BACKGROUND_A, held=None):
     rows = [row for (corner, celsius), figures in results.items() for row in rows_of(pixel, fit, corner, celsius,
                                                                                          figures)]
     order = {case: index for index, case in enumerate(LABELS)}
@@ -289,6 +327,22 @@ def report(pixel, fit, results, temperatures, corners, netlist, background=BACKG
         offset = offset_for(pixel, kappa, RATIOS["r0p1"], celsius)
         lines.append(f"| {celsius:g} | {offset * 1e3:.1f} | {ptat_vgh(pixel, celsius):.4f} |")
     lines += ["", f"tempco of the offset: {offset_tempco(pixel, kappa, RATIOS['r0p1']) * 1e3:+.4f} mV/K"]
+
+    if held:
+        lines += ["", f"| T (C) | Corner | Target lambda/L, Gh = 0.1 Gv at {TEMP_C:g} C (nodes) "
+                  "| VGH - VGV that holds it (mV) | lambda/L there (nodes) | PTAT case offset (mV) |", "|---|---|---|---|---|---|"]
+        for celsius in temperatures:
+            for corner in corners:
+                vgh, space = held[corner, celsius]
+                target = results[corner, TEMP_C]["lambda_r0p1"]
+                lines.append(f"| {celsius:g} | {corner} | {target:.4f} | {(vgh - pixel.vgv) * 1e3:.1f} | {space:.4f} "
+                             f"| {(ptat_vgh(pixel, celsius) - pixel.vgv) * 1e3:.1f} |")
+        ordered = sorted(temperatures)
+        lines += ["", "| Corner | From (C) | To (C) | Held offset tempco (mV/K) |", "|---|---|---|---|"]
+        for corner in corners:
+            for cold, hot in zip(ordered, ordered[1:]):
+                slope = (held[corner, hot][0] - held[corner, cold][0]) / (hot - cold)
+                lines.append(f"| {corner} | {cold:g} | {hot:g} | {slope * 1e3:+.3f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -314,7 +368,17 @@ def main():
     except StudyError as error:
         raise SystemExit(str(error)) from None
 
-    table = report(pixel, fit, results, args.temperatures, args.corners, netlist, args.background)
+    held = None
+    if TEMP_C in args.temperatures:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            futures = {job: pool.submit(hold, pixel, fit, *job, netlist, results[job[0], TEMP_C]["lambda_r0p1"],
+                                        args.background) for job in jobs}
+        try:
+            held = {job: future.result() for job, future in futures.items()}
+        except StudyError as error:
+            raise SystemExit(str(error)) from None
+
+    table = report(pixel, fit, results, args.temperatures, args.corners, netlist, args.background, held)
     if args.temperatures == list(TEMPERATURES_C) and args.corners == list(CORNERS) and netlist == NETLIST.resolve() \
             and args.background == BACKGROUND_A:
         (HERE / "table.md").write_text("<!-- generated by studies/temperature/run.py -->\n\n" + table)
