@@ -30,7 +30,7 @@ def fit(pixel):
 # prediction
 
 def test_prediction_at_minus_40_by_hand(pixel, fit):
-    # UT = 8.617333e-5 V/K x 233.15 K = 20.0913 mV
+    # kT/q = 8.617333e-5 V/K x 233.15 K = 20.0913 mV
     # Gh/Gv = exp(0.528665 x -112.7 mV / 20.0913 mV) = exp(-2.96549) = 0.0515353
     # r + 1/r = 2 + 1 / 0.0515353 = 21.40417, so r = 0.0468223 and lambda/L = -1/ln r = 0.326648
     ratio, space = study.predicted(pixel, fit.corner("tt").kappa, 2.8873, -40.0)
