@@ -285,13 +285,17 @@ def commit():
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def report(pixel, fit, results, temperatures, corners, netlist, background=BACKGROUND_A, held=None):
     rows = [row for (corner, celsius), figures in results.items() for row in rows_of(pixel, fit, corner, celsius,
                                                                                          figures)]
     order = {case: index for index, case in enumerate(LABELS)}
     rows.sort(key=lambda row: (order[row.case], row.celsius, list(CORNERS).index(row.corner)))
     lines = [
-        f"{BENCH_NODES}-node ladder at {number(background)} A, {netlist.relative_to(ROOT)}, commit {commit()}",
+        f"{BENCH_NODES}-node ladder at {number(background)} A, {shown(netlist)}, commit {commit()}",
         "",
         "| Case | T (C) | Corner | VGH (V) | Gh/Gv predicted | lambda/L predicted (nodes) "
         "| lambda/L measured (nodes) | Measured / predicted - 1 | Gh/Gv read from the measured lambda/L |",
