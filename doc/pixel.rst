@@ -517,6 +517,28 @@ copy (``signoff run signoff/pixel.toml --only drc,lvs`` on a clone with the
 patch applied and ``make netlists layout`` run), so the row, not LVS, is what
 catches the fault.
 
+The stored biases hold their space constants only near 27 C. The gate offset
+sets Gh/Gv through exp(kappa (VGH - VGV) / UT), and UT = kT/q follows the
+absolute temperature, so the Gh = 0.1 Gv offset (-112.7 mV) gives Gh/Gv of
+about 0.05 at -40 C and 0.145 at 85 C. The study in ``studies/temperature``
+runs the ladder deck on the extracted pixel at -40, 27 and 85 C at 100 pA,
+beside the same prediction with UT at the run's temperature (run at commit
+73301fe). At the stored Gh = 0.1 Gv bias the ladder reads 0.3301 nodes at
+-40 C and 0.4489 at 85 C (tt, with ss and ff within 0.0011), against a
+predicted 0.3266 and 0.4603. Both still lie inside the row's window, which the
+specification checks at 27 C only.
+
+To hold Gh/Gv, a bias generator must make VGH - VGV proportional to absolute
+temperature: -87.5, -112.7 and -134.4 mV at -40, 27 and 85 C, or -0.375 mV/K,
+with the tempco of the poly resistor that carries the PTAT current taken into
+account (the kit's ``res_xhigh_po`` has -1.47e-3/K against the 3.33e-3/K of
+PTAT, so uncompensated it gives 56% of the slope). That generator is pending
+as ``release2:cell:bias_generator``. The extracted ladder needs less than PTAT
+above room temperature (-125.6 mV holds the 27 C figure at 85 C), because
+kappa as the ladder shows it rises from 0.518 to 0.576 over the range. Above
+60 C the floating base adds a dark current to every node at every corner (66
+to 77 pA at 85 C), which raises the 85 C figures by about 0.02 nodes.
+
 Column readout
 --------------
 
