@@ -76,7 +76,8 @@ def bench_grid(pixel, fit, share=GRID_IMPULSE_SHARE):
     predicted = []
     for case in cases:
         for corner in fit.corners:
-            horizontal, vertical, ratios = grid_predictions(pixel, fit.corner(corner), case["vgh"], rows, columns, lit)
+            horizontal, vertical, ratios = grid_predictions(pixel, fit.corner(corner), case["vgh"], GRID_EMITTER_A,
+                                                            rows, columns, lit)
             figures = " ".join(f"{name} {value:.4f}" for name, value in ratios.items())
             predicted.append(f"{case['name']} at {corner}: {figures} at Gh/Gv {horizontal:.4f} (NH1) "
                              f"and {vertical:.4f} (NH2)")

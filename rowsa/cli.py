@@ -115,14 +115,13 @@ def size(args):
 
 def ladder(args):
     from .benches import SIZED_CORNER
-    from .fit import BACKGROUND_A, load_fit
-    from .ladder import LadderError, ladder_table
+    from .fit import load_fit
+    from .ladder import PREDICTED_A, LadderError, ladder_table
 
     pixel = load_pixel(args.design)
     fit = load_fit(args.fit, pixel)
     text, misses = ladder_table(pixel, fit, args.nodes, args.ratio, tuple(dict.fromkeys(args.corners)),
-                                SIZED_CORNER, netlist=args.netlist,
-                                background=BACKGROUND_A if args.background is None else args.background)
+                                SIZED_CORNER, netlist=args.netlist, backgrounds=args.background or PREDICTED_A)
     sys.stdout.write(text)
     if misses:
         raise LadderError(f"the numpy solve misses the closed form by more than 0.5% ({'; '.join(misses)})")
@@ -197,8 +196,9 @@ def parser():
     command.add_argument("--ratio", type=float, nargs="+", default=[1.0, 0.1], help="Gh/Gv values")
     command.add_argument("--corners", nargs="+", choices=("tt", "ss", "ff"), default=["tt"])
     command.add_argument("--netlist", help="pixel netlist to use, such as an extracted one (default the schematic)")
-    command.add_argument("--background", type=float,
-                         help="uniform light on every node in A (default 1e-10, the fit's operating point)")
+    command.add_argument("--background", type=float, nargs="+",
+                         help="uniform light on every node in A, one run for each (default 1e-12 1e-10 1e-8, "
+                              "those of the specification's rows)")
     command.add_argument("--design", default="design/pixel.toml")
     command.add_argument("--fit", default="design/fit.toml")
     command.set_defaults(run=ladder)

@@ -1,4 +1,5 @@
-"""Per-corner fit of NV's subthreshold law and of the detector's gain, the basis of every prediction of the tool."""
+"""Per-corner fit of NV's subthreshold law, of NV and NH at each light level and of the detector's gain, the basis
+of every prediction of the tool."""
 
 import math
 import tomllib
@@ -34,6 +35,20 @@ GATE_STOP_V = 5.0
 RESIDUAL_MAX = 0.05
 SOURCE_RESIDUAL_MAX_V = 0.002
 
+# light levels of the fit per light, a point a decade from 1 pA to 10 nA
+LIGHT_A = (1e-12, 1e-11, 1e-10, 1e-9, 1e-8)
+
+# NH1 stands for both couplings, which the predictions scale by their own W/L
+COUPLING = "nh1"
+
+# the per-light lists of each corner, in the order of CornerFit
+LIGHT_FIGURES = ("light_v", "light_kappa", "light_gv_s", "light_gh_r1_s", "light_gh_r0p1_s")
+
+# the local gate sweep about VGV, and NH's drain steps about Vds = 0
+LOCAL_GATE_V = 0.02
+LOCAL_STEP_V = 0.001
+DRAIN_STEP_V = 0.001
+
 # emitter currents at which the detector's gain is found, and the search for the base current
 DETECTOR_IE_A = (1e-12, 1e-9, 1e-8)
 DETECTOR_DECADES = 4
@@ -68,6 +83,45 @@ class CornerFit:
     detector_v: tuple
     detector_ib_a: tuple
     detector_beta: tuple
+    light_v: tuple
+    light_kappa: tuple
+    light_gv_s: tuple
+    light_gh_r1_s: tuple
+    light_gh_r0p1_s: tuple
+    nh_w_over_l: float
+    vgh: tuple
+
+    def light(self, light_a):
+        """NV's source conductance, and NH's at Vds = 0 per unit W/L at each stored VGH, at one light level.
+
+        Between two fitted levels each conductance is taken on a straight line in log-log.
+        """
+        if isinstance(light_a, bool) or not isinstance(light_a, (int, float)) or not math.isfinite(light_a) \
+                or not LIGHT_A[0] * (1 - 1e-9) <= light_a <= LIGHT_A[-1] * (1 + 1e-9):
+            raise FitError(f"the fit per light covers {number(LIGHT_A[0])} to {number(LIGHT_A[-1])} A, "
+                           f"not {light_a!r} A")
+        at = math.log(light_a)
+        levels = [math.log(current) for current in LIGHT_A]
+
+        def on_line(values):
+            return math.exp(float(np.interp(at, levels, [math.log(value) for value in values])))
+
+        return (on_line(self.light_gv_s), on_line(self.light_gh_r1_s) / self.nh_w_over_l,
+                on_line(self.light_gh_r0p1_s) / self.nh_w_over_l)
+
+    def coupling(self, vgh, light_a, w_over_l):
+        """Gh/Gv at a gate bias and light level, for a coupling device of the given W/L.
+
+        NH's conductance is exact at the two stored VGH and is taken on the exponential through
+        them at any other gate bias.
+        """
+        source, at_r1, at_r0p1 = self.light(light_a)
+        high, low = self.vgh
+        if abs(high - low) < 1e-3:
+            raise FitError(f"the stored VGH values {high:g} and {low:g} V are too close to bias NH between them")
+        share = (vgh - low) / (high - low)
+        drain = math.exp(math.log(at_r0p1) + share * (math.log(at_r1) - math.log(at_r0p1)))
+        return w_over_l * drain / source
 
     def detector(self, emitter_a):
         """Base photocurrent and gain at one of DETECTOR_IE_A."""
@@ -193,6 +247,61 @@ def fit_gate(voltage, current, w_over_l, what="gate sweep"):
     return kappa, i0, residual, (low, high), specific
 
 
+def source_conductance(voltage, current, target, what="source sweep"):
+    """NV's source voltage at a current, and -dI/dVs there from a parabola in ln(I) through the nearest points."""
+    at = _log_crossing(voltage, current, target, what)
+    near = np.argsort(np.abs(voltage - at))[:5]
+    slope = np.polyfit(voltage[near] - at, np.log(current[near]), 2)[1]
+    conductance = -slope * target
+    if not conductance > 0:
+        raise FitError(f"{what}: the current does not fall as the source rises at {number(target)} A")
+    return at, float(conductance)
+
+
+def local_kappa(voltage, current, at, what="local gate sweep"):
+    """UT d ln(I) / dVg at one gate voltage, from a parabola in ln(I) through the whole short sweep."""
+    if np.any(current <= 0):
+        raise FitError(f"{what}: the current is not positive at every point")
+    if not voltage.min() < at < voltage.max():
+        raise FitError(f"{what}: the sweep from {voltage.min():.4g} to {voltage.max():.4g} V does not span {at:g} V")
+    kappa = float(np.polyval(np.polyder(np.polyfit(voltage - at, np.log(current), 2)), 0.0) * UT)
+    if not 0.1 < kappa < 1.0:
+        raise FitError(f"{what}: kappa {kappa:.4f} is outside 0.1 to 1")
+    return kappa
+
+
+def zero_bias_conductance(voltage, current, what="drain sweep"):
+    """dI/dVds at Vds = 0, by the five-point difference over a sweep of Vds at -2h, -h, 0, h and 2h."""
+    step = DRAIN_STEP_V
+    wanted = np.arange(-2, 3) * step
+    if len(voltage) != len(wanted) or not np.allclose(voltage, wanted, rtol=0, atol=step * 1e-6):
+        raise FitError(f"{what}: expected Vds at {', '.join(f'{value * 1e3:g}' for value in wanted)} mV, "
+                       f"got {', '.join(f'{value * 1e3:g}' for value in voltage)} mV")
+    conductance = float((current[0] - 8 * current[1] + 8 * current[3] - current[4]) / (12 * step))
+    if not conductance > 0:
+        raise FitError(f"{what}: the conductance at Vds = 0 is {conductance:.4g} S, not positive")
+    return conductance
+
+
+def light_figures(folder, values, vgv, what):
+    """Source voltage, local kappa and the two devices' conductances at each light level, from the deck's sweeps."""
+    source = read_sweep(folder / "source.txt")
+    figures = []
+    for index, current in enumerate(LIGHT_A):
+        where = f"{what}: {number(current)} A"
+        name = f"light_v_{index}"
+        if name not in values:
+            raise FitError(f"{where}: no {name}")
+        voltage = values[name]
+        _, vertical = source_conductance(*source, current, what=f"{where}: source sweep")
+        kappa = local_kappa(*read_sweep(folder / f"gate_{index}.txt"), vgv,
+                            what=f"{where}: local gate sweep")
+        couplings = [zero_bias_conductance(*read_sweep(folder / f"nh_{index}_{case}.txt"),
+                                           what=f"{where}: NH at the VGH of {case}") for case in ("r1", "r0p1")]
+        figures.append((voltage, kappa, vertical, *couplings))
+    return tuple(zip(*figures))
+
+
 def detector_gain(values, what="detector"):
     """Held emitter voltage, base current and gain at each of DETECTOR_IE_A, from the deck's figures."""
     voltages, drives, gains = [], [], []
@@ -221,11 +330,18 @@ def detector_gain(values, what="detector"):
 
 # ngspice runs
 
+def couplings(pixel):
+    """The stored VGH of each ratio, by the ladder bench's case names."""
+    return (("r1", pixel.vgh_r1), ("r0p1", pixel.vgh_r0p1))
+
+
 def deck(pixel, corner):
     return render("fit.sp.j2", pixel=pixel, nv=pixel.device("nv"), corner=corner, library=library(pixel.kit),
                   temp=TEMP_C, background=BACKGROUND_A, step=STEP_V, source_start=SOURCE_START_V,
                   source_stop=pixel.vgv, gate_start=pixel.vgv - GATE_BELOW_V, gate_stop=GATE_STOP_V,
-                  detector_currents=DETECTOR_IE_A, detector_decades=DETECTOR_DECADES, detector_steps=DETECTOR_STEPS)
+                  detector_currents=DETECTOR_IE_A, detector_decades=DETECTOR_DECADES, detector_steps=DETECTOR_STEPS,
+                  nh=pixel.device(COUPLING), lights=LIGHT_A, couplings=couplings(pixel), local_v=LOCAL_GATE_V,
+                  local_step=LOCAL_STEP_V, drain_step=DRAIN_STEP_V)
 
 
 def fit_corner(pixel, corner, runs=RUNS):
@@ -238,7 +354,10 @@ def fit_corner(pixel, corner, runs=RUNS):
     kappa, i0, residual, window, specific = fit_gate(*read_sweep(folder / "gate.txt"), nv.w / nv.l,
                                                      what=f"{where}: gate sweep")
     detector = detector_gain(values, what=f"{where}: detector")
-    return CornerFit(corner, values["source_v"], kappa, i0, residual, window, specific, n_s, slopes, *detector)
+    light = light_figures(folder, values, pixel.vgv, where)
+    nh = pixel.device(COUPLING)
+    return CornerFit(corner, values["source_v"], kappa, i0, residual, window, specific, n_s, slopes, *detector,
+                     *light, nh.w / nh.l, (pixel.vgh_r1, pixel.vgh_r0p1))
 
 
 def fit(pixel, corners=CORNERS, runs=RUNS):
@@ -252,10 +371,13 @@ def fit(pixel, corners=CORNERS, runs=RUNS):
 
 def fit_text(pixel, corners, command):
     nv = pixel.device("nv")
+    nh = pixel.device(COUPLING)
     lines = [
-        f"# generated by {command} from {pixel.path}; rerun it after a change to NV, VGV, the supply or the emitters",
+        f"# generated by {command} from {pixel.path}; rerun it after a change to NV, VGV, VGH, the supply or the emitters",
         "# G = I0 (W/L) exp(kappa Vg / UT) is NV's drain current with its source at source_v",
         "# with the emitters held at detector_v, a base current of detector_ib_a gives detector_ie_a at a gain of Ie / Ib - 1",
+        "# NV carries each light_a at the source voltage light_v, where light_kappa is its local kappa and light_gv_s its",
+        "# source conductance; NH at nh_w/nh_l has light_gh_r1_s and light_gh_r0p1_s at Vds = 0 there, at each stored VGH",
         "",
         "[device]",
         f"w = {number(nv.w)}",
@@ -268,6 +390,11 @@ def fit_text(pixel, corners, command):
         f"background_a = {number(BACKGROUND_A)}",
         f"window_a = [{number(WINDOW_A[0])}, {number(WINDOW_A[1])}]",
         "detector_ie_a = [" + ", ".join(number(value) for value in DETECTOR_IE_A) + "]",
+        f"nh_w = {number(nh.w)}",
+        f"nh_l = {number(nh.l)}",
+        f"vgh_r1 = {number(pixel.vgh_r1)}",
+        f"vgh_r0p1 = {number(pixel.vgh_r0p1)}",
+        "light_a = [" + ", ".join(number(value) for value in LIGHT_A) + "]",
     ]
     for name, corner in corners.items():
         lines += [
@@ -284,6 +411,11 @@ def fit_text(pixel, corners, command):
             "detector_v = [" + ", ".join(f"{value:.6g}" for value in corner.detector_v) + "]",
             "detector_ib_a = [" + ", ".join(f"{value:.6g}" for value in corner.detector_ib_a) + "]",
             "detector_beta = [" + ", ".join(f"{value:.5g}" for value in corner.detector_beta) + "]",
+            "light_v = [" + ", ".join(f"{value:.6g}" for value in corner.light_v) + "]",
+            "light_kappa = [" + ", ".join(f"{value:.4f}" for value in corner.light_kappa) + "]",
+            "light_gv_s = [" + ", ".join(f"{value:.5g}" for value in corner.light_gv_s) + "]",
+            "light_gh_r1_s = [" + ", ".join(f"{value:.5g}" for value in corner.light_gh_r1_s) + "]",
+            "light_gh_r0p1_s = [" + ", ".join(f"{value:.5g}" for value in corner.light_gh_r0p1_s) + "]",
         ]
     return "\n".join(lines) + "\n"
 
@@ -308,7 +440,11 @@ def _positive(table, path, key, length):
 
 
 def load_fit(path="design/fit.toml", pixel=None):
-    """The stored fit, refused when it was made for another NV, VGV, supply or emitter count than the design's."""
+    """The stored fit, refused when it was made for another NV, VGV, VGH, supply or emitter count than the design's.
+
+    NH's W/L may differ from the fit's, because the predictions scale NH's conductance by the design's W/L. A
+    wider NH1 then shows in the predictions as it does in the benches.
+    """
     path = str(path)
     try:
         table = tomllib.loads(Path(path).read_text(encoding="utf-8"))
@@ -326,6 +462,14 @@ def load_fit(path="design/fit.toml", pixel=None):
     if not all(math.isclose(stored, wanted, rel_tol=1e-6) for stored, wanted in zip(currents, DETECTOR_IE_A)):
         raise DesignError(path, "device.detector_ie_a", f"the gain is fitted at {list(currents)}, not at "
                           f"{list(DETECTOR_IE_A)}; run rowsa fit")
+    if not isinstance(table.get("device"), dict) or "light_a" not in table["device"]:
+        raise DesignError(path, "device.light_a", "missing, so the file holds no fit per light level; run rowsa fit")
+    lights = _positive(table, path, "device.light_a", len(LIGHT_A))
+    if not all(math.isclose(stored, wanted, rel_tol=1e-6) for stored, wanted in zip(lights, LIGHT_A)):
+        raise DesignError(path, "device.light_a", f"fitted at {list(lights)}, not at {list(LIGHT_A)}; run rowsa fit")
+    nh_w, nh_l = (_number(table, path, f"device.nh_{key}", 1e-9, math.inf) for key in ("w", "l"))
+    for key in ("vgh_r1", "vgh_r0p1"):
+        device[key] = _value(table, path, f"device.{key}")
     fitted = table.get("corner", {})
     if not isinstance(fitted, dict) or not all(isinstance(entry, dict) for entry in fitted.values()):
         raise DesignError(path, "corner", f"expected a table of corners, got {fitted!r}")
@@ -347,15 +491,22 @@ def load_fit(path="design/fit.toml", pixel=None):
             _positive(table, path, f"{key}.detector_v", len(DETECTOR_IE_A)),
             _positive(table, path, f"{key}.detector_ib_a", len(DETECTOR_IE_A)),
             _positive(table, path, f"{key}.detector_beta", len(DETECTOR_IE_A)),
+            *(_positive(table, path, f"{key}.{figure}", len(LIGHT_A)) for figure in LIGHT_FIGURES),
+            nh_w / nh_l,
+            (device["vgh_r1"], device["vgh_r0p1"]),
         )
         if not 0.1 < corners[name].kappa < 1.0:
             raise DesignError(path, f"{key}.kappa", f"{corners[name].kappa} is outside 0.1 to 1")
+        outside = [value for value in corners[name].light_kappa if not 0.1 < value < 1.0]
+        if outside:
+            raise DesignError(path, f"{key}.light_kappa", f"{outside[0]} is outside 0.1 to 1")
     if not corners:
         raise DesignError(path, "corner", "no corner is fitted; run rowsa fit")
 
     if pixel is not None:
         nv = pixel.device("nv")
-        design = {"w": nv.w, "l": nv.l, "avdd": pixel.avdd, "vgv": pixel.vgv, "emitters": pixel.emitters}
+        design = {"w": nv.w, "l": nv.l, "avdd": pixel.avdd, "vgv": pixel.vgv, "emitters": pixel.emitters,
+                  "vgh_r1": pixel.vgh_r1, "vgh_r0p1": pixel.vgh_r0p1}
         stale = [key for key in design if not math.isclose(design[key], device[key], abs_tol=1e-9)]
         if stale:
             key = stale[0]

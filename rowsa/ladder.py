@@ -42,6 +42,12 @@ def _check_ratio(ratio):
 # backgrounds of rowsa ladder, a decade past each end of the specification's 1 pA to 10 nA
 BACKGROUNDS_A = (1e-13, 1e-7)
 
+# the backgrounds of the specification's ladder rows, where the predictions are printed
+PREDICTED_A = (1e-12, 1e-10, 1e-8)
+
+# a prediction further than this from its measured figure goes on the pending list
+PREDICTION_TOLERANCE = 0.25
+
 
 def _check_background(background):
     if isinstance(background, bool) or not isinstance(background, (int, float)) or not math.isfinite(background) \
@@ -137,32 +143,45 @@ def agrees(nodes, ratio):
 
 # from the fit and the stored biases
 
-def conductance_ratio(pixel, corner_fit, vgh, coupling="nh1"):
-    """Gh/Gv from the fit: the W/L ratio times exp(kappa (VGH - VGV) / UT)."""
-    nv = pixel.device("nv")
-    nh = pixel.device(coupling)
-    return (nh.w / nh.l) / (nv.w / nv.l) * math.exp(corner_fit.kappa * (vgh - pixel.vgv) / UT)
+def light_name(current):
+    """A light level as a designer says it, such as 100 pA."""
+    for unit, scale in (("nA", 1e-9), ("pA", 1e-12)):
+        if current >= scale * (1 - 1e-9):
+            return f"{current / scale:.3g} {unit}"
+    return f"{current:g} A"
 
 
 def bias_for(pixel, corner_fit, ratio, coupling="nh1"):
-    """VGH - VGV for a ratio Gh/Gv, from the fit and the design's W/L."""
+    """VGH - VGV for a ratio Gh/Gv, from the fitted kappa and the design's W/L."""
     _check_ratio(ratio)
     nv = pixel.device("nv")
     nh = pixel.device(coupling)
     return UT / corner_fit.kappa * math.log(ratio * (nv.w / nv.l) / (nh.w / nh.l))
 
 
-def predictions(pixel, corner_fit):
-    """Predicted lambda/L of the ladder bench at each stored bias."""
+def light_ratio(pixel, corner_fit, vgh, light, coupling="nh1"):
+    """Gh/Gv at a light level: the coupling's conductance at Vds = 0 over NV's source conductance."""
+    nh = pixel.device(coupling)
+    return corner_fit.coupling(vgh, light, nh.w / nh.l)
+
+
+def predictions(pixel, corner_fit, light):
+    """Predicted Gh/Gv and lambda/L of the ladder bench at each stored bias and one light level."""
     biases = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
-    return {name: closed_form(conductance_ratio(pixel, corner_fit, vgh)) for name, vgh in biases.items()}
+    ratios = {name: light_ratio(pixel, corner_fit, vgh, light) for name, vgh in biases.items()}
+    return {name: (ratio, closed_form(ratio)) for name, ratio in ratios.items()}
 
 
-def grid_predictions(pixel, corner_fit, vgh, rows=ROWS, columns=COLUMNS, lit=LIT):
-    """Gh/Gv of NH1 and NH2 from the fit at one VGH, and the neighbour ratios the linear grid gives."""
-    horizontal = conductance_ratio(pixel, corner_fit, vgh, "nh1")
-    vertical = conductance_ratio(pixel, corner_fit, vgh, "nh2")
+def grid_predictions(pixel, corner_fit, vgh, light, rows=ROWS, columns=COLUMNS, lit=LIT):
+    """Gh/Gv of NH1 and NH2 at one VGH and light level, and the neighbour ratios the linear grid gives."""
+    horizontal = light_ratio(pixel, corner_fit, vgh, light, "nh1")
+    vertical = light_ratio(pixel, corner_fit, vgh, light, "nh2")
     return horizontal, vertical, neighbour_ratios(solve_grid(rows, columns, horizontal, lit, vertical), lit)
+
+
+def missed(measured, predicted):
+    """Whether a measured figure lies more than PREDICTION_TOLERANCE off its prediction."""
+    return abs(measured / predicted - 1) > PREDICTION_TOLERANCE
 
 
 def gate_bias_in_reach(pixel, corner, delta_v, what):
@@ -215,14 +234,22 @@ def ladder_deck(pixel, cases, nodes=BENCH_NODES, header=None, predicted=None, ge
 
 
 def bench_ladder(pixel, fit):
-    """The sign-off deck: both ratios of the specification at their stored VGH, predictions beside."""
+    """The sign-off deck: both ratios of the specification at their stored VGH, predictions beside.
+
+    signoff sets the background of each row, so the deck prints the prediction of every light level of the rows
+    for every fitted corner, and the reader takes the line of the run.
+    """
+    # the stored biases were sized at this corner, so a fit without it did not make them
+    fit.corner(SIZED_CORNER)
     cases = ladder_cases(pixel, fit, list(RATIOS.values()), SIZED_CORNER)
-    corner = fit.corner(SIZED_CORNER)
-    parts = []
-    for case in cases:
-        ratio = conductance_ratio(pixel, corner, case["vgh"])
-        parts.append(f"{closed_form(ratio):.4f} at Gh/Gv {ratio:.4f}")
-    predicted = f"lambda/L {' and '.join(parts)} (fit at {SIZED_CORNER}, stored biases)"
+    predicted = []
+    for light in PREDICTED_A:
+        for name, corner in fit.corners.items():
+            parts = []
+            for case in cases:
+                ratio = light_ratio(pixel, corner, case["vgh"], light)
+                parts.append(f"lambda_{case['name']} {closed_form(ratio):.4f} at Gh/Gv {ratio:.4f}")
+            predicted.append(f"{light_name(light)} at {name}: {', '.join(parts)}")
     return ladder_deck(pixel, cases, predicted=predicted)
 
 
@@ -239,7 +266,7 @@ def ladder_header(pixel, corner, netlist, background=BACKGROUND_A):
 def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None, background=BACKGROUND_A):
     """lambda/L of each case from the ladder deck in ngspice at one corner and uniform light."""
     runs = Path(runs or RUNS)
-    name = f"ladder-{corner}"
+    name = f"ladder-{corner}-{number(background)}"
     folder = runs / name
     folder.mkdir(parents=True, exist_ok=True)
     if netlist is None:
@@ -253,41 +280,52 @@ def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None, back
     return {case["name"]: values[f"lambda_{case['name']}"] for case in cases}
 
 
-def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None, background=BACKGROUND_A):
-    """The four ways side by side, and whether every numpy solve meets its closed form."""
+def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None, runs=None,
+                 backgrounds=PREDICTED_A):
+    """The four ways side by side at each background, and whether every numpy solve meets its closed form."""
     _check_nodes(nodes)
     if nodes > NODES[1]:
         raise LadderError(f"a ladder of {nodes} nodes is longer than rowsa ladder runs (--nodes {NODES[0]} to "
                           f"{NODES[1]})")
     if netlist is not None and not Path(netlist).is_file():
         raise LadderError(f"{netlist}: no such netlist")
-    _check_background(background)
+    backgrounds = tuple(dict.fromkeys(backgrounds))
+    for background in backgrounds:
+        _check_background(background)
     cases = ladder_cases(pixel, fit, ratios, sized_corner)
     fits = {corner: fit.corner(corner) for corner in corners}
+    jobs = [(corner, background) for corner in corners for background in backgrounds]
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        futures = {corner: pool.submit(transistor_ladder, pixel, cases, corner, nodes, netlist, runs, background)
-                   for corner in corners}
-    measured = {corner: future.result() for corner, future in futures.items()}
+        futures = {job: pool.submit(transistor_ladder, pixel, cases, job[0], nodes, netlist, runs, job[1])
+                   for job in jobs}
+    measured = {job: future.result() for job, future in futures.items()}
 
     source = netlist or f"the schematic pixel of {pixel.path}"
     lines = [
-        f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, background {number(background)} A, {source}, "
-        f"fit {fit.path}",
+        f"rowsa ladder: {nodes} nodes, impulse at node {centre(nodes)}, "
+        f"background {', '.join(number(background) for background in backgrounds)} A, {source}, fit {fit.path}",
         "",
-        "| Gh/Gv asked (S/S) | corner | VGH (V) | Gh/Gv at VGH, predicted (S/S) "
+        "| Gh/Gv asked (S/S) | corner | VGH (V) | background (A) | Gh/Gv at VGH and background, predicted (S/S) "
         "| lambda/L closed form, predicted (nodes) | lambda/L sqrt(Gh/Gv), predicted (nodes) "
-        "| lambda/L NumPy solve, predicted (nodes) | lambda/L transistor ladder in ngspice, measured (nodes) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| lambda/L NumPy solve, predicted (nodes) | lambda/L transistor ladder in ngspice, measured (nodes) "
+        "| measured off the closed form (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     misses = []
     for case in cases:
         for corner in corners:
-            ratio = conductance_ratio(pixel, fits[corner], case["vgh"])
-            solved, closed, close = agrees(nodes, ratio)
-            if not close:
-                misses.append(f"Gh/Gv {case['ratio']:g} at {corner}: numpy {solved:.4f} against "
-                              f"closed form {closed:.4f}")
-            lines.append(f"| {case['ratio']:g} | {corner} | {case['vgh']:.4f} {case['source']} | {ratio:.4f} | "
-                         f"{closed:.4f} | {continuum(ratio):.4f} | {solved:.4f} | "
-                         f"{measured[corner][case['name']]:.4f} |")
+            for background in backgrounds:
+                figure = measured[(corner, background)][case["name"]]
+                start = f"| {case['ratio']:g} | {corner} | {case['vgh']:.4f} {case['source']} | {number(background)} |"
+                if not PREDICTED_A[0] * (1 - 1e-9) <= background <= PREDICTED_A[-1] * (1 + 1e-9):
+                    lines.append(f"{start} not fitted | - | - | - | {figure:.4f} | - |")
+                    continue
+                ratio = light_ratio(pixel, fits[corner], case["vgh"], background)
+                solved, closed, close = agrees(nodes, ratio)
+                if not close:
+                    misses.append(f"Gh/Gv {case['ratio']:g} at {corner} and {number(background)} A: numpy "
+                                  f"{solved:.4f} against closed form {closed:.4f}")
+                off = f"{(figure / closed - 1) * 100:+.1f}" + (" miss" if missed(figure, closed) else "")
+                lines.append(f"{start} {ratio:.4f} | {closed:.4f} | {continuum(ratio):.4f} | {solved:.4f} | "
+                             f"{figure:.4f} | {off} |")
     return "\n".join(lines) + "\n", misses

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .design import RowsaError, load_pixel
 from .fit import SIZED_CORNER
-from .ladder import (NODES, RATIOS, LadderError, bias_for, conductance_ratio, continuum, gate_bias_in_reach,
+from .ladder import (NODES, PREDICTED_A, RATIOS, LadderError, bias_for, continuum, gate_bias_in_reach, light_name,
                      predictions, ratio_for)
 from .layout.canvas import LayoutError
 from .render import write_atomic
@@ -40,8 +40,7 @@ class CornerSizing:
     kappa: float
     requested_mv: float
     ratio_mv: dict
-    stored_lambda: dict
-    stored_ratio: dict
+    light: dict
     top_share: float
     least_nv_w_over_l: float
     slope_mv: tuple
@@ -63,16 +62,14 @@ def size_corner(pixel, corner, space_constant):
         ratio_v[name] = bias_for(pixel, corner, ratio)
         check_gate_bias(pixel, corner, ratio_v[name], f"Gh/Gv {ratio:g}")
 
-    stored = {"r1": pixel.vgh_r1, "r0p1": pixel.vgh_r0p1}
-    stored_ratio = {name: conductance_ratio(pixel, corner, vgh) for name, vgh in stored.items()}
-    stored_lambda = predictions(pixel, corner)
+    light = {level: predictions(pixel, corner, level) for level in PREDICTED_A}
 
     nv = pixel.device("nv")
     per_square = corner.specific_a / (nv.w / nv.l)
     top_share = TOP_CURRENT_A / corner.specific_a
     least = TOP_CURRENT_A / (WEAK_FRACTION * per_square)
     return CornerSizing(corner.corner, corner.kappa, requested_v * 1e3, {k: v * 1e3 for k, v in ratio_v.items()},
-                        stored_lambda, stored_ratio, top_share, least, corner.slope_mv)
+                        light, top_share, least, corner.slope_mv)
 
 
 def check_options(space_constant, pitch_um):
@@ -142,12 +139,19 @@ def table(pixel, fit, space_constant, sizing, shape, stored):
         row(f"VGH - VGV for lambda/L {space_constant:g}, predicted (mV)", each(lambda s: f"{s.requested_mv:.1f}")),
         row("VGH - VGV at Gh = Gv, predicted (mV)", each(lambda s: f"{s.ratio_mv['r1']:.1f}")),
         row("VGH - VGV at Gh = 0.1 Gv, predicted (mV)", each(lambda s: f"{s.ratio_mv['r0p1']:.1f}")),
-        row("lambda/L at the stored VGH for Gh = Gv, predicted (nodes)",
-            each(lambda s: f"{s.stored_lambda['r1']:.4f}")),
-        row("lambda/L at the stored VGH for Gh = 0.1 Gv, predicted (nodes)",
-            each(lambda s: f"{s.stored_lambda['r0p1']:.4f}")),
-        row("sqrt(Gh/Gv) at the same biases, predicted by the assignment (nodes)",
-            each(lambda s: f"{continuum(s.stored_ratio['r1']):.4f}, {continuum(s.stored_ratio['r0p1']):.4f}")),
+    ]
+    for name, spoken in (("r1", "Gh = Gv"), ("r0p1", "Gh = 0.1 Gv")):
+        for level in PREDICTED_A:
+            where = f"at the stored VGH for {spoken} and {light_name(level)}"
+            lines.append(row(f"Gh/Gv {where}, predicted (S/S)",
+                             each(lambda s: f"{s.light[level][name][0]:.4f}")))
+            lines.append(row(f"lambda/L {where}, predicted (nodes)",
+                             each(lambda s: f"{s.light[level][name][1]:.4f}")))
+    middle = PREDICTED_A[len(PREDICTED_A) // 2]
+    lines += [
+        row(f"sqrt(Gh/Gv) at the same biases and {light_name(middle)}, predicted by the assignment (nodes)",
+            each(lambda s: f"{continuum(s.light[middle]['r1'][0]):.4f}, "
+                           f"{continuum(s.light[middle]['r0p1'][0]):.4f}")),
         row(f"NV at {TOP_CURRENT_A:.0e} A, share of the specific current, predicted (A/A)",
             each(lambda s: f"{s.top_share:.4f}")),
         row("least NV W/L for a share of 0.1, predicted (um/um)", each(lambda s: f"{s.least_nv_w_over_l:.3f}")),

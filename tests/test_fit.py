@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 import re
@@ -10,14 +11,15 @@ import pytest
 import rowsa.fit
 from decks import lone_pixel
 from rowsa.cli import main
-from rowsa.constants import UT
-from rowsa.design import RowsaError, load_pixel
-from rowsa.fit import (DETECTOR_IE_A, DETECTOR_TOLERANCE, RESIDUAL_MAX, WINDOW_A, CornerFit, FitError, deck,
-                       detector_gain, fit_gate, fit_source, fit_text, load_fit, read_sweep)
-from rowsa.ladder import bias_for
+from rowsa.constants import TEMP_C, UT
+from rowsa.design import Device, RowsaError, load_pixel
+from rowsa.fit import (DETECTOR_IE_A, DETECTOR_TOLERANCE, DRAIN_STEP_V, LIGHT_A, RESIDUAL_MAX, WINDOW_A, CornerFit,
+                       FitError, deck, detector_gain, fit_gate, fit_source, fit_text, load_fit, local_kappa, read_sweep,
+                       source_conductance, zero_bias_conductance)
+from rowsa.ladder import bias_for, light_ratio
 from rowsa.netlist import pixel_netlist
 from rowsa.render import number
-from rowsa.spice import run
+from rowsa.spice import library, run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -176,6 +178,14 @@ FIT_FAULTS = [
     ("negative_gain_fit.toml", "corner.tt.detector_beta: -4.0075 is not positive"),
     ("zero_base_fit.toml", "corner.tt.detector_ib_a: 0 is not positive"),
     ("zero_voltage_fit.toml", "corner.tt.detector_v: 0 is not positive"),
+    ("old_fit.toml", "device.light_a: missing, so the file holds no fit per light level; run rowsa fit"),
+    ("other_lights_fit.toml", "device.light_a: fitted at [1e-12, 1e-11, 1e-10, 1e-09, 3e-08]"),
+    ("no_nh_fit.toml", "device.nh_w: missing"),
+    ("stale_vgh_fit.toml", "device.vgh_r0p1: fitted at 2.9, but"),
+    ("garbled_light_fit.toml", "corner.tt.light_gv_s: expected a list of 5 numbers"),
+    ("short_light_fit.toml", "corner.tt.light_gh_r0p1_s: expected a list of 5 numbers"),
+    ("zero_conductance_fit.toml", "corner.tt.light_gh_r1_s: 0 is not positive"),
+    ("light_kappa_fit.toml", "corner.tt.light_kappa: 1.0 is outside 0.1 to 1"),
 ]
 
 
@@ -216,7 +226,12 @@ def test_fit_text_round_trip(tmp_path):
     kappa, i0, residual, window, specific = fit_gate(*read_sweep(CASES / "tt_gate.txt"), W_OVER_L)
     n_s, slopes = fit_source(*read_sweep(CASES / "source_sweep.txt"))
     detector = ((2.11532, 1.85465, 1.76315), (8.08962e-13, 1.99701e-10, 1.19796e-09), (0.23681, 4.0075, 7.3475))
-    corner = CornerFit("tt", 1.94676, kappa, i0, residual, window, specific, n_s, slopes, *detector)
+    light = ((2.11532, 2.03669, 1.94676, 1.85465, 1.76315), (0.6951, 0.5595, 0.5252, 0.5219, 0.5364),
+             (3.3056e-11, 2.665e-10, 2.5228e-09, 2.4899e-08, 2.5591e-07),
+             (2.7135e-11, 2.7269e-10, 2.7285e-09, 2.693e-08, 2.5067e-07),
+             (6.8001e-13, 1.7293e-11, 2.6317e-10, 2.7979e-09, 2.721e-08))
+    corner = CornerFit("tt", 1.94676, kappa, i0, residual, window, specific, n_s, slopes, *detector, *light, 0.5,
+                       (pixel.vgh_r1, pixel.vgh_r0p1))
 
     path = tmp_path / "fit.toml"
     path.write_text(fit_text(pixel, {"tt": corner}, "rowsa fit --corners tt"))
@@ -227,6 +242,8 @@ def test_fit_text_round_trip(tmp_path):
     assert again.n_s == pytest.approx(n_s, abs=1e-4)
     assert again.slope_mv == pytest.approx(slopes, abs=0.01)
     assert (again.detector_v, again.detector_ib_a, again.detector_beta) == detector
+    assert (again.light_v, again.light_kappa, again.light_gv_s, again.light_gh_r1_s, again.light_gh_r0p1_s) == light
+    assert (again.nh_w_over_l, again.vgh) == (0.5, (pixel.vgh_r1, pixel.vgh_r0p1))
 
 
 def test_committed_fit_in_tool_format(monkeypatch):
@@ -327,3 +344,181 @@ def test_gain_at_an_unfitted_current():
     assert corner.detector(1e-9) == (corner.detector_ib_a[1], corner.detector_beta[1])
     with pytest.raises(FitError, match="not at 1e-10 A"):
         corner.detector(1e-10)
+
+
+# the fit per light level
+
+def test_source_conductance_of_an_exponential():
+    voltage = np.arange(1.0, 3.0, 0.005)
+    n_s = 1.4
+    current = 1e-12 * np.exp(-(voltage - 2.1) / (n_s * UT))
+    at, conductance = source_conductance(voltage, current, 1e-11)
+    assert at == pytest.approx(2.1 - n_s * UT * math.log(10), abs=1e-6)
+    assert conductance == pytest.approx(1e-11 / (n_s * UT), rel=1e-6)
+
+
+def test_source_conductance_refuses_a_rising_current():
+    voltage = np.arange(1.0, 3.0, 0.005)
+    with pytest.raises(FitError, match="does not fall as the source rises"):
+        source_conductance(voltage, 1e-12 * np.exp((voltage - 2.1) / UT), 1e-11)
+
+
+def local_gate(slope, curve=0.0, at=3.0):
+    """A short gate sweep whose ln(I) has the given slope at VGV and a curvature either side."""
+    voltage = at + np.arange(-20, 21) * 1e-3
+    return voltage, 1e-10 * np.exp(slope * (voltage - at) + curve * (voltage - at) ** 2)
+
+
+def test_local_kappa_is_the_slope_at_vgv():
+    # the curvature moves the mean slope off the local one, but not the slope at VGV
+    assert local_kappa(*local_gate(0.6 / UT, curve=200.0), 3.0) == pytest.approx(0.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("kappa, taken", [(0.0999, False), (0.1001, True), (0.9999, True), (1.0001, False)])
+def test_local_kappa_limits(kappa, taken):
+    sweep = local_gate(kappa / UT)
+    if taken:
+        assert local_kappa(*sweep, 3.0) == pytest.approx(kappa, rel=1e-9)
+    else:
+        with pytest.raises(FitError, match="is outside 0.1 to 1"):
+            local_kappa(*sweep, 3.0)
+
+
+def test_local_kappa_needs_vgv_inside_the_sweep():
+    with pytest.raises(FitError, match="does not span 3.1 V"):
+        local_kappa(*local_gate(0.6 / UT), 3.1)
+
+
+def drain_sweep(forward, leak=1.2e-14, steps=range(-2, 3)):
+    """NH in weak inversion with its source on the node: I = IF (1 - exp(-Vds / UT)), and the drain's leakage."""
+    voltage = np.array([step * DRAIN_STEP_V for step in steps])
+    return voltage, forward * (1 - np.exp(-voltage / UT)) + leak
+
+
+@pytest.mark.parametrize("forward", [1.8e-14, 7e-11])
+def test_zero_bias_conductance(forward):
+    assert zero_bias_conductance(*drain_sweep(forward)) == pytest.approx(forward / UT, rel=1e-6)
+
+
+@pytest.mark.parametrize("steps", [range(-2, 2), range(-1, 4), range(-4, 5, 2)], ids=["four", "shifted", "wide"])
+def test_zero_bias_conductance_refuses_other_steps(steps):
+    with pytest.raises(FitError, match="expected Vds at -2, -1, 0, 1, 2 mV"):
+        zero_bias_conductance(*drain_sweep(1e-12, steps=steps))
+
+
+def test_zero_bias_conductance_refuses_a_falling_current():
+    with pytest.raises(FitError, match="not positive"):
+        zero_bias_conductance(*drain_sweep(-1e-12))
+
+
+@pytest.fixture(scope="module")
+def committed():
+    pixel = load_pixel(DESIGN)
+    return pixel, load_fit(FIT, pixel)
+
+
+def test_light_conductances_at_each_level(committed):
+    _, fit = committed
+    tt = fit.corner("tt")
+    for index, light in enumerate(LIGHT_A):
+        assert tt.light(light) == pytest.approx(
+            (tt.light_gv_s[index], tt.light_gh_r1_s[index] / 0.5, tt.light_gh_r0p1_s[index] / 0.5), rel=1e-12)
+
+
+def test_light_conductances_between_levels(committed):
+    _, fit = committed
+    tt = fit.corner("tt")
+    between = tt.light(math.sqrt(LIGHT_A[0] * LIGHT_A[1]))
+    assert between[0] == pytest.approx(math.sqrt(tt.light_gv_s[0] * tt.light_gv_s[1]), rel=1e-9)
+    assert between[2] == pytest.approx(math.sqrt(tt.light_gh_r0p1_s[0] * tt.light_gh_r0p1_s[1]) / 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("light, taken", [(0.999e-12, False), (1e-12, True), (1e-8, True), (1.001e-8, False)])
+def test_light_range(committed, light, taken):
+    _, fit = committed
+    if taken:
+        fit.corner("tt").light(light)
+    else:
+        with pytest.raises(FitError, match="the fit per light covers 1e-12 to 1e-08 A"):
+            fit.corner("tt").light(light)
+
+
+def test_coupling_at_and_between_the_stored_biases(committed):
+    pixel, fit = committed
+    tt = fit.corner("tt")
+    at_r1 = light_ratio(pixel, tt, pixel.vgh_r1, 1e-12)
+    at_r0p1 = light_ratio(pixel, tt, pixel.vgh_r0p1, 1e-12)
+    assert at_r1 == pytest.approx(tt.light_gh_r1_s[0] / tt.light_gv_s[0], rel=1e-12)
+    assert at_r0p1 == pytest.approx(tt.light_gh_r0p1_s[0] / tt.light_gv_s[0], rel=1e-12)
+    middle = light_ratio(pixel, tt, (pixel.vgh_r1 + pixel.vgh_r0p1) / 2, 1e-12)
+    assert middle == pytest.approx(math.sqrt(at_r1 * at_r0p1), rel=1e-9)
+
+
+def test_coupling_scales_with_nh_width(committed):
+    pixel, fit = committed
+    nh1 = pixel.device("nh1")
+    wide = dataclasses.replace(pixel, devices=dict(pixel.devices, nh1=Device("nh1", 10 * nh1.w, nh1.l)))
+    tt = fit.corner("tt")
+    assert light_ratio(wide, tt, pixel.vgh_r1, 1e-10) == pytest.approx(
+        10 * light_ratio(pixel, tt, pixel.vgh_r1, 1e-10), rel=1e-12)
+
+
+def with_line(tmp_path, old, new):
+    text = FIT.read_text()
+    assert old in text
+    path = tmp_path / "fit.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("kappa, taken", [("0.1", False), ("0.1001", True), ("0.9999", True), ("1.0", False)])
+def test_stored_light_kappa_limits(committed, tmp_path, kappa, taken):
+    pixel, fit = committed
+    stored = fit.corner("tt").light_kappa
+    old = "light_kappa = [" + ", ".join(f"{value:.4f}" for value in stored) + "]"
+    path = with_line(tmp_path, old, old.replace(f"{stored[2]:.4f}", kappa))
+    if taken:
+        assert load_fit(path, pixel).corner("tt").light_kappa[2] == float(kappa)
+    else:
+        with pytest.raises(RowsaError, match=f"corner.tt.light_kappa: {kappa} is outside 0.1 to 1"):
+            load_fit(path, pixel)
+
+
+# a second calculation of Gh/Gv: NV and NH alone on a lit node, read small-signal
+
+PROBE_LIGHTS = (1e-12, 1e-10, 1e-8)
+
+
+def test_light_ratio_against_a_two_device_probe(committed, tmp_path):
+    # NH's drain follows the node with a unit AC step on top, so NH carries Gh x 1 into the node and NV takes it
+    # back as Gv times the node's rise, which therefore reads Gh/Gv. At 0 Hz the capacitors play no part. The
+    # node also sinks the junction leakage of both devices (about 12 fA each), so at 1 pA NV carries a little
+    # more than the light. The worst point was 1.7% apart (1 pA, Gh = Gv, commit of this test).
+    pixel, fit = committed
+    nv, nh = pixel.device("nv"), pixel.device("nh1")
+    cases = [(light, name, vgh) for light in PROBE_LIGHTS for name, vgh in (("r1", pixel.vgh_r1),
+                                                                          ("r0p1", pixel.vgh_r0p1))]
+    lines = [
+        "* NV and NH1 on one lit node, Gh/Gv read small-signal",
+        f'.lib "{library(pixel.kit)}" tt',
+        f".temp {TEMP_C:g}",
+        ".options gmin=1e-15",
+        f"Vavdd avdd 0 {pixel.avdd}",
+        f"Vgv vgv 0 {pixel.vgv}",
+        f"Vgh vgh 0 {pixel.vgh_r1}",
+        f"XNV avdd vgv node 0 sky130_fd_pr__nfet_g5v0d10v5 w={nv.w} l={nv.l}",
+        "Ilight node 0 1e-10",
+        "Efollow follow 0 node 0 1",
+        "Vstep drain follow dc 0 ac 1",
+        f"XNH drain vgh node 0 sky130_fd_pr__nfet_g5v0d10v5 w={nh.w} l={nh.l}",
+        ".control",
+    ]
+    for index, (light, _, vgh) in enumerate(cases):
+        lines += [f"alter ilight dc = {light!r}", f"alter vgh dc = {vgh!r}", "ac lin 1 0 0",
+                  "let ratio = mag(v(node))", f"echo ratio_{index} = $&ratio"]
+    lines += [".endc", ".end", ""]
+    values = run("probe", "\n".join(lines), [f"ratio_{index}" for index in range(len(cases))], runs=tmp_path)
+
+    tt = fit.corner("tt")
+    for index, (light, name, vgh) in enumerate(cases):
+        assert values[f"ratio_{index}"] == pytest.approx(light_ratio(pixel, tt, vgh, light), rel=0.03), (light, name)

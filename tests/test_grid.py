@@ -7,7 +7,7 @@ import pytest
 
 from decks import cards
 from rowsa.array import Shape, array_netlist, array_ports
-from rowsa.benches import BENCHES, GRID_IMPULSE_SHARE, render_bench
+from rowsa.benches import BENCHES, GRID_EMITTER_A, GRID_IMPULSE_SHARE, render_bench
 from rowsa.constants import TEMP_C
 from rowsa.design import RowsaError, load_pixel
 from rowsa.fit import load_fit
@@ -153,20 +153,22 @@ def test_garbled_response_refused(response):
 # predictions at the stored biases
 
 def test_predictions_at_stored_biases(pixel, fit):
-    horizontal, vertical, ratios = predictions(pixel, fit.corner("tt"), pixel.vgh_r1)
-    assert horizontal == vertical == pytest.approx(1.0, rel=1e-12)
-    assert ratios == pytest.approx(neighbour_ratios(solve(4, 4, 1.0)), rel=1e-12)
-    horizontal, vertical, ratios = predictions(pixel, fit.corner("tt"), pixel.vgh_r0p1)
-    assert horizontal == pytest.approx(0.1, rel=0.01)
-    assert ratios["x"] < 0.1
+    # the grid bench lights every node at 1 nA, the fourth point of the fit per light
+    tt = fit.corner("tt")
+    assert GRID_EMITTER_A == 1e-9
+    for vgh, conductances in ((pixel.vgh_r1, tt.light_gh_r1_s), (pixel.vgh_r0p1, tt.light_gh_r0p1_s)):
+        horizontal, vertical, ratios = predictions(pixel, tt, vgh, GRID_EMITTER_A)
+        assert horizontal == vertical == pytest.approx(conductances[3] / tt.light_gv_s[3], rel=1e-12)
+        assert ratios == pytest.approx(neighbour_ratios(solve(4, 4, horizontal)), rel=1e-12)
 
 
 def test_wider_nh1_couples_more_in_x(pixel, fit, tmp_path):
     design = tmp_path / "pixel.toml"
     design.write_text((ROOT / "design" / "pixel.toml").read_text().replace("[device.nh1]\nw = 2.0",
                                                                            "[device.nh1]\nw = 20.0"))
-    horizontal, vertical, ratios = predictions(load_pixel(design), fit.corner("tt"), pixel.vgh_r1)
-    assert (horizontal, vertical) == pytest.approx((10.0, 1.0), rel=1e-12)
+    horizontal, vertical, ratios = predictions(load_pixel(design), fit.corner("tt"), pixel.vgh_r1, GRID_EMITTER_A)
+    _, alike, _ = predictions(pixel, fit.corner("tt"), pixel.vgh_r1, GRID_EMITTER_A)
+    assert (horizontal, vertical) == pytest.approx((10 * alike, alike), rel=1e-12)
     assert ratios["x"] > ratios["y"]
 
 
@@ -251,7 +253,7 @@ def test_predictions_printed_for_every_corner(pixel, fit):
         (case, corner) for case in ("r1", "r0p1") for corner in ("tt", "ss", "ff")]
     for case, corner, *figures in lines:
         vgh = pixel.vgh_r1 if case == "r1" else pixel.vgh_r0p1
-        _, _, ratios = predictions(pixel, fit.corner(corner), vgh)
+        _, _, ratios = predictions(pixel, fit.corner(corner), vgh, GRID_EMITTER_A)
         assert [float(value) for value in figures] == pytest.approx(list(ratios.values()), abs=5e-5)
 
 
@@ -288,10 +290,12 @@ def test_schematic_converges(schematic):
 
 def test_schematic_meets_the_solve(pixel, fit, schematic):
     values, _ = schematic
+    # with the conductances at the bench's own light the solve lands within 0.5%, where the single kappa left
+    # the bench 3.5% and 9% above it
     for case, vgh in (("r1", pixel.vgh_r1), ("r0p1", pixel.vgh_r0p1)):
-        _, _, predicted = predictions(pixel, fit.corner("tt"), vgh)
+        _, _, predicted = predictions(pixel, fit.corner("tt"), vgh, GRID_EMITTER_A)
         for name, value in predicted.items():
-            assert values[f"{name}_{case}"] == pytest.approx(value, rel=0.25)
+            assert values[f"{name}_{case}"] == pytest.approx(value, rel=0.02)
     # the array is square and its pixels alike, so x and y differ only by the solver's grain
     assert values["x_r1"] == pytest.approx(values["y_r1"], rel=2e-3)
     assert values["west_r1"] == pytest.approx(values["north_r1"], rel=2e-3)

@@ -12,8 +12,9 @@ from rowsa.benches import BENCHES, render_bench
 from rowsa.cli import main
 from rowsa.design import PIXEL_PORTS, RowsaError, load_pixel
 from rowsa.fit import BACKGROUND_A, load_fit
-from rowsa.ladder import (AGREEMENT, LadderError, agrees, closed_form, ladder_cases, ladder_deck, ladder_header,
-                          numpy_constant, predictions, ratio_for, side_decays, solve, space_constant)
+from rowsa.ladder import (AGREEMENT, PREDICTED_A, PREDICTION_TOLERANCE, LadderError, agrees, closed_form, ladder_cases,
+                          ladder_deck, ladder_header, light_name, missed, numpy_constant, predictions, ratio_for,
+                          side_decays, solve, space_constant)
 from rowsa.netlist import pixel_netlist
 from rowsa.spice import run
 
@@ -133,10 +134,44 @@ def test_impulse_too_near_an_end():
 
 # predictions at the stored biases
 
-def test_predictions_at_stored_biases(pixel, fit):
-    predicted = predictions(pixel, fit.corner("tt"))
-    assert predicted["r1"] == pytest.approx(ROWS["lambda_ratio_1"]["min"] / 0.75, rel=2e-3)
-    assert predicted["r0p1"] == pytest.approx(ROWS["lambda_ratio_0p1"]["min"] / 0.75, rel=2e-3)
+def test_predictions_from_the_conductances(pixel, fit):
+    tt = fit.corner("tt")
+    for index, light in ((0, 1e-12), (2, 1e-10), (4, 1e-8)):
+        predicted = predictions(pixel, tt, light)
+        for name, conductances in (("r1", tt.light_gh_r1_s), ("r0p1", tt.light_gh_r0p1_s)):
+            ratio = conductances[index] / tt.light_gv_s[index]
+            assert predicted[name] == pytest.approx((ratio, closed_form(ratio)), rel=1e-12)
+
+
+# lambda/L of the extracted ladder, make signoff at commit 5aeee4d, by light level, ratio and corner
+EXTRACTED = {
+    (1e-12, "r1"): {"tt": 0.9419, "ss": 0.9425, "ff": 0.9414},
+    (1e-10, "r1"): {"tt": 1.0742, "ss": 1.0750, "ff": 1.0735},
+    (1e-8, "r1"): {"tt": 1.0297, "ss": 1.0293, "ff": 1.0302},
+    (1e-12, "r0p1"): {"tt": 0.2554, "ss": 0.2558, "ff": 0.2551},
+    (1e-10, "r0p1"): {"tt": 0.4083, "ss": 0.4090, "ff": 0.4077},
+    (1e-8, "r0p1"): {"tt": 0.4114, "ss": 0.4118, "ff": 0.4110},
+}
+
+
+@pytest.mark.parametrize("light, name", list(EXTRACTED))
+def test_predictions_meet_the_extracted_ladder(pixel, fit, light, name):
+    # a miss here goes on signoff/pending as a prediction: row with both figures
+    for corner, measured in EXTRACTED[(light, name)].items():
+        predicted = predictions(pixel, fit.corner(corner), light)[name][1]
+        assert not missed(measured, predicted), (corner, measured, predicted)
+        assert measured == pytest.approx(predicted, rel=0.02)
+
+
+@pytest.mark.parametrize("measured, miss", [(1.2499, False), (1.2501, True), (0.7501, False), (0.7499, True)])
+def test_prediction_tolerance(measured, miss):
+    assert PREDICTION_TOLERANCE == 0.25
+    assert missed(measured, 1.0) is miss
+
+
+def test_light_names():
+    assert [light_name(light) for light in PREDICTED_A] == ["1 pA", "100 pA", "10 nA"]
+    assert light_name(3.16e-11) == "31.6 pA"
 
 
 # the bench deck's arithmetic on a linear stand-in
@@ -277,7 +312,17 @@ def captured_decks(monkeypatch):
     return decks
 
 
-@pytest.mark.parametrize("arguments, background", [([], "1e-10"), (["--background", "1e-12"], "1e-12"),
+def test_ladder_command_runs_the_three_rows_by_default(monkeypatch, capsys, tmp_path):
+    decks = captured_decks(monkeypatch)
+    monkeypatch.setattr(rowsa.ladder, "RUNS", tmp_path)
+    assert main(["ladder", "--ratio", "1"]) == 0
+    backgrounds = [re.findall(r"^\.param background = (\S+)$", deck, re.MULTILINE) for deck in decks]
+    assert sorted(backgrounds) == [["1e-08"], ["1e-10"], ["1e-12"]]
+    assert "background 1e-12, 1e-10, 1e-08 A" in capsys.readouterr().out.splitlines()[0]
+
+
+@pytest.mark.parametrize("arguments, background", [(["--background", "1e-10"], "1e-10"),
+                                                   (["--background", "1e-12"], "1e-12"),
                                                    (["--background", "10e-9"], "1e-08"),
                                                    (["--background", "1e-13"], "1e-13"),
                                                    (["--background", "1e-7"], "1e-07")])
@@ -304,25 +349,44 @@ def test_ladder_command_refuses_a_bad_background(monkeypatch, capsys, tmp_path, 
     assert decks == []
 
 
-def test_ladder_command_table(monkeypatch, capsys):
+def test_ladder_command_table(monkeypatch, capsys, pixel, fit):
     monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(1.05))
-    assert main(["ladder", "--nodes", "16", "--ratio", "1", "0.1"]) == 0
+    assert main(["ladder", "--nodes", "16", "--ratio", "1", "0.1", "--background", "1e-12"]) == 0
     rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| 1 |")
             or line.startswith("| 0.1 |")]
     assert len(rows) == 2
-    assert "| 1.0390 | 1.0000 | 1.0391 | 1.0500 |" in rows[0]
+    ratio, closed = predictions(pixel, fit.corner("tt"), 1e-12)["r1"]
+    assert f"| 1e-12 | {ratio:.4f} | {closed:.4f} | {math.sqrt(ratio):.4f} | {numpy_constant(16, ratio):.4f} | 1.0500 |" \
+        in rows[0]
+    assert rows[0].endswith(f"| {(1.05 / closed - 1) * 100:+.1f} |")
+    assert rows[1].endswith(" miss |")
     assert "stored" in rows[0] and "stored" in rows[1]
+
+
+@pytest.mark.parametrize("background", ["1e-13", "1.01e-8"])
+def test_ladder_command_measures_past_the_fit(monkeypatch, capsys, background):
+    monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(0.5))
+    assert main(["ladder", "--ratio", "1", "--background", background]) == 0
+    [row] = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| 1 |")]
+    assert row.endswith(f"| {float(background):g} | not fitted | - | - | - | 0.5000 | - |")
+
+
+def test_ladder_command_runs_a_background_once(monkeypatch, capsys, tmp_path):
+    decks = captured_decks(monkeypatch)
+    monkeypatch.setattr(rowsa.ladder, "RUNS", tmp_path)
+    assert main(["ladder", "--ratio", "1", "--background", "1e-12", "1e-12"]) == 0
+    assert len(decks) == 1
 
 
 def test_ladder_table_units_and_predictions(monkeypatch, capsys):
     monkeypatch.setattr(rowsa.ladder, "transistor_ladder", fixed_ladder(1.05))
     assert main(["ladder"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    header = [cell.strip() for cell in lines[lines.index("|---|---|---|---|---|---|---|---|") - 1].split("|")[1:-1]]
-    assert header == ["Gh/Gv asked (S/S)", "corner", "VGH (V)", "Gh/Gv at VGH, predicted (S/S)",
-                      "lambda/L closed form, predicted (nodes)", "lambda/L sqrt(Gh/Gv), predicted (nodes)",
-                      "lambda/L NumPy solve, predicted (nodes)",
-                      "lambda/L transistor ladder in ngspice, measured (nodes)"]
+    header = [cell.strip() for cell in lines[lines.index("|" + "---|" * 10) - 1].split("|")[1:-1]]
+    assert header == ["Gh/Gv asked (S/S)", "corner", "VGH (V)", "background (A)",
+                      "Gh/Gv at VGH and background, predicted (S/S)", "lambda/L closed form, predicted (nodes)",
+                      "lambda/L sqrt(Gh/Gv), predicted (nodes)", "lambda/L NumPy solve, predicted (nodes)",
+                      "lambda/L transistor ladder in ngspice, measured (nodes)", "measured off the closed form (%)"]
 
 
 def test_ladder_command_fails_where_numpy_misses(monkeypatch, capsys):

@@ -11,7 +11,7 @@ from rowsa.cli import main
 from rowsa.constants import UT
 from rowsa.design import Device, RowsaError, load_pixel
 from rowsa.fit import load_fit
-from rowsa.ladder import bias_for, closed_form
+from rowsa.ladder import bias_for, closed_form, predictions
 from rowsa.pixel import SizeError, size_pixel, write_biases
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -135,3 +135,15 @@ def test_write_biases(tmp_path):
 
     loaded = load_pixel(path)
     assert (loaded.vgv, loaded.vgh_r1, loaded.vgh_r0p1) == (3.1, 3.05, 2.9346)
+
+
+def test_table_gives_each_light_level(capsys, pixel, fit):
+    assert main(["size", "pixel", "--design", str(DESIGN), "--fit", str(FIT)]) == 0
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in capsys.readouterr().out.splitlines() if line.startswith("| ")}
+    for name, spoken in (("r1", "Gh = Gv"), ("r0p1", "Gh = 0.1 Gv")):
+        for light, level in ((1e-12, "1 pA"), (1e-10, "100 pA"), (1e-8, "10 nA")):
+            where = f"at the stored VGH for {spoken} and {level}"
+            expected = [predictions(pixel, fit.corner(corner), light)[name] for corner in ("tt", "ss", "ff")]
+            assert rows[f"Gh/Gv {where}, predicted (S/S)"] == [f"{ratio:.4f}" for ratio, _ in expected]
+            assert rows[f"lambda/L {where}, predicted (nodes)"] == [f"{space:.4f}" for _, space in expected]

@@ -41,22 +41,22 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 
 | Command | Does |
 |---|---|
-| `rowsa fit --corners tt ss ff` | sweeps one nfet at NV's size in ngspice at each corner and writes kappa, I0, the specific current and the source slope factor of each decade to `design/fit.toml`, with the base current and gain of the pixel's emitters at 1 pA, 1 nA and 10 nA |
-| `rowsa size pixel --lambda-nodes 1.0 --pitch-um 20` | prints VGH - VGV for that space constant and for Gh = Gv and Gh = 0.1 Gv, NV's share of its specific current at 10 nA, the predicted log slope of each decade, and the cell size and exposed emitter fill at that pitch, for each fitted corner |
+| `rowsa fit --corners tt ss ff` | sweeps one nfet at NV's size in ngspice at each corner and writes kappa, I0, the specific current and the source slope factor of each decade to `design/fit.toml`, with the base current and gain of the pixel's emitters at 1 pA, 1 nA and 10 nA. At each decade from 1 pA to 10 nA it also writes NV's local kappa and source conductance, and the conductance at Vds = 0 of an nfet at NH1's size at both stored VGH values |
+| `rowsa size pixel --lambda-nodes 1.0 --pitch-um 20` | prints VGH - VGV for that space constant and for Gh = Gv and Gh = 0.1 Gv, the predicted Gh/Gv and lambda/L at both stored VGH values at 1 pA, 100 pA and 10 nA, NV's share of its specific current at 10 nA, the predicted log slope of each decade, and the cell size and exposed emitter fill at that pitch, for each fitted corner |
 | `rowsa size pixel --write` | also stores VGV and the two VGH values in `design/pixel.toml`. It refuses `--lambda-nodes`, because the stored VGH values are those of Gh = Gv and Gh = 0.1 Gv, which the benches read, and the design file has no key for another space constant |
-| `rowsa ladder --nodes 16 --ratio 1 0.1` | the ladder four ways: closed form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear ladder (all three predicted from the fit), and the transistor ladder measured in ngspice. Ratios 1 and 0.1 run at the stored VGH, and any other at the VGH the tt fit gives |
+| `rowsa ladder --nodes 16 --ratio 1 0.1` | the ladder four ways at 1 pA, 100 pA and 10 nA: closed form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear ladder (all three predicted from the fit at that light), and the transistor ladder measured in ngspice, with its distance from the closed form. Ratios 1 and 0.1 run at the stored VGH, and any other at the VGH the tt fit gives |
 | `rowsa netlist pixel` | renders `cells/pixel.spice` from its template |
 | `rowsa bench logslope` | renders `benches/logslope.sp` |
-| `rowsa bench ladder` | renders `benches/ladder.sp` with the tool's predictions from `design/fit.toml` |
+| `rowsa bench ladder` | renders `benches/ladder.sp` with the tool's predictions from `design/fit.toml` at 1 pA, 100 pA and 10 nA for each fitted corner |
 | `rowsa bench fpn` | renders `benches/fpn.sp`, whose light is the base current of the fitted tt gain at 1 nA |
 | `rowsa bench settle` | renders `benches/settle.sp`, the column settling deck, whose figures `python -m rowsa.settle` works out from the waveforms it writes |
-| `rowsa bench grid` | renders `benches/grid.sp`, the 4 x 4 array under uniform light with and without an impulse on pixel (1, 1), read row by row through the column outputs, with the NumPy grid's neighbour ratios for each fitted corner from `design/fit.toml` printed beside |
+| `rowsa bench grid` | renders `benches/grid.sp`, the 4 x 4 array under uniform light with and without an impulse on pixel (1, 1), read row by row through the column outputs, with the NumPy grid's neighbour ratios for each fitted corner printed beside, at Gh/Gv from `design/fit.toml` at 1 nA |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
 | `rowsa array 4x4` | writes the array's netlist `cells/pixel_array4x4.spice` and the Magic Tcl `build/layout/pixel_array4x4.tcl`, which places the pixel of `build/mag` on its pitch and writes `build/mag/pixel_array4x4.mag` and `build/gds/pixel_array4x4.gds` (`magic -dnull -noconsole < build/layout/pixel_array4x4.tcl`). Any size from 1x1 to 16x16 is drawn, with `-o FILE` for the netlist, `--tcl FILE` for the Tcl and `--build DIR` for the folder that holds `mag/` and `gds/` |
 | `rowsa lef pixel pixel_array4x4 --to lef` | prints Magic Tcl that writes `lef/CELL.lef` for each cell with Magic's `lef write`, from the .mag in `build/mag` |
 | `rowsa fill build/gds/pixel.gds` | measures the fill factor on the GDS with a KLayout script run by the `klayout` binary and prints `fill_pct`, the emitter count, the drawn and exposed emitter area and the cell's area. `--cell NAME` picks the cell when the file has several top cells, and `--netlist FILE` also requires the cell's subcircuit in that netlist to hold one PNP for each emitter |
 
-Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder`, `bench fpn` and `bench grid` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`.
+Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder`, `bench fpn` and `bench grid` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, VGH, supply or emitter count, and one written before the fit per light level. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`.
 
 The inputs are checked before any simulation or write, against these bounds:
 
@@ -66,11 +66,13 @@ The inputs are checked before any simulation or write, against these bounds:
 | `size --pitch-um` | more than 0 and at most 40 um (default 20) | The layout writer keeps four emitter columns and only pads a wider cell, so beyond twice the specified 20 um the pitch only lowers the fill. A pitch at which the layout writer can't draw the design's cell is refused as well (the committed design needs at least 19.92 um, for the AGND shield beside the OUT track) |
 | `ladder --nodes` | 6 to 64 | Six nodes give two neighbour ratios on each side of the centre. At 64 nodes, four times the widest array, the NumPy solve still meets the closed form at Gh/Gv = 100. One corner took 8.5 s at tt on this machine (commit a662dfc) |
 | `ladder --ratio`, `size --lambda-nodes` | VGH - VGV must move NH's current per square by 0.1 to 10 times, with VGH from 0 to AVDD | The fit covers only the decade on each side of its 100 pA background. At equal W/L this allows Gh/Gv from 0.1 to 10 |
-| `ladder --background` | 1e-13 to 1e-7 A on every node (default 1e-10) | A decade past each end of the specification's 1 pA to 10 nA light range |
+| `ladder --background` | one or more currents, each 1e-13 to 1e-7 A on every node (default 1e-12, 1e-10 and 1e-8) | A decade past each end of the specification's 1 pA to 10 nA light range. The ladder is measured at every background, and predicted only from 1 pA to 10 nA, where the fit reaches |
 | `array SIZE` | ROWSxCOLUMNS from 1x1 to 16x16 | The grid of the first release is at most 16 x 16 |
 | `lef CELL` | `pixel`, or `pixel_arrayRxC` from 1x1 to 16x16 | Only these cells are drawn by rowsa |
 
 A value outside its bounds stops the command with one line that names the option, and exit status 2. A usage fault (an unknown option, or `--nodes abc`) stops it the same way. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. A failed ngspice run, a sweep that leaves weak inversion and a NumPy solve that misses the closed form by more than 0.5% stop it the same way. So does a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
+
+The predictions of the space constant come from the fit per light level. In the ladder, NV acts on its node as its source conductance and NH1 as its conductance at Vds = 0, because neighbouring nodes sit at the same voltage, so Gh/Gv is the ratio of the two at the node's own light. On the kit's model that ratio is not set by VGH - VGV alone. At the stored biases it falls from 0.104 at 100 pA to 0.021 at 1 pA (tt), and the closed form then gives the ladder bench's lambda/L within 1% at every light level and corner. Between two fitted levels each conductance is interpolated in log-log, and at a gate bias other than the stored ones NH's conductance is taken on the exponential through its two stored values. NH's conductance is scaled by the design's own W/L, so a wider NH1 shows in the predictions as it does in the benches.
 
 Every output folder must exist already. rowsa refuses a path whose folder is missing instead of making it, and the Makefile makes the folders it needs under `build/`. A command with two outputs, such as `rowsa array`, checks that both can be written before it writes either. Files are written whole or not at all, with the mode that the umask gives (0644 under the usual 022). Note that Magic makes `build/mag`, `build/gds` and the `--to` folder of `rowsa lef` itself, when it runs the Tcl.
 
