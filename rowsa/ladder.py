@@ -249,7 +249,7 @@ def bench_ladder(pixel, fit):
             for case in cases:
                 ratio = light_ratio(pixel, corner, case["vgh"], light)
                 parts.append(f"lambda_{case['name']} {closed_form(ratio):.4f} at Gh/Gv {ratio:.4f}")
-            predicted.append(f"{light_name(light)} at {name}: {', '.join(parts)}")
+            predicted.append(f"{light_name(light)} at {name}: {' and '.join(parts)}")
     return ladder_deck(pixel, cases, predicted=predicted)
 
 

@@ -522,3 +522,26 @@ def test_light_ratio_against_a_two_device_probe(committed, tmp_path):
     tt = fit.corner("tt")
     for index, (light, name, vgh) in enumerate(cases):
         assert values[f"ratio_{index}"] == pytest.approx(light_ratio(pixel, tt, vgh, light), rel=0.03), (light, name)
+
+
+def test_light_voltages_are_those_of_the_source_sweep(committed):
+    # the same sweep gives the background's source, the held emitter voltages and the node at each light level
+    _, fit = committed
+    for corner in fit.corners.values():
+        assert corner.light_v[2] == pytest.approx(corner.source_v, abs=1e-5)
+        assert (corner.light_v[0], corner.light_v[3], corner.light_v[4]) == pytest.approx(corner.detector_v, abs=1e-5)
+
+
+def test_local_kappa_meets_the_window_fit_at_the_background(committed):
+    _, fit = committed
+    for corner in fit.corners.values():
+        assert corner.light_kappa[2] == pytest.approx(corner.kappa, rel=0.02)
+        # the local kappa rises towards the dim end, as the doc's fit section says of the gate sweep
+        assert corner.light_kappa[0] > corner.light_kappa[1] > corner.light_kappa[2]
+
+
+def test_coupling_needs_two_apart_biases(committed):
+    pixel, fit = committed
+    tt = dataclasses.replace(fit.corner("tt"), vgh=(3.0, 2.9995))
+    with pytest.raises(FitError, match="too close to bias NH between them"):
+        tt.coupling(2.95, 1e-10, 0.5)

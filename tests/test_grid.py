@@ -290,12 +290,13 @@ def test_schematic_converges(schematic):
 
 def test_schematic_meets_the_solve(pixel, fit, schematic):
     values, _ = schematic
-    # with the conductances at the bench's own light the solve lands within 0.5%, where the single kappa left
-    # the bench 3.5% and 9% above it
+    # With the conductances at the bench's own light the solve lands within 0.25% of the extracted array at every
+    # corner (signoff sim at the commit of this test), where the single kappa of the window fit left the bench 3.5%
+    # and 9% above it.
     for case, vgh in (("r1", pixel.vgh_r1), ("r0p1", pixel.vgh_r0p1)):
         _, _, predicted = predictions(pixel, fit.corner("tt"), vgh, GRID_EMITTER_A)
         for name, value in predicted.items():
-            assert values[f"{name}_{case}"] == pytest.approx(value, rel=0.02)
+            assert values[f"{name}_{case}"] == pytest.approx(value, rel=0.01)
     # the array is square and its pixels alike, so x and y differ only by the solver's grain
     assert values["x_r1"] == pytest.approx(values["y_r1"], rel=2e-3)
     assert values["west_r1"] == pytest.approx(values["north_r1"], rel=2e-3)

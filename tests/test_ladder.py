@@ -356,8 +356,8 @@ def test_ladder_command_table(monkeypatch, capsys, pixel, fit):
             or line.startswith("| 0.1 |")]
     assert len(rows) == 2
     ratio, closed = predictions(pixel, fit.corner("tt"), 1e-12)["r1"]
-    assert f"| 1e-12 | {ratio:.4f} | {closed:.4f} | {math.sqrt(ratio):.4f} | {numpy_constant(16, ratio):.4f} | 1.0500 |" \
-        in rows[0]
+    figures = f"{ratio:.4f} | {closed:.4f} | {math.sqrt(ratio):.4f} | {numpy_constant(16, ratio):.4f} | 1.0500"
+    assert f"| 1e-12 | {figures} |" in rows[0]
     assert rows[0].endswith(f"| {(1.05 / closed - 1) * 100:+.1f} |")
     assert rows[1].endswith(" miss |")
     assert "stored" in rows[0] and "stored" in rows[1]
@@ -416,3 +416,15 @@ def test_transistor_ladder_in_ngspice(pixel, fit, tmp_path):
     cases = rowsa.ladder.ladder_cases(pixel, fit, [1.0], "tt")
     measured = rowsa.ladder.transistor_ladder(pixel, cases, "tt", 16, runs=tmp_path)
     assert measured["r1"] == pytest.approx(closed_form(1.0), rel=0.05)
+
+
+def test_bench_prints_each_light_and_corner(pixel, fit, deck):
+    lines = re.findall(r"^echo rowsa predicts (\S+ \S+) at (\w+): lambda_r1 (\S+) at Gh/Gv (\S+) and "
+                       r"lambda_r0p1 (\S+) at Gh/Gv (\S+)$", deck, re.MULTILINE)
+    expected = [(light, corner) for light in PREDICTED_A for corner in ("tt", "ss", "ff")]
+    assert [(level, corner) for level, corner, *_ in lines] == [
+        (light_name(light), corner) for light, corner in expected]
+    for (_, _, *figures), (light, corner) in zip(lines, expected):
+        predicted = predictions(pixel, fit.corner(corner), light)
+        assert [float(value) for value in figures] == pytest.approx(
+            [predicted["r1"][1], predicted["r1"][0], predicted["r0p1"][1], predicted["r0p1"][0]], abs=5e-5)
