@@ -48,6 +48,9 @@ PREDICTED_A = (1e-12, 1e-10, 1e-8)
 # a prediction further than this from its measured figure goes on the pending list
 PREDICTION_TOLERANCE = 0.25
 
+# ngspice runs of rowsa ladder at once, as many as rowsa fit starts
+RUNS_AT_ONCE = 3
+
 
 def _check_background(background):
     if isinstance(background, bool) or not isinstance(background, (int, float)) or not math.isfinite(background) \
@@ -295,7 +298,7 @@ def ladder_table(pixel, fit, nodes, ratios, corners, sized_corner, netlist=None,
     cases = ladder_cases(pixel, fit, ratios, sized_corner)
     fits = {corner: fit.corner(corner) for corner in corners}
     jobs = [(corner, background) for corner in corners for background in backgrounds]
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), RUNS_AT_ONCE)) as pool:
         futures = {job: pool.submit(transistor_ladder, pixel, cases, job[0], nodes, netlist, runs, job[1])
                    for job in jobs}
     measured = {job: future.result() for job, future in futures.items()}

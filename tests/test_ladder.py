@@ -1,4 +1,5 @@
 import math
+import threading
 import re
 import tomllib
 from pathlib import Path
@@ -428,3 +429,23 @@ def test_bench_prints_each_light_and_corner(pixel, fit, deck):
         predicted = predictions(pixel, fit.corner(corner), light)
         assert [float(value) for value in figures] == pytest.approx(
             [predicted["r1"][1], predicted["r1"][0], predicted["r0p1"][1], predicted["r0p1"][0]], abs=5e-5)
+
+
+def test_ladder_command_runs_the_backgrounds_together(monkeypatch, capsys):
+    # one corner at three backgrounds starts all three runs at once
+    active, most = [], []
+    lock = threading.Lock()
+    started = threading.Barrier(3, timeout=10)
+
+    def transistor_ladder(pixel, cases, corner, nodes, netlist=None, runs=None, background=None):
+        with lock:
+            active.append(background)
+            most.append(len(active))
+        started.wait()
+        with lock:
+            active.remove(background)
+        return {case["name"]: 1.0 for case in cases}
+
+    monkeypatch.setattr(rowsa.ladder, "transistor_ladder", transistor_ladder)
+    assert main(["ladder", "--ratio", "1"]) == 0
+    assert max(most) == 3
