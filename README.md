@@ -72,7 +72,7 @@ The inputs are checked before any simulation or write, against these bounds:
 
 A value outside its bounds stops the command with one line that names the option, and exit status 2. A usage fault (an unknown option, or `--nodes abc`) stops it the same way. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. A failed ngspice run, a sweep that leaves weak inversion and a NumPy solve that misses the closed form by more than 0.5% stop it the same way. So does a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
 
-The predictions of the space constant come from the fit per light level. In the ladder, NV acts on its node as its source conductance and NH1 as its conductance at Vds = 0, because neighbouring nodes sit at the same voltage, so Gh/Gv is the ratio of the two at the node's own light. On the kit's model that ratio is not set by VGH - VGV alone. At the stored biases it falls from 0.104 at 100 pA to 0.021 at 1 pA (tt), and the closed form then gives the ladder bench's lambda/L within 1% at every light level and corner. Between two fitted levels each conductance is interpolated in log-log, and at a gate bias other than the stored ones NH's conductance is taken on the exponential through its two stored values. NH's conductance is scaled by the design's own W/L, so a wider NH1 shows in the predictions as it does in the benches.
+The predictions of the space constant come from the fit per light level. In the ladder, NV acts on its node as its source conductance and NH1 as its conductance at Vds = 0, because neighbouring nodes sit at the same voltage, so Gh/Gv is the ratio of the two at the node's own light. On the kit's model that ratio is not set by VGH - VGV alone. At the stored VGH for Gh = 0.1 Gv it falls from 0.104 at 100 pA to 0.021 at 1 pA (tt), and the closed form on that ratio meets the extracted ladder bench within 1% at 1 pA, 100 pA and 10 nA and every corner (`signoff sim signoff/pixel.toml ladder` at commit 200ab9c). Between two fitted levels each conductance is interpolated in log-log, and at a gate bias other than the stored ones NH's conductance is taken on the exponential through its two stored values. NH's conductance is scaled by the design's own W/L, so a wider NH1 shows in the predictions as it does in the benches.
 
 Every output folder must exist already. rowsa refuses a path whose folder is missing instead of making it, and the Makefile makes the folders it needs under `build/`. A command with two outputs, such as `rowsa array`, checks that both can be written before it writes either. Files are written whole or not at all, with the mode that the umask gives (0644 under the usual 022). Note that Magic makes `build/mag`, `build/gds` and the `--to` folder of `rowsa lef` itself, when it runs the Tcl.
 
