@@ -22,7 +22,7 @@ SUPPLY_V = 3.3
 # gate at 1.4 V under a source at 3.3 V, the top of the sense amplifier's input range.
 CURRENT_PER_SQUARE_A = {"nfet": 50e-6, "pfet": 15e-6}
 
-# W, L in um, at one W/L so that every size sits at the same |VGS|; W L is 1, 4 and 16 um2
+# W, L in um, at one W/L so that every size carries the same current; W L is 1, 4 and 16 um2
 SIZES = ((2.0, 0.5), (4.0, 1.0), (8.0, 2.0))
 
 SAMPLES = 60

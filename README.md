@@ -94,3 +94,20 @@ The 4 x 4 array `pixel_array4x4` is sixteen pixels placed by abutment on the pit
 ## Results
 
 The figures of each run are in `build/signoff/pixel/report.json`. `signoff run` leaves out the grid bench, because no row reads it, and `signoff sim signoff/pixel.toml grid --corner tt,ss,ff` prints its figures on the extracted array. The keeper current (400 nA) and the node capacitor (a 4.5 x 4.5 um plate) were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. The rule takes the least product of static power per pixel and the node's time constant at 1 pA among the points whose neighbouring keeper currents hold the settling margins too, and the choice gives 1.32 uW per pixel and 3.66 ms at ss. Open items and their measured figures are in `signoff/pending`. The pixel's figures are in the pixel document ("The retina pixel"), and the design review table is in "Design review".
+
+## Mismatch coefficients
+
+The sense amplifier's input pair is sized from Pelgrom's law, sigma(dVT) = A_VT / sqrt(W L), where dVT is the threshold difference of two devices of the same size. `python -m rowsa.mismatch` measures A_VT of both 3.3 V devices on the kit's own Monte Carlo and prints it with the sigma at each size. `rowsa size senseamp` will get it from `measure_pelgrom` in `rowsa/mismatch.py`.
+
+Each sample is a pair of diode-connected devices at the same current, so the difference of their gate voltages is the difference of their thresholds. The deck loads the combined library's `tt_mm` section, which turns on the kit's mismatch and no process spread. Every device in the deck is a draw of its own, so one ngspice run holds all the samples of one device type. `.options seed` in the deck makes a run repeat exactly, while `set rndseed` in `.spiceinit` does not reach the kit's draws. The sizes share a W/L of 4 and have gate areas of 1, 4 and 16 um2, and A_VT is the least-squares slope of sigma against 1/sqrt(W L) through the origin. The pfet carries 15 uA per square, which puts its gate near 1.4 V under a 3.3 V source (the top of the input range), and the nfet carries 50 uA per square for about the same |VGS|.
+
+The run at commit 2b5c348 (60 pairs at each size, seed 11 for the nfet and 23 for the pfet) gave:
+
+| Device | A_VT (mV um) | sigma at 2/0.5 um (mV) | sigma at 4/1 um (mV) | sigma at 8/2 um (mV) | sqrt(2) x kit's sw_mm_vth0 (mV um) |
+|---|---|---|---|---|---|
+| nfet_g5v0d10v5 | 11.88 | 11.76 | 6.13 | 3.07 | 11.60 |
+| pfet_g5v0d10v5 | 17.11 | 17.34 | 8.04 | 4.39 | 16.97 |
+
+Note that A_VT is the coefficient of a pair. The kit's model files hold a coefficient for one device (`sw_mm_vth0`, 8.2 mV um for the nfet and 12 mV um for the pfet), which is sqrt(2) smaller, and an input pair sized from it would show sqrt(2) more offset than predicted. The figure grows a little with the gate drive. A probe at the same commit and seed with the pfet at 1.5 and 40 uA per square (|VGS| about 1.2 and 2.5 V) gave 16.1 and 18.0 mV um.
+
+A run takes 10 to 500 pairs at each size and refuses fewer, because one sigma from under 10 samples is uncertain by more than 20%. It also refuses sizes outside the kit's limits, or sizes with fewer than two gate areas. A run whose pairs all come out the same is refused as well, because it means the mismatch was never switched on. Each run takes about 7 s on this machine.
