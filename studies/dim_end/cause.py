@@ -24,9 +24,14 @@ LEVELS = {"1p": 1e-12, "10p": 1e-11, "100p": 1e-10, "1n": 1e-9, "10n": 1e-8}
 LADDER_LEVELS = tuple(AMPS)
 MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 
+# gate voltage at which the channel is off, for the drain's leak alone, V
+FLOOR_GATE_V = 0.8
+
 # NH's local kappa is read at these channel currents, A, on a gate sweep in this step, V
 KAPPA_CURRENTS = (1e-14, 1e-13, 1e-12, 1e-11, 1e-10, 1e-9, 1e-8)
 GATE_STEP_V = 0.001
+# past AVDD, so that NH reaches 10 nA with its source at the 1 pA node; the device is rated for 5 V
+SWEEP_TOP_V = 4.0
 
 # gmin of every run, S, which the doubled-gmin ladder adds once more as resistors
 GMIN = 1e-15
@@ -84,24 +89,27 @@ def probe_deck(pixel, corner, levels, vgh, areas=None):
              _fet("XNSF", "avdd", "na", "sfa", "bnsf", nsf, areas.get("XNSF", "")),
              "Isf sfa 0 0"]
     lines += [f"XQ{index} col base na sky130_fd_pr__pnp_05v5_W3p40L3p40" for index in range(1, pixel.emitters + 1)]
-    lines += ["Vsb nb 0 dc 2", "Vgb gb 0 dc 3 ac 1", "Vdb db 0 " + f"{pixel.avdd:g}", _fet("XNVB", "db", "gb", "nb", "0", nv),
-              "Vsc nc 0 dc 2", f"Vgc gc 0 dc {vgh:g} ac 1", "Vdc dc 0 " + f"{pixel.avdd:g}",
+    # The drain carries a leak to the bulk of about 13 fA at AVDD whatever the gate, so the channel current of
+    # copies b and c is the drain current less that of a copy whose gate is at FLOOR_GATE_V.
+    lines += ["Vsb nb 0 dc 2", f"Vgb gb 0 dc {pixel.vgv:g} ac 1", f"Vdb db 0 {pixel.avdd:g}",
+              _fet("XNVB", "db", "gb", "nb", "0", nv),
+              "Vsb0 nb0 0 dc 2", f"Vgb0 gb0 0 {FLOOR_GATE_V:g}", f"Vdb0 db0 0 {pixel.avdd:g}",
+              _fet("XNVB0", "db0", "gb0", "nb0", "0", nv),
+              "Vsc nc 0 dc 2", f"Vgc gc 0 dc {vgh:g} ac 1", f"Vdc dc 0 {pixel.avdd:g}",
               _fet("XNHC", "dc", "gc", "nc", "0", nh),
+              "Vsc0 nc0 0 dc 2", f"Vgc0 gc0 0 {FLOOR_GATE_V:g}", f"Vdc0 dc0 0 {pixel.avdd:g}",
+              _fet("XNHC0", "dc0", "gc0", "nc0", "0", nh),
               ".control", "set strict_errorhandling", "optran 1 1 1 0 10u 0"]
     for level in levels:
-        for source in ("vnode", "vwest", "vnorth", "vsb", "vsc"):
+        for source in ("vnode", "vwest", "vnorth", "vsb", "vsc", "vsb0", "vsc0"):
             lines.append(f"alter {source} dc = {level.node_v:.6f}")
         lines += ["op"]
-        for branch in ("vnv", "vbnv", "vbnh1", "vbnh2", "vbnsf", "vcol", "vwest", "vdb", "vdc"):
-            lines.append(f"let dc_{branch}_{level.name} = -i({branch})")
+        # a let lives in the plot of its analysis, so each is printed before the next analysis
+        for branch in ("vnv", "vbnv", "vbnh1", "vbnh2", "vbnsf", "vcol", "vwest", "vdb", "vdc", "vdb0", "vdc0"):
+            lines += [f"let dc_{branch}_{level.name} = -i({branch})", f"print dc_{branch}_{level.name}"]
         lines += ["ac lin 1 0 0"]
         for branch in ("vnv", "vbnv", "vbnh1", "vbnh2", "vbnsf", "vcol", "vwest", "vnorth", "vdb", "vdc"):
-            lines.append(f"let ac_{branch}_{level.name} = mag(i({branch}))")
-        names = [f"dc_{b}_{level.name}" for b in ("vnv", "vbnv", "vbnh1", "vbnh2", "vbnsf", "vcol", "vwest", "vdb",
-                                                    "vdc")]
-        names += [f"ac_{b}_{level.name}" for b in ("vnv", "vbnv", "vbnh1", "vbnh2", "vbnsf", "vcol", "vwest", "vnorth",
-                                                     "vdb", "vdc")]
-        lines += [f"print {name}" for name in names]
+            lines += [f"let ac_{branch}_{level.name} = mag(i({branch}))", f"print ac_{branch}_{level.name}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -112,7 +120,7 @@ def sweep_deck(pixel, corner, sources_v):
              "Vg g 0 2", "Vs s 0 2", _fet("XNH", "dd", "g", "s", "0", nh),
              ".control", "set strict_errorhandling", "optran 1 1 1 0 10u 0", "set wr_singlescale"]
     for index, source_v in enumerate(sources_v):
-        lines += [f"alter vs dc = {source_v:.6f}", f"dc vg 0.8 {pixel.avdd:g} {GATE_STEP_V:g}",
+        lines += [f"alter vs dc = {source_v:.6f}", f"dc vg {FLOOR_GATE_V:g} {SWEEP_TOP_V:g} {GATE_STEP_V:g}",
                   f"wrdata sweep{index}.txt -i(vdd)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -221,6 +229,7 @@ def study(corner):
     kappas = []
     for index, source_v in enumerate(sources):
         gates, currents = read_sweep(sweep_folder / f"sweep{index}.txt")
+        currents = [value - currents[0] for value in currents]
         kappas.append([local_kappa(gates, currents, amps) for amps in KAPPA_CURRENTS])
 
     ladders = {}
@@ -247,16 +256,15 @@ def report(corner, pixel, levels, probes, sources, kappas, ladders):
             "|---|---|---|---|---|---|---|---|---|"]
     probe = probes["schematic"]
     for level in levels:
-        current = probe[f"dc_vnv_{level.name}"]
         gv = probe[f"ac_vnv_{level.name}"]
         gh = probe[f"ac_vwest_{level.name}"]
         nv_gm = probe[f"ac_vdb_{level.name}"]
-        nh_current = probe[f"dc_vdc_{level.name}"]
+        nh_current = probe[f"dc_vdc_{level.name}"] - probe[f"dc_vdc0_{level.name}"]
         nh_gm = probe[f"ac_vdc_{level.name}"]
-        nv_current = probe[f"dc_vdb_{level.name}"]
+        nv_current = probe[f"dc_vdb_{level.name}"] - probe[f"dc_vdb0_{level.name}"]
         ratio = gh / gv
         ladder = ladders["committed"].get(level.name)
-        out.append(f"| {level.name} | {level.node_v:.4f} | {current / (gv * UT):.3f} | {nv_gm * UT / nv_current:.3f} | "
+        out.append(f"| {level.name} | {level.node_v:.4f} | {nv_current / (gv * UT):.3f} | {nv_gm * UT / nv_current:.3f} | "
                    f"{nh_current / nv_current:.4f} | {nh_gm * UT / nh_current:.3f} | {ratio:.4f} | "
                    f"{closed_form(ratio):.4f} | {'' if ladder is None else f'{ladder:.4f}'} |")
 
