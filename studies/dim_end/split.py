@@ -27,11 +27,13 @@ class Split:
     about: str
 
 
-# NV is 2/4 (W/L 0.5), so the narrow part needs W/L 0.05 and the wide part the other 0.45
+# NV is 2/4 (W/L 0.5), so the narrow part needs W/L 0.05 and the wide part the other 0.45. The three-device
+# stack draws 1/15 of NV instead, because a 0.42 um channel carries more than its width says.
 SPLITS = (
     Split("long", ((0.42, 8.4),), (1.8, 4.0), "narrow 0.42/8.4, wide 1.8/4"),
     Split("stack", ((0.42, 4.2), (0.42, 4.2)), (1.8, 4.0), "narrow two 0.42/4.2 in series, wide 1.8/4"),
     Split("long-0.5", ((0.5, 10.0),), (1.8, 4.0), "narrow 0.5/10, wide 1.8/4"),
+    Split("stack-3", ((0.42, 4.2),) * 3, (1.8, 4.0), "narrow three 0.42/4.2 in series, wide 1.8/4"),
 )
 
 
