@@ -5,7 +5,7 @@ import argparse
 import dataclasses
 import sys
 
-from window import ROOT, RUNS, StudyError, interpolate, limits, scan, steps, window
+from window import ROOT, RUNS, StudyError, interpolate, limits, margin, scan, steps, window
 
 from rowsa.design import Device, RowsaError, load_pixel  # noqa: E402
 from rowsa.fit import load_fit  # noqa: E402
@@ -28,6 +28,9 @@ SIZES = {
     "l-2.45": (2.0, 2.45),
     "l-3": (2.0, 3.0),
     "short-2.5": (1.25, 2.5),
+    "short-2.4": (1.2, 2.4),
+    "short-2.8": (1.4, 2.8),
+    "short-3.5": (1.75, 3.5),
     "narrow-1": (1.0, 4.0),
     "narrow-0.5": (0.5, 4.0),
     "narrow-0.42": (0.42, 4.0),
@@ -59,23 +62,24 @@ def study(names, corner):
         cell = geometry(variant, 20)
         for ratio, target in RATIOS.items():
             low, high, levels = bounds[ratio]
-            centre = pixel.vgv + bias_for(variant, fit.corner("tt"), target)
+            centre = round(pixel.vgv + bias_for(variant, fit.corner("tt"), target), 4)
             vghs = steps(centre - SPAN_V, centre + SPAN_V, STEP_V)
             table = scan(variant, vghs, corner, levels, f"nh_size/{name}-{ratio}")
             first, last, best, least = window(vghs, table, low, high)
             at_best = {level: interpolate(vghs, values, best) for level, values in table.items()}
-            rows.append((name, ratio, cell, first, last, best, least, at_best))
+            at_fit = min(margin(interpolate(vghs, values, centre), low, high) for values in table.values())
+            rows.append((name, ratio, cell, first, last, best, least, at_best, centre, at_fit))
             _print(rows[-1])
     return rows
 
 
 def _print(row):
-    name, ratio, cell, first, last, best, least, at_best = row
+    name, ratio, cell, first, last, best, least, at_best, centre, at_fit = row
     w, l = SIZES[name]
     span = "none" if first is None else f"{first:.4f} to {last:.4f} V ({(last - first) * 1e3:.1f} mV)"
     figures = " ".join(f"{level} {value:.4f}" for level, value in at_best.items())
     print(f"| {name} | {w:g}/{l:g} | {cell.width_um:.2f} x {cell.height_um:.2f} | {ratio} | {span} | "
-          f"{best:.4f} | {least * 100:+.1f}% | {figures} |", flush=True)
+          f"{best:.4f} | {least * 100:+.1f}% | {figures} | {centre:.4f} | {at_fit * 100:+.1f}% |", flush=True)
 
 
 def main(argv=None):
@@ -85,8 +89,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     print(f"NH1 and NH2 sizes, schematic at {args.corner}, runs under {RUNS / 'nh_size'}")
     print("| variant | W/L (um) | cell (um) | ratio | VGH that holds every level | best VGH | least margin | "
-          "lambda at best |")
-    print("|---|---|---|---|---|---|---|---|")
+          "lambda at best | VGH from the fit | least margin there |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     try:
         study(args.variants, args.corner)
     except (StudyError, RowsaError) as error:
