@@ -208,24 +208,25 @@ CHANGES = {
 
 # the study
 
-def study(corner):
-    pixel = load_pixel(DESIGN)
-    FOLDER.mkdir(parents=True, exist_ok=True)
+def study(corner, design=DESIGN, extracted=EXTRACTED, label="design"):
+    pixel = load_pixel(design)
+    folder = FOLDER / label / corner
+    folder.mkdir(parents=True, exist_ok=True)
 
-    values = run("node", node_deck(pixel, corner), [f"node_{name}" for name in LEVELS], runs=FOLDER / corner)
+    values = run("node", node_deck(pixel, corner), [f"node_{name}" for name in LEVELS], runs=folder)
     levels = [Level(name, amps, values[f"node_{name}"], {}) for name, amps in LEVELS.items()]
 
-    areas = extracted_areas()
+    areas = extracted_areas(extracted)
     probes = {}
     for label, chosen in (("schematic", {}), ("areas", areas)):
         wanted = [f"{kind}_{branch}_{level.name}" for level in levels
                   for kind, branch in (("dc", "vnv"), ("ac", "vnv"), ("ac", "vwest"))]
         probes[label] = run(f"probe-{label}", probe_deck(pixel, corner, levels, pixel.vgh_r0p1, chosen), wanted,
-                            runs=FOLDER / corner)
+                            runs=folder)
 
-    sweep_folder = FOLDER / corner / "sweep"
+    sweep_folder = folder / "sweep"
     sources = [levels[0].node_v, levels[-1].node_v]
-    run("sweep", sweep_deck(pixel, corner, sources), [], runs=FOLDER / corner)
+    run("sweep", sweep_deck(pixel, corner, sources), [], runs=folder)
     kappas = []
     for index, source_v in enumerate(sources):
         gates, currents = read_sweep(sweep_folder / f"sweep{index}.txt")
@@ -235,11 +236,11 @@ def study(corner):
     ladders = {}
     for change in CHANGES:
         if change == "extracted":
-            netlist = EXTRACTED
+            netlist = extracted
         else:
-            netlist = FOLDER / corner / f"pixel-{change}.spice"
+            netlist = folder / f"pixel-{change}.spice"
             netlist.write_text(variant_netlist(pixel, change, areas))
-        table = scan(pixel, [pixel.vgh_r0p1, pixel.vgh_r0p1 + 1e-4], corner, LADDER_LEVELS, f"cause/{corner}/{change}",
+        table = scan(pixel, [pixel.vgh_r0p1, pixel.vgh_r0p1 + 1e-4], corner, LADDER_LEVELS, f"cause/{label}/{corner}/{change}",
                      netlist=netlist)
         ladders[change] = {level: values[0] for level, values in table.items()}
 
@@ -298,13 +299,16 @@ def report(corner, pixel, levels, probes, sources, kappas, ladders):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=("tt", "ss", "ff"), default="tt")
+    parser.add_argument("--design", type=Path, default=DESIGN)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="the extracted pixel of that design")
+    parser.add_argument("--label", default="design", help="folder of the runs under build/runs/dim_end/cause")
     args = parser.parse_args(argv)
-    if not EXTRACTED.is_file():
-        print(f"cause: {EXTRACTED}: no such file, run make layout and signoff extract signoff/pixel.toml first",
+    if not args.extracted.is_file():
+        print(f"cause: {args.extracted}: no such file, run make layout and signoff extract signoff/pixel.toml first",
               file=sys.stderr)
         return 1
     try:
-        print(report(args.corner, *study(args.corner)), end="")
+        print(report(args.corner, *study(args.corner, args.design, args.extracted, args.label)), end="")
     except (StudyError, RowsaError) as error:
         print(f"cause: {error}", file=sys.stderr)
         return 1
