@@ -163,8 +163,9 @@ def test_predictions_at_stored_biases(pixel, fit):
 
 def test_wider_nh1_couples_more_in_x(pixel, fit, tmp_path):
     design = tmp_path / "pixel.toml"
-    design.write_text((ROOT / "design" / "pixel.toml").read_text().replace("[device.nh1]\nw = 2.0",
-                                                                           "[device.nh1]\nw = 20.0"))
+    width = pixel.device("nh1").w
+    design.write_text((ROOT / "design" / "pixel.toml").read_text().replace(f"[device.nh1]\nw = {width:.1f}",
+                                                                           f"[device.nh1]\nw = {10 * width:.1f}"))
     horizontal, vertical, ratios = predictions(load_pixel(design), fit.corner("tt"), pixel.vgh_r1)
     assert (horizontal, vertical) == pytest.approx((10.0, 1.0), rel=1e-12)
     assert ratios["x"] > ratios["y"]

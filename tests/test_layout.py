@@ -112,12 +112,14 @@ def test_every_port_labelled_on_metal():
     assert {label.port for label in canvas.labels if label.text == "NODE"} == {PIXEL_PORTS.index("NODE") + 1}
 
 
-def test_matched_devices_share_orientation_and_length():
-    pixel, _ = drawing(load_pixel(DESIGN))
-    gates = [box for kind, net, box in pixel.nets if kind == "poly" and net in ("gate:nv", "gate:nh1", "gate:nh2")]
+def test_matched_devices_share_orientation_and_keep_their_lengths():
+    design = load_pixel(DESIGN)
+    pixel, _ = drawing(design)
+    gates = {net: box for kind, net, box in pixel.nets if kind == "poly" and net in ("gate:nv", "gate:nh1", "gate:nh2")}
     assert len(gates) == 3
-    assert len({round(box.x2 - box.x1, 3) for box in gates}) == 1
-    assert len({round(box.y1, 3) for box in gates}) == 1
+    for net, box in gates.items():
+        assert box.x2 - box.x1 == pytest.approx(design.device(net.split(":")[1]).l, abs=1e-6)
+    assert len({round(box.y1, 3) for box in gates.values()}) == 1
 
 
 def test_global_biases_cross_the_cell_both_ways():

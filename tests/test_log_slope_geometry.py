@@ -118,7 +118,7 @@ def test_folded_netlist_repeats_instances(pixel):
         cards = [line for line in text.splitlines() if line.startswith(f"{name}_")]
         assert [card.split()[0] for card in cards] == [f"{name}_1", f"{name}_2"]
         assert [card.split()[-2] for card in cards] == ["w=2", "w=1.5"]
-        assert all(card.endswith("l=4") for card in cards)
+        assert all(card.endswith(f"l={pixel.device(name[1:].lower()).l:g}") for card in cards)
     assert "m=" not in text
     assert not any(line.startswith("XNV ") for line in text.splitlines())
 
