@@ -131,6 +131,30 @@ current. We take it to be the samples' random draws falling differently on the
 resized devices, and did not trace it. No other row moves by more than 0.7 ns
 or 0.05 mV.
 
+The cause study's probes on the kept design (``cause.py --label nh-1.5-3`` at
+commit 10c64e2, ``studies/dim_end/cause_nh_1.5_3.md``, schematic, tt) show why
+it works:
+
+======================  ======================  ======================
+Figure                  NH1 and NH2 at 2/4 um   NH1 and NH2 at 1.5/3 um
+======================  ======================  ======================
+NH / NV current, 1 pA   0.0261                  0.0899
+NH / NV current, 100 pA 0.0963                  0.1149
+NH kappa, 1 pA node     0.958                   0.773
+NH kappa at 100 fA      0.895                   0.775
+Gh/Gv, 1 pA             0.0212                  0.0727
+Gh/Gv, 100 pA           0.1035                  0.1226
+Gh/Gv, 10 nA            0.1058                  0.1156
+======================  ======================  ======================
+
+The shorter NH carries 20% more than NV at the same gate, and its local kappa
+is lower at every current under 10 pA, so at the 1 pA node it runs at 90 fA
+with kappa 0.77 instead of 26 fA with 0.96. Gh/Gv now falls by 1.7 times from
+100 pA to 1 pA instead of 4.9 times. Leakage, the emitters and gmin still move
+the 1 pA figure by under 0.0015 nodes. NV is unchanged, so its n_s still
+falls from 1.54 to 1.17 at 1 pA, and that remains the larger part of what is
+left.
+
 The corners spread the ladder more than before, about 3% either side of tt
 against 0.1%. NH and NV now differ in length, and the corners' threshold
 shifts do not move a 3 um and a 4 um device by exactly the same amount. We
