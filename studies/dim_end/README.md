@@ -20,4 +20,4 @@ cd studies/dim_end
 ../../.venv/bin/python split.py > split.md
 ```
 
-`cause.md` and `vgh_attempt1.md` were run on the design before the change (NH1 and NH2 at 2/4 um), and `cause.py --design` and `--extracted` take another design and its extracted pixel.
+`cause.md` and `vgh_attempt1.md` were run on the design before the change (NH1 and NH2 at 2/4 um), and `cause_nh_1.5_3.md` on the kept one (`cause.py --label nh-1.5-3`). `cause.py --design` and `--extracted` take another design and its extracted pixel.
