@@ -87,22 +87,22 @@ from 2.8710 to 2.9047 V. The stored 3.0000 and 2.8873 V lie inside both.
 Sign-off
 --------
 
-``make signoff`` at commit 5dbbbad, on the netlist extracted with RC
+``make signoff`` at commit 5dbbbad (and again at 801ef5e, with the same
+figures), on the netlist extracted with RC
 parasitics. The rows at 100 pA are ``lambda_ratio_1`` and
 ``lambda_ratio_0p1``, and those at 1 pA and 10 nA the two ``_light`` rows.
 
-=======================  ======  ======  ======  ======  ======  ======  ===============
-Figure                   Before                  NH1 and NH2 at 1.5/3 um
------------------------  ----------------------  ----------------------  ---------------
-                         tt      ss      ff      tt      ss      ff      Limit
-=======================  ======  ======  ======  ======  ======  ======  ===============
-Gh = Gv, 1 pA            0.9419  0.9425  0.9414  1.1519  1.1170  1.1877  0.7793 to 1.2988
-Gh = Gv, 100 pA          1.0742  1.0750  1.0735  1.1295  1.0982  1.1618  0.7793 to 1.2988
-Gh = Gv, 10 nA           1.0297  1.0293  1.0302  1.0695  1.0392  1.1007  0.7793 to 1.2988
-Gh = 0.1 Gv, 1 pA        0.2554  0.2558  0.2551  0.3619  0.3520  0.3722  0.3026 to 0.5044
-Gh = 0.1 Gv, 100 pA      0.4083  0.4090  0.4077  0.4333  0.4246  0.4422  0.3026 to 0.5044
-Gh = 0.1 Gv, 10 nA       0.4114  0.4118  0.4110  0.4244  0.4158  0.4332  0.3026 to 0.5044
-=======================  ======  ======  ======  ======  ======  ======  ===============
+====================  ======  ======  ======  ======  ======  ======  ================
+Figure                tt      ss      ff      tt      ss      ff      Limit
+                      before  before  before  1.5/3   1.5/3   1.5/3
+====================  ======  ======  ======  ======  ======  ======  ================
+Gh = Gv, 1 pA         0.9419  0.9425  0.9414  1.1519  1.1170  1.1877  0.7793 to 1.2988
+Gh = Gv, 100 pA       1.0742  1.0750  1.0735  1.1295  1.0982  1.1618  0.7793 to 1.2988
+Gh = Gv, 10 nA        1.0297  1.0293  1.0302  1.0695  1.0392  1.1007  0.7793 to 1.2988
+Gh = 0.1 Gv, 1 pA     0.2554  0.2558  0.2551  0.3619  0.3520  0.3722  0.3026 to 0.5044
+Gh = 0.1 Gv, 100 pA   0.4083  0.4090  0.4077  0.4333  0.4246  0.4422  0.3026 to 0.5044
+Gh = 0.1 Gv, 10 nA    0.4114  0.4118  0.4110  0.4244  0.4158  0.4332  0.3026 to 0.5044
+====================  ======  ======  ======  ======  ======  ======  ================
 
 The least margin is now 8.6% (Gh = Gv at 1 pA, ff, under the 1.2988 ceiling),
 and at Gh = 0.1 Gv 16.3% over the floor (1 pA, ss) and 12.3% under the
@@ -135,17 +135,17 @@ The cause study's probes on the kept design (``cause.py --label nh-1.5-3`` at
 commit 10c64e2, ``studies/dim_end/cause_nh_1.5_3.md``, schematic, tt) show why
 it works:
 
-======================  ======================  ======================
-Figure                  NH1 and NH2 at 2/4 um   NH1 and NH2 at 1.5/3 um
-======================  ======================  ======================
-NH / NV current, 1 pA   0.0261                  0.0899
-NH / NV current, 100 pA 0.0963                  0.1149
-NH kappa, 1 pA node     0.958                   0.773
-NH kappa at 100 fA      0.895                   0.775
-Gh/Gv, 1 pA             0.0212                  0.0727
-Gh/Gv, 100 pA           0.1035                  0.1226
-Gh/Gv, 10 nA            0.1058                  0.1156
-======================  ======================  ======================
+========================  ======================  =======================
+Figure                    NH1 and NH2 at 2/4 um   NH1 and NH2 at 1.5/3 um
+========================  ======================  =======================
+NH / NV current, 1 pA     0.0261                  0.0899
+NH / NV current, 100 pA   0.0963                  0.1149
+NH kappa, 1 pA node       0.958                   0.773
+NH kappa at 100 fA        0.895                   0.775
+Gh/Gv, 1 pA               0.0212                  0.0727
+Gh/Gv, 100 pA             0.1035                  0.1226
+Gh/Gv, 10 nA              0.1058                  0.1156
+========================  ======================  =======================
 
 The shorter NH carries 20% more than NV at the same gate, and its local kappa
 is lower at every current under 10 pA, so at the 1 pA node it runs at 90 fA

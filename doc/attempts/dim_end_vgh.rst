@@ -22,29 +22,29 @@ the run at commit cad31be, written to ``studies/dim_end/cause.md``). The
 closed form of the measured Gh/Gv meets the ladder within 0.0006 nodes, so the
 two devices alone account for the figure.
 
-=====  ========  ======  ========  ========  ========  =======  ==========  ======
-Light  Node (V)  NV n_s  NV kappa  NH / NV   NH kappa  Gh/Gv    Closed      Ladder
-                                   current                    form
-=====  ========  ======  ========  ========  ========  =======  ==========  ======
-1 pA   2.1128    1.170   0.697     0.0261    0.958     0.0212   0.2568      0.2574
-10 pA  2.0366    1.450   0.560     0.0633    0.746     0.0638   0.3486
-100 pA 1.9470    1.543   0.525     0.0963    0.561     0.1035   0.4084      0.4084
-1 nA   1.8546    1.553   0.522     0.1031    0.523     0.1116   0.4192
-10 nA  1.7631    1.511   0.537     0.1010    0.520     0.1058   0.4114      0.4114
-=====  ========  ======  ========  ========  ========  =======  ==========  ======
+======  ========  ======  ========  =========  ========  ======  ======  ======
+Light   Node (V)  NV n_s  NV kappa  NH/NV      NH kappa  Gh/Gv   Closed  Ladder
+======  ========  ======  ========  =========  ========  ======  ======  ======
+1 pA    2.1128    1.170   0.697     0.0261     0.958     0.0212  0.2568  0.2574
+10 pA   2.0366    1.450   0.560     0.0633     0.746     0.0638  0.3486
+100 pA  1.9470    1.543   0.525     0.0963     0.561     0.1035  0.4084  0.4084
+1 nA    1.8546    1.553   0.522     0.1031     0.523     0.1116  0.4192
+10 nA   1.7631    1.511   0.537     0.1010     0.520     0.1058  0.4114  0.4114
+======  ========  ======  ========  =========  ========  ======  ======  ======
 
 The kappa columns are UT gm / I of each device at its own current (NV at
-VGV, NH saturated at VGH), and n_s is NV's current over its source
-conductance times UT. Between 100 pA and 1 pA, Gh/Gv falls by 4.9 times.
-Two things do it, and both are the slope factor of the kit's model.
+VGV, NH saturated at VGH), n_s is NV's current over its source conductance
+times UT, NH/NV is the ratio of their saturated currents, and "Closed" is the
+closed form of the measured Gh/Gv. Between 100 pA and 1 pA, Gh/Gv falls by
+4.9 times. Two things do it, and both are the slope factor of the kit's model.
 
 * NH carries a tenth of NV's current, so at the 1 pA node it runs at 26 fA,
   deep under the step in the model's subthreshold factor that the log slope
   attempts describe ("Log slope, attempt 1: size and model bin of NV, NH1 and
   NH2", "How the kit's model sets the slope"). There its local kappa is 0.96,
   against 0.56 at the 100 pA background where it runs at 10 pA, so the same
-  112.7 mV gate offset cuts its current by 38 times instead of 10. The NH to NV current ratio falls from 0.096 to
-  0.026, a factor of 3.7.
+  112.7 mV gate offset cuts its current by 38 times instead of 10. The NH to
+  NV current ratio falls from 0.096 to 0.026, a factor of 3.7.
 * NV's own source slope factor falls from 1.54 to 1.17 at 1 pA, so Gv rises
   by 1.32 times against its current.
 
@@ -54,21 +54,20 @@ and 0.894 at 100 fA, 0.706 and 0.714 at 1 pA, and 0.561 and 0.559 at 10 pA.
 
 The leakage at the node is three to four decades under Gv at 1 pA.
 
-=====  =========  ============  ==================  =========================
-Light  Gv (S)     Emitters      NV, NH1, NH2 and    DC into the emitters (A)
-                                NSF bulks
-=====  =========  ============  ==================  =========================
-1 pA   3.59e-11   2.3e-4 Gv     1.1e-4 Gv           2.7e-14
-100 pA 2.51e-9    3.3e-6 Gv     1.5e-6 Gv           2.6e-14
-10 nA  2.56e-7    3.2e-8 Gv     1.2e-7 Gv           2.4e-14
-=====  =========  ============  ==================  =========================
+======  =========  ==========  ======================  ======================
+Light   Gv (S)     Emitters    Bulks of NV, NH, NSF    DC into emitters (A)
+======  =========  ==========  ======================  ======================
+1 pA    3.59e-11   2.3e-4 Gv   1.1e-4 Gv               2.7e-14
+100 pA  2.51e-9    3.3e-6 Gv   1.5e-6 Gv               2.6e-14
+10 nA   2.56e-7    3.2e-8 Gv   1.2e-7 Gv               2.4e-14
+======  =========  ==========  ======================  ======================
 
 The bulk figure is the same with the extracted junction areas to three
 digits, because at these reverse biases it is mostly the 1e-15 S of gmin on
 each junction. The ladder with each path changed agrees:
 
 =======================================================  ======  ======  ======
-Pixel in the ladder (Gh = 0.1 Gv, schematic unless named)  1 pA    100 pA  10 nA
+Ladder pixel (Gh = 0.1 Gv, schematic unless named)       1 pA    100 pA  10 nA
 =======================================================  ======  ======  ======
 Committed                                                0.2574  0.4084  0.4114
 Emitters taken out (the ideal sink alone)                0.2567  0.4083  0.4114
@@ -90,10 +89,12 @@ voltage (attempt 3).
 What was tried
 --------------
 
-The quick arithmetic on the committed ladder predicted that VGH can't hold
-all three levels. That arithmetic took the 5-times spread of Gh/Gv as fixed.
-It is not, because raising VGH lifts NH at the dim end out of the high-kappa
-region, and a millivolt of VGH moves Gh/Gv there by more than at 10 nA. So
+On the discrete ladder (r + 1/r = 2 + Gv/Gh, lambda = -1/ln r) the floor of
+0.3026 nodes needs Gh/Gv of 0.040 and the 0.5044 ceiling allows 0.18, 4.5
+times apart, while the committed bias spreads Gh/Gv 4.9 times from 1 pA to
+10 nA. That suggested no VGH can hold all three levels. The spread is not
+fixed, though. Raising VGH lifts NH at the dim end out of the high-kappa
+region, and there a millivolt of VGH moves Gh/Gv by more than at 10 nA. So
 ``studies/dim_end/vgh.py`` scans VGH in 1 mV steps over 30 mV either side of
 each stored value, on the extracted pixel, at 1 pA, 100 pA and 10 nA and at
 tt, ss and ff, and reports the span that holds every level and corner and the
@@ -149,10 +150,10 @@ Verdict
 VGH alone holds ``lambda_ratio_0p1_light`` and every other lambda row, against
 the issue's arithmetic, but inside a 9 mV window and with a 4.1% margin. The
 corners move these figures by under 0.3%, so the margin is real on the models,
-but a bias generator would have to hold VGH within 4.6 mV of 2.9091 V. The stored value is also no longer the one ``rowsa size
-pixel --write`` works out from the fit, so the design flow would write
-2.8873 V back. Attempt 2 holds the row with twice this margin at the VGH the
-fit gives, and is kept instead.
+but a bias generator would have to hold VGH within 4 mV of 2.9091 V. The
+stored value is also no longer the one ``rowsa size pixel --write`` works out
+from the fit, so the design flow would write 2.8873 V back. Attempt 2 holds
+the row with twice this margin at the VGH the fit gives, and is kept instead.
 
 Runs
 ----
