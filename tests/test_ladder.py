@@ -416,7 +416,8 @@ def test_ladder_command_needs_six_nodes(monkeypatch, capsys, nodes, refused):
 def test_transistor_ladder_in_ngspice(pixel, fit, tmp_path):
     cases = rowsa.ladder.ladder_cases(pixel, fit, [1.0], "tt")
     measured = rowsa.ladder.transistor_ladder(pixel, cases, "tt", 16, runs=tmp_path)
-    assert measured["r1"] == pytest.approx(closed_form(1.0), rel=0.05)
+    # the fit per light level holds NH1 at its own size, so the prediction at the background is the reference
+    assert measured["r1"] == pytest.approx(predictions(pixel, fit.corner("tt"), BACKGROUND_A)["r1"][1], rel=0.02)
 
 
 def test_bench_prints_each_light_and_corner(pixel, fit, deck):
