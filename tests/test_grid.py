@@ -165,10 +165,8 @@ def test_predictions_at_stored_biases(pixel, fit):
 def test_wider_nh1_couples_more_in_x(pixel, fit, tmp_path):
     design = tmp_path / "pixel.toml"
     width = pixel.device("nh1").w
-    design.write_text((ROOT / "design" / "pixel.toml").read_text().replace(f"[device.nh1]
-w = {width:.1f}",
-                                                                           f"[device.nh1]
-w = {10 * width:.1f}"))
+    design.write_text((ROOT / "design" / "pixel.toml").read_text().replace(f"[device.nh1]\nw = {width:.1f}",
+                                                                           f"[device.nh1]\nw = {10 * width:.1f}"))
     horizontal, vertical, ratios = predictions(load_pixel(design), fit.corner("tt"), pixel.vgh_r1, GRID_EMITTER_A)
     _, alike, _ = predictions(pixel, fit.corner("tt"), pixel.vgh_r1, GRID_EMITTER_A)
     assert (horizontal, vertical) == pytest.approx((10 * alike, alike), rel=1e-12)

@@ -144,14 +144,15 @@ def test_predictions_from_the_conductances(pixel, fit):
             assert predicted[name] == pytest.approx((ratio, closed_form(ratio)), rel=1e-12)
 
 
-# lambda/L of the extracted ladder, make signoff at commit 5aeee4d, by light level, ratio and corner
+# lambda/L of the extracted ladder, make signoff at commit 801ef5e (NH1 and NH2 at 1.5/3 um), by light level,
+# ratio and corner
 EXTRACTED = {
-    (1e-12, "r1"): {"tt": 0.9419, "ss": 0.9425, "ff": 0.9414},
-    (1e-10, "r1"): {"tt": 1.0742, "ss": 1.0750, "ff": 1.0735},
-    (1e-8, "r1"): {"tt": 1.0297, "ss": 1.0293, "ff": 1.0302},
-    (1e-12, "r0p1"): {"tt": 0.2554, "ss": 0.2558, "ff": 0.2551},
-    (1e-10, "r0p1"): {"tt": 0.4083, "ss": 0.4090, "ff": 0.4077},
-    (1e-8, "r0p1"): {"tt": 0.4114, "ss": 0.4118, "ff": 0.4110},
+    (1e-12, "r1"): {"tt": 1.1519, "ss": 1.1170, "ff": 1.1877},
+    (1e-10, "r1"): {"tt": 1.1295, "ss": 1.0982, "ff": 1.1618},
+    (1e-8, "r1"): {"tt": 1.0695, "ss": 1.0392, "ff": 1.1007},
+    (1e-12, "r0p1"): {"tt": 0.3619, "ss": 0.3520, "ff": 0.3722},
+    (1e-10, "r0p1"): {"tt": 0.4333, "ss": 0.4246, "ff": 0.4422},
+    (1e-8, "r0p1"): {"tt": 0.4244, "ss": 0.4158, "ff": 0.4332},
 }
 
 
