@@ -303,15 +303,29 @@ power (item 3 below). The specification gained the two
        source at node 8 read at 0 Hz, so the figure does not depend on the
        impulse. The deck turns the transient fallback off and makes any
        failed operating point an ngspice error, so a run gives no figure
-       rather than a wrong one. The dim end is the next piece of work.
+       rather than a wrong one. ``rowsa fit`` measures NV's source
+       conductance and NH's conductance at zero drain-source voltage at each
+       decade of light, and the tool predicts lambda per light level from
+       them. A short study found the cause in the kit's model: at the 1 pA
+       node NH carries about 26 fA, where its local kappa rises from 0.56 to
+       0.96, while leakage, the emitters and gmin move the figure by under
+       0.002 nodes. Three attempts are recorded ("Space constant at the dim
+       end, attempt 1: VGH centred on the light range", "Space constant at
+       the dim end, attempt 2: shorter NH1 and NH2" and "Space constant at
+       the dim end, attempt 3: split couplings on VGV"). All three meet the
+       row, and the second is kept, with the widest margin: NH1 and NH2 at
+       1.5/3 um with the stored biases.
      - ``signoff run`` measures all four lambda rows after extraction at tt,
-       ss and ff at 1 pA, 100 pA and 10 nA. At commit 5aeee4d
-       ``lambda_ratio_0p1_light`` reads 0.2551 at ff (0.2554 tt, 0.2558 ss)
-       and stays on the pending list with that figure, and the other three
-       rows are met (0.941 to 1.075 and 0.408 to 0.412).
-       ``tests/test_ladder.py::test_case_converges_only_by_the_fallback``
-       runs a case that only the fallback solves and requires an error and
-       no figure, ``test_deck_refuses_the_transient_fallback_before_its_first_analysis``
+       ss and ff at 1 pA, 100 pA and 10 nA. With the 2/4 um couplings at
+       commit 5aeee4d ``lambda_ratio_0p1_light`` read 0.2551 at ff. With the
+       1.5/3 um couplings at commit 801ef5e every lambda row is met, the Gh =
+       0.1 Gv rows at 0.352 to 0.442 nodes and the Gh = Gv rows at 1.039 to
+       1.188, the least margin 8.6% (Gh = Gv, 1 pA, ff). The predictions per
+       light level meet the extracted figures within 2%, held by
+       ``tests/test_ladder.py::test_predictions_meet_the_extracted_ladder``.
+       ``test_case_converges_only_by_the_fallback`` runs a case that only the
+       fallback solves and requires an error and no figure,
+       ``test_deck_refuses_the_transient_fallback_before_its_first_analysis``
        holds the deck to it, and ``test_small_signal_against_dc_sweep``
        checks the AC figure against a DC sweep of the impulse (within 0.1%).
    * - 12. The log slope is per decade of emitter current, not of light
