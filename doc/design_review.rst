@@ -312,8 +312,9 @@ power (item 3 below). The specification gained the two
        0.002 nodes. Three attempts are recorded ("Space constant at the dim
        end, attempt 1: VGH centred on the light range", "Space constant at
        the dim end, attempt 2: shorter NH1 and NH2" and "Space constant at
-       the dim end, attempt 3: split couplings on VGV"). All three meet the
-       row, and the second is kept, with the widest margin: NH1 and NH2 at
+       the dim end, attempt 3: split couplings on VGV"). The first two meet
+       the row after extraction and the third on the schematic, and the
+       second is kept, with the widest margin (8.6% against 4.1% and 3.1%): NH1 and NH2 at
        1.5/3 um with the stored biases.
      - ``signoff run`` measures all four lambda rows after extraction at tt,
        ss and ff at 1 pA, 100 pA and 10 nA. With the 2/4 um couplings at
