@@ -5,17 +5,12 @@ from pathlib import Path
 import pytest
 
 from rowsa.benches import BENCHES, POSTED, render_bench
-from rowsa.design import PIXEL_PORTS, load_pixel
+from rowsa.design import PIXEL_PORTS
 from rowsa.fit import load_fit
 from rowsa.spice import run
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "tests" / "cases" / "standin_pixel.spice"
-
-
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(ROOT / "design" / "pixel.toml")
 
 
 def rendered(name, pixel):

@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rowsa.design import load_pixel
 from rowsa.netlist import pixel_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,11 +14,6 @@ study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)
 
 CORNERS = ["tt", "ss", "ff"]
-
-
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(ROOT / "design" / "pixel.toml")
 
 
 # NV's drain on its own port

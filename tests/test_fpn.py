@@ -16,16 +16,6 @@ DESIGN = ROOT / "design" / "pixel.toml"
 FIT = ROOT / "design" / "fit.toml"
 
 
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def fit(pixel):
-    return load_fit(FIT, pixel)
-
-
 def card(text, name):
     match = re.search(rf"^{name} .*$", text, re.MULTILINE)
     assert match, f"no {name} card"

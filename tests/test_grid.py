@@ -21,16 +21,6 @@ CASES = ROOT / "tests" / "cases"
 NEIGHBOURS = {"x": (1, 2), "y": (2, 1), "west": (1, 0), "north": (0, 1)}
 
 
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(ROOT / "design" / "pixel.toml")
-
-
-@pytest.fixture(scope="module")
-def fit(pixel):
-    return load_fit(ROOT / "design" / "fit.toml", pixel)
-
-
 # the linear grid against a 2 x 2 grid worked by hand
 
 def hand_worked(g):

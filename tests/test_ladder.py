@@ -11,8 +11,8 @@ import rowsa.ladder
 from decks import cards
 from rowsa.benches import BENCHES, render_bench
 from rowsa.cli import main
-from rowsa.design import PIXEL_PORTS, RowsaError, load_pixel
-from rowsa.fit import BACKGROUND_A, load_fit
+from rowsa.design import PIXEL_PORTS, RowsaError
+from rowsa.fit import BACKGROUND_A
 from rowsa.ladder import (AGREEMENT, PREDICTED_A, PREDICTION_TOLERANCE, LadderError, agrees, closed_form, ladder_cases,
                           ladder_deck, ladder_header, light_name, missed, numpy_constant, predictions, ratio_for,
                           side_decays, solve, space_constant)
@@ -24,16 +24,6 @@ STANDIN = ROOT / "tests" / "cases" / "standin_ladder_pixel.spice"
 OPTRAN_ONLY = ROOT / "tests" / "cases" / "optran_only.sp"
 LIMITS = tomllib.loads((ROOT / "signoff" / "pixel.limits.toml").read_text())
 ROWS = {row["name"]: row for row in LIMITS["spec"]}
-
-
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(ROOT / "design" / "pixel.toml")
-
-
-@pytest.fixture(scope="module")
-def fit(pixel):
-    return load_fit(ROOT / "design" / "fit.toml", pixel)
 
 
 # closed form and numpy solve

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import pytest
 
-from rowsa.design import load_pixel
 from rowsa.constants import UT
 from rowsa.netlist import pixel_netlist
 
@@ -15,11 +14,6 @@ SPEC.loader.exec_module(study)
 
 BINS = ROOT / "tests" / "cases" / "slope_bins.spice"
 CORNERS = ["tt", "ss", "ff"]
-
-
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(ROOT / "design" / "pixel.toml")
 
 
 @pytest.fixture(scope="module")

@@ -10,23 +10,12 @@ from rowsa.benches import render_bench
 from rowsa.cli import main
 from rowsa.constants import UT
 from rowsa.design import Device, RowsaError, load_pixel
-from rowsa.fit import load_fit
 from rowsa.ladder import bias_for, closed_form, predictions
 from rowsa.pixel import SizeError, size_pixel, write_biases
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "pixel.toml"
 FIT = ROOT / "design" / "fit.toml"
-
-
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def fit(pixel):
-    return load_fit(FIT, pixel)
 
 
 def resized(pixel, name, w, l):

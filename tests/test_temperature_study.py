@@ -4,8 +4,6 @@ from pathlib import Path
 
 import pytest
 
-from rowsa.design import load_pixel
-from rowsa.fit import load_fit
 from rowsa.ladder import closed_form
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,16 +13,6 @@ SPEC.loader.exec_module(study)
 
 NAMES = ["lambda_r1", "lambda_r0p1", "lambda_ptat", "nv_centre_a"]
 GOOD = "lambda_r1 = 1.07424\nlambda_r0p1 = 0.408345\nlambda_ptat = 0.408345\nnv_centre_a = 1.0005E-10\n"
-
-
-@pytest.fixture(scope="module")
-def pixel():
-    return load_pixel(ROOT / "design" / "pixel.toml")
-
-
-@pytest.fixture(scope="module")
-def fit(pixel):
-    return load_fit(ROOT / "design" / "fit.toml", pixel)
 
 
 # prediction
