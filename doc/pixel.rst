@@ -20,8 +20,8 @@ Every size and bias is written in ``design/pixel.toml`` and nowhere else.
 Device     Type            W / L (um)  Connection (drain, gate, source)
 =========  ==============  ==========  =====================================
 NV         nfet_g5v0d10v5  2 / 4       AVDD, VGV, NODE
-NH1        nfet_g5v0d10v5  2 / 4       NODE, VGH, WEST
-NH2        nfet_g5v0d10v5  2 / 4       NORTH, VGH, NODE
+NH1        nfet_g5v0d10v5  1.5 / 3     NODE, VGH, WEST
+NH2        nfet_g5v0d10v5  1.5 / 3     NORTH, VGH, NODE
 NSF        nfet_g5v0d10v5  1 / 0.5     AVDD, NODE, OUTBUF
 NSEL       nfet_g5v0d10v5  1 / 0.5     OUTBUF, SEL, OUT
 NK         nfet_g5v0d10v5  0.42 / 4    OUTBUF, VKEEP, AGND
@@ -32,7 +32,7 @@ QPD        pnp W3p40L3p40  eight       emitter NODE, base BASE, collector AGND
 VGV is 3.0 V at AVDD = 3.3 V. With a 2 uA column bias and the 400 nA keeper it
 keeps the column output between 0.666 V (10 nA, ss) and 1.123 V (1 pA, ff) on
 the extracted pixel, inside the sense amplifier's 0.4 to 1.4 V input range
-(the settle bench in ``make signoff`` at commit 5aeee4d, see "Column
+(the settle bench in ``make signoff`` at commit 3c1930f, see "Column
 readout"). VKEEP comes from a diode-connected replica of NK fed with
 ``bias.keeper_na``, which is a bench element until the bias generator exists.
 
@@ -43,12 +43,13 @@ corner. "Column readout" gives the rule and the figures behind it.
 
 VGH has two stored values, one for each space constant of the specification:
 3.0000 V for Gh = Gv and 2.8873 V for Gh = 0.1 Gv. ``rowsa size pixel --write``
-works them out once from the fit at tt and writes them into the design file
-(``bias.vgh_r1`` and ``bias.vgh_r0p1``). Benches only read them. A bench that
+works them out once from NV's fitted kappa at tt, taking NH and NV at the same
+W/L ratio, and writes them into the design file (``bias.vgh_r1`` and
+``bias.vgh_r0p1``). With the shorter NH1 and NH2 the real Gh/Gv at these biases
+is not 1 and 0.1 (see "Space constant"). Benches only read them. A bench that
 derived VGH from the sizes would bias a ten times wider NH1 back to Gh = Gv,
-and the planted NH1 fault would pass. The log slope bench ties both
-neighbours to the pixel's own node, so its VGH (the Gh = Gv value) carries no
-current.
+and the planted NH1 fault would pass. The log slope bench ties both neighbours
+to the pixel's own node, so its VGH (the Gh = Gv value) carries no current.
 
 Ports
 -----
@@ -84,11 +85,11 @@ each under its own ``pnp`` marker, in one n-well ringed by an N tap that is
 contacted along its top and bottom edges. Each emitter is contacted by one li
 strip on the edge that faces the gap between the two rows, and the strips join
 in that gap and reach the node on met2. The matched row below holds NH1 and
-NH2, which share the node diffusion, and NV, all with the same gate length,
-orientation and source side. The follower row at the bottom holds NSEL, the
-keeper NK and NSF in that order, so NK's gate stands between the gates of NSEL
-and NSF. VKEEP runs just above the row in met1 and on its own met2 track
-between the third and fourth emitter columns.
+NH2, which share the node diffusion and have 3 um gates, and NV with its
+4 um gate, all with the same orientation and source side. The follower row at
+the bottom holds NSEL, the keeper NK and NSF in that order, so NK's gate
+stands between the gates of NSEL and NSF. VKEEP runs just above the row in
+met1 and on its own met2 track between the third and fourth emitter columns.
 
 SEL runs under the follower row, between the pixel's own P tap with the AGND
 rail and an AGND guard line, and NSEL's gate is contacted from below. We keep
@@ -117,7 +118,11 @@ No plate                                  0.0032          2.53
 
 The first five rows were drawn before OUT's AGND shield (below), which adds
 0.21 fF to NODE-AGND and nothing to NODE-SEL. The design's row is from the
-extracted pixel of ``make signoff`` at commit 5aeee4d.
+extracted pixel of ``make signoff`` at commit 5aeee4d, with NH1 and NH2 still
+at 2/4 um. The extracted pixel of ``make signoff`` at commit 3c1930f, with the
+shorter NH1 and NH2, sums to 0.0108 fF NODE-SEL, 4.20 fF NODE-AGND,
+0.0065 fF NODE-OUT and 0.0388 fF OUT-WEST. The tables below keep the 5aeee4d
+figures, because the earlier drawings were compared with them.
 
 SEL rises by 3.3 V, so each 0.01 fF between SEL and NODE puts 0.033 fC into the
 node. With the design's plate the node is 104.7 to 126.8 fF at 1 pA over the
@@ -191,7 +196,7 @@ plate past either side is refused with one error naming ``capacitor.w`` or
 10.855 x 9.215 um does. Each plate below was drawn with ``make netlists
 layout`` and checked with ``signoff run signoff/pixel.toml --only drc,lvs``.
 The design's 4.5 x 4.5 um plate is checked in every ``make signoff``, and it
-was clean at commit 5aeee4d.
+was clean at commit 3c1930f.
 
 ================  ===========  ==================
 Plate w x l (um)  Area (um2)   DRC and LVS
@@ -269,8 +274,9 @@ not GDS, a missing cell, several top cells without ``--cell``, no marker, a
 marker with no P diffusion in it, and no ``klayout``.
 
 On the GDS of the committed design, drawn by ``make signoff`` at commit
-5aeee4d, ``.venv/bin/rowsa fill build/gds/pixel.gds`` gives the same figures
-as ``geometry()`` to the fourth decimal:
+3c1930f, ``.venv/bin/rowsa fill build/gds/pixel.gds`` gives the same figures
+as ``geometry()`` to the fourth decimal (as it did at commit 5aeee4d, before
+NH1 and NH2 were shortened):
 
 ======================  ========
 Figure                  GDS
@@ -288,7 +294,7 @@ project's root on ``build/gds/pixel.gds``, which ``make layout`` writes before
 ``signoff`` hands the bench, and the command stops unless the pixel's
 subcircuit there holds one PNP for each emitter it measured. The bench runs
 once for each corner and prints the same at all three. In the whole ``make
-signoff`` run at commit 5aeee4d, ``fill_factor`` read 22.6554% against
+signoff`` run at commit 3c1930f, ``fill_factor`` read 22.6554% against
 its floor of 20%, and the row is met. The tests hold the script to a hand
 calculation on a 10 x 10 um cell with one emitter, a contact strip, poly half
 on the strip and met1 half over the emitter (8.195%), and to 0 under a strip
@@ -297,20 +303,32 @@ that covers the whole emitter.
 Space constant
 --------------
 
-NV, NH1 and NH2 run in weak inversion with the same W/L, so each has the
-conductance G = I0 (W/L) exp(kappa Vg / UT) at a given source voltage, and
-Gh/Gv is set by VGH - VGV alone. On the discrete ladder each node's response
-falls by r per node, with r + 1/r = 2 + Gv/Gh, so lambda/L = -1/ln r. That is
-1.0390 nodes at Gh = Gv and 0.40357 nodes at exactly Gh = 0.1 Gv, which the
-specification's limits give as 0.4035. The assignment's continuum figure,
-lambda/L = sqrt(Gh/Gv) (problem 1a), gives 1 and 0.316, and the tool prints it
-beside its own for comparison only.
+On the discrete ladder each node's response falls by r per node, with
+r + 1/r = 2 + Gv/Gh, so lambda/L = -1/ln r. That is 1.0390 nodes at Gh = Gv
+and 0.40357 nodes at exactly Gh = 0.1 Gv, which the specification's limits
+give as 0.4035. The assignment's continuum figure, lambda/L = sqrt(Gh/Gv)
+(problem 1a), gives 1 and 0.316, and the tool prints it beside its own for
+comparison only.
 
-``rowsa size pixel`` and ``rowsa ladder`` print the closed form at the stored
-VGH instead of at the exact ratio. VGH was sized from the tt fit
-(-112.65 mV from VGV) and stored to 0.1 mV (2.8873 V), so each corner's fit
-puts Gh/Gv at 0.0999 at tt, 0.1002 at ss and 0.0996 at ff, and the tool prints
-0.4034, 0.4038 and 0.4031 nodes. These are the figures in the tables below.
+In the ladder, NV acts on its node as its source conductance Gv, and NH1 as
+its conductance at Vds = 0 (Gh), because neighbouring nodes sit at the same
+voltage under uniform light. The stored VGH values come from the simple
+weak-inversion law. With NH and NV at the same W/L ratio each device has the
+conductance G = I0 (W/L) exp(kappa Vg / UT) at a given source voltage, so
+Gh/Gv = exp(kappa (VGH - VGV) / UT) with NV's fitted kappa. VGH for
+Gh = 0.1 Gv was sized this way from the tt fit (-112.65 mV from VGV) and
+stored to 0.1 mV (2.8873 V).
+
+On the kit's model the ratio is not set by VGH - VGV alone. Each device's
+local kappa depends on its own current, and NH1 at 3 um does not track NV at
+4 um exactly, so Gh/Gv moves with the light. The tool therefore predicts
+Gh/Gv and lambda/L at each light level from conductances measured in the fit
+(below). At the stored biases it predicts Gh/Gv of 1.27, 1.20 and 1.06 at
+1 pA, 100 pA and 10 nA for the "Gh = Gv" bias, and 0.073, 0.124 and 0.116 for
+the "Gh = 0.1 Gv" bias (tt). Every space-constant row is met at these biases
+(see "The ladder"). Sizing VGH from the per-light conductances, so that the
+two biases give Gh/Gv of 1 and 0.1 where the rows ask, is an open point and
+not done yet.
 
 The fit
 ~~~~~~~
@@ -320,17 +338,17 @@ corner, with its drain at AVDD and its bulk at AGND. A source sweep at
 VGV = 3.0 V gives the source slope factor n_s of each decade and the source
 voltage at which NV carries the ladder's 100 pA background. A gate sweep at
 that source gives kappa and I0 by a straight-line fit of ln(I) over 10 pA to
-1 nA, which is the decade either side of the operating point. The VGH for
-Gh = 0.1 Gv lies inside it. The same sweep, run up to 5 V, gives the
-specific current as the current at which the local kappa has fallen to
-2/(1 + sqrt 5) of the fitted one. That is its value at an inversion
-coefficient of 1 in the EKV interpolation. The fit stops with one line, and
-writes nothing, if ln(I) misses its line by more than 0.05 in the window, if
-the window reaches above 0.1 of the specific current, if a decade's source
-voltage misses a straight line by more than 2 mV, or if a sweep does not
-reach the currents it needs.
+1 nA, which is the decade either side of the operating point. The same sweep,
+run up to 5 V, gives the specific current as the current at which the local
+kappa has fallen to 2/(1 + sqrt 5) of the fitted one. That is its value at an
+inversion coefficient of 1 in the EKV interpolation. The fit stops with one
+line, and writes nothing, if ln(I) misses its line by more than 0.05 in the
+window, if the window reaches above 0.1 of the specific current, if a decade's
+source voltage misses a straight line by more than 2 mV, or if a sweep does
+not reach the currents it needs.
 
-The committed ``design/fit.toml`` holds these figures (``make committed``):
+The committed ``design/fit.toml`` holds these figures (written by ``make
+committed``, last at commit 2030c6c for NH1 and NH2 at 1.5/3 um):
 
 ======  ==========  ======  ========  ===========  ============================
 Corner  Source (V)  kappa   Misfit    Specific     n_s, 1 pA to 10 nA by decade
@@ -340,16 +358,52 @@ ss      1.9259      0.5280  0.025     540 nA       1.327, 1.512, 1.548, 1.538
 ff      1.9676      0.5293  0.026     572 nA       1.322, 1.512, 1.548, 1.539
 ======  ==========  ======  ========  ===========  ============================
 
-The gate sweep itself falls one decade, from 100 pA to 10 pA, in 111.1 mV at
-tt (111.3 mV at ss and 110.9 mV at ff, from ``window_v`` in the fit). That is
-1.5 mV less than the fitted line gives, because the local kappa rises towards
-lower currents. The stored bias therefore sets Gh/Gv 3% below 0.1 on the
-sweep itself (0.097 at tt).
-
 kappa barely moves with the corner, because the corners shift the threshold
 and the gate sweep is made at each corner's own operating point. Note that
-kappa and n_s are not reciprocal on these models: the local kappa rises to
-0.70 at 1 pA, and n_s doubles below threshold as the plan describes.
+kappa and n_s are not reciprocal on these models. The local kappa rises to
+0.70 at 1 pA, and n_s doubles below threshold as the plan describes. The
+window fit's kappa is used only to work out VGH (the stored values, and the
+VGH of any other ratio ``rowsa ladder`` is asked for) and for the gate factor
+rule that ``rowsa size pixel`` and ``rowsa ladder`` apply before they start.
+
+Per light level
+^^^^^^^^^^^^^^^
+
+At each decade of light from 1 pA to 10 nA (``light_a``) the same deck finds
+NV's source voltage at that current (``light_v``) and NV's source conductance
+there (``light_gv_s``), from a parabola in ln(I) through the five nearest
+points of the source sweep. A gate sweep of 20 mV either side of VGV, with the
+source held at ``light_v``, gives NV's local kappa (``light_kappa``). A second
+nfet at NH1's size has its source and its drain at ``light_v``, and at each
+stored VGH a sweep of Vds from -2 to +2 mV in 1 mV steps gives its conductance
+at Vds = 0 by the five-point difference (``light_gh_r1_s`` at 3.0000 V and
+``light_gh_r0p1_s`` at 2.8873 V). The fit stops if a conductance is not
+positive or a local kappa lies outside 0.1 to 1. At tt:
+
+=======  ========  ========  =========  ============  ============  ===========  =============
+Light    Node (V)  NV local  Gv (nS)    Gh at 3.0000  Gh at 2.8873  Gh/Gv at     Gh/Gv at
+                   kappa                V (nS)        V (nS)        3.0000 V     2.8873 V
+=======  ========  ========  =========  ============  ============  ===========  =============
+1 pA     2.1153    0.6951    0.03306    0.04204       0.002410      1.2719       0.0729
+10 pA    2.0367    0.5595    0.2665     0.3222        0.02952       1.2092       0.1108
+100 pA   1.9468    0.5252    2.523      3.037         0.3115        1.2037       0.1235
+1 nA     1.8547    0.5219    24.90      29.54         3.104         1.1862       0.1247
+10 nA    1.7632    0.5364    255.9      271.9         29.74         1.0626       0.1162
+=======  ========  ========  =========  ============  ============  ===========  =============
+
+The predictions use the two conductances alone, and the local kappa is kept
+in the file for reference. Between two fitted levels each conductance is
+interpolated in log-log, and at a gate bias other than the stored ones NH's
+conductance is taken on the exponential through its two stored values. NH's
+conductance is scaled by the design's own W/L over that of the fit
+(``nh_w``, ``nh_l``), so a wider NH1 shows in the predictions as it does in
+the benches. The file also records both VGH values, and the tools refuse a
+fit made at another VGH or without the per-light figures, so ``make
+committed`` must follow ``rowsa size pixel --write`` whenever it changes a
+bias.
+
+Detector gain
+^^^^^^^^^^^^^
 
 The same deck measures the detector's gain. The pixel's eight emitters are
 repeated in it with their collectors on AGND and the base open, and a current
@@ -366,9 +420,9 @@ base current from this table and not from one assumed gain.
 ======  ==========  ==========  ===========  ==================
 Corner  Gain, 1 pA  Gain, 1 nA  Gain, 10 nA  Base current, 1 nA
 ======  ==========  ==========  ===========  ==================
-tt      0.237       4.007       7.347        199.7 pA
-ss      0.238       4.257       8.195        190.2 pA
-ff      0.235       3.773       6.618        209.5 pA
+tt      0.23635     4.007       7.347        199.7 pA
+ss      0.23797     4.257       8.195        190.2 pA
+ff      0.23629     3.773       6.618        209.5 pA
 ======  ==========  ==========  ===========  ==================
 
 A second calculation holds the tt figures. The whole schematic pixel, with its
@@ -380,32 +434,46 @@ Sizing
 ~~~~~~
 
 ``rowsa size pixel --lambda-nodes 1.0 --pitch-um 20`` prints, for each fitted
-corner:
+corner (run at commit 1739be2, whose design and fit are those of 3c1930f):
 
-==========================================  ======  ======  ======
-Figure                                      tt      ss      ff
-==========================================  ======  ======  ======
-VGH - VGV for lambda/L = 1.0 (mV)           -4.0    -4.0    -4.0
-VGH - VGV at Gh = Gv (mV)                   0.0     0.0     0.0
-VGH - VGV at Gh = 0.1 Gv (mV)               -112.7  -112.8  -112.5
-lambda/L at the stored VGH, Gh = Gv         1.0390  1.0390  1.0390
-lambda/L at the stored VGH, Gh = 0.1 Gv     0.4034  0.4038  0.4031
-NV at 10 nA, share of its specific current  0.0180  0.0185  0.0175
-Log slope, 1 to 10 pA (mV/decade)           78.7    78.7    78.7
-Log slope, 10 to 100 pA                     89.9    90.0    89.9
-Log slope, 100 pA to 1 nA                   92.1    92.1    92.0
-Log slope, 1 to 10 nA                       91.6    91.5    91.6
-==========================================  ======  ======  ======
+====================================================  ======  ======  ======
+Figure                                                tt      ss      ff
+====================================================  ======  ======  ======
+VGH - VGV for lambda/L = 1.0 (mV)                     -4.0    -4.0    -4.0
+VGH - VGV at Gh = Gv (mV)                             0.0     0.0     0.0
+VGH - VGV at Gh = 0.1 Gv (mV)                         -112.7  -112.8  -112.5
+Gh/Gv at the stored Gh = Gv VGH, 1 pA                 1.2719  1.1921  1.3544
+lambda/L at the stored Gh = Gv VGH, 1 pA              1.1628  1.1280  1.1979
+Gh/Gv at the stored Gh = Gv VGH, 100 pA               1.2037  1.1432  1.2858
+lambda/L at the stored Gh = Gv VGH, 100 pA            1.1331  1.1060  1.1688
+Gh/Gv at the stored Gh = Gv VGH, 10 nA                1.0626  0.9993  1.1303
+lambda/L at the stored Gh = Gv VGH, 10 nA             1.0688  1.0387  1.1001
+Gh/Gv at the stored Gh = 0.1 Gv VGH, 1 pA             0.0729  0.0666  0.0790
+lambda/L at the stored Gh = 0.1 Gv VGH, 1 pA          0.3636  0.3532  0.3731
+Gh/Gv at the stored Gh = 0.1 Gv VGH, 100 pA           0.1235  0.1176  0.1316
+lambda/L at the stored Gh = 0.1 Gv VGH, 100 pA        0.4343  0.4269  0.4443
+Gh/Gv at the stored Gh = 0.1 Gv VGH, 10 nA            0.1162  0.1096  0.1233
+lambda/L at the stored Gh = 0.1 Gv VGH, 10 nA         0.4251  0.4166  0.4341
+NV at 10 nA, share of its specific current            0.0180  0.0185  0.0175
+Log slope, 1 to 10 pA (mV/decade)                     78.7    78.7    78.7
+Log slope, 10 to 100 pA                               89.9    90.0    89.9
+Log slope, 100 pA to 1 nA                             92.1    92.1    92.0
+Log slope, 1 to 10 nA                                 91.6    91.5    91.6
+====================================================  ======  ======  ======
 
-The cell is 20 x 20 um with 90.62 um2 of exposed emitter (fill 22.66%). NV
-stays well inside weak inversion at 10 nA, where the plan asks for at most
-0.1 of the specific current at ss. Any W/L down to 0.093 would do. The
-predicted slopes are within 1.4 mV of the log slope bench after extraction
-(see Results), so a single device at NV's size predicts the pixel's slope,
-and the detector and the follower's gate add almost nothing.
+The three VGH - VGV rows come from the window fit's kappa with equal W/L
+ratios, and the Gh/Gv and lambda/L rows from the conductances per light
+level. The tool also prints the assignment's sqrt(Gh/Gv) at 100 pA beside
+these. The cell is 20 x 20 um with 90.62 um2 of exposed emitter (fill
+22.66%). NV stays well inside weak inversion at 10 nA, where the plan asks
+for at most 0.1 of the specific current at ss. Any W/L down to 0.093 would do.
+The predicted slopes are within 1.4 mV of the log slope bench after
+extraction (see Results), so a single device at NV's size predicts the
+pixel's slope, and the detector and the follower's gate add almost nothing.
 ``rowsa size pixel`` refuses a space constant that needs the gate factor
-exp(kappa (VGH - VGV) / UT) outside 0.1 to 10, where the fit does not reach,
-and a pitch at which the devices do not fit, naming the limit in each case.
+exp(kappa (VGH - VGV) / UT) outside 0.1 to 10, where the window fit does not
+reach, and a pitch at which the devices do not fit, naming the limit in each
+case.
 
 The ladder
 ~~~~~~~~~~
@@ -431,12 +499,12 @@ small-signal rise of every AVDD current about the DC state. At 0 Hz the AC
 analysis is the circuit's DC network linearized at its operating point, so the
 rise does not depend on the impulse's size and needs no difference of two
 nearly equal currents. At 1 Hz the capacitances already moved ``lambda_r1`` by
-0.2% at 1 pA (a probe on the extracted pixel of commit a662dfc, whose layout is
-the present one). The earlier deck added a 1 nA DC impulse to a 100 pA
+0.2% at 1 pA (a probe on the extracted pixel of commit a662dfc, with NH1 and NH2
+at 2/4 um). The earlier deck added a 1 nA DC impulse to a 100 pA
 background, which is no longer small at 1 pA. lambda/L is -1/ln of the mean
 ratio of neighbouring rises over nodes 8 to 10 and 8 to 6, taken once at each
 stored VGH. The deck prints ``lambda_r1`` and ``lambda_r0p1``, and the tool's
-predictions on a line beside them.
+predictions for each light level and fitted corner on lines beside them.
 
 When Newton iteration, gmin stepping and source stepping all fail, ngspice 38
 and later find the operating point by a transient from zero (optran, on by
@@ -453,91 +521,159 @@ the fallback without an error. The test runs it again with the deck's two lines
 and requires an error and no figure. With the fallback off, every operating
 point of the extracted ladder at the three backgrounds and three corners
 converges, at 1 pA and 100 pA after dynamic gmin stepping (``make signoff`` at
-commits c55433c and 5aeee4d).
+commits c55433c, 5aeee4d and 3c1930f).
 
 A test checks the small-signal figures with a second calculation on the
 schematic pixel at tt and 100 pA. It sweeps the DC impulse from -10 to +10 pA
 in 41 steps, with the fallback off, and takes the least-squares slope of each
-AVDD current as its rise. At commit 095829e the sweep gave 1.07429 and 0.40846
-against the AC analysis's 1.07424 and 0.40835, and the test holds them within
-0.05% and 0.1%.
+AVDD current as its rise. At commit 095829e, with NH1 and NH2 at 2/4 um, the
+sweep gave 1.07429 and 0.40846 against the AC analysis's 1.07424 and 0.40835,
+and the test holds them within 0.05% and 0.1%.
 
 ``rowsa ladder --nodes 16 --ratio 1 0.1`` puts the same deck beside the closed
 form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear 16-node
-ladder with the same open ends. It passes the background to the deck as a
-``.param``, 100 pA unless ``--background`` gives another current in A. It exits non-zero if the NumPy solve and the
-closed form differ by more than 0.5% at the centre, which happens on 16
+ladder with the same open ends, each on the Gh/Gv that the fit predicts at the
+run's light. It passes the background to the deck as a ``.param`` and runs
+one deck for each of 1 pA, 100 pA and 10 nA, unless ``--background`` gives
+other currents in A. A background outside the fitted 1 pA to 10 nA is
+measured but not predicted. The command exits non-zero if the NumPy solve and
+the closed form differ by more than 0.5% at the centre, which happens on 16
 nodes above Gh/Gv = 4.99 (lambda/L = 2.25), where the decay still reaches the
-ends. At tt it takes 5.3 s of wall time on this machine (two runs under
-``/usr/bin/time``), most of it spent loading the kit's model library.
-Any ratio but 1 and 0.1 is biased from the tt fit, and the command refuses one
-that the fit can't reach, by the same gate factor rule as ``rowsa size pixel``,
-before it starts ngspice.
+ends. It runs up to three ngspice jobs at once. The three default backgrounds
+at tt took 6.9 and 6.1 s of wall time on this machine (two runs under
+``/usr/bin/time`` at commit 1739be2), and all three corners 19.4 s, most of it
+spent loading the kit's model library. Any ratio but 1 and 0.1 is biased from
+the tt fit, and the command refuses one that the fit can't reach, by the same
+gate factor rule as ``rowsa size pixel``, before it starts ngspice.
 
-The measured figures come from the whole ``make signoff`` run at commit
-c55433c, on the netlist extracted with RC parasitics. The run at commit
-5aeee4d, with the 400 nA keeper and the 4.5 x 4.5 um plate, gave the same
-figures to the last digit shown, with the rows' worst figures at 1.07499 and
-0.408999 nodes (ss, 100 pA) and 0.941375 and 0.255079 nodes (ff, 1 pA). This
-is expected, because the keeper and the plate do not enter the ladder's DC
-state or its 0 Hz small-signal network. The predicted and NumPy figures are
-from ``rowsa ladder --corners tt ss ff``, and they do not depend on the light.
+The measured figures below come from the whole ``make signoff`` run at commit
+3c1930f, on the netlist extracted with RC parasitics. The predictions are
+those of ``rowsa size pixel`` (see "Sizing"), and the NumPy solve of ``rowsa
+ladder`` meets them within 0.0001 nodes.
 
 ================================  ======  ======  ======  ===============
 Figure                            tt      ss      ff      Limit
 ================================  ======  ======  ======  ===============
-Gh = Gv, predicted                1.0390  1.0390  1.0390
-Gh = Gv, NumPy, 16 nodes          1.0391  1.0391  1.0391
-Gh = Gv, extracted, 1 pA          0.9419  0.9425  0.9414  0.7793 to 1.2988
-Gh = Gv, extracted, 100 pA        1.0742  1.0750  1.0735  0.7793 to 1.2988
-Gh = Gv, extracted, 10 nA         1.0297  1.0293  1.0302  0.7793 to 1.2988
-Gh = 0.1 Gv, predicted            0.4034  0.4038  0.4031
-Gh = 0.1 Gv, NumPy                0.4034  0.4038  0.4031
-Gh = 0.1 Gv, extracted, 1 pA      0.2554  0.2558  0.2551  0.3026 to 0.5044
-Gh = 0.1 Gv, extracted, 100 pA    0.4083  0.4090  0.4077  0.3026 to 0.5044
-Gh = 0.1 Gv, extracted, 10 nA     0.4114  0.4118  0.4110  0.3026 to 0.5044
+Gh = Gv, 1 pA, predicted          1.1628  1.1280  1.1979
+Gh = Gv, 1 pA, extracted          1.1519  1.1170  1.1877  0.7793 to 1.2988
+Gh = Gv, 100 pA, predicted        1.1331  1.1060  1.1688
+Gh = Gv, 100 pA, extracted        1.1295  1.0982  1.1618  0.7793 to 1.2988
+Gh = Gv, 10 nA, predicted         1.0688  1.0387  1.1001
+Gh = Gv, 10 nA, extracted         1.0695  1.0392  1.1007  0.7793 to 1.2988
+Gh = 0.1 Gv, 1 pA, predicted      0.3636  0.3532  0.3731
+Gh = 0.1 Gv, 1 pA, extracted      0.3619  0.3520  0.3722  0.3026 to 0.5044
+Gh = 0.1 Gv, 100 pA, predicted    0.4343  0.4269  0.4443
+Gh = 0.1 Gv, 100 pA, extracted    0.4333  0.4246  0.4422  0.3026 to 0.5044
+Gh = 0.1 Gv, 10 nA, predicted     0.4251  0.4166  0.4341
+Gh = 0.1 Gv, 10 nA, extracted     0.4244  0.4158  0.4332  0.3026 to 0.5044
 ================================  ======  ======  ======  ===============
 
-At 100 pA and 10 nA both ratios hold at every corner, within 3.5% of the
-prediction. At 1 pA the ladder couples less. Read through the closed form, the
-bench behaves as Gh/Gv = 0.81 at the Gh = Gv bias and 0.021 at the Gh = 0.1 Gv
-bias (tt), so ``lambda_ratio_1_light`` still holds while
-``lambda_ratio_0p1_light`` falls 16% below its floor and is on the pending
-list. We have not yet traced which of NV and NH1 leaves the fit there. The
-schematic pixel gives the same figures within 0.0001 at 100 pA and 10 nA, and
-0.0020 to 0.0025 higher at 1 pA (``rowsa ladder --corners tt ss ff --background
-1e-12``).
+Every row is met at every corner and light level. The least margin is 8.6%,
+at Gh = Gv, 1 pA and ff (1.1877 against the 1.2988 ceiling). At Gh = 0.1 Gv
+the ladder stays 16.3% over the floor (1 pA, ss) and 12.3% under the ceiling
+(100 pA, ff). Every prediction lies within 1% of the extracted figure, and
+``tests/test_ladder.py`` holds them within 2%. Note that the "Gh = Gv" bias
+does not give Gh = Gv. The fit puts Gh/Gv at 1.27, 1.20 and 1.06 at 1 pA,
+100 pA and 10 nA (tt) for that bias, and at 0.073, 0.124 and 0.116 for the
+"Gh = 0.1 Gv" bias, and the ladder bears this out, because the stored VGH
+values come from NV's kappa law with equal W/L ratios (see "Space
+constant"). The rows' windows are wide enough for this, but a VGH sized from
+the conductances per light level would centre both ratios, and that is still
+to be done.
 
-The planted NH1 fault draws NH1 ten times wider and keeps the stored VGH. It
-reads 3.39 nodes at Gh = Gv and 100 pA (3.392 to 3.398 over the corners),
-outside the row, so ``spec:lambda_ratio_1`` catches it. The closed form at
-Gh = 10 Gv is 3.175 nodes. The layout writer folds the wider NH1 into ten 2 um
-fingers and the cell grows to 1098.8 um2. DRC and LVS still pass on the faulty
-copy (``signoff run signoff/pixel.toml --only drc,lvs`` on a clone with the
-patch applied and ``make netlists layout`` run), so the row, not LVS, is what
-catches the fault.
+The schematic pixel gives the same figures within 0.0003 nodes at 100 pA and
+10 nA. At 1 pA it reads 0.0008 to 0.0021 lower at Gh = Gv and 0.0012 to
+0.0015 higher at Gh = 0.1 Gv (``rowsa ladder --corners tt ss ff`` at commit
+1739be2, whose design is that of 3c1930f).
+
+The dim end
+^^^^^^^^^^^
+
+With NH1 and NH2 at 2/4 um, the size of NV, the Gh = 0.1 Gv ladder read
+0.2554, 0.2558 and 0.2551 nodes at 1 pA (tt, ss, ff, ``make signoff`` at
+commit 5aeee4d), 16% under the floor of ``lambda_ratio_0p1_light``, while
+100 pA and 10 nA read 0.408 to 0.412. The cause study in
+``studies/dim_end`` (``cause.md``, schematic at tt, run at commit cad31be)
+measured NV and NH alone at the node voltage of each light level. The closed
+form of their Gh/Gv at Vds = 0 meets the ladder within 0.0006 nodes, so the
+two devices account for the figure. Two effects of the kit's model cause it:
+
+* At the Gh = 0.1 Gv bias NH carries about a tenth of NV's current, so at
+  the 1 pA node it ran at about 26 fA. There the model raises its local
+  kappa from 0.56 (at the 100 pA background, where it runs at 10 pA) to
+  0.96, and the same 112.7 mV gate offset cut its current 38 times instead
+  of 10.
+* NV's own source slope factor n_s falls from 1.54 to 1.17 at 1 pA, so Gv
+  rises 1.32 times against NV's current.
+
+Leakage, the emitters and gmin move the 1 pA figure by under 0.002 nodes,
+against the 0.047 it lacked. Three attempts followed, each with a report of
+its own:
+
+=================================  ===================================  ==========================
+Report                             Change                               Lambda rows
+=================================  ===================================  ==========================
+"Space constant at the dim end,    ``bias.vgh_r0p1`` moved to 2.9091 V  all met after extraction,
+attempt 1: VGH centred on the                                           4.1% least margin, in a
+light range"                                                            9.2 mV window of VGH
+"Space constant at the dim end,    NH1 and NH2 at 1.5/3 um, biases      all met after extraction,
+attempt 2: shorter NH1 and NH2"    unchanged                            8.6% least margin (kept)
+"Space constant at the dim end,    each coupling split into a narrow    all met on the schematic,
+attempt 3: split couplings on      stack on VGV and a wide device on a  3.1% least margin for the
+VGV"                               switched VGH                         best split, not drawn
+=================================  ===================================  ==========================
+
+Attempt 1 would also have left a stored VGH that the design flow does not
+reproduce. Attempt 2 works because the device's length sets how far under
+threshold the model's subthreshold factor steps, and a shorter NH keeps its
+lower kappa down to lower currents. At 1.5/3 um NH carries 20% more than NV at
+the same gate, and at the 1 pA node it runs at about 90 fA with a local kappa
+of 0.77 instead of 26 fA with 0.96, so Gh/Gv falls 1.7 times from 100 pA to
+1 pA instead of 4.9 times (``cause_nh_1.5_3.md``, run at commit 10c64e2). NV
+is unchanged, so its falling n_s is now the larger part of what is left. NH
+and NV now differ in length, and the corners spread the ladder by about 3%
+either side of tt, against 0.1% before.
+
+Faults and temperature
+^^^^^^^^^^^^^^^^^^^^^^
+
+The planted NH1 fault draws NH1 ten times wider (15/3 um) and keeps the stored
+VGH. In ``make signoff`` at commit 3c1930f it read 3.571, 3.499 and 3.646
+nodes at Gh = Gv and 100 pA (tt, ss, ff), outside the row, so
+``spec:lambda_ratio_1`` catches it. The tool predicts 3.481, 3.393 and
+3.597 nodes for the faulty design (Gh/Gv of 12.0, 11.4 and 12.9), and the
+closed form at exactly Gh = 10 Gv is 3.175 nodes. The layout writer folds the
+wider NH1 into eight 1.875 um fingers, and ``geometry()`` draws the faulty
+cell 37.32 x 20 um (at commit 1739be2). DRC and LVS passed on a faulty copy of
+the earlier design, with a 20/4 um NH1 in ten 2 um fingers and a 1098.8 um2
+cell (``signoff run signoff/pixel.toml --only drc,lvs`` on a clone with the
+patch applied and ``make netlists layout`` run). That check has not been
+repeated for the 15/3 um fault. The row, not LVS, is what catches the fault.
 
 The stored biases hold their space constants only near 27 C. The gate offset
 sets Gh/Gv through exp(kappa (VGH - VGV) / UT), and UT = kT/q follows the
 absolute temperature, so the Gh = 0.1 Gv offset (-112.7 mV) gives Gh/Gv of
 about 0.05 at -40 C and 0.145 at 85 C. The study in ``studies/temperature``
 runs the ladder deck on the extracted pixel at -40, 27 and 85 C at 100 pA,
-beside the same prediction with UT at the run's temperature (run at commit
-73301fe). At the stored Gh = 0.1 Gv bias the ladder reads 0.3301 nodes at
--40 C and 0.4489 at 85 C (tt, with ss and ff within 0.0011), against a
-predicted 0.3266 and 0.4603. Both still lie inside the row's window, which the
-specification checks at 27 C only.
+beside the same prediction with UT at the run's temperature. It was run at
+commit 73301fe, with NH1 and NH2 still at 2/4 um, and it has not been run
+again on the 1.5/3 um couplings, so every temperature figure in this section
+is of the earlier couplings. At the stored Gh = 0.1 Gv bias the ladder read
+0.3301 nodes at -40 C and 0.4489 at 85 C (tt, with ss and ff within 0.0011),
+against a predicted 0.3266 and 0.4603. Both still lay inside the row's
+window, which the specification checks at 27 C only.
 
 To hold Gh/Gv, a bias generator must make VGH - VGV proportional to absolute
 temperature: -87.5, -112.7 and -134.4 mV at -40, 27 and 85 C, or -0.375 mV/K,
 with the tempco of the poly resistor that carries the PTAT current taken into
 account (the kit's ``res_xhigh_po`` has -1.47e-3/K against the 3.33e-3/K of
 PTAT, so uncompensated it gives 56% of the slope). That generator is pending
-as ``release2:cell:bias_generator``. The extracted ladder needs less than PTAT
-above room temperature (-125.6 mV holds the 27 C figure at 85 C), because
-kappa as the ladder shows it rises from 0.518 to 0.576 over the range. Above
-60 C the floating base adds a dark current to every node at every corner (66
-to 77 pA at 85 C), which raises the 85 C figures by about 0.02 nodes.
+as ``release2:cell:bias_generator``. On the 2/4 um couplings the extracted
+ladder needed less than PTAT above room temperature (-125.6 mV held the 27 C
+figure at 85 C), because kappa as the ladder shows it rose from 0.518 to 0.576
+over the range. Above 60 C the floating base adds a dark current to every node
+at every corner (66 to 77 pA at 85 C), which raised the 85 C figures by about
+0.02 nodes.
 
 Column readout
 --------------
@@ -604,7 +740,7 @@ c55433c, on a branch without the shield, with the 2 x 2 um plate and the
 600 nA keeper). With the shield it is 0.0066 fF, which puts about 0.06 mV on
 the node for a 1.04 V swing at tt.
 
-The figures below come from the whole ``make signoff`` run at commit 5aeee4d,
+The figures below come from the whole ``make signoff`` run at commit 3c1930f,
 on the extracted pixel. Each case's settle time is its entry into the 1 mV
 band, the error is the column output 2 us after selection less its final
 value, and the kick is the node's largest excursion at selection.
@@ -614,33 +750,35 @@ Case                Settle (ns)             Error at 2 us (mV)      Kick (mV)
 ------------------  ----------------------  ----------------------  -------------------
 Corner              tt      ss      ff      tt      ss      ff      tt     ss     ff
 ==================  ======  ======  ======  ======  ======  ======  =====  =====  =====
-``1p_after_10n``    159.4   163.4   152.8   -0.319  -0.312  -0.255  -2.28  -2.06  -2.55
-``1p_after_1p``     114.3   115.6   110.2   -0.457  -0.439  -0.424  -0.64  -0.58  -0.70
-``10n_after_1p``    218.3   220.5   216.2   -0.032  -0.030  -0.035  +1.05  +0.95  +1.16
-``10n_after_10n``   98.0    99.3    97.0    +0.002  +0.002  +0.003  -0.46  -0.43  -0.49
-``1p_after_idle``   159.9   166.0   152.5   +0.050  -0.020  +0.189  -5.62  -4.78  -6.63
-``10n_after_idle``  150.5   154.8   146.2   +0.087  +0.072  +0.104  -2.97  -2.52  -3.48
+``1p_after_10n``    160.1   160.7   153.7   -0.332  -0.250  -0.276  -2.36  -2.12  -2.65
+``1p_after_1p``     116.2   111.0   110.7   -0.488  -0.356  -0.433  -0.66  -0.60  -0.73
+``10n_after_1p``    217.4   219.8   215.2   -0.030  -0.028  -0.033  +1.20  +1.08  +1.34
+``10n_after_10n``   98.9    100.1   98.0    +0.004  +0.003  +0.004  -0.52  -0.48  -0.57
+``1p_after_idle``   161.2   163.6   153.3   +0.005  +0.061  +0.159  -5.82  -4.93  -6.91
+``10n_after_idle``  150.3   154.6   145.8   +0.087  +0.072  +0.104  -3.39  -2.85  -4.03
 ==================  ======  ======  ======  ======  ======  ======  =====  =====  =====
 
 ==============================================  ======  ======  ======  ============
 Figure                                          tt      ss      ff      Limit
 ==============================================  ======  ======  ======  ============
-Settle, latest case (ns)                        218.3   220.5   216.2   at most 2000
+Settle, latest case (ns)                        217.4   219.8   215.2   at most 2000
 Column output at 10 nA (V)                      0.746   0.666   0.828   at least 0.4
 Column output at 1 pA (V)                       1.039   0.956   1.123   at most 1.4
-Detector gain at 1 pA, above the dark current   0.206   0.182   0.240
+Detector gain at 1 pA, above the dark current   0.207   0.182   0.240
 Detector gain at 10 nA                          7.35    7.73    6.98
 ==============================================  ======  ======  ======  ============
 
-Every case is inside the band within 221 ns at every corner, so ``settle``
+Every case is inside the band within 220 ns at every corner, so ``settle``
 holds with almost 1.8 us to spare. The latest case is the 10 nA pixel read
 after a 1 pA row. Two microseconds after selection the 1 pA cases are within
-0.46 mV of their final values, inside the 0.53 mV that the keeper study takes
+0.49 mV of their final values, inside the 0.53 mV that the keeper study takes
 as its margin, and the 10 nA cases within 0.11 mV. Read after a selected row,
 the 1 pA pixel ends low, because the charge that follows OUTBUF outweighs
 SEL's. Read from an idle column it ends closest, because OUT's rise from 0 V
 pushes the other way. That case also gives the worst kick at the select edge,
-a dip of 4.8 to 6.6 mV, and it is back in the band within 166 ns.
+a dip of 4.9 to 6.9 mV, and it is back in the band within 164 ns. With NH1 and
+NH2 at 2/4 um (``make signoff`` at commit 5aeee4d) the latest case settled in
+216.2 to 220.5 ns over the corners, against 215.2 to 219.8 ns now.
 
 Keeper current and plate
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -709,21 +847,26 @@ emitter current is the AVDD current of a second operating point with the row
 deselected and the column sink and keeper off, where AVDD carries NV's current
 alone. NSF's gate draws no current, so the node is the same in both.
 
-In the whole ``make signoff`` run at commit 5aeee4d (NK at 400 nA, the
-4.5 x 4.5 um plate), the 40 samples of the extracted pixel give a sigma of
-11.70 mV (mean 822.9 mV, 797.1 to 842.9 mV, node sigma 2.24 mV), so
-``fpn_sigma`` holds with a fifth in hand. The schematic pixel at the same
-commit gives 9.76 mV with a node sigma of 2.91 mV (``signoff sim
-signoff/pixel.toml fpn --schematic --samples 40``, 2.5 s of wall time). The
-document at commit 2620053 gives the same 9.76 mV for the 600 nA keeper and
-the 2 x 2 um plate, and the one at commit c78fe16 gives 9.80 mV for a 100 nA
-keeper and 9.83 mV with the keeper off. The keeper therefore leaves the sigma
-where it was, and most of the sigma is the follower's threshold, since the
-node itself moves by only 2 to 3 mV. A sigma from 40 samples is uncertain by
-about 11% of itself, and the extracted netlist names and orders its devices
-differently, so its samples are other draws. The step from 9.76 to 11.70 mV
-is about 1.8 times that uncertainty, and we have not run more samples to tell
-a real effect of the extraction from the draw.
+In the whole ``make signoff`` run at commit 3c1930f, the 40 samples of the
+extracted pixel give a sigma of 10.63 mV (mean 824.0 mV, 803.5 to 844.6 mV,
+node sigma 2.25 mV), so ``fpn_sigma`` holds with 29% in hand. The run at commit
+5aeee4d, with NH1 and NH2 at 2/4 um and the same seeds, gave 11.70 mV (mean
+822.9 mV, 797.1 to 842.9 mV, node sigma 2.24 mV). NH1 and NH2 carry no current
+in this bench, because both their ends are on the node, so we take the 1.07 mV
+step to be the draws falling differently on the resized devices. We have not
+traced it. The schematic pixel at commit 5aeee4d gives 9.76 mV with a node
+sigma of 2.91 mV (``signoff sim signoff/pixel.toml fpn --schematic --samples
+40``, 2.5 s of wall time). The document at commit 2620053 gives the same
+9.76 mV for the 600 nA keeper and the 2 x 2 um plate, and the one at commit
+c78fe16 gives 9.80 mV for a 100 nA keeper and 9.83 mV with the keeper off. The keeper
+therefore leaves the sigma where it was, and most of the sigma is the
+follower's threshold, since the node itself moves by only 2 to 3 mV. A sigma
+from 40 samples is uncertain by about 11% of itself, and the extracted netlist
+names and orders its devices differently, so its samples are other draws. At
+commit 5aeee4d the step from 9.76 to 11.70 mV was about 1.8 times that
+uncertainty, and we have not run more samples to tell a real effect of the
+extraction from the draw. The schematic has not been sampled again with the
+shorter couplings.
 
 Array
 -----
@@ -883,21 +1026,24 @@ The array is a second cell of the pixel configuration. The whole ``.ci/run`` on
 a clean clone at commit 1745416, whose design is that of 5aeee4d, took
 4 min 44 s of wall time (4:43.98 under ``/usr/bin/time -v``) on this machine. That
 covers making the ``.venv``, the 909 tests (164 s) and ``make signoff``, and
-the run ended SIGNOFF OPEN on ``log_slope_max`` and ``lambda_ratio_0p1_light``.
-The array's checks in ``make signoff`` at commit 5aeee4d gave:
+the run ended SIGNOFF OPEN on ``log_slope_max`` and ``lambda_ratio_0p1_light``,
+which was still open with NH1 and NH2 at 2/4 um. The CI run gave the array
+and pixel figures of ``make signoff`` at commit 5aeee4d. The array's checks
+in ``make signoff`` at commit 3c1930f, with the shorter couplings, gave:
 
 =======  ==================================================  ======
 Check    Array                                               Result
 =======  ==================================================  ======
 drc      Magic's full deck and the kit's KLayout deck        clean
 lvs      240 devices and 44 ports                            match
-pex      781.9 fF and 2445 resistors of wiring               clean
+pex      780.6 fF and 2436 resistors of wiring               clean
 lef      44 pins, 80 x 80 um, no metal outside a PIN or OBS  clean
 rebuilt  netlist and both LEFs equal to the fresh build      equal
 =======  ==================================================  ======
 
-In the same run the pixel's own extraction has 48.02 fF and 60 resistors of
-wiring. The CI run on the clean clone gave the same figures.
+In the same run the pixel's own extraction has 47.94 fF and 59 resistors of
+wiring. At commit 5aeee4d they were 781.9 fF and 2445 resistors for the array
+and 48.02 fF and 60 resistors for the pixel.
 
 Running ``signoff run signoff/pixel.toml --only drc,lvs,pex,lef`` twice with
 the array and twice with the pixel alone, the array added 2 to 3 s to the pex
@@ -933,8 +1079,10 @@ neighbour's OUT-WEST coupling, 0.0430 fF in the pixel's extraction, and
 met1 line crosses under that pixel's OUT track at y = 4.4 to 4.7 um
 (0.016 fF), and the west end of its NH1 diffusion with its li lies under the
 track from there up to y = 7.5 um (about 0.02 fF), right under the track,
-where no met2 strip can stand between them. It is now seven times the own
-column's figure.
+where no met2 strip can stand between them. It was seven times the own
+column's figure. With the shorter NH1, in the extracted array of ``make
+signoff`` at commit 3c1930f, every node couples 0.0065 fF to its own column
+and 0.0427 fF to the east one (the pixel's OUT-WEST is 0.0388 fF there).
 
 Scale
 ~~~~~
@@ -978,16 +1126,17 @@ own, and beside them the same ratios from a linear solve of the grid.
 
 Light is drawn from the bases, because the array's inner nodes are not ports.
 Every base gives 199.7 pA, which is 1 nA of emitter current at the detector
-gain fitted at tt (4.0075). Of the three fitted points, 1 pA sits near the dark
-current and 10 nA above the window of the kappa fit (10 pA to 1 nA), while
-1 nA is the top of that window and the level of the fixed-pattern bench. The
+gain fitted at tt (4.0075). 1 nA is one of the fitted levels of the detector's
+gain and of the fit per light level, and the level of the fixed-pattern
+bench. The
 impulse adds 1% to the base current of pixel (1, 1). The node answers in log,
 so the ratio of two voltage rises equals the ratio of the current rises only
 for a small step, and the error is about half the lit node's own relative
-rise. At 1% the lit pixel's output falls by 115 uV at Gh = Gv and by 314 uV at
-Gh = 0.1 Gv. Halving the impulse moved the ratios by at most 0.09% at Gh = Gv
-and 0.44% at Gh = 0.1 Gv (the array's schematic at tt, run as the test runs
-it), and the test holds them within 0.5%.
+rise. At 1% the lit pixel's output falls by 109 uV at Gh = Gv and by 305 uV at
+Gh = 0.1 Gv (extracted array at tt, ``make signoff`` at commit 3c1930f).
+Halving the impulse moved the ratios by at most 0.09% at Gh = Gv and 0.44% at
+Gh = 0.1 Gv on the array's schematic at tt with NH1 and NH2 at 2/4 um, and the
+test holds them within 0.5%.
 
 VGV is the design's 3.0 V, and VGH takes both stored values in turn (3.0000 V
 for Gh = Gv, then 2.8873 V for Gh = 0.1 Gv). VKEEP comes from a
@@ -1012,8 +1161,8 @@ NORTH0 to NORTH3 go nowhere, so NH1 of the west column and NH2 of the north
 row carry no current. EAST0 to EAST3 and SOUTH0 to SOUTH2 are edge nodes with
 nothing tied to them, and the south-east node is EAST3 (see "The south-east
 corner"). All 16 operating points converge with gmin at 1e-15, some of them
-after ngspice's dynamic gmin stepping (8 at tt, 10 at ss and 6 at ff on the
-extracted array in ``make signoff`` at commit 5aeee4d). The smallest rises the
+after ngspice's dynamic gmin stepping (2 at tt, 9 at ss and none at ff on the
+extracted array in ``make signoff`` at commit 3c1930f). The smallest rises the
 deck reads are a few uV, so it tightens the solver to reltol 1e-6 and vntol
 1 nV. Note that at
 reltol 1e-8 half the operating points fell through to ngspice's transient
@@ -1043,17 +1192,18 @@ from each node to ground, Gh to each neighbour the node has (NH1's along a row
 and NH2's along a column), open edges, and a unit current into the lit node. As
 on the ladder, the network is linear in x = exp(-V / (n_s UT)), so the solve
 gives the rise of each node's NV current, and for a small impulse its ratios
-are those of the node voltages. Gh/Gv comes from each corner's fit (the W/L
-ratio times exp(kappa (VGH - VGV) / UT)). It is exactly 1 at Gh = Gv, and
-0.0999, 0.1002 and 0.0996 at tt, ss and ff at the lower VGH. The deck is
-rendered once for all corners, so it prints the solve for every fitted corner,
-and the reader takes the line of the corner that ran.
+are those of the node voltages. Gh/Gv of NH1 and of NH2 comes from each
+corner's fit per light level at 1 nA, the bench's own light, each scaled by
+its device's W/L. At the stored biases that is 1.1862, 1.1162 and 1.2591 at
+tt, ss and ff for Gh = Gv, and 0.1247, 0.1177 and 0.1319 for Gh = 0.1 Gv. The
+deck is rendered once for all corners, so it prints the solve for every
+fitted corner, and the reader takes the line of the corner that ran.
 
 The tests hold the solve to a 2 x 2 grid worked by hand. With Gv = 1, Gh = g
 and a unit current into (0, 0), symmetry gives (0, 1) and (1, 0) the same rise
 a, and with b at (1, 1) and c at (0, 0) the node equations give
 a / c = g (1 + 2g) / ((1 + 2g)^2 - 2g^2), which is 3/7 at g = 1. On the
-4 x 4 grid at Gh = Gv the east and south neighbours keep 0.2907 of the lit
+4 x 4 grid at Gh/Gv = 1 the east and south neighbours keep 0.2907 of the lit
 pixel's rise and the west and north ones 0.3561, because an edge pixel passes
 its rise on to fewer neighbours.
 
@@ -1067,73 +1217,72 @@ deck once at each corner (69 s of wall time on two cores for the extraction
 and the three runs, at commit 61dca17). ``make signoff``, and so CI, runs the
 same command after the sign-off (``make grid`` alone), so the figures are
 printed in every run. The table gives them as printed by ``make signoff`` at
-commit 5aeee4d. The solve is the tool's line for the same corner.
+commit 3c1930f. The solve is the tool's line for the same corner.
 
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
 ==============================  ========  ========  ========
-x, Gh = Gv                      0.30122   0.30141   0.30100
-y, Gh = Gv                      0.30119   0.30145   0.30098
-x and y, solve                  0.2907    0.2907    0.2907
-west, Gh = Gv                   0.36935   0.36960   0.36917
-north, Gh = Gv                  0.36936   0.36972   0.36910
-west and north, solve           0.3561    0.3561    0.3561
-x, Gh = 0.1 Gv                  0.080137  0.080398  0.079848
-y, Gh = 0.1 Gv                  0.080092  0.080317  0.079814
-x and y, solve                  0.0734    0.0736    0.0732
-west, Gh = 0.1 Gv               0.086464  0.086791  0.086201
-north, Gh = 0.1 Gv              0.086457  0.086731  0.086145
-west and north, solve           0.0788    0.0790    0.0786
-Lit pixel, Gh = Gv (uV)         -115.06   -117.05   -112.83
-Lit pixel, Gh = 0.1 Gv (uV)     -313.99   -319.31   -308.05
+x, Gh = Gv                      0.31474   0.30600   0.32370
+y, Gh = Gv                      0.31462   0.30578   0.32361
+x and y, solve                  0.3153    0.3064    0.3242
+west, Gh = Gv                   0.38630   0.37516   0.39738
+north, Gh = Gv                  0.38621   0.37531   0.39745
+west and north, solve           0.3871    0.3759    0.3982
+x, Gh = 0.1 Gv                  0.086287  0.082966  0.089976
+y, Gh = 0.1 Gv                  0.086410  0.082912  0.090018
+x and y, solve                  0.0865    0.0829    0.0900
+west, Gh = 0.1 Gv               0.093800  0.089729  0.098051
+north, Gh = 0.1 Gv              0.093867  0.089680  0.098002
+west and north, solve           0.0939    0.0898    0.0981
+Lit pixel, Gh = Gv (uV)         -109.26   -115.08   -103.52
+Lit pixel, Gh = 0.1 Gv (uV)     -305.06   -315.60   -294.06
 ==============================  ========  ========  ========
 
-The bench reads 3.5 to 3.8% above the solve at Gh = Gv and 9.0 to 9.9% above it
-at Gh = 0.1 Gv, at every corner, so no prediction goes on the pending list,
-which takes those more than 25% apart. x and y agree within 0.11%, and west and
-north within 0.07%, which is the grain of the solver, so the extracted wiring
-makes no difference between NH1 and NH2 that the bench can see. The array's
-schematic gives the same figures within 0.1% (``signoff sim signoff/pixel.toml
-grid --schematic --corner tt``).
+The bench meets the solve within 0.25% at both biases and every corner, so no
+prediction goes on the pending list, which takes those more than 25% apart.
+x and y agree within 0.15%, and west and north within 0.08%, which is the
+grain of the solver, so the extracted wiring makes no difference between NH1
+and NH2 that the bench can see. The test runs the array's schematic at tt
+and holds its ratios within 1% of the solve.
 
-Read through the solve, the bench behaves as a grid with Gh/Gv = 1.077 and
-0.112 at tt, 8% and 12% above the fit. The gap depends on the light level. The
-ladder bench, at a 100 pA background, reads lambda/L = 1.074 against 1.039, or
-Gh/Gv of about 1.074 (see "The ladder" for 1 pA and 10 nA). The same deck on
-the array's schematic at tt, with every base current and the impulse scaled to
-the fitted 10 nA point (1.198 nA), gave 0.2883 and 0.0769 for x, 0.8% below and
-4.8% above the solve. We have not traced where the model leaves the fit's
-single kappa. At the fitted 1 pA point the deck does not work, because every
-operating point fell through to the transient fallback.
+Until the fit per light level, the solve took Gh/Gv from the window fit's
+single kappa (exactly 1, and 0.0999 at tt for the lower VGH), and the bench
+read 3.5 to 3.8% above it at Gh = Gv and 9.0 to 9.9% above it at
+Gh = 0.1 Gv (``make signoff`` at commit 5aeee4d, NH1 and NH2 at 2/4 um). NH's
+conductance at the bench's own light closes that gap. The bench runs at 1 nA
+alone. An earlier probe of the deck at the fitted 1 pA point, on the 2/4 um
+couplings, found every operating point falling through to the transient
+fallback, so the other light levels are covered by the ladder.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/pixel.toml``, run whole by
-``make signoff`` at commit 5aeee4d with the 400 nA keeper, the 4.5 x 4.5 um
-plate and OUT's shield, on the netlist extracted with RC parasitics. The run
-ends SIGNOFF OPEN. DRC, LVS, extraction, LEF, the rebuilt check and the five
-planted faults pass, and the spec check is open on the two rows of the
-pending list. The report is ``build/signoff/pixel/report.json``.
+``make signoff`` at commit 3c1930f with NH1 and NH2 at 1.5/3 um, the 400 nA
+keeper, the 4.5 x 4.5 um plate and OUT's shield, on the netlist extracted
+with RC parasitics. The run ends SIGNOFF OPEN on ``log_slope_max`` alone,
+which is on the pending list. The lock, DRC, LVS, extraction, LEF and rebuilt
+checks and the five planted faults pass. The report is
+``build/signoff/pixel/report.json``.
 
 ==========================  ============================  ================  ===============
 Row                         Worst (where)                 Limit             Status
 ==========================  ============================  ================  ===============
-``log_slope_min``           77.34 mV/decade (ff)          at least 50       met
+``log_slope_min``           77.29 mV/decade (ff)          at least 50       met
 ``log_slope_max``           92.41 mV/decade (ss)          at most 70        missed, pending
-``lambda_ratio_1``          1.07499 nodes (ss, 100 pA)    0.7793 to 1.2988  met
-``lambda_ratio_0p1``        0.408999 nodes (ss, 100 pA)   0.3026 to 0.5044  met
-``lambda_ratio_1_light``    0.941375 nodes (ff, 1 pA)     0.7793 to 1.2988  met
-``lambda_ratio_0p1_light``  0.255079 nodes (ff, 1 pA)     0.3026 to 0.5044  missed, pending
+``lambda_ratio_1``          1.16184 nodes (ff, 100 pA)    0.7793 to 1.2988  met
+``lambda_ratio_0p1``        0.442214 nodes (ff, 100 pA)   0.3026 to 0.5044  met
+``lambda_ratio_1_light``    1.18768 nodes (ff, 1 pA)      0.7793 to 1.2988  met
+``lambda_ratio_0p1_light``  0.352048 nodes (ss, 1 pA)     0.3026 to 0.5044  met
 ``pitch_x``, ``pitch_y``    20 um                         at most 20        met
 ``fill_factor``             22.6554%                      at least 20       met
-``settle``                  220.494 ns (ss)               at most 2000      met
+``settle``                  219.77 ns (ss)                at most 2000      met
 ``column_out_low``          0.665965 V (ss)               at least 0.4      met
-``column_out_high``         1.12311 V (ff)                at most 1.4       met
-``fpn_sigma``               11.69525 mV (tt, 40 samples)  at most 15        met (stretch)
+``column_out_high``         1.12318 V (ff)                at most 1.4       met
+``fpn_sigma``               10.632 mV (tt, 40 samples)    at most 15        met (stretch)
 ==========================  ============================  ================  ===============
 
-``log_slope_max`` is discussed below, and ``lambda_ratio_0p1_light`` under "The
+``log_slope_max`` is discussed below, and the space constant under "The
 ladder". The log slope bench holds VKEEP at AGND, so the keeper does not enter
 the dark current. Its per-decade figures are the bench's printed lines in
 ``build/signoff/pixel/spec/logslope/CORNER/run.log``.
@@ -1141,33 +1290,34 @@ the dark current. Its per-decade figures are the bench's printed lines in
 =====================  ======  ======  ======  ===========
 Figure                 tt      ss      ff      Limit
 =====================  ======  ======  ======  ===========
-1 to 10 pA (mV/dec)    77.39   77.43   77.34   50 to 70
+1 to 10 pA (mV/dec)    77.38   77.41   77.29   50 to 70
 10 to 100 pA (mV/dec)  89.77   89.80   89.73   50 to 70
 100 pA to 1 nA         92.37   92.41   92.35   50 to 70
 1 to 10 nA             91.56   91.57   91.55   50 to 70
-Dark current (pA)      0.054   0.053   0.057   (plan) 0.1
+Dark current (pA)      0.055   0.055   0.058   (plan) 0.1
 =====================  ======  ======  ======  ===========
 
 The cell is 20 x 20 um (rows ``pitch_x`` and ``pitch_y``, at most 20 um), and
 ``rowsa fill`` reads 22.66% exposed fill on its GDS (row ``fill_factor``, at
 least 20%).
 
-Every decade meets the 50 mV floor, and the three upper decades miss the
-70 mV ceiling, because the kit's models give NV a source slope factor near
-1.54 there. Three attempts on that row have reports of their own ("Log slope,
+Every decade meets the 50 mV floor, and the three upper decades miss the 70 mV
+ceiling, because the kit's models give NV a source slope factor near 1.54
+there. Three attempts on that row have reports of their own ("Log slope,
 attempt 1: size and model bin of NV, NH1 and NH2", "Log slope, attempt 2: the
-bias point" and "Log slope, attempt 3: NV's body connection"). No size,
-bias point or body connection tried holds an upper decade under 70 mV,
-because the kit's model doubles NV's subthreshold factor from about 0.56 V
-below threshold up to threshold (MINV = 0), and the four decades lie inside
-that band at every bias. The best design that meets every other row, NV, NH1
-and NH2 at 4/2.45 um, gives 92.27 mV at ss after extraction. We kept 2/4 um,
-because that 0.14 mV comes with a lowest decade 9 mV higher (86.6 against
-77.4 mV), and taking it would have meant choosing the keeper and the plate
-again. The row stays open on the pending list with these figures. The dark
-current is the supply current with no photocurrent, NV's current plus the
-junction leakage of NSF and NK, and it stays below a tenth of the lowest
-sink. For comparison, the assignment ("Neuromorphic Integrated Bioelectronics,
-Homework 2", problem 2) describes four decades of photocurrent in 300 mV, or
-75 mV per decade. That is a figure of the reference document, not of any bench,
-and ``rowsa size pixel`` prints it beside its own prediction.
+bias point" and "Log slope, attempt 3: NV's body connection"). No size, bias
+point or body connection tried holds an upper decade under 70 mV, because the
+kit's model doubles NV's subthreshold factor from about 0.56 V below threshold
+up to threshold (MINV = 0), and the four decades lie inside that band at every
+bias. The best design that meets every other row, NV, NH1 and NH2 at 4/2.45 um,
+gives 92.27 mV at ss after extraction. We kept NV at 2/4 um, because that 0.14
+mV comes with a lowest decade 9 mV higher (86.6 against 77.4 mV), and taking it
+would have meant choosing the keeper and the plate again. Shortening NH1 and
+NH2 to 1.5/3 um moved no decade by more than 0.05 mV (``make signoff`` at
+commits 5aeee4d and 3c1930f). The row stays open on the pending list with these
+figures. The dark current is the supply current with no photocurrent, NV's
+current plus the junction leakage of NSF and NK, and it stays below a tenth of
+the lowest sink. For comparison, the assignment ("Neuromorphic Integrated
+Bioelectronics, Homework 2", problem 2) describes four decades of photocurrent
+in 300 mV, or 75 mV per decade. That is a figure of the reference document, not
+of any bench, and ``rowsa size pixel`` prints it beside its own prediction.

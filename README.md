@@ -31,7 +31,7 @@ The committed fit, netlists and decks (`design/fit.toml`, `cells/`, `benches/`) 
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Magic 8.3, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/pixel.toml` runs DRC, LVS, RC extraction and our benches on the extracted netlist at every locked corner, and plants the faults listed in the configuration. The plan's sign-off call (`rowsa signoff pixel --corners tt ss ff --mc 40` in "Rowsa architecture", under "The tool") is served by `signoff run signoff/pixel.toml`, because the corners and the 40 Monte Carlo samples are in the locked limits. rowsa has no `signoff` command and never wraps the sign-off.
 
-The last line of each `signoff run` decides, and only SIGNOFF PASS is signed off. `make` prints that line for each configuration before the grid figures. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of what is not met or not built yet, and `make` still exits 0. A newcomer should expect SIGNOFF OPEN as long as `signoff/pending` holds `pixel:` rows (at present the log slope upper limit, which is out of reach, and the space constant at Gh = 0.1 Gv under 1 pA light). The checks that failed are listed above the verdict, and each must match one of those rows. SIGNOFF FAIL means that something outside the list failed, and `make` then exits non-zero.
+The last line of each `signoff run` decides, and only SIGNOFF PASS is signed off. `make` prints that line for each configuration before the grid figures. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the list of what is not met or not built yet, and `make` still exits 0. A newcomer should expect SIGNOFF OPEN as long as `signoff/pending` holds `pixel:` rows (at present only the log slope upper limit, which is out of reach). The checks that failed are listed above the verdict, and each must match one of those rows. SIGNOFF FAIL means that something outside the list failed, and `make` then exits non-zero.
 
 Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installed from PyPI, so none has a stand-in.
 
@@ -41,10 +41,10 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 
 | Command | Does |
 |---|---|
-| `rowsa fit --corners tt ss ff` | sweeps one nfet at NV's size in ngspice at each corner and writes kappa, I0, the specific current and the source slope factor of each decade to `design/fit.toml`, with the base current and gain of the pixel's emitters at 1 pA, 1 nA and 10 nA. At each decade from 1 pA to 10 nA it also writes NV's local kappa and source conductance, and the conductance at Vds = 0 of an nfet at NH1's size at both stored VGH values |
+| `rowsa fit --corners tt ss ff` | sweeps one nfet at NV's size in ngspice at each corner and writes kappa, I0, the specific current and the source slope factor of each decade to `design/fit.toml`, with the base current and gain of the pixel's emitters at 1 pA, 1 nA and 10 nA. At each decade from 1 pA to 10 nA it also writes NV's source voltage, local kappa and source conductance, and the conductance at Vds = 0 of an nfet at NH1's size at both stored VGH values (`light_v`, `light_kappa`, `light_gv_s`, `light_gh_r1_s`, `light_gh_r0p1_s`) |
 | `rowsa size pixel --lambda-nodes 1.0 --pitch-um 20` | prints VGH - VGV for that space constant and for Gh = Gv and Gh = 0.1 Gv, the predicted Gh/Gv and lambda/L at both stored VGH values at 1 pA, 100 pA and 10 nA, NV's share of its specific current at 10 nA, the predicted log slope of each decade, and the cell size and exposed emitter fill at that pitch, for each fitted corner |
 | `rowsa size pixel --write` | also stores VGV and the two VGH values in `design/pixel.toml`. It refuses `--lambda-nodes`, because the stored VGH values are those of Gh = Gv and Gh = 0.1 Gv, which the benches read, and the design file has no key for another space constant |
-| `rowsa ladder --nodes 16 --ratio 1 0.1` | the ladder four ways at 1 pA, 100 pA and 10 nA: closed form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear ladder (all three predicted from the fit at that light), and the transistor ladder measured in ngspice, with its distance from the closed form. Ratios 1 and 0.1 run at the stored VGH, and any other at the VGH the tt fit gives |
+| `rowsa ladder --nodes 16 --ratio 1 0.1` | the ladder four ways at 1 pA, 100 pA and 10 nA unless `--background` gives other currents: closed form, the assignment's sqrt(Gh/Gv) and a NumPy solve of the linear ladder (all three predicted from the fit at that light), and the transistor ladder measured in ngspice, with its distance from the closed form. Ratios 1 and 0.1 run at the stored VGH, and any other at the VGH the tt fit gives |
 | `rowsa netlist pixel` | renders `cells/pixel.spice` from its template |
 | `rowsa bench logslope` | renders `benches/logslope.sp` |
 | `rowsa bench ladder` | renders `benches/ladder.sp` with the tool's predictions from `design/fit.toml` at 1 pA, 100 pA and 10 nA for each fitted corner |
@@ -72,7 +72,9 @@ The inputs are checked before any simulation or write, against these bounds:
 
 A value outside its bounds stops the command with one line that names the option, and exit status 2. A usage fault (an unknown option, or `--nodes abc`) stops it the same way. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. A failed ngspice run, a sweep that leaves weak inversion and a NumPy solve that misses the closed form by more than 0.5% stop it the same way. So does a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
 
-The predictions of the space constant come from the fit per light level. In the ladder, NV acts on its node as its source conductance and NH1 as its conductance at Vds = 0, because neighbouring nodes sit at the same voltage, so Gh/Gv is the ratio of the two at the node's own light. On the kit's model that ratio is not set by VGH - VGV alone. At the stored VGH for Gh = 0.1 Gv it falls from 0.104 at 100 pA to 0.021 at 1 pA (tt), and the closed form on that ratio meets the extracted ladder bench within 1% at 1 pA, 100 pA and 10 nA and every corner (`signoff sim signoff/pixel.toml ladder` at commit 200ab9c). Between two fitted levels each conductance is interpolated in log-log, and at a gate bias other than the stored ones NH's conductance is taken on the exponential through its two stored values. NH's conductance is scaled by the design's own W/L, so a wider NH1 shows in the predictions as it does in the benches.
+The predictions of the space constant come from the fit per light level. In the ladder, NV acts on its node as its source conductance and NH1 as its conductance at Vds = 0, because neighbouring nodes sit at the same voltage, so Gh/Gv is the ratio of the two at the node's own light. On the kit's model that ratio is not set by VGH - VGV alone. With NH1 and NH2 at 1.5/3 um, the stored VGH for Gh = 0.1 Gv gives 0.124 at 100 pA and 0.073 at 1 pA (tt), and the closed form on that ratio meets the extracted ladder bench within 1% at 1 pA, 100 pA and 10 nA and every corner (`make signoff` at commit 3c1930f). Between two fitted levels each conductance is interpolated in log-log, and at a gate bias other than the stored ones NH's conductance is taken on the exponential through its two stored values. NH's conductance is scaled by the design's own W/L, so a wider NH1 shows in the predictions as it does in the benches.
+
+The stored VGH values themselves still come from NV's fitted kappa with NH and NV at the same W/L ratio, so the shorter NH makes the "Gh = Gv" bias give Gh/Gv of about 1.2 and the "Gh = 0.1 Gv" bias about 0.12 at 100 pA. Every space-constant row is met at these biases. Sizing VGH from the per-light conductances is not done yet.
 
 Every output folder must exist already. rowsa refuses a path whose folder is missing instead of making it, and the Makefile makes the folders it needs under `build/`. A command with two outputs, such as `rowsa array`, checks that both can be written before it writes either. Files are written whole or not at all, with the mode that the umask gives (0644 under the usual 022). Note that Magic makes `build/mag`, `build/gds` and the `--to` folder of `rowsa lef` itself, when it runs the Tcl.
 
@@ -89,13 +91,13 @@ Some calls in "Rowsa architecture" are not built yet, and each has its row in `s
 
 ## Layout
 
-The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 sharing the node diffusion, then NV, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM over the transistor rows, clear of the emitters, up to 15.89 x 9.215 um at the present device sizes. The design's plate is 4.5 x 4.5 um.
+The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 at 1.5/3 um sharing the node diffusion, then NV at 2/4 um, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM over the transistor rows, clear of the emitters, up to 15.89 x 9.215 um at the present device sizes. The design's plate is 4.5 x 4.5 um.
 
 The 4 x 4 array `pixel_array4x4` is sixteen pixels placed by abutment on the pitch, with the labels of its ports and no shape of its own. `make views` writes the LEF of the pixel and of the array into `lef/`. Its ports, and why the south-east node has no SOUTH3 port, are described in the pixel document ("The retina pixel") under "Array".
 
 ## Results
 
-The figures of each run are in `build/signoff/pixel/report.json`. `signoff run` leaves out the grid bench, because no row reads it, and `signoff sim signoff/pixel.toml grid --corner tt,ss,ff` prints its figures on the extracted array. The keeper current (400 nA) and the node capacitor (a 4.5 x 4.5 um plate) were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. The rule takes the least product of static power per pixel and the node's time constant at 1 pA among the points whose neighbouring keeper currents hold the settling margins too, and the choice gives 1.32 uW per pixel and 3.66 ms at ss. Open items and their measured figures are in `signoff/pending`. The pixel's figures are in the pixel document ("The retina pixel"), and the design review table is in "Design review".
+The figures of each run are in `build/signoff/pixel/report.json`. `signoff run` leaves out the grid bench, because no row reads it, and `signoff sim signoff/pixel.toml grid --corner tt,ss,ff` prints its figures on the extracted array. The keeper current (400 nA) and the node capacitor (a 4.5 x 4.5 um plate) were chosen by the study in `studies/keeper`, whose report gives its grid and the rule of the choice. The rule takes the least product of static power per pixel and the node's time constant at 1 pA among the points whose neighbouring keeper currents hold the settling margins too, and the choice gives 1.32 uW per pixel and 3.66 ms at ss. NH1 and NH2 are 1.5/3 um, shorter than NV at the same W/L, so that the space constant at Gh = 0.1 Gv holds down to 1 pA. The study in `studies/dim_end` gives the cause, and its three attempts have reports in `doc/attempts` ("Space constant at the dim end, attempt 1: VGH centred on the light range", "Space constant at the dim end, attempt 2: shorter NH1 and NH2", which is kept, and "Space constant at the dim end, attempt 3: split couplings on VGV"). Open items and their measured figures are in `signoff/pending`. The pixel's figures are in the pixel document ("The retina pixel"), and the design review table is in "Design review".
 
 ## Mismatch coefficients
 
