@@ -29,7 +29,7 @@ committed: install
 	$(ROWSA) fit --corners tt ss ff -o design/fit.toml
 	$(MAKE) netlists
 
-# netlists and decks alone, which is what a fault in design/pixel.toml rebuilds
+# netlists and decks alone, which is what a fault in design/pixel.toml or design/senseamp.toml rebuilds
 netlists: install
 	mkdir -p build/layout
 	$(ROWSA) netlist pixel -o cells/pixel.spice
@@ -39,6 +39,9 @@ netlists: install
 	$(ROWSA) bench settle -o benches/settle.sp
 	$(ROWSA) bench grid -o benches/grid.sp
 	$(ROWSA) array $(ARRAY_SIZE) -o cells/$(ARRAY).spice --tcl $(ARRAY_TCL)
+	$(ROWSA) netlist senseamp -o cells/senseamp.spice
+	$(ROWSA) bench offset -o benches/offset.sp
+	$(ROWSA) bench resolve -o benches/resolve.sp
 
 # fresh copies for the rebuilt check
 fresh: install
@@ -51,6 +54,9 @@ fresh: install
 	$(ROWSA) bench settle -o build/fresh/settle.sp
 	$(ROWSA) bench grid -o build/fresh/grid.sp
 	$(ROWSA) array $(ARRAY_SIZE) -o build/fresh/$(ARRAY).spice --tcl $(ARRAY_TCL)
+	$(ROWSA) netlist senseamp -o build/fresh/senseamp.spice
+	$(ROWSA) bench offset -o build/fresh/offset.sp
+	$(ROWSA) bench resolve -o build/fresh/resolve.sp
 
 # Magic exits 0 after a CIF or GDS error, such as a contact with no room for its cut, which it leaves out of the
 # GDS; the check fails on any such line in a log, and on a missing or empty log

@@ -218,8 +218,73 @@ def parser():
     return top
 
 
+# sense amplifier
+
+SENSEAMP_COMMANDS = {"size": ("senseamp",), "netlist": ("senseamp",), "bench": ("offset", "resolve")}
+
+
+def size_senseamp(args):
+    from .senseamp import load_senseamp, report, size_senseamp as size_block, write_design
+
+    design = load_senseamp(args.design)
+    if args.write:
+        check_output(args.design)
+    sizing = size_block(design, args.resolve_mv, args.load_ff)
+    sys.stdout.write(report(sizing, args.resolve_mv, args.load_ff))
+    if args.write:
+        command = f"rowsa size senseamp --resolve-mv {args.resolve_mv:g} --load-ff {args.load_ff:g} --write"
+        write_design(args.design, sizing.senseamp, command)
+        print(f"wrote {args.design}", file=sys.stderr)
+
+
+def netlist_senseamp(args):
+    from .senseamp import load_senseamp, senseamp_netlist
+
+    _emit((senseamp_netlist(load_senseamp(args.design)), args.output or "cells/senseamp.spice"))
+
+
+def bench_senseamp(args):
+    from .senseamp import load_senseamp, render_senseamp_bench
+
+    _emit((render_senseamp_bench(args.name, load_senseamp(args.design)), args.output or f"benches/{args.name}.sp"))
+
+
+def senseamp_parser():
+    top = Parser(prog="rowsa", description="Sizes and benches the column sense amplifier.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("size", help="sense amplifier sizes and the speed against offset table")
+    command.add_argument("cell", choices=SENSEAMP_COMMANDS["size"])
+    command.add_argument("--resolve-mv", type=float, default=10.0, help="input the resolve time is given for")
+    command.add_argument("--load-ff", type=float, default=50.0, help="load on each output")
+    command.add_argument("--design", default="design/senseamp.toml")
+    command.add_argument("--write", action="store_true", help="store the sizes in the design file")
+    command.set_defaults(run=size_senseamp)
+
+    command = commands.add_parser("netlist", help="schematic netlist of the sense amplifier")
+    command.add_argument("cell", choices=SENSEAMP_COMMANDS["netlist"])
+    command.add_argument("--design", default="design/senseamp.toml")
+    command.add_argument("-o", "--output", help="file to write, - for standard output (default cells/senseamp.spice)")
+    command.set_defaults(run=netlist_senseamp)
+
+    command = commands.add_parser("bench", help="render a sense amplifier testbench deck")
+    command.add_argument("name", choices=SENSEAMP_COMMANDS["bench"])
+    command.add_argument("--design", default="design/senseamp.toml")
+    command.add_argument("-o", "--output", help="file to write, - for standard output (default benches/NAME.sp)")
+    command.set_defaults(run=bench_senseamp)
+    return top
+
+
+def command_parser(argv):
+    """The sense amplifier's own parser for its cell and benches, the pixel's for everything else."""
+    if len(argv) >= 2 and argv[1] in SENSEAMP_COMMANDS.get(argv[0], ()):
+        return senseamp_parser()
+    return parser()
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    argv = sys.argv[1:] if argv is None else argv
+    args = command_parser(argv).parse_args(argv)
     try:
         args.run(args)
     except RowsaError as error:
