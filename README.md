@@ -54,6 +54,10 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
 | `rowsa array 4x4` | writes the array's netlist `cells/pixel_array4x4.spice` and the Magic Tcl `build/layout/pixel_array4x4.tcl`, which places the pixel of `build/mag` on its pitch and writes `build/mag/pixel_array4x4.mag` and `build/gds/pixel_array4x4.gds` (`magic -dnull -noconsole < build/layout/pixel_array4x4.tcl`). Any size from 1x1 to 16x16 is drawn, with `-o FILE` for the netlist, `--tcl FILE` for the Tcl and `--build DIR` for the folder that holds `mag/` and `gds/` |
 | `rowsa lef pixel pixel_array4x4 --to lef` | prints Magic Tcl that writes `lef/CELL.lef` for each cell with Magic's `lef write`, from the .mag in `build/mag` |
+| `rowsa size senseamp --resolve-mv 10 --load-ff 50` | sizes the sense amplifier's input pair from Pelgrom's law with the kit's measured mismatch, and prints every device, the tail current, the hold capacitor with its three bounds, the latch's share of the offset, the regeneration C/gm and the speed against offset table. `--write` stores the sizes in `design/senseamp.toml` |
+| `rowsa netlist senseamp` | renders `cells/senseamp.spice` from `design/senseamp.toml` |
+| `rowsa bench offset` | renders `benches/offset.sp`, the bisection over back-to-back decisions that prints `offset_mv` |
+| `rowsa bench resolve` | renders `benches/resolve.sp`, which prints `resolve_ns` for the slower sign of `{vin}` |
 | `rowsa fill build/gds/pixel.gds` | measures the fill factor on the GDS with a KLayout script run by the `klayout` binary and prints `fill_pct`, the emitter count, the drawn and exposed emitter area and the cell's area. `--cell NAME` picks the cell when the file has several top cells, and `--netlist FILE` also requires the cell's subcircuit in that netlist to hold one PNP for each emitter |
 
 Each command but `fill` takes `--design FILE` (default `design/pixel.toml`), and those that write a file take `-o FILE` (`-` for standard output). `size`, `ladder`, `bench ladder`, `bench fpn` and `bench grid` read the fit from `--fit FILE` (default `design/fit.toml`) and refuse one made for another NV size, VGV, supply or emitter count. `ladder` takes `--corners` (default tt) and `--netlist FILE` for an extracted pixel such as `build/extracted/pixel.spice` from `signoff extract signoff/pixel.toml`.
@@ -80,10 +84,9 @@ Some calls in "Rowsa architecture" are not built yet, and each has its row in `s
 
 | Call in the plan | State |
 |---|---|
-| `rowsa size senseamp --resolve-mv 10 --load-ff 50` | not written, because the sense amplifier is not designed yet |
 | `rowsa report pixel` | not written. The ladder bench prints its prediction beside `lambda_r1` and `lambda_r0p1` instead |
 | `make views` | writes the two LEFs only. The Verilog-A models of the pixel and of the grid, and the datasheet, are not written yet |
-| `signoff run signoff/senseamp.toml` | there is no `signoff/senseamp.toml` yet, only its locked limits |
+| `signoff run signoff/senseamp.toml` | runs on the schematic only, because the sense amplifier has no layout yet |
 
 ## Layout
 
