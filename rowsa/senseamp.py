@@ -277,6 +277,7 @@ class Point:
     gm: float
     cgg: float
     vth: float
+    current: float
 
 
 def _device_card(name, device, drain, gate, source, bulk):
@@ -285,9 +286,9 @@ def _device_card(name, device, drain, gate, source, bulk):
 
 
 def operating_deck(senseamp, vcm=SIZING_VCM, corner="tt"):
-    """The input, a latch pfet and nfet each at half the tail current, and a closed sampling switch."""
+    """The tail as drawn into both inputs at vcm, a latch pfet and nfet each at half the nominal tail current,
+    and a closed sampling switch."""
     branch = senseamp.tail_ua * 0.5e-6
-    pin, pl, nl, ns = (senseamp.device(name) for name in ("pin1", "pl1", "nl1", "ns1"))
     lines = [
         "* operating points of the sense amplifier's devices (rowsa size senseamp)",
         f'.lib "{library(senseamp.kit)}" {corner}',
@@ -295,13 +296,17 @@ def operating_deck(senseamp, vcm=SIZING_VCM, corner="tt"):
         ".options gmin=1e-15",
         f"Vavdd avdd 0 {number(senseamp.avdd)}",
         f"Vcm vcm 0 {number(vcm)}",
-        f"Iin avdd tail {number(branch)}",
-        _device_card("pin", pin, "0", "vcm", "tail", "avdd"),
+        f"Iref iref 0 {number(senseamp.reference_ua * 1e-6)}",
+        _device_card("pref", senseamp.device("pref"), "iref", "iref", "avdd", "avdd"),
+        _device_card("pclk", senseamp.device("pclk"), "tailm", "0", "avdd", "avdd"),
+        _device_card("ptail", senseamp.tail, "tail", "iref", "tailm", "avdd"),
+        _device_card("pin", senseamp.device("pin1"), "0", "vcm", "tail", "avdd"),
+        _device_card("pin2", senseamp.device("pin2"), "0", "vcm", "tail", "avdd"),
         f"Ipl pgate 0 {number(branch)}",
-        _device_card("pl", pl, "pgate", "pgate", "avdd", "avdd"),
+        _device_card("pl", senseamp.device("pl1"), "pgate", "pgate", "avdd", "avdd"),
         f"Inl avdd ngate {number(branch)}",
-        _device_card("nl", nl, "ngate", "ngate", "0", "0"),
-        _device_card("ns", ns, "vcm", "avdd", "vcm", "0"),
+        _device_card("nl", senseamp.device("nl1"), "ngate", "ngate", "0", "0"),
+        _device_card("ns", senseamp.device("ns1"), "vcm", "avdd", "vcm", "0"),
         ".control",
         "op",
     ]
@@ -309,20 +314,22 @@ def operating_deck(senseamp, vcm=SIZING_VCM, corner="tt"):
         for field in POINT_FIELDS:
             lines += [f"let {name}_{field} = @m.x{name}.msky130_fd_pr__{kind}_g5v0d10v5[{field}]",
                       f"echo {name}_{field} = $&{name}_{field}"]
-    lines += [".endc", ".end"]
+    lines += ["let tail_v = v(tail)", "echo tail_v = $&tail_v", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-POINT_DEVICES = {"pin": "pfet", "pl": "pfet", "nl": "nfet", "ns": "nfet"}
-POINT_FIELDS = ("gm", "cgg", "vth")
+POINT_DEVICES = {"pin": "pfet", "pl": "pfet", "nl": "nfet", "ns": "nfet", "ptail": "pfet"}
+POINT_FIELDS = ("gm", "cgg", "vth", "id")
 
 
 def operating_points(senseamp, vcm=SIZING_VCM, runs=None):
-    keys = [f"{name}_{field}" for name in POINT_DEVICES for field in POINT_FIELDS]
+    keys = [f"{name}_{field}" for name in POINT_DEVICES for field in POINT_FIELDS] + ["tail_v"]
     extra = {} if runs is None else {"runs": runs}
     values = run("senseamp_op", operating_deck(senseamp, vcm), keys, **extra)
-    return {name: Point(values[f"{name}_gm"], values[f"{name}_cgg"], abs(values[f"{name}_vth"]))
-            for name in POINT_DEVICES}
+    points = {name: Point(values[f"{name}_gm"], values[f"{name}_cgg"], abs(values[f"{name}_vth"]),
+                          abs(values[f"{name}_id"])) for name in POINT_DEVICES}
+    points["tail_v"] = values["tail_v"]
+    return points
 
 
 def pair_sigma_mv(pelgrom, w, l):
@@ -354,20 +361,22 @@ def predict(senseamp, points, pelgrom_p, pelgrom_n, load_f, resolve_v, input_w=N
     pin, pl, nl = (senseamp.device(name) for name in ("pin1", "pl1", "nl1"))
     input_w = pin.w if input_w is None else input_w
     scale = input_w / pin.w
-    branch = senseamp.tail_ua * 0.5e-6
+    branch = points["ptail"].current / 2
     gm_in = points["pin"].gm * math.sqrt(scale)
     cgg_in = points["pin"].cgg * scale
 
-    scaled = dict(points, pin=Point(gm_in, cgg_in, points["pin"].vth))
+    scaled = dict(points, pin=Point(gm_in, cgg_in, points["pin"].vth, branch))
     gain = integration_gain(scaled, branch)
     pair = pair_sigma_mv(pelgrom_p, input_w, pin.l)
     latch = math.hypot(pair_sigma_mv(pelgrom_p, pl.w, pl.l), pair_sigma_mv(pelgrom_n, nl.w, nl.l)) / gain
 
-    # regeneration: each output carries the load and the gates of the other side's latch pair
+    # each output carries the load and the gates of the other side's latch pair
     output_f = load_f + points["pl"].cgg + points["nl"].cgg
     tau = output_f / (points["pl"].gm + points["nl"].gm)
-    # the tail charges the pair's sources from ground, then X and the outputs rise to the latch thresholds
-    tail_s = cgg_in * 2 * (SIZING_VCM + points["pin"].vth) / (2 * branch)
+
+    # The tail charges the pair's sources from ground to their operating point, X follows to the latch pfets'
+    # threshold, and the outputs rise to the latch nfets' threshold before they regenerate.
+    tail_s = 2 * cgg_in * points["tail_v"] / (2 * branch)
     integrate_s = (points["pl"].cgg * points["pl"].vth + output_f * points["nl"].vth) / branch
     start_v = gain * resolve_v
     regenerate_s = tau * math.log(max(senseamp.avdd / 2 / start_v, 1.0))
@@ -465,7 +474,9 @@ def report(sizing, resolve_mv, load_ff):
     lines = [
         f"mismatch: pfet pair {pelgrom_p.avt_mv_um:.2f} mV um, nfet pair {pelgrom_n.avt_mv_um:.2f} mV um "
         f"({pelgrom_p.samples} and {pelgrom_n.samples} samples)",
-        f"tail: {amp.reference_ua:g} uA reference x {amp.ratio} = {amp.tail_ua:g} uA",
+        f"tail: {amp.reference_ua:g} uA reference x {amp.ratio} = {amp.tail_ua:g} uA, "
+        f"{sizing.points['ptail'].current * 1e6:.0f} uA into the pair at VCM {SIZING_VCM:g} V (TAIL at "
+        f"{sizing.points['tail_v']:.2f} V)",
         "",
         "device  kind  W (um)  L (um)  fingers",
     ]
