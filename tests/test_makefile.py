@@ -34,8 +34,10 @@ def test_plain_make_leaves_committed_files_alone():
 def test_every_committed_file_is_rebuilt_and_compared():
     committed = outputs(dry_run("committed"))
     fresh = outputs(dry_run("fresh"))
-    configuration = tomllib.loads((ROOT / "signoff" / "pixel.toml").read_text())
-    pairs = {entry["committed"]: entry["built"] for entry in configuration["rebuilt"]}
+    pairs = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        configuration = tomllib.loads(path.read_text())
+        pairs.update({entry["committed"]: entry["built"] for entry in configuration.get("rebuilt", [])})
     assert committed
     for path in committed:
         assert pairs.get(path) == f"build/fresh/{Path(path).name}"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rowsa.cli import parser
+from rowsa.cli import command_parser, parser
 from rowsa.design import load_pixel
 from rowsa.netlist import pixel_netlist
 
@@ -31,12 +31,13 @@ PLANNED = table_commands("| Call in the plan | State |")
 
 def test_readme_lists_commands():
     assert COMMANDS
-    assert PLANNED == ["rowsa report pixel", "rowsa size senseamp --resolve-mv 10 --load-ff 50"]
+    assert PLANNED == ["rowsa report pixel"]
 
 
 @pytest.mark.parametrize("command", COMMANDS)
 def test_readme_command_parses(command):
-    parser().parse_args(command.split()[1:])
+    words = command.split()[1:]
+    command_parser(words).parse_args(words)
 
 
 @pytest.mark.parametrize("command", PLANNED)
