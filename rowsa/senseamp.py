@@ -149,7 +149,7 @@ SWAP_S = ((10e-9, 11e-9), (38.5e-9, 39.5e-9))
 OPEN_S = 0.3e-9
 
 # bisection of the offset bench
-STEPS = 10
+STEPS = 14
 RANGE_MV = 64.0
 
 # a decision is the sign of OUTP - OUTN, read through tanh over this scale
