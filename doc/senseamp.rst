@@ -1,0 +1,202 @@
+The column sense amplifier
+==========================
+
+The sense amplifier tells which of two samples of one column output is higher.
+The readout takes the first sample with VGH at one space constant, changes VGH,
+waits for the network to settle and takes the second, so the first sample must
+be held while the second is taken. Each sample goes through an nfet switch onto
+its own hold capacitor, and a clocked StrongARM latch with a PMOS input pair
+compares the two holds. The pair is PMOS because the column output sits at 0.4
+to 1.4 V, too low for an NMOS pair on these thresholds. Every device is a
+g5v0d10v5 device at 3.3 V, and the holds are the second MIM
+(sky130_fd_pr__cap_mim_m3_2), as in the pixel.
+
+We limit the tail current with a mirror. With only a clocked switch as the tail,
+the pair sees about 2.9 V of gate drive at a 0.4 V input, its gain falls below
+one and the latch devices set the offset. The reference current comes in on
+IREF into a diode-connected pfet (PREF) inside the block, and the tail device
+(PTAIL) is that device repeated five times, under the clocked switch PCLK.
+
+Operation
+---------
+
+While RESET is high the latch is reset: NR1 to NR4 hold OUTP, OUTN, XP and XN at
+AGND, PCLK is off, and NR5 holds TAIL at AGND. S1 and S2 may be pulsed in any
+order during reset to sample COL onto HOLD1 and HOLD2. When RESET falls, PCLK
+turns on, PTAIL charges TAIL, and the pair steers the tail current into XP and
+XN. Once X reaches the threshold of the latch pfets the outputs rise, the latch
+nfets turn on and the cross-coupled pair regenerates. OUTP goes high when HOLD1
+is below HOLD2, and OUTN when HOLD1 is above HOLD2. No current flows once the
+latch has decided.
+
+Two schematic probes shaped the tail. With the clocked switch between the
+mirror and TAIL and nothing holding TAIL in reset, a probe of the offset bench
+read 2.8 mV of systematic offset at tt and 0.4 V, almost all of the 3 mV
+budget. TAIL floated during reset and coupled the second hold's sampling into
+the first hold through the pair's gates. Holding TAIL at AGND in reset brought
+the figure within the 0.06 mV step of the ten-step bisection used then. The
+mirror's drain still charged to AVDD during reset, though, and dumped that
+charge into TAIL when the switch closed, so the pair again saw a switch-like
+tail at 0.4 V (20.9 mV sigma over 12 samples with a 24 / 1 um pair). Moving the
+mirror under the switch halved that (10.7 mV on the same sizes). In the
+committed design TAIL no longer floats without NR5 (the ten-step bench read one
+step with or without it), and NR5 is kept so that TAIL has a defined level in
+reset.
+
+========  ====  ===========================================
+Port      Dir   Notes
+========  ====  ===========================================
+COL       in    column output, 0.4 to 1.4 V
+S1, S2    in    sampling clocks, high to track COL
+RESET     in    high resets the latch, low lets it decide
+IREF      in    40 uA drawn out of the block's reference pfet
+OUTP      out   high when HOLD1 is below HOLD2
+OUTN      out   high when HOLD1 is above HOLD2
+AVDD      -     3.3 V, also the pfets' n-well
+AGND      -     ground and substrate
+========  ====  ===========================================
+
+Devices
+-------
+
+Every size is written in ``design/senseamp.toml`` by ``rowsa size senseamp
+--write`` and nowhere else. ``cells/senseamp.spice`` is rendered from it.
+
+==========  ==============  =====================  ===========================
+Device      Type            W / L (um), fingers    Connection (D, G, S)
+==========  ==============  =====================  ===========================
+NS1, NS2    nfet_g5v0d10v5  1 / 0.5, 1             COL, S1 or S2, HOLD1 or HOLD2
+CH1, CH2    cap_mim_m3_2    10 x 10 (200 fF)       top HOLD1 or HOLD2, bottom AGND
+PREF        pfet_g5v0d10v5  4 / 1, 2               IREF, IREF, AVDD
+PCLK        pfet_g5v0d10v5  20 / 0.5, 4            TAILM, RESET, AVDD
+PTAIL       pfet_g5v0d10v5  20 / 1, 10             TAIL, IREF, TAILM
+PIN1, PIN2  pfet_g5v0d10v5  32 / 1, 4              XP or XN, HOLD1 or HOLD2, TAIL
+PL1, PL2    pfet_g5v0d10v5  8 / 1, 2               OUTP or OUTN, the other output, XP or XN
+NL1, NL2    nfet_g5v0d10v5  4 / 1, 2               OUTP or OUTN, the other output, AGND
+NR1-NR5     nfet_g5v0d10v5  1 / 0.5, 1             OUTP, OUTN, XP, XN, TAIL; RESET; AGND
+==========  ==============  =====================  ===========================
+
+The pfets' bulk is AVDD and the nfets' bulk is AGND. Mirror ratio and reference
+are ``tail.ratio`` (5) and ``tail.reference_ua`` (40), so the tail is 200 uA on
+paper. With the pair at a 0.4 V input TAIL sits at 2.05 V, which leaves PTAIL
+short of headroom, and the sizing run's operating point gives 156 uA.
+
+Sizing
+------
+
+``rowsa size senseamp --resolve-mv 10 --load-ff 50`` sizes the pair from
+Pelgrom's law. The pair's own share of the offset sigma is held to 3 mV, so its
+area is (A_VT / 3 mV)^2, taken up to whole 8 um fingers at L = 1 um. A_VT is the
+coefficient of a pair's threshold difference, measured by ``rowsa.mismatch``
+from the kit's Monte Carlo with fixed seeds. Until that module is merged, the
+committed design was written with the spread that a schematic probe found in
+the kit's tt_mm section, 12 mV um for one pfet and 8.2 mV um for one nfet (17
+and 11.6 mV um for a pair). At 17 mV um the pair needs 32 um2, that is four
+fingers.
+
+The latch devices scale with the pair (PL a quarter and NL an eighth of its
+width). Their mismatch is referred to the input through the gain from the input
+to X, which is twice the latch pfet's threshold (as a magnitude) over the pair's
+effective overdrive 2 I / gm. The command runs one ngspice operating point at tt (the tail as drawn
+into the pair at 0.4 V, a latch pfet and nfet at half the tail current, and a
+closed switch) for gm, the gate capacitance and the thresholds.
+
+The resolve time is the sum of three parts: the tail charging the pair's
+sources from ground, the outputs rising to the latch nfets' threshold at half
+the tail current, and the regeneration from the integrated difference to half
+the supply with the time constant C/gm. Here C is the load plus the gates of the
+other side's latch, and gm is that of one latch pfet and nfet together.
+
+The hold is the largest of three bounds, rounded up to a square plate in 0.5 um
+steps. kT/C of the two samples' difference must stay under 0.3 mV (92 fF), one
+switch's pedestal under 10 mV (154 fF), and the hold must be at least 3.5 times
+the pair's gate capacitance (183 fF), because the pair's gates throw the tail's
+rise back onto the holds at every decision. These give the 10 x 10 um plate.
+
+The command prints the speed against offset table for the pair at L = 1 um,
+with the latch scaled beside it. This is the table of the committed design
+(ngspice 45, tt, 0.4 V):
+
+======  ==========  =========  ==========  ==========  =========  ============
+W (um)  area (um2)  pair (mV)  latch (mV)  sigma (mV)  C/gm (ps)  resolve (ns)
+======  ==========  =========  ==========  ==========  =========  ============
+8       8           6.00       2.89        6.66        159        1.97
+16      16          4.24       2.04        4.71        159        2.26
+24      24          3.46       1.67        3.85        159        2.57
+32      32          3.00       1.45        3.33        159        2.89
+40      40          2.68       1.29        2.98        159        3.22
+48      48          2.45       1.18        2.72        159        3.55
+64      64          2.12       1.02        2.35        159        4.21
+======  ==========  =========  ==========  ==========  =========  ============
+
+The chosen row is 32 um. Its predicted sigma (3.33 mV) is 12% under the 3.77 mV
+measured over 40 samples, and its predicted resolve time (2.89 ns) is 0.67 of the
+4.29 ns measured at tt. The tail's part (1.38 ns) matches the transient. The
+estimate is short mainly in the integration phase (0.98 ns against about 2 ns),
+where the outputs charge more slowly than half the tail current suggests, and
+the regeneration takes about 1 ns against the 0.53 ns of 3.4 C/gm.
+
+Testbenches
+-----------
+
+Both benches are rendered from templates by ``rowsa bench offset`` and ``rowsa
+bench resolve``. They share one 40 ns cycle, with S1 high from 1 to 9 ns, S2
+from 12 to 20 ns and RESET low from 21 to 38 ns. COL moves between the two
+samples while both switches are open. Both switches are closed in the initial
+operating point, so that no hold floats there.
+
+The offset bench drives COL to ``{vcm}`` plus half a difference D for the first
+sample and ``{vcm}`` minus half of D for the second. D is the voltage of a 1 F
+state capacitor. In a window after each decision (33 to 37 ns) a behavioural
+current moves the state by the cycle's step, up when OUTP has won and down when
+OUTN has won. The steps halve from 32 mV, so after fourteen decisions the
+state is the offset within 0.004 mV, and the deck prints it as ``offset_mv``.
+All fourteen decisions run back to back in one transient through the real
+reset and sampling, so the kickback onto the holds, the switches' injection and whatever
+one decision leaves for the next are all in the figure. Because it is one run,
+it also keeps one mismatch sample for every step. The decision is read long
+after the latch has resolved, so a step is never taken on a half-made decision.
+
+At a 0.4 V input the holds rise by about 0.55 V while the latch decides (0.31 V
+at 1.4 V), common to both, and each switch leaves a pedestal of -9.5 mV (-6.9
+mV at 1.4 V) that the other branch matches.
+
+The resolve bench samples ``{vin}`` of one sign, then the other, into ``{cload}``
+on each output, and times each decision from the falling RESET to the outputs
+being half the supply apart. It prints ``resolve_ns`` for the slower sign.
+
+Results
+-------
+
+These figures are from ``signoff run signoff/senseamp.toml`` at commit 79d2f5f,
+on the schematic, because the block has no layout yet. Mismatch is sampled at
+tt only, over 40 fixed-seed samples.
+
+==================  =====  =========  =========  =========  =============
+Row                 VCM    tt         ss         ff         Limit
+==================  =====  =========  =========  =========  =============
+offset_systematic   0.4 V  -0.0001    -0.0001    -0.0001    -3 to 3 mV
+offset_systematic   1.4 V  -0.0001    -0.0001    -0.0001    -3 to 3 mV
+offset_sigma        0.4 V  3.77                             10 mV
+offset_sigma        1.4 V  3.12                             10 mV
+resolve             0.4 V  4.29       4.43       4.16       5 ns
+resolve             1.4 V  4.67       4.82       4.54       5 ns
+==================  =====  =========  =========  =========  =============
+
+The systematic offset is zero within the bisection's last step at every corner.
+The resolve time is met with 4% to spare at ss and 1.4 V, where TAIL leaves the
+mirror the least headroom.
+
+The planted fault (``tests/faults/senseamp_input.patch``, PIN1 20% wider than
+PIN2) moves the systematic offset to the figures below in the same run, and
+``offset_systematic`` catches it.
+
+=====  =========  =========  =========
+VCM    tt (mV)    ss (mV)    ff (mV)
+=====  =========  =========  =========
+0.4 V  -8.55      -6.14      -11.25
+1.4 V  -14.12     -10.97     -17.78
+=====  =========  =========  =========
+
+``offset_systematic`` stays open in ``signoff/pending`` because the row is held
+on the extracted netlist, and the layout is the next piece of work.
