@@ -1,9 +1,4 @@
-"""The column sense amplifier: two sampling branches and a PMOS-input StrongARM with a mirrored tail.
-
-The design file design/senseamp.toml holds every size, and this module reads it, renders the cell and its two
-benches from it, and sizes the block from the kit's mismatch and a few operating points (rowsa size senseamp).
-The input pair's area comes from Pelgrom's law, and the resolve time from the latch's regeneration C/gm.
-"""
+"""The column sense amplifier's design file, netlist, benches and sizing."""
 
 import math
 from dataclasses import dataclass
@@ -35,7 +30,7 @@ SENSEAMP_KEYS = {
     "device": {name: {"w": None, "l": None, "fingers": None} for name in DEVICES},
 }
 
-# thick-oxide limits of the kit, um, for either kind
+# size bounds of either kind, um
 MIN_W = 0.42
 MIN_L = 0.5
 MAX_W = 200.0
@@ -48,7 +43,6 @@ MAX_REFERENCE_UA = 200.0
 MIM_F_PER_UM2 = 2e-15
 
 BENCH_NAMES = ("offset", "resolve")
-CELL = "senseamp"
 
 
 @dataclass(frozen=True)

@@ -187,3 +187,14 @@ def test_resolve_against_the_estimate(amp, kit_mismatch, tmp_path):
     measured = run("resolve", deck, ["resolve_ns"], runs=tmp_path)["resolve_ns"] * 1e-9
     predicted = size_senseamp(amp, 10, 50, runs=tmp_path).prediction.resolve_s
     assert 1 / 2 < measured / predicted < 2
+
+
+def test_size_writes_the_committed_file(kit_mismatch, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    design = tmp_path / "senseamp.toml"
+    design.write_text(DESIGN.read_text())
+    assert main(["size", "senseamp", "--resolve-mv", "10", "--load-ff", "50", "--design", str(design),
+                 "--write"]) == 0
+    assert design.read_text() == DESIGN.read_text()
+    table = capsys.readouterr().out.split("speed against offset", 1)[1].splitlines()
+    assert sum(line.rstrip().endswith("<- sized") for line in table) == 1
