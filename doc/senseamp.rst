@@ -101,11 +101,13 @@ effective overdrive 2 I / gm. The command runs one ngspice operating point at tt
 into the pair at 0.4 V, a latch pfet and nfet at half the tail current, and a
 closed switch) for gm, the gate capacitance and the thresholds.
 
-The resolve time is the sum of three parts: the tail charging the pair's
-sources from ground, the outputs rising to the latch nfets' threshold at half
-the tail current, and the regeneration from the integrated difference to half
-the supply with the time constant C/gm. Here C is the load plus the gates of the
-other side's latch, and gm is that of one latch pfet and nfet together.
+The resolve time is the sum of three parts. The tail first charges the pair's
+sources from ground to their operating point. The outputs then rise to the
+latch nfets' threshold at half the tail current, and because X and TAIL rise
+with them, that current also charges the gate capacitance of the pair and of
+the latch pfets. Last, the latch regenerates from the integrated difference to
+half the supply with the time constant C/gm, where C is the load plus the gates
+of the other side's latch, and gm is that of one latch pfet and nfet together.
 
 The hold is the largest of three bounds, rounded up to a square plate in 0.5 um
 steps. kT/C of the two samples' difference must stay under 0.3 mV (92 fF), one
@@ -120,21 +122,20 @@ with the latch scaled beside it. This is the table of the committed design
 ======  ==========  =========  ==========  ==========  =========  ============
 W (um)  area (um2)  pair (mV)  latch (mV)  sigma (mV)  C/gm (ps)  resolve (ns)
 ======  ==========  =========  ==========  ==========  =========  ============
-8       8           6.00       2.89        6.66        159        1.97
-16      16          4.24       2.04        4.71        159        2.26
-24      24          3.46       1.67        3.85        159        2.57
-32      32          3.00       1.45        3.33        159        2.89
-40      40          2.68       1.29        2.98        159        3.22
-48      48          2.45       1.18        2.72        159        3.55
-64      64          2.12       1.02        2.35        159        4.21
+8       8           6.00       2.89        6.66        159        2.28
+16      16          4.24       2.04        4.71        159        2.71
+24      24          3.46       1.67        3.85        159        3.16
+32      32          3.00       1.45        3.33        159        3.62
+40      40          2.68       1.29        2.98        159        4.08
+48      48          2.45       1.18        2.72        159        4.55
+64      64          2.12       1.02        2.35        159        5.50
 ======  ==========  =========  ==========  ==========  =========  ============
 
 The chosen row is 32 um. Its predicted sigma (3.33 mV) is 12% under the 3.77 mV
-measured over 40 samples, and its predicted resolve time (2.89 ns) is 0.67 of the
-4.29 ns measured at tt. The tail's part (1.38 ns) matches the transient. The
-estimate is short mainly in the integration phase (0.98 ns against about 2 ns),
-where the outputs charge more slowly than half the tail current suggests, and
-the regeneration takes about 1 ns against the 0.53 ns of 3.4 C/gm.
+measured over 40 samples, and its predicted resolve time (3.62 ns) is 0.84 of
+the 4.29 ns measured at tt. The tail's part (1.38 ns) matches the transient,
+and most of the shortfall is in the regeneration, which takes about 1 ns in the
+transient against the 0.53 ns of 3.4 C/gm.
 
 Testbenches
 -----------

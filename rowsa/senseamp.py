@@ -368,10 +368,12 @@ def predict(senseamp, points, pelgrom_p, pelgrom_n, load_f, resolve_v, input_w=N
     output_f = load_f + points["pl"].cgg + points["nl"].cgg
     tau = output_f / (points["pl"].gm + points["nl"].gm)
 
-    # The tail charges the pair's sources from ground to their operating point, X follows to the latch pfets'
-    # threshold, and the outputs rise to the latch nfets' threshold before they regenerate.
+    # The tail charges the pair's sources from ground to their operating point and X follows to the latch
+    # pfets' threshold. While the outputs then rise to the latch nfets' threshold, X and TAIL rise with them,
+    # so each branch's current charges the pair's gate-source capacitance and the latch pfet's as well.
     tail_s = 2 * cgg_in * points["tail_v"] / (2 * branch)
-    integrate_s = (points["pl"].cgg * points["pl"].vth + output_f * points["nl"].vth) / branch
+    threshold_s = points["pl"].cgg * points["pl"].vth / branch
+    integrate_s = threshold_s + (output_f + points["pl"].cgg + cgg_in) * points["nl"].vth / branch
     start_v = gain * resolve_v
     regenerate_s = tau * math.log(max(senseamp.avdd / 2 / start_v, 1.0))
     return Prediction(input_w, pin.l, pair, latch, math.hypot(pair, latch), gain, tau,

@@ -186,7 +186,8 @@ def test_resolve_against_the_estimate(amp, kit_mismatch, tmp_path):
                        corner="tt")
     measured = run("resolve", deck, ["resolve_ns"], runs=tmp_path)["resolve_ns"] * 1e-9
     predicted = size_senseamp(amp, 10, 50, runs=tmp_path).prediction.resolve_s
-    assert 1 / 2 < measured / predicted < 2
+    # 4.29 ns measured against 3.62 ns predicted for the committed design
+    assert 1 / 1.3 < measured / predicted < 1.3
 
 
 def test_size_writes_the_committed_file(kit_mismatch, tmp_path, capsys, monkeypatch):
