@@ -439,9 +439,9 @@ def size_senseamp(design, resolve_mv, load_ff, runs=None):
     from .mismatch import measure_pelgrom
 
     if not 0 < resolve_mv <= 100:
-        raise SizeError(f"--resolve-mv {resolve_mv:g} is outside 0 to 100 mV")
+        raise SizeError(f"--resolve-mv {resolve_mv:g}: must be more than 0 and at most 100 mV")
     if not 0 < load_ff <= 1000:
-        raise SizeError(f"--load-ff {load_ff:g} is outside 0 to 1000 fF")
+        raise SizeError(f"--load-ff {load_ff:g}: must be more than 0 and at most 1000 fF")
     extra = {} if runs is None else {"runs": runs}
     try:
         pelgrom_p = measure_pelgrom("pfet", kit=design.kit, **extra)

@@ -199,3 +199,11 @@ def test_size_writes_the_committed_file(kit_mismatch, tmp_path, capsys, monkeypa
     assert design.read_text() == DESIGN.read_text()
     table = capsys.readouterr().out.split("speed against offset", 1)[1].splitlines()
     assert sum(line.rstrip().endswith("<- sized") for line in table) == 1
+
+
+@pytest.mark.parametrize("option, value", [("--resolve-mv", "0"), ("--resolve-mv", "150"), ("--load-ff", "-5"),
+                                           ("--load-ff", "2000")])
+def test_size_refuses_an_input_out_of_bounds(capsys, option, value):
+    assert main(["size", "senseamp", "--design", str(DESIGN), option, value]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"rowsa: error: {option} {value}: must be")
