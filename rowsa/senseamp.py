@@ -145,6 +145,9 @@ OPEN_S = 0.3e-9
 # bisection of the offset bench
 STEPS = 14
 RANGE_MV = 64.0
+# Decisions at D = 0 ahead of the bisection, which are not counted. The first decision after the initial
+# operating point has no decision before it, so what one cycle leaves for the next is missing from it.
+WARMUP = 2
 
 # a decision is the sign of OUTP - OUTN, read through tanh over this scale
 DECISION_V = 0.2
@@ -184,12 +187,12 @@ def bisection_steps(steps=STEPS, range_mv=RANGE_MV):
     return [range_mv * 1e-3 / 2 ** (index + 1) for index in range(steps)]
 
 
-def _rate(steps):
+def _rate(steps, first_cycle=0):
     """Current into the 1 F state capacitor that moves it by each step over the update window."""
     start, stop = UPDATE_S
     ramp = EDGE_S / 2
     points = [(0.0, "0")]
-    for cycle, step in enumerate(steps):
+    for cycle, step in enumerate(steps, first_cycle):
         base = cycle * CYCLE_S
         amps = step / (stop - start - ramp)
         points += [(base + start, "0"), (base + start + ramp, number(amps)), (base + stop - ramp, number(amps)),
@@ -210,9 +213,10 @@ def _clocks(cycles):
 
 def bench_offset(senseamp):
     steps = bisection_steps()
-    return render("offset.sp.j2", senseamp=senseamp, ports=SENSEAMP_PORTS, clocks=_clocks(len(steps)),
-                  rate=_pwl(_rate(steps)), steps=len(steps), range_mv=RANGE_MV, stop=len(steps) * CYCLE_S,
-                  decision_v=DECISION_V, cycle=CYCLE_S)
+    cycles = WARMUP + len(steps)
+    return render("offset.sp.j2", senseamp=senseamp, ports=SENSEAMP_PORTS, clocks=_clocks(cycles),
+                  rate=_pwl(_rate(steps, WARMUP)), steps=len(steps), warmup=WARMUP, range_mv=RANGE_MV,
+                  stop=cycles * CYCLE_S, decision_v=DECISION_V, cycle=CYCLE_S)
 
 
 def bench_resolve(senseamp):

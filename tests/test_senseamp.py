@@ -7,8 +7,8 @@ import pytest
 import rowsa.mismatch
 from rowsa.cli import main
 from rowsa.mismatch import Pelgrom
-from rowsa.senseamp import (CYCLE_S, RANGE_MV, STEPS, UPDATE_S, bench_offset, bench_resolve, least_input_fingers,
-                            load_senseamp, pair_sigma_mv, senseamp_netlist, size_senseamp)
+from rowsa.senseamp import (CYCLE_S, RANGE_MV, STEPS, UPDATE_S, WARMUP, bench_offset, bench_resolve,
+                            least_input_fingers, load_senseamp, pair_sigma_mv, senseamp_netlist, size_senseamp)
 from rowsa.spice import library, run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,7 +157,7 @@ def static_decision(deck, difference_mv):
     """The offset deck with its state held at a difference, printing the last decision."""
     deck = re.sub(r"^Vrate .*$", "Vrate rate 0 0", deck, flags=re.MULTILINE)
     deck = deck.replace("v(state) * v(phase)", f"{difference_mv}m * v(phase)")
-    last = (STEPS - 1) * CYCLE_S + UPDATE_S[0]
+    last = (WARMUP + STEPS - 1) * CYCLE_S + UPDATE_S[0]
     ending = deck[deck.index("meas tran offset_v"):deck.index(".endc")]
     return deck.replace(ending, f"let ahead = v(outp) - v(outn)\nmeas tran decision find ahead at={last:g}\n")
 
@@ -207,3 +207,30 @@ def test_size_refuses_an_input_out_of_bounds(capsys, option, value):
     assert main(["size", "senseamp", "--design", str(DESIGN), option, value]) == 2
     lines = capsys.readouterr().err.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith(f"rowsa: error: {option} {value}: must be")
+
+
+# back-to-back decisions on a design whose offset comes from one cycle to the next
+
+def floating_tail_offset(amp, tmp_path, name, netlist):
+    path = tmp_path / f"{name}.spice"
+    path.write_text(netlist)
+    deck = with_params(bench_offset(amp), {"vdd": 3.3, "vcm": 0.4, "cload": "50f"}, path, corner="tt")
+    return run(name, deck, ["offset_mv"], runs=tmp_path)["offset_mv"]
+
+
+FLOATING_TAIL = (CASES / "senseamp_floating_tail.spice").read_text()
+TAIL_RESET = "XR5 TAIL RESET AGND AGND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends senseamp"
+
+
+def test_floating_tail_fails_the_row(amp, tmp_path):
+    # 3.28 mV at tt, and within the last step once TAIL is held in reset
+    assert floating_tail_offset(amp, tmp_path, "floating", FLOATING_TAIL) > 3
+    held = floating_tail_offset(amp, tmp_path, "held", FLOATING_TAIL.replace(".ends senseamp", TAIL_RESET))
+    assert abs(held) < 2 * LSB_MV
+
+
+def test_first_decision_is_not_counted(amp, tmp_path, monkeypatch):
+    # Counting the first decision after the operating point throws the bisection off on the floating tail,
+    # because that decision follows no other
+    monkeypatch.setattr("rowsa.senseamp.WARMUP", 0)
+    assert abs(floating_tail_offset(amp, tmp_path, "cold", FLOATING_TAIL)) < 1
