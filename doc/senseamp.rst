@@ -29,19 +29,19 @@ nfets turn on and the cross-coupled pair regenerates. OUTP goes high when HOLD1
 is below HOLD2, and OUTN when HOLD1 is above HOLD2. No current flows once the
 latch has decided.
 
-Two schematic probes shaped the tail. With the clocked switch between the
-mirror and TAIL and nothing holding TAIL in reset, a probe of the offset bench
-read 2.8 mV of systematic offset at tt and 0.4 V, almost all of the 3 mV
-budget. TAIL floated during reset and coupled the second hold's sampling into
-the first hold through the pair's gates. Holding TAIL at AGND in reset brought
-the figure within the 0.06 mV step of the ten-step bisection used then. The
-mirror's drain still charged to AVDD during reset, though, and dumped that
-charge into TAIL when the switch closed, so the pair again saw a switch-like
-tail at 0.4 V (20.9 mV sigma over 12 samples with a 24 / 1 um pair). Moving the
-mirror under the switch halved that (10.7 mV on the same sizes). In the
-committed design TAIL no longer floats without NR5 (the ten-step bench read one
-step with or without it), and NR5 is kept so that TAIL has a defined level in
-reset.
+Two schematic probes shaped the tail. In the first version the clocked switch
+sat between the mirror and TAIL, and nothing held TAIL in reset. TAIL then
+floated while the holds sampled, and coupled the second hold's sampling into the
+first hold through the pair's gates. The offset bench reads 3.28 mV of
+systematic offset on that version at tt and 0.4 V, past the 3 mV limit, and
+within the bisection's last step once TAIL is held at AGND in reset (the early
+design is kept in ``tests/cases/senseamp_floating_tail.spice`` for the bench's
+tests). The mirror's drain still charged to AVDD during reset, though, and
+dumped that charge into TAIL when the switch closed, so the pair again saw a
+switch-like tail at 0.4 V (20.9 mV sigma over 12 samples with a 24 / 1 um pair).
+Moving the mirror under the switch halved that (10.7 mV on the same sizes). In
+the committed design TAIL no longer floats without NR5, and NR5 is kept so that
+TAIL has a defined level in reset.
 
 ========  ====  ===========================================
 Port      Dir   Notes
@@ -150,13 +150,19 @@ The offset bench drives COL to ``{vcm}`` plus half a difference D for the first
 sample and ``{vcm}`` minus half of D for the second. D is the voltage of a 1 F
 state capacitor. In a window after each decision (33 to 37 ns) a behavioural
 current moves the state by the cycle's step, up when OUTP has won and down when
-OUTN has won. The steps halve from 32 mV, so after fourteen decisions the
-state is the offset within 0.004 mV, and the deck prints it as ``offset_mv``.
-All fourteen decisions run back to back in one transient through the real
-reset and sampling, so the kickback onto the holds, the switches' injection and whatever
+OUTN has won. The steps halve from 32 mV, so after fourteen decisions the state
+is the offset within 0.004 mV, and the deck prints it as ``offset_mv``. The
+decisions run back to back in one transient through the real reset and
+sampling, so the kickback onto the holds, the switches' injection and whatever
 one decision leaves for the next are all in the figure. Because it is one run,
 it also keeps one mismatch sample for every step. The decision is read long
 after the latch has resolved, so a step is never taken on a half-made decision.
+
+Two decisions at D = 0 run ahead of the bisection and are not counted. The
+first decision after the operating point follows no other, so it misses what
+one cycle leaves for the next. On the floating-tail design above, a bisection
+that counted it went the wrong way at its first step and read 0.0001 mV instead
+of 3.28 mV.
 
 At a 0.4 V input the holds rise by about 0.55 V while the latch decides (0.31 V
 at 1.4 V), common to both, and each switch leaves a pedestal of -9.5 mV (-6.9
@@ -169,7 +175,7 @@ being half the supply apart. It prints ``resolve_ns`` for the slower sign.
 Results
 -------
 
-These figures are from ``signoff run signoff/senseamp.toml`` at commit 79d2f5f,
+These figures are from ``signoff run signoff/senseamp.toml`` at commit b56718f,
 on the schematic, because the block has no layout yet. Mismatch is sampled at
 tt only, over 40 fixed-seed samples.
 
