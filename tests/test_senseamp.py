@@ -35,6 +35,18 @@ def kit_mismatch(monkeypatch):
     monkeypatch.setattr(rowsa.mismatch, "measure_pelgrom", measure)
 
 
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    """The kit's Monte Carlo at the tool's own seeds, run once for the module."""
+    runs = tmp_path_factory.mktemp("mismatch")
+    return {kind: rowsa.mismatch.measure_pelgrom(kind, runs=runs) for kind in ("nfet", "pfet")}
+
+
+@pytest.fixture
+def kit_measured(monkeypatch, measured):
+    monkeypatch.setattr(rowsa.mismatch, "measure_pelgrom", lambda kind, kit="sky130A", **_: measured[kind])
+
+
 def with_params(deck, params, include=None, corner=None):
     title, rest = deck.split("\n", 1)
     lines = [title]
@@ -101,12 +113,14 @@ def test_least_pair_by_hand():
     assert least_input_fingers(Pelgrom("pfet", 12.0 * math.sqrt(2), 40, ())) == 4
 
 
-def test_committed_design_is_what_size_writes(amp, kit_mismatch, tmp_path):
+def test_committed_design_is_what_size_writes(amp, kit_measured, measured, tmp_path):
     sizing = size_senseamp(amp, 10, 50, runs=tmp_path)
     assert sizing.senseamp.devices == amp.devices
     assert (sizing.senseamp.hold_w, sizing.senseamp.hold_l) == (amp.hold_w, amp.hold_l)
     assert (sizing.senseamp.reference_ua, sizing.senseamp.ratio) == (amp.reference_ua, amp.ratio)
-    assert sizing.prediction.pair_mv == pytest.approx(KIT_AVT["pfet"] / math.sqrt(32.0), rel=1e-9)
+    pair = amp.device("pin1")
+    assert sizing.prediction.pair_mv == pytest.approx(measured["pfet"].avt_mv_um / math.sqrt(pair.w * pair.l),
+                                                      rel=1e-9)
 
     # a wider pair is always slower and has less offset
     sigmas = [row.sigma_mv for row in sizing.table]
@@ -186,11 +200,11 @@ def test_resolve_against_the_estimate(amp, kit_mismatch, tmp_path):
                        corner="tt")
     measured = run("resolve", deck, ["resolve_ns"], runs=tmp_path)["resolve_ns"] * 1e-9
     predicted = size_senseamp(amp, 10, 50, runs=tmp_path).prediction.resolve_s
-    # 4.29 ns measured against 3.62 ns predicted for the committed design
+    # the estimate reads about 0.84 of the transient at tt for the committed design
     assert 1 / 1.3 < measured / predicted < 1.3
 
 
-def test_size_writes_the_committed_file(kit_mismatch, tmp_path, capsys, monkeypatch):
+def test_size_writes_the_committed_file(kit_measured, tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     design = tmp_path / "senseamp.toml"
     design.write_text(DESIGN.read_text())
