@@ -66,19 +66,19 @@ Every size is written in ``design/senseamp.toml`` by ``rowsa size senseamp
 Device      Type            W / L (um), fingers    Connection (D, G, S)
 ==========  ==============  =====================  ===========================
 NS1, NS2    nfet_g5v0d10v5  1 / 0.5, 1             COL, S1 or S2, HOLD1 or HOLD2
-CH1, CH2    cap_mim_m3_2    10 x 10 (200 fF)       top HOLD1 or HOLD2, bottom AGND
+CH1, CH2    cap_mim_m3_2    11 x 11 (242 fF)       top HOLD1 or HOLD2, bottom AGND
 PREF        pfet_g5v0d10v5  4 / 1, 2               IREF, IREF, AVDD
 PCLK        pfet_g5v0d10v5  20 / 0.5, 4            TAILM, RESET, AVDD
 PTAIL       pfet_g5v0d10v5  20 / 1, 10             TAIL, IREF, TAILM
-PIN1, PIN2  pfet_g5v0d10v5  32 / 1, 4              XP or XN, HOLD1 or HOLD2, TAIL
-PL1, PL2    pfet_g5v0d10v5  8 / 1, 2               OUTP or OUTN, the other output, XP or XN
-NL1, NL2    nfet_g5v0d10v5  4 / 1, 2               OUTP or OUTN, the other output, AGND
+PIN1, PIN2  pfet_g5v0d10v5  40 / 1, 5              XP or XN, HOLD1 or HOLD2, TAIL
+PL1, PL2    pfet_g5v0d10v5  10 / 1, 2              OUTP or OUTN, the other output, XP or XN
+NL1, NL2    nfet_g5v0d10v5  5 / 1, 2               OUTP or OUTN, the other output, AGND
 NR1-NR5     nfet_g5v0d10v5  1 / 0.5, 1             OUTP, OUTN, XP, XN, TAIL; RESET; AGND
 ==========  ==============  =====================  ===========================
 
 The pfets' bulk is AVDD and the nfets' bulk is AGND. Mirror ratio and reference
 are ``tail.ratio`` (5) and ``tail.reference_ua`` (40), so the tail is 200 uA on
-paper. With the pair at a 0.4 V input TAIL sits at 2.05 V, which leaves PTAIL
+paper. With the pair at a 0.4 V input TAIL sits at 2.02 V, which leaves PTAIL
 short of headroom, and the sizing run's operating point gives 156 uA.
 
 Sizing
@@ -88,11 +88,12 @@ Sizing
 Pelgrom's law. The pair's own share of the offset sigma is held to 3 mV, so its
 area is (A_VT / 3 mV)^2, taken up to whole 8 um fingers at L = 1 um. A_VT is the
 coefficient of a pair's threshold difference, measured by ``rowsa.mismatch``
-from the kit's Monte Carlo with fixed seeds. Until that module is merged, the
-committed design was written with the spread that a schematic probe found in
-the kit's tt_mm section, 12 mV um for one pfet and 8.2 mV um for one nfet (17
-and 11.6 mV um for a pair). At 17 mV um the pair needs 32 um2, that is four
-fingers.
+from the kit's Monte Carlo with fixed seeds (60 pairs at each of three sizes,
+tt_mm section). It gives 17.11 mV um for a pfet pair and 11.88 mV um for an
+nfet pair, which is the kit's own per-device figure (12 and 8.2 mV um in its
+model files) times the square root of 2. At 17.11 mV um the pair needs
+32.5 um2, just over four fingers, so it takes five (40 um). A design written
+first with the kit file's figure (16.97 mV um, exactly 32 um2) had four.
 
 The latch devices scale with the pair (PL a quarter and NL an eighth of its
 width). Their mismatch is referred to the input through the gain from the input
@@ -112,8 +113,8 @@ of the other side's latch, and gm is that of one latch pfet and nfet together.
 The hold is the largest of three bounds, rounded up to a square plate in 0.5 um
 steps. kT/C of the two samples' difference must stay under 0.3 mV (92 fF), one
 switch's pedestal under 10 mV (154 fF), and the hold must be at least 3.5 times
-the pair's gate capacitance (183 fF), because the pair's gates throw the tail's
-rise back onto the holds at every decision. These give the 10 x 10 um plate.
+the pair's gate capacitance (223 fF), because the pair's gates throw the tail's
+rise back onto the holds at every decision. These give the 11 x 11 um plate.
 
 The command prints the speed against offset table for the pair at L = 1 um,
 with the latch scaled beside it. This is the table of the committed design
@@ -122,20 +123,21 @@ with the latch scaled beside it. This is the table of the committed design
 ======  ==========  =========  ==========  ==========  =========  ============
 W (um)  area (um2)  pair (mV)  latch (mV)  sigma (mV)  C/gm (ps)  resolve (ns)
 ======  ==========  =========  ==========  ==========  =========  ============
-8       8           6.00       2.89        6.66        159        2.28
-16      16          4.24       2.04        4.71        159        2.71
-24      24          3.46       1.67        3.85        159        3.16
-32      32          3.00       1.45        3.33        159        3.62
-40      40          2.68       1.29        2.98        159        4.08
-48      48          2.45       1.18        2.72        159        4.55
-64      64          2.12       1.02        2.35        159        5.50
+8       8           6.05       2.56        6.57        149        2.35
+16      16          4.28       1.81        4.65        149        2.76
+24      24          3.49       1.48        3.79        149        3.19
+32      32          3.02       1.28        3.29        149        3.64
+40      40          2.71       1.15        2.94        149        4.08
+48      48          2.47       1.05        2.68        149        4.53
+64      64          2.14       0.91        2.32        149        5.44
 ======  ==========  =========  ==========  ==========  =========  ============
 
-The chosen row is 32 um. Its predicted sigma (3.33 mV) is 12% under the 3.77 mV
-measured over 40 samples, and its predicted resolve time (3.62 ns) is 0.84 of
-the 4.29 ns measured at tt. The tail's part (1.38 ns) matches the transient,
-and most of the shortfall is in the regeneration, which takes about 1 ns in the
-transient against the 0.53 ns of 3.4 C/gm.
+The chosen row is 40 um. Its predicted sigma (2.94 mV) is 5% under the 3.10 mV
+measured over 40 samples at 0.4 V, and its predicted resolve time (4.08 ns) is
+0.92 of the 4.42 ns measured at tt. On the earlier 32 um design the estimate
+read 0.84 of the transient, and most of the shortfall was in the
+regeneration, which took about 1 ns in the transient against the 0.53 ns of
+3.4 C/gm.
 
 Testbenches
 -----------
@@ -175,7 +177,7 @@ being half the supply apart. It prints ``resolve_ns`` for the slower sign.
 Results
 -------
 
-These figures are from ``signoff run signoff/senseamp.toml`` at commit b56718f,
+These figures are from ``signoff run signoff/senseamp.toml`` at commit 7d14c48,
 on the schematic, because the block has no layout yet. Mismatch is sampled at
 tt only, over 40 fixed-seed samples.
 
@@ -184,25 +186,27 @@ Row                 VCM    tt         ss         ff         Limit
 ==================  =====  =========  =========  =========  =============
 offset_systematic   0.4 V  -0.0001    -0.0001    -0.0001    -3 to 3 mV
 offset_systematic   1.4 V  -0.0001    -0.0001    -0.0001    -3 to 3 mV
-offset_sigma        0.4 V  3.77                             10 mV
-offset_sigma        1.4 V  3.12                             10 mV
-resolve             0.4 V  4.29       4.43       4.16       5 ns
-resolve             1.4 V  4.67       4.82       4.54       5 ns
+offset_sigma        0.4 V  3.10                             10 mV
+offset_sigma        1.4 V  2.80                             10 mV
+resolve             0.4 V  4.42       4.56       4.28       5 ns
+resolve             1.4 V  4.82       4.97       4.70       5 ns
 ==================  =====  =========  =========  =========  =============
 
 The systematic offset is zero within the bisection's last step at every corner.
-The resolve time is met with 4% to spare at ss and 1.4 V, where TAIL leaves the
-mirror the least headroom.
+The resolve time is met with under 1% to spare at ss and 1.4 V, where TAIL
+leaves the mirror the least headroom. The wider pair that the measured
+coefficient asks for costs that margin (the 32 um design read 4.82 ns there),
+and the row is a stretch row.
 
 The planted fault (``tests/faults/senseamp_input.patch``, PIN1 20% wider than
-PIN2) moves the systematic offset to the figures below in the same run, and
+PIN2, 48 against 40 um) moves the systematic offset to the figures below in the same run, and
 ``offset_systematic`` catches it.
 
 =====  =========  =========  =========
 VCM    tt (mV)    ss (mV)    ff (mV)
 =====  =========  =========  =========
-0.4 V  -8.55      -6.14      -11.25
-1.4 V  -14.12     -10.97     -17.78
+0.4 V  -11.64     -9.25      -14.27
+1.4 V  -16.79     -13.66     -20.41
 =====  =========  =========  =========
 
 ``offset_systematic`` stays open in ``signoff/pending`` because the row is held
