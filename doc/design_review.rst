@@ -372,3 +372,38 @@ The crossings probe, which found a dark current from the floating base at ff
 above about 60 C and a ``lambda_ratio_0p1`` that drifts with temperature,
 belongs to the corner crossings study (``release1:study:crossings``) and the
 bias generator.
+
+Sense amplifier benches
+-----------------------
+
+The plan's review (finding 4) asks two things of the sense amplifier's offset
+bench. Both are built into ``benches/offset.sp`` and held by tests in
+``tests/test_senseamp.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Asked
+     - Covered by
+   * - Kickback, hysteresis and injection are in the offset figure, so the
+       decisions run back to back through the real reset and sampling
+     - The bench is one clocked transient: every bisection step samples
+       both levels through NS1 and NS2, resets and decides, after two
+       decisions that are not counted. ``test_offset_deck_is_one_transient``
+       holds the deck to that. On a behavioural stand-in comparator,
+       ``test_kick_before_the_decision_is_in_the_figure`` reads a 2 mV kick
+       as -2 mV and ``test_previous_decision_reaches_the_figure`` shows a
+       threshold that follows the previous decision. An early design whose
+       TAIL floated in reset read 3.28 mV in the bench
+       (``test_floating_tail_fails_the_row``), and
+       ``test_first_decision_is_not_counted`` shows that counting the first
+       decision after the operating point would have hidden it.
+   * - One mismatch sample is kept across the bisection steps
+     - A run is one sample, and the bisection changes only the input
+       difference inside the transient. ``test_bisection_keeps_the_sample``
+       reads -0.97 mV at tt_mm seed 7, and two separate runs with the
+       difference fixed 0.5 mV either side of it decide opposite ways.
+       ``offset_sigma`` over 40 fixed-seed samples in ``signoff run
+       signoff/senseamp.toml`` (3.10 mV at 0.4 V and 2.80 mV at 1.4 V,
+       commit 7d14c48) uses the same bench.
