@@ -8,6 +8,7 @@ from .design import RowsaError, load_pixel
 from .render import check_output, write_outputs
 
 CELLS = ("pixel",)
+SENSEAMP_COMMANDS = {"size": ("senseamp",), "netlist": ("senseamp",), "bench": ("offset", "resolve")}
 
 
 def _emit(*outputs):
@@ -73,7 +74,8 @@ def bench(args):
     from .benches import BENCHES, FITTED, render_bench
 
     if args.name not in BENCHES:
-        raise RowsaError(f"bench {args.name!r} is not known (known: {', '.join(sorted(BENCHES))})")
+        known = sorted(BENCHES) + list(SENSEAMP_COMMANDS["bench"])
+        raise RowsaError(f"bench {args.name!r} is not known (known: {', '.join(known)})")
     pixel = load_pixel(args.design)
     fit = None
     if args.name in FITTED:
@@ -145,7 +147,8 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("netlist", help="schematic netlist of a cell")
-    command.add_argument("cell", choices=CELLS)
+    command.add_argument("cell", choices=CELLS + SENSEAMP_COMMANDS["netlist"],
+                         help="senseamp takes its own --design, default design/senseamp.toml")
     command.add_argument("--design", default="design/pixel.toml")
     command.add_argument("-o", "--output", help="file to write, - for standard output (default cells/CELL.spice)")
     command.set_defaults(run=netlist)
@@ -182,7 +185,8 @@ def parser():
     command.set_defaults(run=fit)
 
     command = commands.add_parser("size", help="biases, sizes and predicted figures from the fit")
-    command.add_argument("cell", choices=CELLS)
+    command.add_argument("cell", choices=CELLS + SENSEAMP_COMMANDS["size"],
+                         help="senseamp takes --resolve-mv, --load-ff, --design and --write (rowsa size senseamp -h)")
     command.add_argument("--lambda-nodes", type=float, help="space constant to bias for, in nodes (default 1, "
                                                              "not with --write)")
     command.add_argument("--pitch-um", type=float, default=20.0)
@@ -210,7 +214,8 @@ def parser():
     command.set_defaults(run=fill)
 
     command = commands.add_parser("bench", help="render a testbench deck")
-    command.add_argument("name")
+    command.add_argument("name", help="a pixel bench (logslope, ladder, fpn, settle, grid) or a sense amplifier "
+                                      "bench (offset, resolve)")
     command.add_argument("--design", default="design/pixel.toml")
     command.add_argument("--fit", default="design/fit.toml", help="device fit, for the predictions a deck prints")
     command.add_argument("-o", "--output", help="file to write, - for standard output (default benches/NAME.sp)")
@@ -220,7 +225,6 @@ def parser():
 
 # sense amplifier
 
-SENSEAMP_COMMANDS = {"size": ("senseamp",), "netlist": ("senseamp",), "bench": ("offset", "resolve")}
 
 
 def size_senseamp(args):

@@ -248,3 +248,18 @@ def test_first_decision_is_not_counted(amp, tmp_path, monkeypatch):
     # because that decision follows no other
     monkeypatch.setattr("rowsa.senseamp.WARMUP", 0)
     assert abs(floating_tail_offset(amp, tmp_path, "cold", FLOATING_TAIL)) < 1
+
+
+# the pixel's help names the sense amplifier's commands
+
+@pytest.mark.parametrize("command", ["size", "netlist"])
+def test_help_names_the_senseamp(capsys, command):
+    with pytest.raises(SystemExit):
+        main([command, "--help"])
+    assert "senseamp" in capsys.readouterr().out
+
+
+def test_unknown_bench_names_every_bench(capsys):
+    assert main(["bench", "nosuch"]) == 2
+    line = capsys.readouterr().err.strip()
+    assert "offset" in line and "resolve" in line and "settle" in line
