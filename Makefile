@@ -62,12 +62,13 @@ fresh: install
 # GDS; the check fails on any such line in a log, and on a missing or empty log
 MAGIC_LOG := PYTHONPATH=$(CURDIR) $(PY) -m rowsa.layout.magiclog
 
-# the pixel, then the array that places it, then both LEFs for the rebuilt check; where Magic fails, the check
-# still prints what its log holds
+# the pixel, then the array that places it, then the sense amplifier, then the LEFs for the rebuilt check;
+# where Magic fails, the check still prints what its log holds
 layout: install
 	mkdir -p build/layout build/fresh
-	rm -f build/mag/{pixel,$(ARRAY)}.mag build/gds/{pixel,$(ARRAY)}.gds build/lef/{pixel,$(ARRAY)}.lef
-	rm -f build/layout/{pixel,$(ARRAY),lef}.magic.log
+	rm -f build/mag/{pixel,$(ARRAY),senseamp}.mag build/gds/{pixel,$(ARRAY),senseamp}.gds
+	rm -f build/lef/{pixel,$(ARRAY),senseamp}.lef
+	rm -f build/layout/{pixel,$(ARRAY),senseamp,lef}.magic.log
 	$(ROWSA) layout pixel | $(MAGIC) > build/layout/pixel.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/pixel.magic.log; exit 1; }
 	$(MAGIC_LOG) build/layout/pixel.magic.log
 	test -s build/mag/pixel.mag && test -s build/gds/pixel.gds
@@ -75,14 +76,17 @@ layout: install
 	$(MAGIC) < $(ARRAY_TCL) > build/layout/$(ARRAY).magic.log 2>&1 || { $(MAGIC_LOG) build/layout/$(ARRAY).magic.log; exit 1; }
 	$(MAGIC_LOG) build/layout/$(ARRAY).magic.log
 	test -s build/mag/$(ARRAY).mag && test -s build/gds/$(ARRAY).gds
-	$(ROWSA) lef pixel $(ARRAY) --to build/lef | $(MAGIC) > build/layout/lef.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/lef.magic.log; exit 1; }
+	$(ROWSA) layout senseamp | $(MAGIC) > build/layout/senseamp.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/senseamp.magic.log; exit 1; }
+	$(MAGIC_LOG) build/layout/senseamp.magic.log
+	test -s build/mag/senseamp.mag && test -s build/gds/senseamp.gds
+	$(ROWSA) lef pixel $(ARRAY) senseamp --to build/lef | $(MAGIC) > build/layout/lef.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/lef.magic.log; exit 1; }
 	$(MAGIC_LOG) build/layout/lef.magic.log
-	test -s build/lef/pixel.lef && test -s build/lef/$(ARRAY).lef
+	test -s build/lef/pixel.lef && test -s build/lef/$(ARRAY).lef && test -s build/lef/senseamp.lef
 
 # the committed LEFs, after a change to the layout writers or design/
 views: layout
 	rm -f build/layout/views.magic.log
-	$(ROWSA) lef pixel $(ARRAY) --to lef | $(MAGIC) > build/layout/views.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/views.magic.log; exit 1; }
+	$(ROWSA) lef pixel $(ARRAY) senseamp --to lef | $(MAGIC) > build/layout/views.magic.log 2>&1 || { $(MAGIC_LOG) build/layout/views.magic.log; exit 1; }
 	$(MAGIC_LOG) build/layout/views.magic.log
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -29,6 +29,13 @@ def netlist(args):
 
 
 def layout(args):
+    if args.cell == "senseamp":
+        from .layout.senseamp import senseamp_tcl
+        from .senseamp import load_senseamp
+
+        design = "design/senseamp.toml" if args.design == "design/pixel.toml" else args.design
+        _emit((senseamp_tcl(load_senseamp(design), build=args.build), args.output or "-"))
+        return
     from .layout.pixel import pixel_tcl
 
     pixel = load_pixel(args.design)
@@ -53,11 +60,11 @@ def drawn_cell(name):
 
     array = re.fullmatch(r"pixel_array(\d+x\d+)", name)
     try:
-        known = name in CELLS or (array and parse_shape(array.group(1)).name == name)
+        known = name in CELLS + ("senseamp",) or (array and parse_shape(array.group(1)).name == name)
     except RowsaError:
         known = False
     if not known:
-        raise RowsaError(f"cell {name!r} is not drawn by rowsa (known: pixel, and pixel_arrayRxC "
+        raise RowsaError(f"cell {name!r} is not drawn by rowsa (known: pixel, senseamp, and pixel_arrayRxC "
                          f"from 1x1 to 16x16)")
 
 
@@ -154,7 +161,8 @@ def parser():
     command.set_defaults(run=netlist)
 
     command = commands.add_parser("layout", help="Magic Tcl that draws a cell (pipe it into magic -dnull -noconsole)")
-    command.add_argument("cell", choices=CELLS)
+    command.add_argument("cell", choices=CELLS + ("senseamp",),
+                         help="senseamp reads design/senseamp.toml unless --design names another")
     command.add_argument("--design", default="design/pixel.toml")
     command.add_argument("--build", default="build", help="folder where Magic writes mag/ and gds/")
     command.add_argument("-o", "--output", help="file to write (default standard output)")

@@ -332,17 +332,19 @@ def test_lef_without_a_layout_fails(tmp_path):
 
 # build
 
-def test_views_and_rebuilt_check_cover_both_lefs():
+def test_views_and_rebuilt_check_cover_every_lef():
     from test_makefile import dry_run
 
     views = "\n".join(dry_run("views"))
-    assert "rowsa.cli lef pixel pixel_array4x4 --to lef |" in views
+    assert "rowsa.cli lef pixel pixel_array4x4 senseamp --to lef |" in views
     signoff = dry_run("signoff")
     first = next(index for index, line in enumerate(signoff) if "signoff run" in line)
     before = "\n".join(signoff[:first])
     assert "rowsa.cli array 4x4 -o build/fresh/pixel_array4x4.spice" in before
-    assert "rowsa.cli lef pixel pixel_array4x4 --to build/lef |" in before
+    assert "rowsa.cli lef pixel pixel_array4x4 senseamp --to build/lef |" in before
     configuration = tomllib.loads((ROOT / "signoff" / "pixel.toml").read_text())
     pairs = {entry["committed"]: entry["built"] for entry in configuration["rebuilt"]}
     assert pairs["lef/*.lef"] == "build/lef/*.lef"
     assert configuration["library"]["lef"] == "lef/{cell}.lef"
+    senseamp = tomllib.loads((ROOT / "signoff" / "senseamp.toml").read_text())
+    assert {"committed": "lef/senseamp.lef", "built": "build/lef/senseamp.lef"} in senseamp["rebuilt"]

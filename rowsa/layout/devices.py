@@ -59,6 +59,10 @@ class Strip:
 class Drawing:
     """Shapes of one cell on its canvas, with the net of each li, metal and poly shape."""
 
+    # diffusion and contact types of the next strip; a cell with pfets sets the mv p types before drawing theirs
+    diff = DIFF
+    diff_contact = DIFF_CONTACT
+
     def __init__(self, design, rules, name):
         self.design = design
         self.rules = rules
@@ -209,7 +213,7 @@ class Drawing:
             neighbours = [strip.gates[i] for i in (index - 1, index) if 0 <= i < len(strip.gates)]
             region.y2 = y + min(gate.y2 - gate.y1 for gate in neighbours)
         for gate, left, right in zip(strip.gates, strip.regions, strip.regions[1:]):
-            self.shape(DIFF, left.x1, gate.y1, right.x2, gate.y2)
+            self.shape(self.diff, left.x1, gate.y1, right.x2, gate.y2)
         for gate in strip.gates:
             self.shape("poly", gate.x1, gate.y1 - rules["gate_endcap"], gate.x2, gate.y2 + rules["gate_endcap"],
                        f"gate:{gate.device}")
@@ -223,7 +227,7 @@ class Drawing:
             left = region.contact_x1
             top = region.y2 - rules["diff_past_contact"]
             bottom = region.y1 + rules["diff_past_contact"]
-            self.shape(DIFF_CONTACT, left, bottom, left + rules["contact"], top)
+            self.shape(self.diff_contact, left, bottom, left + rules["contact"], top)
             self.shape("locali", left, bottom - rules["li_enclose_contact"], left + rules["contact"],
                        top + rules["li_enclose_contact"], region.net)
         return strip

@@ -52,8 +52,9 @@ Every package the specification names (Jinja2, NumPy, SymPy, pytest) is installe
 | `rowsa bench settle` | renders `benches/settle.sp`, the column settling deck, whose figures `python -m rowsa.settle` works out from the waveforms it writes |
 | `rowsa bench grid` | renders `benches/grid.sp`, the 4 x 4 array under uniform light with and without an impulse on pixel (1, 1), read row by row through the column outputs, with the NumPy grid's neighbour ratios for each fitted corner printed beside, at Gh/Gv from `design/fit.toml` at 1 nA |
 | `rowsa layout pixel` | prints Magic Tcl that draws the pixel (`rowsa layout pixel \| magic -dnull -noconsole`) and writes `build/mag/pixel.mag` and `build/gds/pixel.gds` |
+| `rowsa layout senseamp` | prints Magic Tcl that draws the sense amplifier from `design/senseamp.toml` and writes `build/mag/senseamp.mag` and `build/gds/senseamp.gds` |
 | `rowsa array 4x4` | writes the array's netlist `cells/pixel_array4x4.spice` and the Magic Tcl `build/layout/pixel_array4x4.tcl`, which places the pixel of `build/mag` on its pitch and writes `build/mag/pixel_array4x4.mag` and `build/gds/pixel_array4x4.gds` (`magic -dnull -noconsole < build/layout/pixel_array4x4.tcl`). Any size from 1x1 to 16x16 is drawn, with `-o FILE` for the netlist, `--tcl FILE` for the Tcl and `--build DIR` for the folder that holds `mag/` and `gds/` |
-| `rowsa lef pixel pixel_array4x4 --to lef` | prints Magic Tcl that writes `lef/CELL.lef` for each cell with Magic's `lef write`, from the .mag in `build/mag` |
+| `rowsa lef pixel pixel_array4x4 senseamp --to lef` | prints Magic Tcl that writes `lef/CELL.lef` for each cell with Magic's `lef write`, from the .mag in `build/mag` |
 | `rowsa size senseamp --resolve-mv 10 --load-ff 50` | sizes the sense amplifier's input pair from Pelgrom's law with the kit's measured mismatch, and prints every device, the tail current, the hold capacitor with its three bounds, the latch's share of the offset, the regeneration C/gm and the speed against offset table. `--write` stores the sizes in `design/senseamp.toml` |
 | `rowsa netlist senseamp` | renders `cells/senseamp.spice` from `design/senseamp.toml` |
 | `rowsa bench offset` | renders `benches/offset.sp`, the bisection over back-to-back decisions that prints `offset_mv` |
@@ -72,7 +73,7 @@ The inputs are checked before any simulation or write, against these bounds:
 | `ladder --ratio`, `size --lambda-nodes` | VGH - VGV must move NH's current per square by 0.1 to 10 times, with VGH from 0 to AVDD | The fit covers only the decade on each side of its 100 pA background. At equal W/L this allows Gh/Gv from 0.1 to 10 |
 | `ladder --background` | one or more currents, each 1e-13 to 1e-7 A on every node (default 1e-12, 1e-10 and 1e-8) | A decade past each end of the specification's 1 pA to 10 nA light range. The ladder is measured at every background, and predicted only from 1 pA to 10 nA, where the fit reaches |
 | `array SIZE` | ROWSxCOLUMNS from 1x1 to 16x16 | The grid of the first release is at most 16 x 16 |
-| `lef CELL` | `pixel`, or `pixel_arrayRxC` from 1x1 to 16x16 | Only these cells are drawn by rowsa |
+| `lef CELL` | `pixel`, `senseamp`, or `pixel_arrayRxC` from 1x1 to 16x16 | Only these cells are drawn by rowsa |
 
 A value outside its bounds stops the command with one line that names the option, and exit status 2. A usage fault (an unknown option, or `--nodes abc`) stops it the same way. A design file that can't be read, holds a key the tool does not know, misses a key or names a kit that isn't installed stops the command with one line naming the file and the key, and nothing is written. A failed ngspice run, a sweep that leaves weak inversion and a NumPy solve that misses the closed form by more than 0.5% stop it the same way. So does a GDS that `rowsa fill` can't measure (no file, not GDS, no such cell, several top cells and no `--cell`, no `pnp` marker or one with no P diffusion in it, a layer over an emitter that the script does not know, or no `klayout`).
 
@@ -89,14 +90,13 @@ Some calls in "Rowsa architecture" are not built yet, and each has its row in `s
 | Call in the plan | State |
 |---|---|
 | `rowsa report pixel` | not written. The ladder bench prints its prediction beside `lambda_r1` and `lambda_r0p1` instead |
-| `make views` | writes the two LEFs only. The Verilog-A models of the pixel and of the grid, and the datasheet, are not written yet |
-| `signoff run signoff/senseamp.toml` | runs on the schematic only, because the sense amplifier has no layout yet |
+| `make views` | writes the three LEFs only. The Verilog-A models of the pixel and of the grid, and the datasheet, are not written yet |
 
 ## Layout
 
 The pixel is 20 x 20 um. The eight 3.40 um emitters sit in two rows of four in one n-well, each under its own `pnp` marker, with a contacted N tap ring that connects only to the BASE pin. Below them are the matched row (NH1 and NH2 at 1.5/3 um sharing the node diffusion, then NV at 2/4 um, all with the same orientation and source side) and the follower row (NSEL, the keeper NK and NSF) over the SEL line and an AGND guard line. Horizontal nets run in met1 and vertical nets in met2, and every met2 track passes through a gap between emitter columns. Devices wider than 2 um (matched row) or 1 um (follower row) are folded into fingers, and the cell grows past 20 um when the design file asks for devices that do not fit. When the design file gives a node capacitor, it is drawn as the second MIM over the transistor rows, clear of the emitters, up to 15.89 x 9.215 um at the present device sizes. The design's plate is 4.5 x 4.5 um.
 
-The 4 x 4 array `pixel_array4x4` is sixteen pixels placed by abutment on the pitch, with the labels of its ports and no shape of its own. `make views` writes the LEF of the pixel and of the array into `lef/`. Its ports, and why the south-east node has no SOUTH3 port, are described in the pixel document ("The retina pixel") under "Array".
+The 4 x 4 array `pixel_array4x4` is sixteen pixels placed by abutment on the pitch, with the labels of its ports and no shape of its own. `make views` writes the LEF of the pixel, of the array and of the sense amplifier into `lef/`. The sense amplifier's layout is described in "The column sense amplifier" under "Layout". Its ports, and why the south-east node has no SOUTH3 port, are described in the pixel document ("The retina pixel") under "Array".
 
 ## Results
 
