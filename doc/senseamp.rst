@@ -139,6 +139,71 @@ read 0.84 of the transient, and most of the shortfall was in the
 regeneration, which took about 1 ns in the transient against the 0.53 ns of
 3.4 C/gm.
 
+Layout
+------
+
+``rowsa layout senseamp | magic -dnull -noconsole`` draws the block from
+``design/senseamp.toml`` (``rowsa/layout/senseamp.py``), and ``make layout``
+writes ``build/mag/senseamp.mag`` and ``build/gds/senseamp.gds``. The cell is
+40 x 65.01 um. That is two column pitches of the array (20 um each), so two
+amplifiers share one 40 um slot, stacked one above the other. The amplifier of
+the even column (0, 2, ...) sits in the lower place and that of the odd column
+in the upper one.
+
+The rows are stacked bottom up as follows, each centred on the cell's vertical
+centre line:
+
+=========  ====================================  ========================
+Row        Devices                               Fingers (um)
+=========  ====================================  ========================
+latch_n    NR3, NR1, NL1, NR5, NL2, NR2, NR4     NL 2 x 2.5, NR5 2 x 0.5
+latch_p    PL1, PL2                              2 x 5
+tail       PREF, then PTAIL and PCLK             all 2 um wide
+pair_low   dummy, PIN1, PIN2, PIN2, PIN1, dummy  2-finger units of 5 um
+pair_high  dummy, PIN2, PIN1, PIN1, PIN2, dummy  2-finger units of 5 um
+sampling   NS1, NS2 sharing COL                  1 x 1
+=========  ====================================  ========================
+
+The two holds sit side by side on top, HOLD1 left and HOLD2 right, each an
+11 x 11 um second-MIM plate on a met4 bottom plate tied to AGND. Each top plate
+is taken in met5 to a stack 1.8 um from the centre line, and down to a met2
+vertical. The n-well holds the latch pfets, the tail and both pair rows, with
+an N tap rail under the lower pair row and another over the upper one. P tap rails run along the bottom edge and
+between the n-well and the sampling switches.
+
+Each row reaches met1 tracks beside it, its diffusion contacts on one side and
+its gates on the other, and met2 verticals join the tracks of a net. The left
+and right halves of the latch rows and the sampling row are mirror images,
+and XP and XN, OUTP and OUTN, and HOLD1 and HOLD2 each have their verticals at
+mirrored positions over the same height. The input pair is common-centroid
+(ABBA in the lower row and BAAB in the upper one), and every PIN1 finger has a
+PIN2 finger at the same height. The dummies at the row ends have gate, source
+and drain on TAIL, so LVS drops them. The PIN fingers are 5 um instead of the
+schematic's 8 um, because the pair needs a multiple of 8 fingers for two units
+a row, and LVS compares the total width. The tail row folds PTAIL and PCLK to
+the reference's 2 um finger, so the mirror is PREF repeated.
+
+The track order was set by the extraction. In the first drawing the dummies'
+gate track ran beside HOLD2 in both pair rows, TAIL coupled 1 fF more into
+HOLD2 than into HOLD1, XP ran beside a tap rail twice, and RESET ran beside
+OUTN. The offset bench read 5.9 to 7.2 mV of systematic offset on that
+drawing, because the tail rises by about 2 V at every decision. We moved the
+dummy track between the two hold tracks in each row, swapped XP and XN in the
+upper row, put RESET between OUTN and OUTP, and added an AGND track under the
+latch nfets. Now the extracted coupling of each differential net to every
+other net agrees with its partner's within 0.5 fF (S1 and S2 to AGND differ by
+1.7 fF, which no decision sees).
+
+S1 and S2 are met1 lines across the cell under the sampling row, labelled at
+both ends so that abutted amplifiers share them. They are kept apart from the
+hold tracks by the P tap rail and the n-well edge, and they cross each hold's
+vertical once. Such a crossing couples in equal and opposite steps at the
+rising and falling edges, so it leaves no net charge on a hold. RESET reaches
+the reset nfets and PCLK on their own tracks, where it sees XP and XN, and
+OUTP and OUTN, on equal lengths. COL leaves at the top edge between the two
+hold stacks, and RESET, IREF, OUTP and OUTN leave at the bottom edge on met2.
+AVDD and AGND run in met2 along both side edges.
+
 Testbenches
 -----------
 
@@ -177,37 +242,47 @@ being half the supply apart. It prints ``resolve_ns`` for the slower sign.
 Results
 -------
 
-These figures are from ``signoff run signoff/senseamp.toml`` at commit 7d14c48,
-on the schematic, because the block has no layout yet. Mismatch is sampled at
-tt only, over 40 fixed-seed samples.
+These figures are from ``signoff run signoff/senseamp.toml`` at commit 4559b31,
+on the netlist that Magic extracts from the layout with wiring R and C
+(304.8 fF of wiring). DRC, LVS with device sizes and the LEF checks pass.
+Mismatch is sampled at tt only, over 40 fixed-seed samples.
 
 ==================  =====  =========  =========  =========  =============
 Row                 VCM    tt         ss         ff         Limit
 ==================  =====  =========  =========  =========  =============
-offset_systematic   0.4 V  -0.0001    -0.0001    -0.0001    -3 to 3 mV
-offset_systematic   1.4 V  -0.0001    -0.0001    -0.0001    -3 to 3 mV
-offset_sigma        0.4 V  3.10                             10 mV
-offset_sigma        1.4 V  2.80                             10 mV
-resolve             0.4 V  4.42       4.56       4.28       5 ns
-resolve             1.4 V  4.82       4.97       4.70       5 ns
+offset_systematic   0.4 V  -1.22      -1.30      -1.14      -3 to 3 mV
+offset_systematic   1.4 V  -0.20      -0.23      -0.18      -3 to 3 mV
+offset_sigma        0.4 V  2.88                             10 mV
+offset_sigma        1.4 V  2.64                             10 mV
+resolve             0.4 V  5.79       6.04       5.56       5 ns
+resolve             1.4 V  6.78       7.09       6.51       5 ns
 ==================  =====  =========  =========  =========  =============
 
-The systematic offset is zero within the bisection's last step at every corner.
-The resolve time is met with under 1% to spare at ss and 1.4 V, where TAIL
-leaves the mirror the least headroom. The wider pair that the measured
-coefficient asks for costs that margin (the 32 um design read 4.82 ns there),
-and the row is a stretch row.
+The systematic offset is met with 1.7 mV to spare, and it is largest at the
+low end of the column range, which is also where the holds rise the most while the latch
+decides. The resolve time misses its 5 ns stretch limit at every corner. On
+the schematic it read 4.42 to 4.97 ns (commit 7d14c48), so the wiring costs
+1.2 to 2.1 ns. We have not resized the tail or the latch for it yet, and the
+row is listed under ``stretch:*`` in ``signoff/pending``.
 
-The planted fault (``tests/faults/senseamp_input.patch``, PIN1 20% wider than
-PIN2, 48 against 40 um) moves the systematic offset to the figures below in the same run, and
-``offset_systematic`` catches it.
+Two planted faults are caught in the same run:
+
+================================  =====================================  =====================
+Patch in ``tests/faults/``        Fault                                  Caught by
+================================  =====================================  =====================
+``senseamp_input.patch``          PIN1 48 um against PIN2's 40 um,       ``offset_systematic``
+                                  drawn and netlisted
+``senseamp_hold_small.patch``     HOLD2 drawn 10 x 11 um against         ``lvs``
+                                  HOLD1's 11 x 11 um
+================================  =====================================  =====================
+
+The wider PIN1 moves the systematic offset after extraction to the figures
+below. The smaller hold is caught before any simulation, because LVS compares
+the MIM's area (121 um2 in the schematic against 110 um2 in the layout).
 
 =====  =========  =========  =========
 VCM    tt (mV)    ss (mV)    ff (mV)
 =====  =========  =========  =========
-0.4 V  -11.64     -9.25      -14.27
-1.4 V  -16.79     -13.66     -20.41
+0.4 V  -10.23     -7.74      -13.02
+1.4 V  -17.41     -14.43     -20.80
 =====  =========  =========  =========
-
-``offset_systematic`` stays open in ``signoff/pending`` because the row is held
-on the extracted netlist, and the layout is the next piece of work.
