@@ -204,6 +204,33 @@ OUTP and OUTN, on equal lengths. COL leaves at the top edge between the two
 hold stacks, and RESET, IREF, OUTP and OUTN leave at the bottom edge on met2.
 AVDD and AGND run in met2 along both side edges.
 
+Speed against offset after extraction
+-------------------------------------
+
+We drew, extracted and measured the block at three more pair widths, with the
+latch scaled beside the pair as in the tool's table and the holds unchanged.
+Each row below is ``signoff run signoff/senseamp.toml --only drc,lvs,pex,spec``
+on a copy of commit e0abf61 with only ``design/senseamp.toml`` changed (the
+40 um row is the committed design at 4559b31). Every layout passes DRC and LVS,
+and every figure is at tt and 0.4 V.
+
+======  ===========  ===============  ================  =================  ==================  ===================
+W (um)  wiring (fF)  systematic (mV)  sigma, tool (mV)  sigma, bench (mV)  resolve, tool (ns)  resolve, bench (ns)
+======  ===========  ===============  ================  =================  ==================  ===================
+24      266.4        -2.45            3.79              5.80               3.19                5.58
+32      285.6        -1.73            3.29              4.08               3.64                5.61
+40      304.8        -1.22            2.94              2.88               4.08                5.79
+48      314.1        -2.37            2.68              2.82               4.53                6.07
+======  ===========  ===============  ================  =================  ==================  ===================
+
+The tool's sigma holds within 20% from 32 um up, and reads 35% low at 24 um.
+We have not traced that miss yet. The tool's resolve time is 25 to 43% short
+at every width, mostly because it counts no wiring (on the schematic it read
+0.92 of the bench at 40 um). Both misses are listed as ``prediction:`` rows in
+``signoff/pending``. Note that the measured resolve time moves by only 0.5 ns
+from 24 to 48 um, which suggests that the wiring and the tail set it rather
+than the pair.
+
 Testbenches
 -----------
 
