@@ -62,7 +62,7 @@ def _check_background(background):
 
 
 def _check_nodes(nodes):
-    if nodes < 6:
+    if nodes < NODES[0]:
         raise LadderError(f"a ladder of {nodes} nodes is too short to read a decay either side of its centre")
 
 

@@ -58,6 +58,14 @@ class Canvas:
     def label(self, text, layer, box, port, use="signal"):
         self.labels.append(Label(text, layer, box, port, use))
 
+    def edge_squares(self, layer, box):
+        """Squares of a crossing line's width where it leaves the cell, at both ends."""
+        if layer == "metal1":
+            side = box.y2 - box.y1
+            return [Box(0.0, box.y1, snap(side), box.y2), Box(snap(self.width - side), box.y1, self.width, box.y2)]
+        side = box.x2 - box.x1
+        return [Box(box.x1, 0.0, box.x2, snap(side)), Box(box.x1, snap(self.height - side), box.x2, self.height)]
+
     def tcl(self, build="build", kit="sky130A"):
         magicrc = pdk_root() / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
         lines = [

@@ -448,14 +448,7 @@ class Senseamp(Drawing):
 
     def label_ends(self, name, layer, box):
         """A port label on both ends of a line that crosses the cell, so a cut along it shows as an open port."""
-        width, height = self.canvas.width, self.canvas.height
-        if layer == "metal1":
-            side = box.y2 - box.y1
-            ends = [Box(0.0, box.y1, snap(side), box.y2), Box(snap(width - side), box.y1, width, box.y2)]
-        else:
-            side = box.x2 - box.x1
-            ends = [Box(box.x1, 0.0, box.x2, snap(side)), Box(box.x1, snap(height - side), box.x2, height)]
-        for end in ends:
+        for end in self.canvas.edge_squares(layer, box):
             self.pin(name, end, layer)
 
 

@@ -6,7 +6,7 @@ over AGND met2 with AGND met3 on both sides.
 """
 
 from ...design import PIXEL_PORTS
-from ..canvas import Box, LayoutError, snap
+from ..canvas import LayoutError, snap
 from ..devices import TOLERANCE
 
 PORT_USE = {"AVDD": "power", "AGND": "ground"}
@@ -221,14 +221,7 @@ class Tracks:
         where a single label would stay on one piece and leave the other floating unseen in the pixel."""
         port = PIXEL_PORTS.index(net) + 1
         use = PORT_USE.get(net, "signal")
-        width, height = self.canvas.width, self.canvas.height
-        if layer == "metal1":
-            side = box.y2 - box.y1
-            ends = [Box(0.0, box.y1, snap(side), box.y2), Box(snap(width - side), box.y1, width, box.y2)]
-        else:
-            side = box.x2 - box.x1
-            ends = [Box(box.x1, 0.0, box.x2, snap(side)), Box(box.x1, snap(height - side), box.x2, height)]
-        for end in ends:
+        for end in self.canvas.edge_squares(layer, box):
             self.canvas.label(net, layer, end, port, use)
 
     def node_south(self, x, y_node, y_rail, y_sel):
