@@ -1301,9 +1301,9 @@ The cell is 20 x 20 um (rows ``pitch_x`` and ``pitch_y``, at most 20 um), and
 ``rowsa fill`` reads 22.66% exposed fill on its GDS (row ``fill_factor``, at
 least 20%).
 
-Every decade meets the 50 mV floor, and the three upper decades miss the 70 mV
-ceiling, because the kit's models give NV a source slope factor near 1.54
-there. Three attempts on that row have reports of their own ("Log slope,
+At 27 C every decade meets the 50 mV floor, and the three upper decades miss
+the 70 mV ceiling, because the kit's models give NV a source slope factor near
+1.54 there. Three attempts on that row have reports of their own ("Log slope,
 attempt 1: size and model bin of NV, NH1 and NH2", "Log slope, attempt 2: the
 bias point" and "Log slope, attempt 3: NV's body connection"). No size, bias
 point or body connection tried holds an upper decade under 70 mV, because the
@@ -1321,3 +1321,7 @@ the lowest sink. For comparison, the assignment ("Neuromorphic Integrated
 Bioelectronics, Homework 2", problem 2) describes four decades of photocurrent
 in 300 mV, or 75 mV per decade. That is a figure of the reference document, not
 of any bench, and ``rowsa size pixel`` prints it beside its own prediction.
+
+At 85 C the floating base adds 66 to 77 pA of dark current to every node, so
+the lowest decades of light are lost, and at ff the two lowest decades fail the
+floor at 5.5 and 35 mV.
